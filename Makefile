@@ -1,0 +1,52 @@
+# snogmc build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG := signoff/snogmc.toml
+PYTHON ?= python3
+
+CELLS := gm gmq bias wake
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
+
+.PHONY: all views netlists seq test signoff clean
+.NOTPARALLEL:
+
+# Run the section at the typical corner
+all: views
+	signoff sim $(CONFIG) system --corner tt
+
+views: netlists seq
+
+netlists: $(NETLISTS)
+
+# xschem needs its folder in HOME, and runs one at a time
+build/xschem/%.spice: xschem/%.sch $(XSCHEM_SOURCES)
+	mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+		-o ../build/xschem $*.sch
+	test -s $@
+
+seq: build/seq/snogmc_seq.spice
+
+build/seq/snogmc_seq.v: rtl/snogmc_seq.sv synth/snogmc_seq.ys
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s synth/snogmc_seq.ys
+
+build/seq/snogmc_seq.spice: build/seq/snogmc_seq.v scripts/gate_to_spice.py
+	$(PYTHON) scripts/gate_to_spice.py build/seq/snogmc_seq.v $(HD_SPICE) $@
+
+# Unit tests of the project's own scripts, then every sign-off configuration
+test: views
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+signoff: views
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

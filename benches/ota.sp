@@ -1,0 +1,80 @@
+ota: one transconductor with its bias cell, outputs held at vcm
+
+* Include
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/gm.spice
+.include ../build/xschem/bias.spice
+
+* Parameters
+.param vdd=1.8
+.param fin=500k
+.param vid=0.2
+
+* Supplies and reference, the transconductor on its own source
+Vdd vdda 0 {vdd}
+Vddg vdda_gm 0 {vdd}
+Vss vssa 0 0
+Vref vref 0 {vdd}
+Iref vref iref 10u
+
+* Range, 2 MHz first
+Vrng rng 0 {vdd}
+Brngn rng_n 0 v = {vdd} - v(rng)
+
+* DUT
+xbias iref vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n vdda vssa bias
+xgm1 inp inn outp outn outp outn vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n vdda_gm vssa gm
+
+* Outputs held at vcm, output current through Vop and Von
+Ehp holdp 0 vcm 0 1
+Ehn holdn 0 vcm 0 1
+Vop outp holdp 0
+Von outn holdn 0
+
+* Input, vid peak to peak differential on vcm, 1 kOhm a side
+Vsig sig 0 dc 0 sin(0 {vid/2} {fin}) ac 1
+Bsp srcp 0 v = v(vcm) + v(sig)/2
+Bsn srcn 0 v = v(vcm) - v(sig)/2
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+
+.control
+set num_threads=1
+save i(vop) i(von) i(vdd) i(vddg) v(vcm)
+save @m.xgm1.x1.xmcpp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xgm1.x1.xmcpn.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* Run four cycles and measure the last two
+echo running the 500 kHz transient in the 2 MHz range
+tran 5n 8u
+let icasp = abs(@m.xgm1.x1.xmcpp.msky130_fd_pr__pfet_01v8_lvt[id])
+let icasn = abs(@m.xgm1.x1.xmcpn.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran icasp_min min icasp from=4u to=8u
+meas tran icasn_min min icasn from=4u to=8u
+meas tran icasp_max max icasp from=4u to=8u
+meas tran iop_max max i(vop) from=4u to=8u
+meas tran iop_min min i(vop) from=4u to=8u
+meas tran ion_max max i(von) from=4u to=8u
+meas tran ion_min min i(von) from=4u to=8u
+meas tran idd_avg avg i(vdd) from=4u to=8u
+meas tran iddg_avg avg i(vddg) from=4u to=8u
+let icas_min_ua = min(icasp_min, icasn_min) * 1e6
+let icas_max_ua = icasp_max * 1e6
+let iout_amp_ua = (iop_max - iop_min + ion_max - ion_min) / 4 * 1e6
+let iout_mean_na = (iop_max + iop_min + ion_max + ion_min) / 4 * 1e9
+let idd_gm_ua = -iddg_avg * 1e6
+let idd_bias_ua = -idd_avg * 1e6
+print icas_min_ua icas_max_ua iout_amp_ua iout_mean_na idd_gm_ua idd_bias_ua
+
+* Small-signal gm of one input device, both slices, then slice A alone
+echo running the small-signal gm in both ranges
+ac lin 1 10k 10k
+let gm_ab_us = 2 * mag(i(vop)) * 1e6
+print gm_ab_us
+alter vrng dc=0
+ac lin 1 10k 10k
+let gm_a_us = 2 * mag(i(vop)) * 1e6
+let gm_ratio = ac1.gm_ab_us / gm_a_us
+print gm_a_us gm_ratio
+.endc
+
+.end

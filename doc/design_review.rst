@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of snogmc was reviewed before any circuit was drawn, by reading and hand
+calculation against the specification. Each finding below names the case that
+fails, how badly, what the design does about it, and the bench or run that shows
+the fix. Findings C1 to C3 come from a second reading of the plan and were worked
+through with the first transistor-level section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - In the 2 MHz range the hd3 tone drives about 3.1 uA of signal current a side
+       through each of Gm1 and Gm4. A slice B with its own pair and sources but no
+       cascode current of its own leaves 3.1 uA in the cascode branch, which cuts
+       off at each peak. Slice-B sources at full current without sinks rail the
+       output common mode instead.
+     - Blocks the 2 MHz range
+     - Slice B copies every current path of slice A: pair, tail, fixed and steered
+       folding sources and sinks. The shared cascodes are sized for the 2 MHz
+       current.
+     - Bench ota (cascode-branch current at the hd3 peak), rows hd3 and fc_2m
+   * - R2
+     - A CMFB on the NMOS sinks needs PMOS sense pairs with their gates at vcm. At
+       ss, -40 C and 1.62 V the PMOS pair and its tail need about 2.0 V.
+     - Blocks the CMFB
+     - The sense pairs are nfet_01v8_lvt at the input pair's density. Their vcm-side
+       drains feed a PMOS diode that steers half of each folding source. Slice B's
+       steered half is switched by rng inside gm.
+     - Row cmfb_pm, output common mode printed by bench ac
+   * - R3
+     - A vcm made of an input replica on a tail replica stacks two current
+       sources. A 2 % error in their currents moves vcm by hundreds of millivolts.
+     - Blocks the function
+     - vcm is the VGS of an input replica standing on a res_high_po resistor that
+       carries the same current, so the tails keep that drop across them.
+     - Bench bias (vcm), bench ac (output common mode)
+   * - R4
+     - Three CMFBs sense node A. Breaking one loop inside one gm leaves the other
+       two closed and reads a gain that never crosses 0 dB.
+     - Wrong measurement
+     - The cmfb bench feeds every sense input of a node from one series source, at
+       node A and node B in both ranges.
+     - Row cmfb_pm
+   * - R5
+     - With power-down entered only through the synchronised pd_req, a clock that
+       stops within two cycles of the request leaves the section on for the whole
+       sleep.
+     - Blocks power-down
+     - pd_req and rst_n set pd, preset the synchroniser and clear pre and ready
+       asynchronously. Release is synchronous.
+     - Bench ipd (clock stopped in the cycle pd_req rises), sequencer testbench
+   * - R6
+     - ready rose earlier than the slowest wake-up, and a range change resolved
+       just after wake-up reloaded a shorter count.
+     - Early ready
+     - One settle counter, loaded with 40 cycles at wake-up and 16 at a range
+       change, whose loads only lengthen the time left.
+     - Bench system (output common-mode error when ready rises), sequencer
+       testbench
+   * - R7
+     - The first HD3 estimate used the square law. At gm/Id of 10 the pair is in
+       moderate inversion, and with a PTAT reference the linear range shrinks when
+       cold, to -32.7 dBc at ss, -40 C.
+     - Misses hd3 when cold
+     - Pairs at gm/Id of about 8 at 27 C.
+     - Row hd3 at every corner
+   * - R8
+     - nfet_01v8 sinks of 2 um^2 put their flicker noise on the output, 280 uVrms
+       at ff, 85 C.
+     - Misses noise
+     - Sinks of 20 um^2 or more.
+     - Row noise at every corner
+   * - R9
+     - An ipd bench that sums the bench's own reference mirror reads its 11.9 uA
+       at 85 C.
+     - False fail
+     - The reference runs on its own bench supply, and ipd sums only vdda and vccd
+       of the IP.
+     - Bench ipd
+   * - R10
+     - An 8 um^2 pair with small folding sources and sinks gives 8.9 mV of output
+       offset sigma.
+     - Misses the offset stretch row
+     - Pair 24 um^2, folding sources about 40 um^2 a side, sinks 16 um^2 or more.
+       Their gate capacitance is taken out of the MIM capacitors.
+     - Row offset, 30 samples

@@ -1,0 +1,586 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -1600 -700 0 0 {name=p1 lab=iref}
+C {opin.sym} -1600 -660 0 0 {name=p2 lab=vcm}
+C {opin.sym} -1600 -620 0 0 {name=p3 lab=vtn}
+C {opin.sym} -1600 -580 0 0 {name=p4 lab=vtn_b}
+C {opin.sym} -1600 -540 0 0 {name=p5 lab=vsn}
+C {opin.sym} -1600 -500 0 0 {name=p6 lab=vsn_b}
+C {opin.sym} -1600 -460 0 0 {name=p7 lab=vcn}
+C {opin.sym} -1600 -420 0 0 {name=p8 lab=vcp}
+C {opin.sym} -1600 -380 0 0 {name=p9 lab=vsp}
+C {opin.sym} -1600 -340 0 0 {name=p10 lab=vsp_b}
+C {ipin.sym} -1600 -300 0 0 {name=p11 lab=rng}
+C {ipin.sym} -1600 -260 0 0 {name=p12 lab=rng_n}
+C {iopin.sym} -1600 -220 0 0 {name=p13 lab=vdda}
+C {iopin.sym} -1600 -180 0 0 {name=p14 lab=vssa}
+T {bias, every reference branch at 4 uA} -1300 -950 0 0 0.5 0.5 {}
+T {input diode and pull mirrors} -1300 80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 200 0 0 {name=Mi
+L=4
+W=20
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -1180 170 0 1 {name=l15 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -1220 200 0 0 {name=l16 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -1180 230 0 1 {name=l17 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -1180 200 0 1 {name=l18 sig_type=std_logic lab=vssa}
+T {10 uA at the tail density} -1240 242 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -800 200 0 0 {name=Mpsp
+L=4
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -780 170 0 1 {name=l19 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -820 200 0 0 {name=l20 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -780 230 0 1 {name=l21 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -780 200 0 1 {name=l22 sig_type=std_logic lab=vssa}
+T {4 uA, W of 8 or more keeps narrow-width error small} -840 242 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=Mpcp
+L=4
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -380 170 0 1 {name=l23 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -420 200 0 0 {name=l24 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -380 230 0 1 {name=l25 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -380 200 0 1 {name=l26 sig_type=std_logic lab=vssa}
+T {as Mpsp} -440 242 0 0 0.22 0.22 {}
+T {vsp} -900 -660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -500 0 0 {name=Msp
+L=2
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} -780 -530 0 1 {name=l27 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -820 -500 0 0 {name=l28 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -780 -470 0 1 {name=l29 sig_type=std_logic lab=xsp}
+C {lab_pin.sym} -780 -500 0 1 {name=l30 sig_type=std_logic lab=vdda}
+T {fixed source replica} -840 -458 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -300 0 0 {name=Mspc
+L=1
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} -780 -330 0 1 {name=l31 sig_type=std_logic lab=xsp}
+C {lab_pin.sym} -820 -300 0 0 {name=l32 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -780 -270 0 1 {name=l33 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -780 -300 0 1 {name=l34 sig_type=std_logic lab=vdda}
+T {puts the replica at the VSD of the sources} -840 -258 0 0 0.22 0.22 {}
+T {vcp} -500 -660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -500 0 0 {name=Rcp
+W=0.35
+L=90
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -400 -530 0 1 {name=l35 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -400 -470 0 1 {name=l36 sig_type=std_logic lab=ycp}
+C {lab_pin.sym} -420 -500 0 0 {name=l37 sig_type=std_logic lab=vssa}
+T {0.36 V, VSD of the sources} -380 -458 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=Mcp
+L=1
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} -380 -330 0 1 {name=l38 sig_type=std_logic lab=ycp}
+C {lab_pin.sym} -420 -300 0 0 {name=l39 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -380 -270 0 1 {name=l40 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -380 -300 0 1 {name=l41 sig_type=std_logic lab=vdda}
+T {cascode replica at the 2 MHz density} -440 -258 0 0 0.22 0.22 {}
+T {push mirrors: vtn, vsn, vcn, vcm} -100 -660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=Mqtn
+L=2
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 20 -530 0 1 {name=l42 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 -500 0 0 {name=l43 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 20 -470 0 1 {name=l44 sig_type=std_logic lab=xtn}
+C {lab_pin.sym} 20 -500 0 1 {name=l45 sig_type=std_logic lab=vdda}
+T {as Msp} -40 -458 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=Mqtnc
+L=1
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 20 -330 0 1 {name=l46 sig_type=std_logic lab=xtn}
+C {lab_pin.sym} -20 -300 0 0 {name=l47 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 20 -270 0 1 {name=l48 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 20 -300 0 1 {name=l49 sig_type=std_logic lab=vdda}
+T {as Mspc} -40 -258 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=Mqsn
+L=2
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 420 -530 0 1 {name=l50 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 380 -500 0 0 {name=l51 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 420 -470 0 1 {name=l52 sig_type=std_logic lab=xsn}
+C {lab_pin.sym} 420 -500 0 1 {name=l53 sig_type=std_logic lab=vdda}
+T {as Msp} 360 -458 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=Mqsnc
+L=1
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 420 -330 0 1 {name=l54 sig_type=std_logic lab=xsn}
+C {lab_pin.sym} 380 -300 0 0 {name=l55 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 420 -270 0 1 {name=l56 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} 420 -300 0 1 {name=l57 sig_type=std_logic lab=vdda}
+T {as Mspc} 360 -258 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=Mqcn
+L=2
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 820 -530 0 1 {name=l58 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 780 -500 0 0 {name=l59 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 820 -470 0 1 {name=l60 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 820 -500 0 1 {name=l61 sig_type=std_logic lab=vdda}
+T {no cascode, vcn is too high for one at 1.98 V} 760 -458 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=Mqcm
+L=2
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 1220 -530 0 1 {name=l62 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 -500 0 0 {name=l63 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 1220 -470 0 1 {name=l64 sig_type=std_logic lab=xcm}
+C {lab_pin.sym} 1220 -500 0 1 {name=l65 sig_type=std_logic lab=vdda}
+T {as Msp} 1160 -458 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=Mqcmc
+L=1
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 1220 -330 0 1 {name=l66 sig_type=std_logic lab=xcm}
+C {lab_pin.sym} 1180 -300 0 0 {name=l67 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1220 -270 0 1 {name=l68 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1220 -300 0 1 {name=l69 sig_type=std_logic lab=vdda}
+T {as Mspc} 1160 -258 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mtn
+L=4
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 20 170 0 1 {name=l70 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} -20 200 0 0 {name=l71 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 20 230 0 1 {name=l72 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 20 200 0 1 {name=l73 sig_type=std_logic lab=vssa}
+T {tail replica} -40 242 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Msnc
+L=1
+W=4
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 420 -30 0 1 {name=l74 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} 380 0 0 0 {name=l75 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 420 30 0 1 {name=l76 sig_type=std_logic lab=ysn}
+C {lab_pin.sym} 420 0 0 1 {name=l77 sig_type=std_logic lab=vssa}
+T {puts the sink replica at the sink VDS} 360 42 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Msn
+L=16
+W=6
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 420 170 0 1 {name=l78 sig_type=std_logic lab=ysn}
+C {lab_pin.sym} 380 200 0 0 {name=l79 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} 420 230 0 1 {name=l80 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 420 200 0 1 {name=l81 sig_type=std_logic lab=vssa}
+T {sink replica} 360 242 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mcn
+L=1
+W=4
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 820 -30 0 1 {name=l82 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 780 0 0 0 {name=l83 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 820 30 0 1 {name=l84 sig_type=std_logic lab=ycn}
+C {lab_pin.sym} 820 0 0 1 {name=l85 sig_type=std_logic lab=vssa}
+T {cascode replica at the 2 MHz density} 760 42 0 0 0.22 0.22 {}
+C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=Rcn
+W=0.35
+L=108
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 220 0 1 {name=l86 sig_type=std_logic lab=ycn}
+C {lab_pin.sym} 800 280 0 1 {name=l87 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 780 250 0 0 {name=l88 sig_type=std_logic lab=vssa}
+T {0.43 V, VDS of the sinks} 820 292 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=Mcm
+L=6
+W=4
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8_lvt}
+C {lab_pin.sym} 1220 -30 0 1 {name=l89 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1180 0 0 0 {name=l90 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1220 30 0 1 {name=l91 sig_type=std_logic lab=ycm}
+C {lab_pin.sym} 1220 0 0 1 {name=l92 sig_type=std_logic lab=vssa}
+T {input device replica with the same body effect} 1160 42 0 0 0.22 0.22 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=Rcm
+W=0.35
+L=68
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 220 0 1 {name=l93 sig_type=std_logic lab=ycm}
+C {lab_pin.sym} 1200 280 0 1 {name=l94 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1180 250 0 0 {name=l95 sig_type=std_logic lab=vssa}
+T {0.27 V, VDS of the tails} 1220 292 0 0 0.22 0.22 {}
+T {slice B lines} -1300 500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 650 0 0 {name=Mvtn_bn
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -1180 620 0 1 {name=l96 sig_type=std_logic lab=vtn_b}
+C {lab_pin.sym} -1220 650 0 0 {name=l97 sig_type=std_logic lab=rng}
+C {lab_pin.sym} -1180 680 0 1 {name=l98 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} -1180 650 0 1 {name=l99 sig_type=std_logic lab=vssa}
+T {minimum switch on a DC line} -1240 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 650 0 0 {name=Mvtn_bp
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} -880 620 0 1 {name=l100 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} -920 650 0 0 {name=l101 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} -880 680 0 1 {name=l102 sig_type=std_logic lab=vtn_b}
+C {lab_pin.sym} -880 650 0 1 {name=l103 sig_type=std_logic lab=vdda}
+T {minimum switch on a DC line} -940 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 650 0 0 {name=Mvtn_bd
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -580 620 0 1 {name=l104 sig_type=std_logic lab=vtn_b}
+C {lab_pin.sym} -620 650 0 0 {name=l105 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} -580 680 0 1 {name=l106 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -580 650 0 1 {name=l107 sig_type=std_logic lab=vssa}
+T {minimum pull-down} -640 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 650 0 0 {name=Mvsn_bn
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -280 620 0 1 {name=l108 sig_type=std_logic lab=vsn_b}
+C {lab_pin.sym} -320 650 0 0 {name=l109 sig_type=std_logic lab=rng}
+C {lab_pin.sym} -280 680 0 1 {name=l110 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} -280 650 0 1 {name=l111 sig_type=std_logic lab=vssa}
+T {minimum switch on a DC line} -340 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=Mvsn_bp
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 20 620 0 1 {name=l112 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} -20 650 0 0 {name=l113 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} 20 680 0 1 {name=l114 sig_type=std_logic lab=vsn_b}
+C {lab_pin.sym} 20 650 0 1 {name=l115 sig_type=std_logic lab=vdda}
+T {minimum switch on a DC line} -40 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=Mvsn_bd
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 320 620 0 1 {name=l116 sig_type=std_logic lab=vsn_b}
+C {lab_pin.sym} 280 650 0 0 {name=l117 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} 320 680 0 1 {name=l118 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 320 650 0 1 {name=l119 sig_type=std_logic lab=vssa}
+T {minimum pull-down} 260 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=Mvsp_bn
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 620 620 0 1 {name=l120 sig_type=std_logic lab=vsp_b}
+C {lab_pin.sym} 580 650 0 0 {name=l121 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 620 680 0 1 {name=l122 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 620 650 0 1 {name=l123 sig_type=std_logic lab=vssa}
+T {minimum switch on a DC line} 560 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 650 0 0 {name=Mvsp_bp
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 920 620 0 1 {name=l124 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 880 650 0 0 {name=l125 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} 920 680 0 1 {name=l126 sig_type=std_logic lab=vsp_b}
+C {lab_pin.sym} 920 650 0 1 {name=l127 sig_type=std_logic lab=vdda}
+T {minimum switch on a DC line} 860 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=Mvsp_bu
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 1220 620 0 1 {name=l128 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1180 650 0 0 {name=l129 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1220 680 0 1 {name=l130 sig_type=std_logic lab=vsp_b}
+C {lab_pin.sym} 1220 650 0 1 {name=l131 sig_type=std_logic lab=vdda}
+T {minimum pull-up} 1160 692 0 0 0.22 0.22 {}
+T {wire loads} -1300 850 0 0 0.4 0.4 {}
+C {capa.sym} -1300 950 0 0 {name=cw_iref
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -1300 920 0 1 {name=l132 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -1300 980 0 1 {name=l133 sig_type=std_logic lab=vssa}
+C {capa.sym} -1180 950 0 0 {name=cw_vtn
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -1180 920 0 1 {name=l134 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} -1180 980 0 1 {name=l135 sig_type=std_logic lab=vssa}
+C {capa.sym} -1060 950 0 0 {name=cw_vtn_b
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -1060 920 0 1 {name=l136 sig_type=std_logic lab=vtn_b}
+C {lab_pin.sym} -1060 980 0 1 {name=l137 sig_type=std_logic lab=vssa}
+C {capa.sym} -940 950 0 0 {name=cw_vsn
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -940 920 0 1 {name=l138 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} -940 980 0 1 {name=l139 sig_type=std_logic lab=vssa}
+C {capa.sym} -820 950 0 0 {name=cw_vsn_b
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -820 920 0 1 {name=l140 sig_type=std_logic lab=vsn_b}
+C {lab_pin.sym} -820 980 0 1 {name=l141 sig_type=std_logic lab=vssa}
+C {capa.sym} -700 950 0 0 {name=cw_vcn
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -700 920 0 1 {name=l142 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -700 980 0 1 {name=l143 sig_type=std_logic lab=vssa}
+C {capa.sym} -580 950 0 0 {name=cw_vcp
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -580 920 0 1 {name=l144 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -580 980 0 1 {name=l145 sig_type=std_logic lab=vssa}
+C {capa.sym} -460 950 0 0 {name=cw_vsp
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -460 920 0 1 {name=l146 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -460 980 0 1 {name=l147 sig_type=std_logic lab=vssa}
+C {capa.sym} -1300 1070 0 0 {name=cw_vsp_b
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -1300 1040 0 1 {name=l148 sig_type=std_logic lab=vsp_b}
+C {lab_pin.sym} -1300 1100 0 1 {name=l149 sig_type=std_logic lab=vssa}
+C {capa.sym} -1180 1070 0 0 {name=cw_vcm
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -1180 1040 0 1 {name=l150 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -1180 1100 0 1 {name=l151 sig_type=std_logic lab=vssa}

@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/snogmc.toml
 PYTHON ?= python3
 
@@ -10,7 +11,7 @@ CELLS := gm gmq bias wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all views netlists seq test signoff clean
+.PHONY: all views netlists seq seq-bench test signoff clean
 .NOTPARALLEL:
 
 # Run the section at the typical corner
@@ -35,10 +36,21 @@ build/seq/snogmc_seq.v: rtl/snogmc_seq.sv synth/snogmc_seq.ys
 	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s synth/snogmc_seq.ys
 
 build/seq/snogmc_seq.spice: build/seq/snogmc_seq.v scripts/gate_to_spice.py
-	$(PYTHON) scripts/gate_to_spice.py build/seq/snogmc_seq.v $(HD_SPICE) $@
+	$(PYTHON) scripts/gate_to_spice.py build/seq/snogmc_seq.v $(HD_SPICE) -o $@
+
+# Sequencer testbench on the RTL and on the gate netlist
+seq-bench: build/seq/snogmc_seq.v
+	@echo "seq-bench: RTL"
+	iverilog -g2012 -o build/seq/tb_rtl.vvp tb/snogmc_seq_tb.sv rtl/snogmc_seq.sv
+	vvp -n build/seq/tb_rtl.vvp
+	@echo "seq-bench: gate netlist"
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_gate.vvp tb/snogmc_seq_tb.sv \
+		build/seq/snogmc_seq.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/seq/tb_gate.vvp
 
 # Unit tests of the project's own scripts, then every sign-off configuration
 test: views
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \

@@ -1,17 +1,13 @@
 bias: bias cell lines and supply current, gate loads of the section
 
 * Include
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/bias.spice
-
-* Parameters
-.param vdd=1.8
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include bench_iref.spice
 
 * Supplies and reference
 Vdd vdda 0 {vdd}
 Vss vssa 0 0
-Vref vref 0 {vdd}
-Iref vref iref 10u
+xiref iref bench_iref
 
 * Range, 2 MHz first
 Vrng rng 0 {vdd}

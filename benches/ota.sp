@@ -1,12 +1,10 @@
 ota: one transconductor with its bias cell, outputs held at vcm
 
 * Include
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/gm.spice
-.include ../build/xschem/bias.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include bench_iref.spice
 
 * Parameters
-.param vdd=1.8
 .param fin=500k
 .param vid=0.2
 
@@ -14,8 +12,7 @@ ota: one transconductor with its bias cell, outputs held at vcm
 Vdd vdda 0 {vdd}
 Vddg vdda_gm 0 {vdd}
 Vss vssa 0 0
-Vref vref 0 {vdd}
-Iref vref iref 10u
+xiref iref bench_iref
 
 * Range, 2 MHz first
 Vrng rng 0 {vdd}

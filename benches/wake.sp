@@ -1,12 +1,10 @@
 wake: power-down and precharge of the wake cell on a stand-in bias
 
 * Include
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/wake.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench_iref.spice
 
 * Parameters
-.param vdd=1.8
 
 * Stand-in bias cell
 * Diodes and mirrors of kit devices load every line that the wake cell clamps, at 4 uA a line.

@@ -55,6 +55,8 @@ def read_cells(path):
             current = None
         elif current is not None and keyword.startswith("x"):
             fields = [token for token in tokens[1:] if "=" not in token]
+            if not fields:
+                raise ConversionError(f"{path}: instance {tokens[0]} without nodes")
             model = fields[-1]
             if "fet" in model and len(fields) == 5:
                 current[2].update((fields[0], fields[2]))
@@ -79,21 +81,24 @@ TOKEN_PATTERN = re.compile(r"""
 
 
 def tokenize(text, path):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    # Blank comments out, keeping their newlines for the line numbers
+    text = re.sub(r"/\*.*?\*/", lambda match: re.sub(r"[^\n]", " ", match.group()), text,
+                  flags=re.DOTALL)
     text = re.sub(r"//[^\n]*", " ", text)
     tokens = []
     position = 0
+    line = 1
     while position < len(text):
         match = TOKEN_PATTERN.match(text, position)
         if not match:
-            line = text.count("\n", 0, position) + 1
             raise ConversionError(f"{path}:{line}: cannot parse near {text[position:position + 20]!r}")
         kind = match.lastgroup
         value = match.group()
         if kind == "escaped":
             kind, value = "name", value[1:]
-        if kind != "space":
-            line = text.count("\n", 0, position) + 1
+        if kind == "space":
+            line += value.count("\n")
+        else:
             tokens.append((kind, value, line))
         position = match.end()
     return tokens

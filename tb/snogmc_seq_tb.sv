@@ -424,7 +424,7 @@ module snogmc_seq_tb;
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("unknowns = %0d", unknowns);
-        $finish;
+        $finish(0);
     end
 
     // Stop a hung run
@@ -433,7 +433,7 @@ module snogmc_seq_tb;
         fail("timeout");
         $display("failures = %0d", failures);
         $display("unknowns = %0d", unknowns);
-        $finish;
+        $finish(0);
     end
 
 endmodule

@@ -1,3 +1,4 @@
+* Known answer for gate_swapped.v, pins in the kit order
 .subckt tiny clk a b y q vccd vssd
 Xg1 a b vssd vssd vccd vccd y sky130_fd_sc_hd__nand2_1
 Xg2 a held_0_ y vssd vssd vccd vccd state_0_ sky130_fd_sc_hd__a21oi_1

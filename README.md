@@ -1,0 +1,104 @@
+# snogmc
+
+snogmc is a fully differential second-order Butterworth Gm-C low-pass section on
+SKY130 for the zero-IF baseband of a 2.4 GHz IEEE 802.15.4 receiver. A range pin
+selects a cutoff of 1.0 MHz or 2.0 MHz. The radio sleeps most of the time, so the
+section powers down to leakage and wakes within microseconds through its own
+sequencer.
+
+The section is the four-transconductor biquad with equal capacitors. Gm1 drives
+node A, Gm4 feeds the output back to node A, GmQ damps node A, and Gm3 integrates
+node A onto node B, the output. With gm1 = gm3 = gm4 = gm and gmq = 1.414 gm,
+
+    H(s) = gm^2 / (s^2 C^2 + s C gmq + gm^2),   w0 = gm / C,   Q = gm / gmq = 0.707
+
+```
+              +---------------------- Gm4 <---------------------+
+              v                                                 |
+ in --> Gm1 --> node A --+--> Gm3 --> node B (out) -------------+--> out
+               C to vss  |            C to vss
+                 GmQ <---+  (input and output on node A, inverted)
+```
+
+Every transconductor is a folded cascode with an nfet_01v8_lvt input pair in two
+slices. Slice B copies every current path of slice A at the same density and is
+switched in for the 2 MHz range, so gm doubles at constant overdrive, and noise per
+unit gm, linearity and headroom stay the same in both ranges. The common-mode
+feedback senses each output with a differential-difference pair, so it puts no
+load on the integrator nodes.
+
+## Results
+
+Figures at the typical corner (tt, 1.8 V, 27 C) on the schematic, each from
+`signoff sim signoff/snogmc.toml BENCH --corner tt` on the committed sources.
+Nothing is drawn or extracted yet.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| function_tt, in-band tone gain after wake-up | -1 to 1 dB | -0.025 dB | system |
+| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 1.017 MHz | ac |
+| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 2.016 MHz | ac |
+| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.2 dBc | hd3 |
+| noise, 10 kHz to fc, 1 MHz range (estimate from .noise) | at most 250 uVrms | 171 uVrms | noise |
+| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 1.84 us | system |
+| cmfb_pm, worst node and range | at least 50 deg | 73.5 deg | cmfb |
+| idd, 2 MHz range | at most 300 uA | 195 uA | idd |
+| ipd, at ff, 85 C, 1.98 V | at most 1 uA | 0.047 uA | ipd |
+| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 7.27 mV | offset |
+
+The rows that are not met yet, and the parts of the design that are not built yet,
+are listed in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | Differential input, common mode taken from vcm |
+| outp, outn | out | Differential output (node B), for a next stage of up to 0.2 pF a side |
+| vcm | out | Common-mode reference, 0.85 to 1.05 V over corners. It drives gates only: at most 2 pF and 10 nA. |
+| iref | in | 10 uA reference at 27 C, proportional to absolute temperature, sunk by the IP |
+| clk | in | 16 MHz reference clock, which may stop during power-down |
+| rst_n | in | Asynchronous reset, low active. Reset is power-down. |
+| pd_req | in | 1 requests power-down, asynchronous |
+| rng_req | in | 0 selects 1 MHz, 1 selects 2 MHz, asynchronous |
+| ready | out | 1 once the output has settled after wake-up or a range change. It is not valid until 4 clk cycles after rng_req changes. |
+| vdda, vssa | supply | Analog supply, 1.62 to 1.98 V |
+| vccd, vssd | supply | Sequencer supply, at the same voltage as vdda |
+
+Power-down is entered without a clock: pd_req or rst_n turns the section off at
+once, even when the clock stops in the same cycle. Release is synchronous. After
+pd_req falls and passes a two-flop synchroniser, the section's nodes are
+precharged to vcm for 8 cycles (500 ns), and ready rises 40 cycles after release.
+A range change reloads the settle counter with 16 cycles, and a load never shortens
+the time left.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf cells: ota, ota_q, cmfb, gm, gmq, bias, wake |
+| spice/ | Hand-written levels above them: snogmc_core, snogmc_section, snogmc |
+| rtl/ | The sequencer, snogmc_seq.sv |
+| synth/, scripts/ | Yosys script and the writer of the gate netlist as SPICE |
+| tb/ | Self-checking sequencer testbench for Icarus |
+| benches/ | One ngspice deck a bench, named as in signoff/snogmc.toml |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Design review, design failures and run times |
+
+## Use
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Yosys with
+read_slang, Icarus Verilog and `signoff`, the sign-off command of this project's
+machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list.
+
+Run the section through wake-up and an in-band tone at the typical corner, and print
+its figures:
+
+    make
+
+Build every view, run the tests and every sign-off configuration:
+
+    make test
+
+`.ci/run` installs the Python packages and calls `make test`.

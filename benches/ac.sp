@@ -32,13 +32,15 @@ vrhi rng_hi 0 {vdd}
 xlo inp_lo inn_lo olp oln vcm_lo iref_lo pd pre rng_lo vdda 0 snogmc_section
 xhi inp_hi inn_hi ohp ohn vcm_hi iref_hi pd pre rng_hi vdda 0 snogmc_section
 
-* Next-stage load and mixer input on vcm
+* Next-stage load and largest mixer load on vcm
 clop olp 0 0.2p
 clon oln 0 0.2p
 chip ohp 0 0.2p
 chin ohn 0 0.2p
 cvlo vcm_lo 0 2p
 cvhi vcm_hi 0 2p
+ivlo vcm_lo 0 10n
+ivhi vcm_hi 0 10n
 
 * Control
 .control

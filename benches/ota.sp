@@ -19,8 +19,8 @@ Vrng rng 0 {vdd}
 Brngn rng_n 0 v = {vdd} - v(rng)
 
 * DUT
-xbias iref vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n vdda vssa bias
-xgm1 inp inn outp outn outp outn vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n vdda_gm vssa gm
+xbias iref vcm vtn vsn vcn vcp vsp vdda vssa bias
+xgm1 inp inn outp outn outp outn vcm vtn vsn vcn vcp vsp rng rng_n vdda_gm vssa gm
 
 * Outputs held at vcm, output current through Vop and Von
 Ehp holdp 0 vcm 0 1

@@ -28,10 +28,11 @@ rsn cm inn 1k
 * DUT
 xdut inp inn outp outn vcm iref clk rst_n pd_req rng_req ready vdda 0 vccd 0 snogmc
 
-* Next-stage load, mixer input on vcm, ready pin
+* Next-stage load, largest mixer load on vcm, ready pin
 clp outp 0 0.2p
 cln outn 0 0.2p
 cvcm vcm 0 2p
+ivcm vcm 0 10n
 crdy ready 0 10f
 
 * Control
@@ -59,10 +60,18 @@ meas tran cm_end_2m_b avg ocm from=11.8u to=12u
 meas tran od_end_2m avg od from=4.8u to=4.99u
 meas tran od_end_1m avg od from=8.3u to=8.49u
 meas tran od_end_2m_b avg od from=11.8u to=12u
-let ocm_err = abs(ocm - cm_end_2m)
-meas tran settled_t when ocm_err=0.01 fall=1 from=1u to=4.99u
-let wake_2m_us = (settled_t - 1u)/1u
+let err_wake = abs(ocm - cm_end_2m)
+let err_down = abs(ocm - cm_end_1m)
+let err_up = abs(ocm - cm_end_2m_b)
+meas tran settled_wake when err_wake=0.01 fall=last from=1u to=4.99u
+meas tran settled_down when err_down=0.01 fall=last from=5u to=8.49u
+meas tran settled_up when err_up=0.01 fall=last from=8.5u to=12u
+let wake_2m_us = (settled_wake - 1u)/1u
+let settle_down_us = (settled_down - 5u)/1u
+let settle_up_us = (settled_up - 8.5u)/1u
 let ready_2m_us = (rdy_wake - 1u)/1u
+let ready_down_us = (rdy_down - 5u)/1u
+let ready_up_us = (rdy_up - 8.5u)/1u
 let ready_low_down_cycles = (low_down - 5u)/62.5n
 let ready_low_up_cycles = (low_up - 8.5u)/62.5n
 let ready_low_cycles = max(ready_low_down_cycles, ready_low_up_cycles)
@@ -70,7 +79,8 @@ let err_wake_mv = 1000*max(abs(cm_wake - cm_end_2m), abs(od_wake - od_end_2m))
 let err_down_mv = 1000*max(abs(cm_down - cm_end_1m), abs(od_down - od_end_1m))
 let err_up_mv = 1000*max(abs(cm_up - cm_end_2m_b), abs(od_up - od_end_2m_b))
 let ready_err_mv = max(err_wake_mv, max(err_down_mv, err_up_mv))
-print wake_2m_us ready_2m_us ready_low_down_cycles ready_low_up_cycles ready_low_cycles
+print wake_2m_us settle_down_us settle_up_us ready_2m_us ready_down_us ready_up_us
+print ready_low_down_cycles ready_low_up_cycles ready_low_cycles
 print err_wake_mv err_down_mv err_up_mv ready_err_mv
 .endc
 .end

@@ -1,12 +1,9 @@
 snogmc sequencer gate netlist on kit cell transistors
 
 * Include
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/seq/snogmc_seq.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * Options
-.temp 27
 * Keep trtol at 1, because with the default of 7 the long steps let the
 * flops race through a 1 ns clock edge at ff, a numerical fault that a
 * 0.05 ns step does not show.
@@ -16,20 +13,20 @@ snogmc sequencer gate netlist on kit cell transistors
 * The clock rises at 50 ns + k x 62.5 ns. Inputs move 20 ns after a rising
 * edge, and pd_req rises after edge 84, the last one, so the clock stops in
 * the cycle that power-down is requested.
-.param vsupply=1.8 period=62.5n edge=1n
+.param period=62.5n edge=1n
 .param clock_delay=50n clock_pulses=85
 .param reset_time=320n release_time=820n range_time=3820n sleep_time=5320n
 
 * Supply
-Vccd vccd 0 {vsupply}
+Vccd vccd 0 {vdd}
 Vssd vssd 0 0
 
 * Force
-Vclk clk_source 0 PULSE(0 {vsupply} {clock_delay} {edge} {edge} {period/2-edge} {period} {clock_pulses})
-Vrst rst_n_source 0 PWL(0 0 {reset_time} 0 {reset_time+edge} {vsupply})
-Vpdreq pd_req_source 0 PWL(0 {vsupply} {release_time} {vsupply} {release_time+edge} 0
-+ {sleep_time} 0 {sleep_time+edge} {vsupply})
-Vrngreq rng_req_source 0 PWL(0 0 {range_time} 0 {range_time+edge} {vsupply})
+Vclk clk_source 0 PULSE(0 {vdd} {clock_delay} {edge} {edge} {period/2-edge} {period} {clock_pulses})
+Vrst rst_n_source 0 PWL(0 0 {reset_time} 0 {reset_time+edge} {vdd})
+Vpdreq pd_req_source 0 PWL(0 {vdd} {release_time} {vdd} {release_time+edge} 0
++ {sleep_time} 0 {sleep_time+edge} {vdd})
+Vrngreq rng_req_source 0 PWL(0 0 {range_time} 0 {range_time+edge} {vdd})
 Rclk clk_source clk 1k
 Rrst rst_n_source rst_n 1k
 Rpdreq pd_req_source pd_req 1k

@@ -29,10 +29,11 @@ rsn sn inn 1k
 * DUT
 xdut inp inn outp outn vcm iref clk rst_n pd_req rng_req ready vdda 0 vccd 0 snogmc
 
-* Next-stage load, mixer input on vcm, ready pin
+* Next-stage load, largest mixer load on vcm, ready pin
 clp outp 0 0.2p
 cln outn 0 0.2p
 cvcm vcm 0 2p
+ivcm vcm 0 10n
 crdy ready 0 10f
 
 * Fourier terms of the differential input and output

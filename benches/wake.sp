@@ -8,39 +8,29 @@ wake: power-down and precharge of the wake cell on a stand-in bias
 
 * Stand-in bias cell
 * Diodes and mirrors of kit devices load every line that the wake cell clamps, at 4 uA a line.
-* The slice-B lines are driven as in the 2 MHz range.
-.subckt standin_bias iref vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b vdda vssa
+.subckt standin_bias iref vcm vtn vsn vcn vcp vsp vdda vssa
 xdiode iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_vsp vsp iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_vsp_b vsp_b iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_vcp vcp iref vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode_vsp vsp vsp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_vsp_b vsp_b vsp_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_vcp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource_vtn vtn vsp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsource_vtn_b vtn_b vsp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource_vsn vsn vsp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsource_vsn_b vsn_b vsp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource_vcn vcn vsp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource_vcm vcm vsp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_vtn vtn vtn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_vtn_b vtn_b vtn_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_vsn vsn vsn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_vsn_b vsn_b vsn_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_vcn vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vcm generator on 82 kOhm
 xdiode_vcm vcm vcm vcm_source vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xres_vcm vcm_source vssa vssa sky130_fd_pr__res_high_po w=0.69 l=174
-* Gate load of the transconductors on each line
+* Gate load of the transconductors on each line, both slices on vtn, vsn and vsp
 ciref iref vssa 2p
-cvtn vtn vssa 2p
-cvtn_b vtn_b vssa 2p
-cvsn vsn vssa 2p
-cvsn_b vsn_b vssa 2p
+cvtn vtn vssa 4p
+cvsn vsn vssa 4p
 cvcn vcn vssa 2p
 cvcp vcp vssa 2p
-cvsp vsp vssa 2p
-cvsp_b vsp_b vssa 2p
+cvsp vsp vssa 4p
 .ends standin_bias
 
 * Supplies
@@ -59,17 +49,17 @@ vpre pre 0 pulse(0 {vdd} 2u 1n 1n 499n 2)
 vrng rng 0 pulse(0 {vdd} 1u 1n 1n 1 2)
 
 * DUT
-xdut pd pre rng rng_n irefin iref vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b
+xdut pd pre rng rng_n irefin iref vcm vtn vsn vcn vcp vsp
 + nap nan nbp nbn vdda_wake 0 wake
-xbias iref vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b vdda_bias 0 standin_bias
+xbias iref vcm vtn vsn vcn vcp vsp vdda_bias 0 standin_bias
 
-* Integrator nodes, mixer on vcm, switch gates on rng_n
+* Integrator nodes, mixer on vcm, slice-B switch gates on rng_n
 cnap nap 0 5p
 cnan nan 0 5p
 cnbp nbp 0 5p
 cnbn nbn 0 5p
 cvcm vcm 0 2p
-crng_n rng_n 0 100f
+crng_n rng_n 0 0.2p
 
 * Control
 .control

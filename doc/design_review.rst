@@ -61,9 +61,11 @@ through with the first transistor-level section.
      - ready rose earlier than the slowest wake-up, and a range change resolved
        just after wake-up reloaded a shorter count.
      - Early ready
-     - One settle counter, loaded with 40 cycles at wake-up and 16 at a range
-       change, whose loads only lengthen the time left.
-     - Bench system (output common-mode error when ready rises), sequencer
+     - One settle counter whose loads only lengthen the time left. Its counts
+       come from the range bench: 48 cycles at wake-up (3 us against a 2.47 us
+       wake-up in the 2 MHz range at ss, -40 C) and 32 at a range change (2 us
+       against 1.59 us at ff, 85 C).
+     - Benches system and range (output error when ready rises), sequencer
        testbench
    * - R7
      - The first HD3 estimate used the square law. At gm/Id of 10 the pair is in
@@ -92,3 +94,29 @@ through with the first transistor-level section.
      - Pair 24 um^2, folding sources about 40 um^2 a side, sinks 16 um^2 or more.
        Their gate capacitance is taken out of the MIM capacitors.
      - Row offset, 30 samples
+   * - C1
+     - No transistor run changed the range or woke the section in the 2 MHz
+       range, so the 16-cycle count behind ready after a range change was set by
+       no simulation. Switching slice B's gates onto the live bias lines moved the
+       output common mode by 75 mV when ready rose.
+     - Wrong ready after a range change
+     - Slice B is switched in its current paths with its gates held on the slice-A
+       lines. A range bench wakes the section in the 2 MHz range and changes the
+       range each way.
+     - Bench range, rows wake_2m, range_ready and range_ready_low
+   * - C2
+     - ready stays high for the three clock cycles that rng_req needs to pass its
+       synchroniser, so a radio that waits for ready right after a range request
+       sees the old range as settled.
+     - Misleading status
+     - The pin table says that ready is not valid until 4 clk cycles after
+       rng_req changes. ready falls on the clock edge that applies the new range.
+     - Sequencer testbench (ready low within 4 cycles), row range_ready_low
+   * - C3
+     - vcm is a high-impedance pin. A mixer bias network that draws 1 uA from it, or
+       a large capacitance on it, pulls it down or slows its wake-up, and no bench
+       loaded it.
+     - Risk to wake-up and headroom
+     - The pin table limits vcm to gates, at most 2 pF and 10 nA. Every bench loads
+       vcm with 2 pF and takes the input common mode from vcm, during wake-up too.
+     - Benches system, range, ac, hd3, noise

@@ -7,26 +7,26 @@
 + vdda vssa
 
 * Wake-up and power-down
-xwake pd pre rng rng_n iref iref_i vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b
-+ nap nan outp outn vdda vssa wake
+xwake pd pre rng rng_n iref iref_i vcm vtn vsn vcn vcp vsp nap nan outp outn
++ vdda vssa wake
 
 * Bias tree
-xbias iref_i vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n vdda vssa bias
+xbias iref_i vcm vtn vsn vcn vcp vsp vdda vssa bias
 
 * Gm1, input to node A
-xgm1 inp inn nap nan sap san vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n
+xgm1 inp inn nap nan sap san vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gm
 
 * GmQ, node A damping, inverted
-xgmq nap nan nan nap san sap vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n
+xgmq nap nan nan nap san sap vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gmq
 
 * Gm4, output fed back to node A, inverted
-xgm4 outp outn nan nap san sap vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n
+xgm4 outp outn nan nap san sap vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gm
 
 * Gm3, node A integrated onto node B
-xgm3 nap nan outp outn sbp sbn vcm vtn vtn_b vsn vsn_b vcn vcp vsp vsp_b rng rng_n
+xgm3 nap nan outp outn sbp sbn vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gm
 
 * Integrating capacitors

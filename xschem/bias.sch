@@ -7,17 +7,12 @@ E {}
 C {ipin.sym} -1600 -700 0 0 {name=p1 lab=iref}
 C {opin.sym} -1600 -660 0 0 {name=p2 lab=vcm}
 C {opin.sym} -1600 -620 0 0 {name=p3 lab=vtn}
-C {opin.sym} -1600 -580 0 0 {name=p4 lab=vtn_b}
-C {opin.sym} -1600 -540 0 0 {name=p5 lab=vsn}
-C {opin.sym} -1600 -500 0 0 {name=p6 lab=vsn_b}
-C {opin.sym} -1600 -460 0 0 {name=p7 lab=vcn}
-C {opin.sym} -1600 -420 0 0 {name=p8 lab=vcp}
-C {opin.sym} -1600 -380 0 0 {name=p9 lab=vsp}
-C {opin.sym} -1600 -340 0 0 {name=p10 lab=vsp_b}
-C {ipin.sym} -1600 -300 0 0 {name=p11 lab=rng}
-C {ipin.sym} -1600 -260 0 0 {name=p12 lab=rng_n}
-C {iopin.sym} -1600 -220 0 0 {name=p13 lab=vdda}
-C {iopin.sym} -1600 -180 0 0 {name=p14 lab=vssa}
+C {opin.sym} -1600 -580 0 0 {name=p4 lab=vsn}
+C {opin.sym} -1600 -540 0 0 {name=p5 lab=vcn}
+C {opin.sym} -1600 -500 0 0 {name=p6 lab=vcp}
+C {opin.sym} -1600 -460 0 0 {name=p7 lab=vsp}
+C {iopin.sym} -1600 -420 0 0 {name=p8 lab=vdda}
+C {iopin.sym} -1600 -380 0 0 {name=p9 lab=vssa}
 T {bias, every reference branch at 4 uA} -1300 -950 0 0 0.5 0.5 {}
 T {input diode and pull mirrors} -1300 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 200 0 0 {name=Mi
@@ -359,228 +354,53 @@ C {lab_pin.sym} 1200 220 0 1 {name=l93 sig_type=std_logic lab=ycm}
 C {lab_pin.sym} 1200 280 0 1 {name=l94 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1180 250 0 0 {name=l95 sig_type=std_logic lab=vssa}
 T {0.27 V, VDS of the tails} 1220 292 0 0 0.22 0.22 {}
-T {slice B lines} -1300 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1200 650 0 0 {name=Mvtn_bn
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=nfet_01v8}
-C {lab_pin.sym} -1180 620 0 1 {name=l96 sig_type=std_logic lab=vtn_b}
-C {lab_pin.sym} -1220 650 0 0 {name=l97 sig_type=std_logic lab=rng}
-C {lab_pin.sym} -1180 680 0 1 {name=l98 sig_type=std_logic lab=vtn}
-C {lab_pin.sym} -1180 650 0 1 {name=l99 sig_type=std_logic lab=vssa}
-T {minimum switch on a DC line} -1240 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 650 0 0 {name=Mvtn_bp
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8}
-C {lab_pin.sym} -880 620 0 1 {name=l100 sig_type=std_logic lab=vtn}
-C {lab_pin.sym} -920 650 0 0 {name=l101 sig_type=std_logic lab=rng_n}
-C {lab_pin.sym} -880 680 0 1 {name=l102 sig_type=std_logic lab=vtn_b}
-C {lab_pin.sym} -880 650 0 1 {name=l103 sig_type=std_logic lab=vdda}
-T {minimum switch on a DC line} -940 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 650 0 0 {name=Mvtn_bd
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=nfet_01v8}
-C {lab_pin.sym} -580 620 0 1 {name=l104 sig_type=std_logic lab=vtn_b}
-C {lab_pin.sym} -620 650 0 0 {name=l105 sig_type=std_logic lab=rng_n}
-C {lab_pin.sym} -580 680 0 1 {name=l106 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} -580 650 0 1 {name=l107 sig_type=std_logic lab=vssa}
-T {minimum pull-down} -640 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 650 0 0 {name=Mvsn_bn
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=nfet_01v8}
-C {lab_pin.sym} -280 620 0 1 {name=l108 sig_type=std_logic lab=vsn_b}
-C {lab_pin.sym} -320 650 0 0 {name=l109 sig_type=std_logic lab=rng}
-C {lab_pin.sym} -280 680 0 1 {name=l110 sig_type=std_logic lab=vsn}
-C {lab_pin.sym} -280 650 0 1 {name=l111 sig_type=std_logic lab=vssa}
-T {minimum switch on a DC line} -340 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=Mvsn_bp
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8}
-C {lab_pin.sym} 20 620 0 1 {name=l112 sig_type=std_logic lab=vsn}
-C {lab_pin.sym} -20 650 0 0 {name=l113 sig_type=std_logic lab=rng_n}
-C {lab_pin.sym} 20 680 0 1 {name=l114 sig_type=std_logic lab=vsn_b}
-C {lab_pin.sym} 20 650 0 1 {name=l115 sig_type=std_logic lab=vdda}
-T {minimum switch on a DC line} -40 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=Mvsn_bd
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=nfet_01v8}
-C {lab_pin.sym} 320 620 0 1 {name=l116 sig_type=std_logic lab=vsn_b}
-C {lab_pin.sym} 280 650 0 0 {name=l117 sig_type=std_logic lab=rng_n}
-C {lab_pin.sym} 320 680 0 1 {name=l118 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 320 650 0 1 {name=l119 sig_type=std_logic lab=vssa}
-T {minimum pull-down} 260 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=Mvsp_bn
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=nfet_01v8}
-C {lab_pin.sym} 620 620 0 1 {name=l120 sig_type=std_logic lab=vsp_b}
-C {lab_pin.sym} 580 650 0 0 {name=l121 sig_type=std_logic lab=rng}
-C {lab_pin.sym} 620 680 0 1 {name=l122 sig_type=std_logic lab=vsp}
-C {lab_pin.sym} 620 650 0 1 {name=l123 sig_type=std_logic lab=vssa}
-T {minimum switch on a DC line} 560 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 650 0 0 {name=Mvsp_bp
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8}
-C {lab_pin.sym} 920 620 0 1 {name=l124 sig_type=std_logic lab=vsp}
-C {lab_pin.sym} 880 650 0 0 {name=l125 sig_type=std_logic lab=rng_n}
-C {lab_pin.sym} 920 680 0 1 {name=l126 sig_type=std_logic lab=vsp_b}
-C {lab_pin.sym} 920 650 0 1 {name=l127 sig_type=std_logic lab=vdda}
-T {minimum switch on a DC line} 860 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=Mvsp_bu
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8}
-C {lab_pin.sym} 1220 620 0 1 {name=l128 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1180 650 0 0 {name=l129 sig_type=std_logic lab=rng}
-C {lab_pin.sym} 1220 680 0 1 {name=l130 sig_type=std_logic lab=vsp_b}
-C {lab_pin.sym} 1220 650 0 1 {name=l131 sig_type=std_logic lab=vdda}
-T {minimum pull-up} 1160 692 0 0 0.22 0.22 {}
-T {wire loads} -1300 850 0 0 0.4 0.4 {}
-C {capa.sym} -1300 950 0 0 {name=cw_iref
+T {wire loads} -1300 500 0 0 0.4 0.4 {}
+C {capa.sym} -1300 600 0 0 {name=cw_iref
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -1300 920 0 1 {name=l132 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -1300 980 0 1 {name=l133 sig_type=std_logic lab=vssa}
-C {capa.sym} -1180 950 0 0 {name=cw_vtn
+C {lab_pin.sym} -1300 570 0 1 {name=l132 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -1300 630 0 1 {name=l133 sig_type=std_logic lab=vssa}
+C {capa.sym} -1180 600 0 0 {name=cw_vtn
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -1180 920 0 1 {name=l134 sig_type=std_logic lab=vtn}
-C {lab_pin.sym} -1180 980 0 1 {name=l135 sig_type=std_logic lab=vssa}
-C {capa.sym} -1060 950 0 0 {name=cw_vtn_b
+C {lab_pin.sym} -1180 570 0 1 {name=l134 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} -1180 630 0 1 {name=l135 sig_type=std_logic lab=vssa}
+C {capa.sym} -1060 600 0 0 {name=cw_vsn
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -1060 920 0 1 {name=l136 sig_type=std_logic lab=vtn_b}
-C {lab_pin.sym} -1060 980 0 1 {name=l137 sig_type=std_logic lab=vssa}
-C {capa.sym} -940 950 0 0 {name=cw_vsn
+C {lab_pin.sym} -1060 570 0 1 {name=l138 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} -1060 630 0 1 {name=l139 sig_type=std_logic lab=vssa}
+C {capa.sym} -940 600 0 0 {name=cw_vcn
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -940 920 0 1 {name=l138 sig_type=std_logic lab=vsn}
-C {lab_pin.sym} -940 980 0 1 {name=l139 sig_type=std_logic lab=vssa}
-C {capa.sym} -820 950 0 0 {name=cw_vsn_b
+C {lab_pin.sym} -940 570 0 1 {name=l142 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -940 630 0 1 {name=l143 sig_type=std_logic lab=vssa}
+C {capa.sym} -820 600 0 0 {name=cw_vcp
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -820 920 0 1 {name=l140 sig_type=std_logic lab=vsn_b}
-C {lab_pin.sym} -820 980 0 1 {name=l141 sig_type=std_logic lab=vssa}
-C {capa.sym} -700 950 0 0 {name=cw_vcn
+C {lab_pin.sym} -820 570 0 1 {name=l144 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -820 630 0 1 {name=l145 sig_type=std_logic lab=vssa}
+C {capa.sym} -700 600 0 0 {name=cw_vsp
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -700 920 0 1 {name=l142 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} -700 980 0 1 {name=l143 sig_type=std_logic lab=vssa}
-C {capa.sym} -580 950 0 0 {name=cw_vcp
+C {lab_pin.sym} -700 570 0 1 {name=l146 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -700 630 0 1 {name=l147 sig_type=std_logic lab=vssa}
+C {capa.sym} -580 600 0 0 {name=cw_vcm
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} -580 920 0 1 {name=l144 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -580 980 0 1 {name=l145 sig_type=std_logic lab=vssa}
-C {capa.sym} -460 950 0 0 {name=cw_vsp
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -460 920 0 1 {name=l146 sig_type=std_logic lab=vsp}
-C {lab_pin.sym} -460 980 0 1 {name=l147 sig_type=std_logic lab=vssa}
-C {capa.sym} -1300 1070 0 0 {name=cw_vsp_b
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1300 1040 0 1 {name=l148 sig_type=std_logic lab=vsp_b}
-C {lab_pin.sym} -1300 1100 0 1 {name=l149 sig_type=std_logic lab=vssa}
-C {capa.sym} -1180 1070 0 0 {name=cw_vcm
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1180 1040 0 1 {name=l150 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} -1180 1100 0 1 {name=l151 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -580 570 0 1 {name=l150 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -580 630 0 1 {name=l151 sig_type=std_logic lab=vssa}

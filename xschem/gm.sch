@@ -12,32 +12,27 @@ C {ipin.sym} -1100 -440 0 0 {name=p5 lab=senp}
 C {ipin.sym} -1100 -400 0 0 {name=p6 lab=senn}
 C {ipin.sym} -1100 -360 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -1100 -320 0 0 {name=p8 lab=vtn}
-C {ipin.sym} -1100 -280 0 0 {name=p9 lab=vtn_b}
-C {ipin.sym} -1100 -240 0 0 {name=p10 lab=vsn}
-C {ipin.sym} -1100 -200 0 0 {name=p11 lab=vsn_b}
-C {ipin.sym} -1100 -160 0 0 {name=p12 lab=vcn}
-C {ipin.sym} -1100 -120 0 0 {name=p13 lab=vcp}
-C {ipin.sym} -1100 -80 0 0 {name=p14 lab=vsp}
-C {ipin.sym} -1100 -40 0 0 {name=p15 lab=vsp_b}
-C {ipin.sym} -1100 0 0 0 {name=p16 lab=rng}
-C {ipin.sym} -1100 40 0 0 {name=p17 lab=rng_n}
-C {iopin.sym} -1100 80 0 0 {name=p18 lab=vdda}
-C {iopin.sym} -1100 120 0 0 {name=p19 lab=vssa}
+C {ipin.sym} -1100 -280 0 0 {name=p9 lab=vsn}
+C {ipin.sym} -1100 -240 0 0 {name=p10 lab=vcn}
+C {ipin.sym} -1100 -200 0 0 {name=p11 lab=vcp}
+C {ipin.sym} -1100 -160 0 0 {name=p12 lab=vsp}
+C {ipin.sym} -1100 -120 0 0 {name=p13 lab=rng}
+C {ipin.sym} -1100 -80 0 0 {name=p14 lab=rng_n}
+C {iopin.sym} -1100 -40 0 0 {name=p15 lab=vdda}
+C {iopin.sym} -1100 0 0 0 {name=p16 lab=vssa}
 T {transconductor} -900 -800 0 0 0.5 0.5 {}
 C {ota.sym} 0 -300 0 0 {name=x1}
 C {cmfb.sym} 0 200 0 0 {name=x2}
 C {lab_pin.sym} -120 -410 0 0 {name=l20 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -120 -390 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -120 -370 0 0 {name=l22 sig_type=std_logic lab=vst}
-C {lab_pin.sym} -120 -350 0 0 {name=l23 sig_type=std_logic lab=vst_b}
-C {lab_pin.sym} -120 -330 0 0 {name=l24 sig_type=std_logic lab=vtn}
-C {lab_pin.sym} -120 -310 0 0 {name=l25 sig_type=std_logic lab=vtn_b}
-C {lab_pin.sym} -120 -290 0 0 {name=l26 sig_type=std_logic lab=vsn}
-C {lab_pin.sym} -120 -270 0 0 {name=l27 sig_type=std_logic lab=vsn_b}
-C {lab_pin.sym} -120 -250 0 0 {name=l28 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} -120 -230 0 0 {name=l29 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -120 -210 0 0 {name=l30 sig_type=std_logic lab=vsp}
-C {lab_pin.sym} -120 -190 0 0 {name=l31 sig_type=std_logic lab=vsp_b}
+C {lab_pin.sym} -120 -350 0 0 {name=l23 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} -120 -330 0 0 {name=l24 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} -120 -310 0 0 {name=l25 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} -120 -290 0 0 {name=l26 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} -120 -270 0 0 {name=l27 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -120 -250 0 0 {name=l28 sig_type=std_logic lab=rng}
+C {lab_pin.sym} -120 -230 0 0 {name=l29 sig_type=std_logic lab=rng_n}
 C {lab_pin.sym} 120 -410 0 1 {name=l32 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 120 -390 0 1 {name=l33 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 120 -370 0 1 {name=l34 sig_type=std_logic lab=vdda}
@@ -49,58 +44,6 @@ C {lab_pin.sym} -120 220 0 0 {name=l39 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} -120 240 0 0 {name=l40 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 120 160 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 180 0 1 {name=l42 sig_type=std_logic lab=vssa}
-T {slice B steered gates, vst when rng = 1, vdda when rng = 0} 500 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Mbn
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=nfet_01v8}
-C {lab_pin.sym} 620 -30 0 1 {name=l43 sig_type=std_logic lab=vst_b}
-C {lab_pin.sym} 580 0 0 0 {name=l44 sig_type=std_logic lab=rng}
-C {lab_pin.sym} 620 30 0 1 {name=l45 sig_type=std_logic lab=vst}
-C {lab_pin.sym} 620 0 0 1 {name=l46 sig_type=std_logic lab=vssa}
-T {minimum switch on a DC line} 560 42 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mbp
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8}
-C {lab_pin.sym} 920 -30 0 1 {name=l47 sig_type=std_logic lab=vst}
-C {lab_pin.sym} 880 0 0 0 {name=l48 sig_type=std_logic lab=rng_n}
-C {lab_pin.sym} 920 30 0 1 {name=l49 sig_type=std_logic lab=vst_b}
-C {lab_pin.sym} 920 0 0 1 {name=l50 sig_type=std_logic lab=vdda}
-T {minimum switch on a DC line} 860 42 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mbu
-L=0.15
-W=1
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-spiceprefix=X
-model=pfet_01v8}
-C {lab_pin.sym} 1220 -30 0 1 {name=l51 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1180 0 0 0 {name=l52 sig_type=std_logic lab=rng}
-C {lab_pin.sym} 1220 30 0 1 {name=l53 sig_type=std_logic lab=vst_b}
-C {lab_pin.sym} 1220 0 0 1 {name=l54 sig_type=std_logic lab=vdda}
-T {minimum pull-up} 1160 42 0 0 0.22 0.22 {}
 T {wire loads} 500 250 0 0 0.4 0.4 {}
 C {capa.sym} 500 350 0 0 {name=cw_vst
 m=1
@@ -109,10 +52,3 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 500 320 0 1 {name=l55 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 500 380 0 1 {name=l56 sig_type=std_logic lab=vssa}
-C {capa.sym} 620 350 0 0 {name=cw_vst_b
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 620 320 0 1 {name=l57 sig_type=std_logic lab=vst_b}
-C {lab_pin.sym} 620 380 0 1 {name=l58 sig_type=std_logic lab=vssa}

@@ -7,66 +7,57 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -170 100 -170 {}
-L 4 100 -170 100 170 {}
-L 4 100 170 -100 170 {}
-L 4 -100 170 -100 -170 {}
-L 4 -120 -140 -100 -140 {}
-T {inp} -95 -146 0 0 0.2 0.2 {}
-L 4 -120 -120 -100 -120 {}
-T {inn} -95 -126 0 0 0.2 0.2 {}
-L 4 -120 -100 -100 -100 {}
-T {senp} -95 -106 0 0 0.2 0.2 {}
-L 4 -120 -80 -100 -80 {}
-T {senn} -95 -86 0 0 0.2 0.2 {}
-L 4 -120 -60 -100 -60 {}
-T {vcm} -95 -66 0 0 0.2 0.2 {}
-L 4 -120 -40 -100 -40 {}
-T {vtn} -95 -46 0 0 0.2 0.2 {}
-L 4 -120 -20 -100 -20 {}
-T {vtn_b} -95 -26 0 0 0.2 0.2 {}
-L 4 -120 0 -100 0 {}
-T {vsn} -95 -6 0 0 0.2 0.2 {}
-L 4 -120 20 -100 20 {}
-T {vsn_b} -95 14 0 0 0.2 0.2 {}
-L 4 -120 40 -100 40 {}
-T {vcn} -95 34 0 0 0.2 0.2 {}
-L 4 -120 60 -100 60 {}
-T {vcp} -95 54 0 0 0.2 0.2 {}
-L 4 -120 80 -100 80 {}
-T {vsp} -95 74 0 0 0.2 0.2 {}
-L 4 -120 100 -100 100 {}
-T {vsp_b} -95 94 0 0 0.2 0.2 {}
-L 4 -120 120 -100 120 {}
-T {rng} -95 114 0 0 0.2 0.2 {}
-L 4 -120 140 -100 140 {}
-T {rng_n} -95 134 0 0 0.2 0.2 {}
-L 4 100 -140 120 -140 {}
-T {outp} 95 -146 0 1 0.2 0.2 {}
-L 4 100 -120 120 -120 {}
-T {outn} 95 -126 0 1 0.2 0.2 {}
-L 4 100 -100 120 -100 {}
-T {vdda} 95 -106 0 1 0.2 0.2 {}
-L 4 100 -80 120 -80 {}
-T {vssa} 95 -86 0 1 0.2 0.2 {}
-B 5 -122.5 -142.5 -117.5 -137.5 {name=inp dir=in}
-B 5 -122.5 -122.5 -117.5 -117.5 {name=inn dir=in}
-B 5 117.5 -142.5 122.5 -137.5 {name=outp dir=out}
-B 5 117.5 -122.5 122.5 -117.5 {name=outn dir=out}
-B 5 -122.5 -102.5 -117.5 -97.5 {name=senp dir=in}
-B 5 -122.5 -82.5 -117.5 -77.5 {name=senn dir=in}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=vcm dir=in}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=vtn dir=in}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=vtn_b dir=in}
-B 5 -122.5 -2.5 -117.5 2.5 {name=vsn dir=in}
-B 5 -122.5 17.5 -117.5 22.5 {name=vsn_b dir=in}
-B 5 -122.5 37.5 -117.5 42.5 {name=vcn dir=in}
-B 5 -122.5 57.5 -117.5 62.5 {name=vcp dir=in}
-B 5 -122.5 77.5 -117.5 82.5 {name=vsp dir=in}
-B 5 -122.5 97.5 -117.5 102.5 {name=vsp_b dir=in}
-B 5 -122.5 117.5 -117.5 122.5 {name=rng dir=in}
-B 5 -122.5 137.5 -117.5 142.5 {name=rng_n dir=in}
-B 5 117.5 -102.5 122.5 -97.5 {name=vdda dir=inout}
-B 5 117.5 -82.5 122.5 -77.5 {name=vssa dir=inout}
-T {@symname} -60 -195 0 0 0.3 0.3 {}
-T {@name} -60 175 0 0 0.25 0.25 {}
+L 4 -100 -140 100 -140 {}
+L 4 100 -140 100 140 {}
+L 4 100 140 -100 140 {}
+L 4 -100 140 -100 -140 {}
+L 4 -120 -110 -100 -110 {}
+T {inp} -95 -116 0 0 0.2 0.2 {}
+L 4 -120 -90 -100 -90 {}
+T {inn} -95 -96 0 0 0.2 0.2 {}
+L 4 -120 -70 -100 -70 {}
+T {senp} -95 -76 0 0 0.2 0.2 {}
+L 4 -120 -50 -100 -50 {}
+T {senn} -95 -56 0 0 0.2 0.2 {}
+L 4 -120 -30 -100 -30 {}
+T {vcm} -95 -36 0 0 0.2 0.2 {}
+L 4 -120 -10 -100 -10 {}
+T {vtn} -95 -16 0 0 0.2 0.2 {}
+L 4 -120 10 -100 10 {}
+T {vsn} -95 4 0 0 0.2 0.2 {}
+L 4 -120 30 -100 30 {}
+T {vcn} -95 24 0 0 0.2 0.2 {}
+L 4 -120 50 -100 50 {}
+T {vcp} -95 44 0 0 0.2 0.2 {}
+L 4 -120 70 -100 70 {}
+T {vsp} -95 64 0 0 0.2 0.2 {}
+L 4 -120 90 -100 90 {}
+T {rng} -95 84 0 0 0.2 0.2 {}
+L 4 -120 110 -100 110 {}
+T {rng_n} -95 104 0 0 0.2 0.2 {}
+L 4 100 -110 120 -110 {}
+T {outp} 95 -116 0 1 0.2 0.2 {}
+L 4 100 -90 120 -90 {}
+T {outn} 95 -96 0 1 0.2 0.2 {}
+L 4 100 -70 120 -70 {}
+T {vdda} 95 -76 0 1 0.2 0.2 {}
+L 4 100 -50 120 -50 {}
+T {vssa} 95 -56 0 1 0.2 0.2 {}
+B 5 -122.5 -112.5 -117.5 -107.5 {name=inp dir=in}
+B 5 -122.5 -92.5 -117.5 -87.5 {name=inn dir=in}
+B 5 117.5 -112.5 122.5 -107.5 {name=outp dir=out}
+B 5 117.5 -92.5 122.5 -87.5 {name=outn dir=out}
+B 5 -122.5 -72.5 -117.5 -67.5 {name=senp dir=in}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=senn dir=in}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=vcm dir=in}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=vtn dir=in}
+B 5 -122.5 7.5 -117.5 12.5 {name=vsn dir=in}
+B 5 -122.5 27.5 -117.5 32.5 {name=vcn dir=in}
+B 5 -122.5 47.5 -117.5 52.5 {name=vcp dir=in}
+B 5 -122.5 67.5 -117.5 72.5 {name=vsp dir=in}
+B 5 -122.5 87.5 -117.5 92.5 {name=rng dir=in}
+B 5 -122.5 107.5 -117.5 112.5 {name=rng_n dir=in}
+B 5 117.5 -72.5 122.5 -67.5 {name=vdda dir=inout}
+B 5 117.5 -52.5 122.5 -47.5 {name=vssa dir=inout}
+T {@symname} -60 -165 0 0 0.3 0.3 {}
+T {@name} -60 145 0 0 0.25 0.25 {}

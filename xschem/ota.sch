@@ -9,17 +9,15 @@ C {ipin.sym} -1700 -660 0 0 {name=p2 lab=inn}
 C {opin.sym} -1700 -620 0 0 {name=p3 lab=outp}
 C {opin.sym} -1700 -580 0 0 {name=p4 lab=outn}
 C {ipin.sym} -1700 -540 0 0 {name=p5 lab=vst}
-C {ipin.sym} -1700 -500 0 0 {name=p6 lab=vst_b}
-C {ipin.sym} -1700 -460 0 0 {name=p7 lab=vtn}
-C {ipin.sym} -1700 -420 0 0 {name=p8 lab=vtn_b}
-C {ipin.sym} -1700 -380 0 0 {name=p9 lab=vsn}
-C {ipin.sym} -1700 -340 0 0 {name=p10 lab=vsn_b}
-C {ipin.sym} -1700 -300 0 0 {name=p11 lab=vcn}
-C {ipin.sym} -1700 -260 0 0 {name=p12 lab=vcp}
-C {ipin.sym} -1700 -220 0 0 {name=p13 lab=vsp}
-C {ipin.sym} -1700 -180 0 0 {name=p14 lab=vsp_b}
-C {iopin.sym} -1700 -140 0 0 {name=p15 lab=vdda}
-C {iopin.sym} -1700 -100 0 0 {name=p16 lab=vssa}
+C {ipin.sym} -1700 -500 0 0 {name=p6 lab=vtn}
+C {ipin.sym} -1700 -460 0 0 {name=p7 lab=vsn}
+C {ipin.sym} -1700 -420 0 0 {name=p8 lab=vcn}
+C {ipin.sym} -1700 -380 0 0 {name=p9 lab=vcp}
+C {ipin.sym} -1700 -340 0 0 {name=p10 lab=vsp}
+C {ipin.sym} -1700 -300 0 0 {name=p11 lab=rng}
+C {ipin.sym} -1700 -260 0 0 {name=p12 lab=rng_n}
+C {iopin.sym} -1700 -220 0 0 {name=p13 lab=vdda}
+C {iopin.sym} -1700 -180 0 0 {name=p14 lab=vssa}
 T {folded-cascode OTA} -1500 -1000 0 0 0.5 0.5 {}
 T {slice A} -1300 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=Mfpa
@@ -189,8 +187,8 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8}
 C {lab_pin.sym} 120 -730 0 1 {name=l53 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp_b}
-C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
 T {fixed part, 4 uA, 20 um^2 for offset and noise} 60 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
@@ -206,8 +204,8 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8_lvt}
 C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst_b}
-C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
+C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
 T {steered part, 4 uA, lvt to keep vst high at 1.62 V} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
@@ -223,8 +221,8 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8}
 C {lab_pin.sym} 720 -730 0 1 {name=l61 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 680 -700 0 0 {name=l62 sig_type=std_logic lab=vsp_b}
-C {lab_pin.sym} 720 -670 0 1 {name=l63 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 680 -700 0 0 {name=l62 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 720 -670 0 1 {name=l63 sig_type=std_logic lab=fold_nb}
 C {lab_pin.sym} 720 -700 0 1 {name=l64 sig_type=std_logic lab=vdda}
 T {as Mfpb} 660 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=Msnb
@@ -240,8 +238,8 @@ sa=0 sb=0 sd=0
 spiceprefix=X
 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1020 -730 0 1 {name=l65 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 980 -700 0 0 {name=l66 sig_type=std_logic lab=vst_b}
-C {lab_pin.sym} 1020 -670 0 1 {name=l67 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 980 -700 0 0 {name=l66 sig_type=std_logic lab=vst}
+C {lab_pin.sym} 1020 -670 0 1 {name=l67 sig_type=std_logic lab=fold_nb}
 C {lab_pin.sym} 1020 -700 0 1 {name=l68 sig_type=std_logic lab=vdda}
 T {as Mspb} 960 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -380 0 0 {name=Mipb
@@ -290,8 +288,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8}
-C {lab_pin.sym} 570 -210 0 1 {name=l77 sig_type=std_logic lab=tail_b}
-C {lab_pin.sym} 530 -180 0 0 {name=l78 sig_type=std_logic lab=vtn_b}
+C {lab_pin.sym} 570 -210 0 1 {name=l77 sig_type=std_logic lab=tail_bs}
+C {lab_pin.sym} 530 -180 0 0 {name=l78 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} 570 -150 0 1 {name=l79 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 570 -180 0 1 {name=l80 sig_type=std_logic lab=vssa}
 T {8 uA, VDSsat 0.12 V, L 4 for mirror accuracy} 510 -138 0 0 0.22 0.22 {}
@@ -307,8 +305,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8}
-C {lab_pin.sym} 270 270 0 1 {name=l81 sig_type=std_logic lab=sink_p}
-C {lab_pin.sym} 230 300 0 0 {name=l82 sig_type=std_logic lab=vsn_b}
+C {lab_pin.sym} 270 270 0 1 {name=l81 sig_type=std_logic lab=sink_pb}
+C {lab_pin.sym} 230 300 0 0 {name=l82 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 270 330 0 1 {name=l83 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 270 300 0 1 {name=l84 sig_type=std_logic lab=vssa}
 T {4 uA, gm/Id 6.3, 96 um^2 for 1/f noise and width matching} 210 342 0 0 0.22 0.22 {}
@@ -324,8 +322,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
 model=nfet_01v8}
-C {lab_pin.sym} 870 270 0 1 {name=l85 sig_type=std_logic lab=sink_n}
-C {lab_pin.sym} 830 300 0 0 {name=l86 sig_type=std_logic lab=vsn_b}
+C {lab_pin.sym} 870 270 0 1 {name=l85 sig_type=std_logic lab=sink_nb}
+C {lab_pin.sym} 830 300 0 0 {name=l86 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 870 330 0 1 {name=l87 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 870 300 0 1 {name=l88 sig_type=std_logic lab=vssa}
 T {as Mkpb} 810 342 0 0 0.22 0.22 {}
@@ -398,6 +396,92 @@ C {lab_pin.sym} -20 200 0 0 {name=l102 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 20 230 0 1 {name=l103 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 20 200 0 1 {name=l104 sig_type=std_logic lab=vssa}
 T {as Mcnp} -40 242 0 0 0.22 0.22 {}
+T {slice B switches} 1300 -880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=Mswfp
+L=0.35
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 1420 -730 0 1 {name=l125 sig_type=std_logic lab=fold_pb}
+C {lab_pin.sym} 1380 -700 0 0 {name=l126 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} 1420 -670 0 1 {name=l127 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 1420 -700 0 1 {name=l128 sig_type=std_logic lab=vdda}
+T {8 uA at 10 mV drop, L 0.35 for leakage at ff 85 C} 1360 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -700 0 0 {name=Mswfn
+L=0.35
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 1720 -730 0 1 {name=l129 sig_type=std_logic lab=fold_nb}
+C {lab_pin.sym} 1680 -700 0 0 {name=l130 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} 1720 -670 0 1 {name=l131 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 1720 -700 0 1 {name=l132 sig_type=std_logic lab=vdda}
+T {as Mswfp} 1660 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -180 0 0 {name=Mswt
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 1420 -210 0 1 {name=l133 sig_type=std_logic lab=tail_b}
+C {lab_pin.sym} 1380 -180 0 0 {name=l134 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1420 -150 0 1 {name=l135 sig_type=std_logic lab=tail_bs}
+C {lab_pin.sym} 1420 -180 0 1 {name=l136 sig_type=std_logic lab=vssa}
+T {8 uA at 8 mV drop} 1360 -138 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=Mswkp
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 1420 270 0 1 {name=l137 sig_type=std_logic lab=sink_p}
+C {lab_pin.sym} 1380 300 0 0 {name=l138 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1420 330 0 1 {name=l139 sig_type=std_logic lab=sink_pb}
+C {lab_pin.sym} 1420 300 0 1 {name=l140 sig_type=std_logic lab=vssa}
+T {4 uA at 5 mV drop} 1360 342 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=Mswkn
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 1720 270 0 1 {name=l141 sig_type=std_logic lab=sink_n}
+C {lab_pin.sym} 1680 300 0 0 {name=l142 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1720 330 0 1 {name=l143 sig_type=std_logic lab=sink_nb}
+C {lab_pin.sym} 1720 300 0 1 {name=l144 sig_type=std_logic lab=vssa}
+T {as Mswkp} 1660 342 0 0 0.22 0.22 {}
 T {wire loads} -1500 560 0 0 0.4 0.4 {}
 C {capa.sym} -1500 660 0 0 {name=cw_fold_p
 m=1
@@ -469,3 +553,38 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} -1380 750 0 1 {name=l123 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -1380 810 0 1 {name=l124 sig_type=std_logic lab=vssa}
+C {capa.sym} -1260 780 0 0 {name=cw_tail_bs
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -1260 750 0 1 {name=l145 sig_type=std_logic lab=tail_bs}
+C {lab_pin.sym} -1260 810 0 1 {name=l146 sig_type=std_logic lab=vssa}
+C {capa.sym} -1140 780 0 0 {name=cw_sink_pb
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -1140 750 0 1 {name=l147 sig_type=std_logic lab=sink_pb}
+C {lab_pin.sym} -1140 810 0 1 {name=l148 sig_type=std_logic lab=vssa}
+C {capa.sym} -1020 780 0 0 {name=cw_sink_nb
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -1020 750 0 1 {name=l149 sig_type=std_logic lab=sink_nb}
+C {lab_pin.sym} -1020 810 0 1 {name=l150 sig_type=std_logic lab=vssa}
+C {capa.sym} -900 780 0 0 {name=cw_fold_pb
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -900 750 0 1 {name=l151 sig_type=std_logic lab=fold_pb}
+C {lab_pin.sym} -900 810 0 1 {name=l152 sig_type=std_logic lab=vssa}
+C {capa.sym} -780 780 0 0 {name=cw_fold_nb
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -780 750 0 1 {name=l153 sig_type=std_logic lab=fold_nb}
+C {lab_pin.sym} -780 810 0 1 {name=l154 sig_type=std_logic lab=vssa}

@@ -11,7 +11,7 @@ T {minimum, light load} -1160 -1245 0 0 0.2 0.2 {}
 T {L=0.35 for ff leakage} -1160 -1115 0 0 0.2 0.2 {}
 T {0.2 pF of switch gates} -1160 -1005 0 0 0.2 0.2 {}
 T {L=0.35 for ff leakage} -1160 -875 0 0 0.2 0.2 {}
-T {gates in bias and every gm} -1160 -765 0 0 0.2 0.2 {}
+T {switch gates in every gm} -1160 -765 0 0 0.2 0.2 {}
 T {Reference switch and clamp} -780 -1460 0 0 0.4 0.4 {}
 T {lvt, 60 mV drop at ss -40 C} -760 -1355 0 0 0.2 0.2 {}
 T {L=0.5 for ff leakage} -760 -1235 0 0 0.2 0.2 {}
@@ -112,25 +112,17 @@ N 270 -1410 290 -1410 {lab=vtn}
 N 270 -1380 290 -1380 {lab=vssa}
 N 270 -1350 290 -1350 {lab=vssa}
 N 450 -1380 430 -1380 {lab=pd}
-N 490 -1410 510 -1410 {lab=vtn_b}
+N 490 -1410 510 -1410 {lab=vsn}
 N 490 -1380 510 -1380 {lab=vssa}
 N 490 -1350 510 -1350 {lab=vssa}
 N 670 -1380 650 -1380 {lab=pd}
-N 710 -1410 730 -1410 {lab=vsn}
+N 710 -1410 730 -1410 {lab=vcn}
 N 710 -1380 730 -1380 {lab=vssa}
 N 710 -1350 730 -1350 {lab=vssa}
 N 230 -1240 210 -1240 {lab=pd}
-N 270 -1270 290 -1270 {lab=vsn_b}
+N 270 -1270 290 -1270 {lab=vcm}
 N 270 -1240 290 -1240 {lab=vssa}
 N 270 -1210 290 -1210 {lab=vssa}
-N 450 -1240 430 -1240 {lab=pd}
-N 490 -1270 510 -1270 {lab=vcn}
-N 490 -1240 510 -1240 {lab=vssa}
-N 490 -1210 510 -1210 {lab=vssa}
-N 670 -1240 650 -1240 {lab=pd}
-N 710 -1270 730 -1270 {lab=vcm}
-N 710 -1240 730 -1240 {lab=vssa}
-N 710 -1210 730 -1210 {lab=vssa}
 N 230 -1010 210 -1010 {lab=pd_n}
 N 270 -1040 290 -1040 {lab=vdda}
 N 270 -1010 290 -1010 {lab=vdda}
@@ -139,10 +131,6 @@ N 450 -1010 430 -1010 {lab=pd_n}
 N 490 -1040 510 -1040 {lab=vdda}
 N 490 -1010 510 -1010 {lab=vdda}
 N 490 -980 510 -980 {lab=vsp}
-N 670 -1010 650 -1010 {lab=pd_n}
-N 710 -1040 730 -1040 {lab=vdda}
-N 710 -1010 730 -1010 {lab=vdda}
-N 710 -980 730 -980 {lab=vsp_b}
 N 230 -780 210 -780 {lab=pd}
 N 270 -810 290 -810 {lab=nap}
 N 270 -780 290 -780 {lab=vssa}
@@ -251,19 +239,16 @@ C {devices/iopin.sym} -1400 -1240 0 0 {name=p5 lab=irefin}
 C {devices/iopin.sym} -1400 -1200 0 0 {name=p6 lab=iref}
 C {devices/iopin.sym} -1400 -1160 0 0 {name=p7 lab=vcm}
 C {devices/iopin.sym} -1400 -1120 0 0 {name=p8 lab=vtn}
-C {devices/iopin.sym} -1400 -1080 0 0 {name=p9 lab=vtn_b}
-C {devices/iopin.sym} -1400 -1040 0 0 {name=p10 lab=vsn}
-C {devices/iopin.sym} -1400 -1000 0 0 {name=p11 lab=vsn_b}
-C {devices/iopin.sym} -1400 -960 0 0 {name=p12 lab=vcn}
-C {devices/iopin.sym} -1400 -920 0 0 {name=p13 lab=vcp}
-C {devices/iopin.sym} -1400 -880 0 0 {name=p14 lab=vsp}
-C {devices/iopin.sym} -1400 -840 0 0 {name=p15 lab=vsp_b}
-C {devices/iopin.sym} -1400 -800 0 0 {name=p16 lab=nap}
-C {devices/iopin.sym} -1400 -760 0 0 {name=p17 lab=nan}
-C {devices/iopin.sym} -1400 -720 0 0 {name=p18 lab=nbp}
-C {devices/iopin.sym} -1400 -680 0 0 {name=p19 lab=nbn}
-C {devices/iopin.sym} -1400 -640 0 0 {name=p20 lab=vdda}
-C {devices/iopin.sym} -1400 -600 0 0 {name=p21 lab=vssa}
+C {devices/iopin.sym} -1400 -1080 0 0 {name=p9 lab=vsn}
+C {devices/iopin.sym} -1400 -1040 0 0 {name=p10 lab=vcn}
+C {devices/iopin.sym} -1400 -1000 0 0 {name=p11 lab=vcp}
+C {devices/iopin.sym} -1400 -960 0 0 {name=p12 lab=vsp}
+C {devices/iopin.sym} -1400 -920 0 0 {name=p13 lab=nap}
+C {devices/iopin.sym} -1400 -880 0 0 {name=p14 lab=nan}
+C {devices/iopin.sym} -1400 -840 0 0 {name=p15 lab=nbp}
+C {devices/iopin.sym} -1400 -800 0 0 {name=p16 lab=nbn}
+C {devices/iopin.sym} -1400 -760 0 0 {name=p17 lab=vdda}
+C {devices/iopin.sym} -1400 -720 0 0 {name=p18 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -1400 0 0 {name=Mpd_up
 W=0.84
 L=0.35
@@ -561,7 +546,7 @@ C {devices/lab_pin.sym} 210 -1380 0 0 {name=l64 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 290 -1410 0 1 {name=l65 sig_type=std_logic lab=vtn}
 C {devices/lab_pin.sym} 290 -1380 0 1 {name=l66 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 290 -1350 0 1 {name=l67 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 470 -1380 0 0 {name=Mclamp_vtn_b
+C {sky130_fd_pr/nfet_01v8.sym} 470 -1380 0 0 {name=Mclamp_vsn
 W=0.42
 L=0.15
 nf=1
@@ -575,11 +560,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 430 -1380 0 0 {name=l68 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 510 -1410 0 1 {name=l69 sig_type=std_logic lab=vtn_b}
-C {devices/lab_pin.sym} 510 -1380 0 1 {name=l70 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 510 -1350 0 1 {name=l71 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 690 -1380 0 0 {name=Mclamp_vsn
+C {devices/lab_pin.sym} 430 -1380 0 0 {name=l72 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 510 -1410 0 1 {name=l73 sig_type=std_logic lab=vsn}
+C {devices/lab_pin.sym} 510 -1380 0 1 {name=l74 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 510 -1350 0 1 {name=l75 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 690 -1380 0 0 {name=Mclamp_vcn
 W=0.42
 L=0.15
 nf=1
@@ -593,11 +578,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 650 -1380 0 0 {name=l72 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 730 -1410 0 1 {name=l73 sig_type=std_logic lab=vsn}
-C {devices/lab_pin.sym} 730 -1380 0 1 {name=l74 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 730 -1350 0 1 {name=l75 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -1240 0 0 {name=Mclamp_vsn_b
+C {devices/lab_pin.sym} 650 -1380 0 0 {name=l80 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 730 -1410 0 1 {name=l81 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 730 -1380 0 1 {name=l82 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 730 -1350 0 1 {name=l83 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -1240 0 0 {name=Mclamp_vcm
 W=0.42
 L=0.15
 nf=1
@@ -611,46 +596,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 210 -1240 0 0 {name=l76 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 290 -1270 0 1 {name=l77 sig_type=std_logic lab=vsn_b}
-C {devices/lab_pin.sym} 290 -1240 0 1 {name=l78 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 290 -1210 0 1 {name=l79 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 470 -1240 0 0 {name=Mclamp_vcn
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 430 -1240 0 0 {name=l80 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 510 -1270 0 1 {name=l81 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 510 -1240 0 1 {name=l82 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 510 -1210 0 1 {name=l83 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 690 -1240 0 0 {name=Mclamp_vcm
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 650 -1240 0 0 {name=l84 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 730 -1270 0 1 {name=l85 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 730 -1240 0 1 {name=l86 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 730 -1210 0 1 {name=l87 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 210 -1240 0 0 {name=l84 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 290 -1270 0 1 {name=l85 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 290 -1240 0 1 {name=l86 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 290 -1210 0 1 {name=l87 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -1010 0 0 {name=Mclamp_vcp
 W=0.42
 L=0.5
@@ -687,24 +636,6 @@ C {devices/lab_pin.sym} 430 -1010 0 0 {name=l92 sig_type=std_logic lab=pd_n}
 C {devices/lab_pin.sym} 510 -1040 0 1 {name=l93 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 510 -1010 0 1 {name=l94 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 510 -980 0 1 {name=l95 sig_type=std_logic lab=vsp}
-C {sky130_fd_pr/pfet_01v8.sym} 690 -1010 0 0 {name=Mclamp_vsp_b
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 650 -1010 0 0 {name=l96 sig_type=std_logic lab=pd_n}
-C {devices/lab_pin.sym} 730 -1040 0 1 {name=l97 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 730 -1010 0 1 {name=l98 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 730 -980 0 1 {name=l99 sig_type=std_logic lab=vsp_b}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -780 0 0 {name=Mclamp_nap
 W=0.42
 L=0.15

@@ -31,39 +31,30 @@ T {vcm} 115 -116 0 1 0.2 0.2 {}
 B 5 137.5 -92.5 142.5 -87.5 {name=vtn dir=inout}
 L 4 120 -90 140 -90 {}
 T {vtn} 115 -96 0 1 0.2 0.2 {}
-B 5 137.5 -72.5 142.5 -67.5 {name=vtn_b dir=inout}
+B 5 137.5 -72.5 142.5 -67.5 {name=vsn dir=inout}
 L 4 120 -70 140 -70 {}
-T {vtn_b} 115 -76 0 1 0.2 0.2 {}
-B 5 137.5 -52.5 142.5 -47.5 {name=vsn dir=inout}
+T {vsn} 115 -76 0 1 0.2 0.2 {}
+B 5 137.5 -52.5 142.5 -47.5 {name=vcn dir=inout}
 L 4 120 -50 140 -50 {}
-T {vsn} 115 -56 0 1 0.2 0.2 {}
-B 5 137.5 -32.5 142.5 -27.5 {name=vsn_b dir=inout}
+T {vcn} 115 -56 0 1 0.2 0.2 {}
+B 5 137.5 -32.5 142.5 -27.5 {name=vcp dir=inout}
 L 4 120 -30 140 -30 {}
-T {vsn_b} 115 -36 0 1 0.2 0.2 {}
-B 5 137.5 -12.5 142.5 -7.5 {name=vcn dir=inout}
+T {vcp} 115 -36 0 1 0.2 0.2 {}
+B 5 137.5 -12.5 142.5 -7.5 {name=vsp dir=inout}
 L 4 120 -10 140 -10 {}
-T {vcn} 115 -16 0 1 0.2 0.2 {}
-B 5 137.5 7.5 142.5 12.5 {name=vcp dir=inout}
+T {vsp} 115 -16 0 1 0.2 0.2 {}
+B 5 137.5 7.5 142.5 12.5 {name=nap dir=inout}
 L 4 120 10 140 10 {}
-T {vcp} 115 4 0 1 0.2 0.2 {}
-B 5 137.5 27.5 142.5 32.5 {name=vsp dir=inout}
+T {nap} 115 4 0 1 0.2 0.2 {}
+B 5 137.5 27.5 142.5 32.5 {name=nan dir=inout}
 L 4 120 30 140 30 {}
-T {vsp} 115 24 0 1 0.2 0.2 {}
-B 5 137.5 47.5 142.5 52.5 {name=vsp_b dir=inout}
+T {nan} 115 24 0 1 0.2 0.2 {}
+B 5 137.5 47.5 142.5 52.5 {name=nbp dir=inout}
 L 4 120 50 140 50 {}
-T {vsp_b} 115 44 0 1 0.2 0.2 {}
-B 5 137.5 67.5 142.5 72.5 {name=nap dir=inout}
+T {nbp} 115 44 0 1 0.2 0.2 {}
+B 5 137.5 67.5 142.5 72.5 {name=nbn dir=inout}
 L 4 120 70 140 70 {}
-T {nap} 115 64 0 1 0.2 0.2 {}
-B 5 137.5 87.5 142.5 92.5 {name=nan dir=inout}
-L 4 120 90 140 90 {}
-T {nan} 115 84 0 1 0.2 0.2 {}
-B 5 137.5 107.5 142.5 112.5 {name=nbp dir=inout}
-L 4 120 110 140 110 {}
-T {nbp} 115 104 0 1 0.2 0.2 {}
-B 5 137.5 127.5 142.5 132.5 {name=nbn dir=inout}
-L 4 120 130 140 130 {}
-T {nbn} 115 124 0 1 0.2 0.2 {}
+T {nbn} 115 64 0 1 0.2 0.2 {}
 B 5 -142.5 47.5 -137.5 52.5 {name=vdda dir=inout}
 L 4 -140 50 -120 50 {}
 T {vdda} -115 44 0 0 0.2 0.2 {}
@@ -71,8 +62,8 @@ B 5 -142.5 67.5 -137.5 72.5 {name=vssa dir=inout}
 L 4 -140 70 -120 70 {}
 T {vssa} -115 64 0 0 0.2 0.2 {}
 L 4 -120 -130 120 -130 {}
-L 4 120 -130 120 150 {}
-L 4 120 150 -120 150 {}
-L 4 -120 150 -120 -130 {}
+L 4 120 -130 120 90 {}
+L 4 120 90 -120 90 {}
+L 4 -120 90 -120 -130 {}
 T {@symname} -30 -160 0 0 0.3 0.3 {}
-T {@name} -30 160 0 0 0.2 0.2 {}
+T {@name} -30 100 0 0 0.2 0.2 {}

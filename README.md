@@ -23,7 +23,9 @@ node A onto node B, the output. With gm1 = gm3 = gm4 = gm and gmq = 1.414 gm,
 Every transconductor is a folded cascode with an nfet_01v8_lvt input pair in two
 slices. Slice B copies every current path of slice A at the same density and is
 switched in for the 2 MHz range, so gm doubles at constant overdrive, and noise per
-unit gm, linearity and headroom stay the same in both ranges. The common-mode
+unit gm, linearity and headroom stay the same in both ranges. Slice B's gates stay
+on the slice-A bias lines, and small series switches in its tail, sink and source
+paths turn it on and off, so no bias line is switched when the range changes. The common-mode
 feedback senses each output with a differential-difference pair, so it puts no
 load on the integrator nodes.
 
@@ -68,9 +70,9 @@ are listed in `signoff/pending`.
 Power-down is entered without a clock: pd_req or rst_n turns the section off at
 once, even when the clock stops in the same cycle. Release is synchronous. After
 pd_req falls and passes a two-flop synchroniser, the section's nodes are
-precharged to vcm for 8 cycles (500 ns), and ready rises 40 cycles after release.
-A range change reloads the settle counter with 16 cycles, and a load never shortens
-the time left.
+precharged to vcm for 8 cycles (500 ns), and ready rises 48 cycles (3 us) after release.
+A range change reloads the settle counter with 32 cycles (2 us), and a load never
+shortens the time left. Both counts are set from the range and system benches.
 
 ## Files
 

@@ -37,3 +37,64 @@ transconductors, and the error is 1.3 %.
 xschem reported "ota IS MISSING" when gm.sch was netlisted from the project root,
 because the cell symbols are found relative to the working folder. The Makefile
 netlists from inside xschem/.
+
+## Output common mode 75 mV off when ready rises after a range change
+With the range bench at tt, ready rose 1 us after a change from 1 MHz to 2 MHz
+with the output common mode 74.6 mV away from its final value. Slice B's gates
+were switched onto the live bias lines, so their uncharged gate capacitance
+pulled vsn from 0.82 V to 0.54 V and vtn from 0.66 V to 0.51 V. The lines then
+recovered through their 4 uA diodes in about 2 us, and node A's common mode rose
+to 1.65 V on the way. Slice B now keeps its gates on the slice-A lines at all
+times and is switched by small series switches in its tail, sink and source
+paths, so no bias line is ever switched.
+
+## Precharge replica too weak
+With 8 units in the vcm replica of the wake cell, nodes A and B were 44 to 78 mV
+short of vcm when pre fell at tt, because 20 pF of node capacitance charged
+through about 9 kOhm. The replica has 32 units now, with an output impedance of
+about 2.3 kOhm.
+
+## PMOS pass gates off at mid-rail
+pfet_01v8 pass gates measured 340 kOhm um at vcm at tt and 3.6 MOhm um at ss,
+-40 C, since their threshold is about 1 V. The precharge gates use
+pfet_01v8_lvt, at 12 to 16 kOhm um at every corner.
+
+## Bias lines slow to leave the rails
+The bias lines took about 0.9 us to slew from their clamped rails, and vcm dipped
+when pre ended. During pre, about 40 uA is now pushed into iref so that the whole
+mirror tree slews about five times faster.
+
+## Reference boost held too long
+A boost that lasted the whole of pre left the tree relaxing after pre, and the
+excess current drove the high-impedance vcm line up to 1.17 V. The boost now ends
+when vtn passes about 0.49 V.
+
+## Boost trip point too high
+A 0.42/2 pull-up against a 0.42/0.5 sense device tripped only at vtn = 0.86 V.
+An L = 8 pull-up and an lvt 4/0.5 sense device trip at about 0.49 V.
+
+## Leakage through short lvt switches
+The lvt iref switch at L = 0.15 leaked 3.8 nA from irefin in power-down at ff,
+85 C, and lvt NMOS pass gates at L = 0.15 leaked 0.85 nA a node while running.
+Both are L = 0.5 now, 0.075 nA for the iref switch.
+
+## Isolation cells mapped as plain gates
+ABC mapped part of the sequencer onto the kit's lpflow isolation buffers. The
+Yosys script keeps the lpflow and probe cells out of dfflibmap and abc, as the
+stock OpenROAD platform does.
+
+## One power-down gate a flop
+dfflibmap added a reset inverter to every flop and abc kept 14 separate copies of
+the power-down gate. An opt -purge between dfflibmap and abc merges them, and the
+sequencer went from 65 to 52 cells.
+
+## Unknowns counted that were not there
+The testbench counted 958 unknown outputs on a clean design, because $isunknown of
+a concatenation returns 1 in Icarus 13 even when every bit is known. The bench
+tests an XOR reduction against 1'bx instead.
+
+## Wrong logic at ff with a coarse time step
+The sequencer's transistor netlist, alone at ff, 85 C with a 2 ns largest step,
+skipped counter states, and pre lasted 6 or 7 cycles. A 0.05 ns step gave correct
+logic. The sequencer deck runs with trtol=1, which agrees with the fine step within
+about 0.02 ns.

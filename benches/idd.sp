@@ -34,7 +34,7 @@ crdy ready 0 10f
 * The IP's own supply pins, averaged over 1 us once ready has risen
 .control
 set num_threads=1
-tran 1n 5u 0 5n
+tran 1n 6.5u 0 5n
 meas tran ready_t when v(ready)=0.9 rise=1
 let t_end = ready_t + 1u
 meas tran ia avg i(vdda) from=$&ready_t to=$&t_end

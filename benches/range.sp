@@ -6,7 +6,7 @@ range: wake-up in the 2 MHz range and a range change each way
 .include bench_iref.spice
 
 * Parameters
-.param twake=1u tdown=5u tup=8.5u
+.param twake=1u tdown=6.5u tup=10u
 
 * Supplies
 vdda vdda 0 {vdd}
@@ -40,7 +40,7 @@ crdy ready 0 10f
 * the moment ready rises, against their values just before the next event.
 .control
 set num_threads=1
-tran 1n 12u 0 5n
+tran 1n 13.5u 0 5n
 let ocm = (v(outp) + v(outn))/2
 let od = v(outp) - v(outn)
 meas tran rdy_wake when v(ready)=0.9 rise=1
@@ -54,26 +54,26 @@ meas tran cm_up find ocm at=$&rdy_up
 meas tran od_wake find od at=$&rdy_wake
 meas tran od_down find od at=$&rdy_down
 meas tran od_up find od at=$&rdy_up
-meas tran cm_end_2m avg ocm from=4.8u to=4.99u
-meas tran cm_end_1m avg ocm from=8.3u to=8.49u
-meas tran cm_end_2m_b avg ocm from=11.8u to=12u
-meas tran od_end_2m avg od from=4.8u to=4.99u
-meas tran od_end_1m avg od from=8.3u to=8.49u
-meas tran od_end_2m_b avg od from=11.8u to=12u
+meas tran cm_end_2m avg ocm from=6.3u to=6.49u
+meas tran cm_end_1m avg ocm from=9.8u to=9.99u
+meas tran cm_end_2m_b avg ocm from=13.3u to=13.5u
+meas tran od_end_2m avg od from=6.3u to=6.49u
+meas tran od_end_1m avg od from=9.8u to=9.99u
+meas tran od_end_2m_b avg od from=13.3u to=13.5u
 let err_wake = abs(ocm - cm_end_2m)
 let err_down = abs(ocm - cm_end_1m)
 let err_up = abs(ocm - cm_end_2m_b)
-meas tran settled_wake when err_wake=0.01 fall=last from=1u to=4.99u
-meas tran settled_down when err_down=0.01 fall=last from=5u to=8.49u
-meas tran settled_up when err_up=0.01 fall=last from=8.5u to=12u
+meas tran settled_wake when err_wake=0.01 fall=last from=1u to=6.49u
+meas tran settled_down when err_down=0.01 fall=last from=6.5u to=9.99u
+meas tran settled_up when err_up=0.01 fall=last from=10u to=13.5u
 let wake_2m_us = (settled_wake - 1u)/1u
-let settle_down_us = (settled_down - 5u)/1u
-let settle_up_us = (settled_up - 8.5u)/1u
+let settle_down_us = (settled_down - 6.5u)/1u
+let settle_up_us = (settled_up - 10u)/1u
 let ready_2m_us = (rdy_wake - 1u)/1u
-let ready_down_us = (rdy_down - 5u)/1u
-let ready_up_us = (rdy_up - 8.5u)/1u
-let ready_low_down_cycles = (low_down - 5u)/62.5n
-let ready_low_up_cycles = (low_up - 8.5u)/62.5n
+let ready_down_us = (rdy_down - 6.5u)/1u
+let ready_up_us = (rdy_up - 10u)/1u
+let ready_low_down_cycles = (low_down - 6.5u)/62.5n
+let ready_low_up_cycles = (low_up - 10u)/62.5n
 let ready_low_cycles = max(ready_low_down_cycles, ready_low_up_cycles)
 let err_wake_mv = 1000*max(abs(cm_wake - cm_end_2m), abs(od_wake - od_end_2m))
 let err_down_mv = 1000*max(abs(cm_down - cm_end_1m), abs(od_down - od_end_1m))

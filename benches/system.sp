@@ -48,7 +48,7 @@ bos os 0 v = v(od)*sin(2*pi*ftone*time)
 * The tone is analysed over two periods from the moment ready rises.
 .control
 set num_threads=1
-tran 1n 12.5u 0 5n
+tran 1n 14u 0 5n
 let ocm = (v(outp) + v(outn))/2
 meas tran ready_t when v(ready)=0.9 rise=1
 let t_end = ready_t + 8u

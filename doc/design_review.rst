@@ -62,8 +62,8 @@ through with the first transistor-level section.
        just after wake-up reloaded a shorter count.
      - Early ready
      - One settle counter whose loads only lengthen the time left. Its counts
-       come from the range bench: 48 cycles at wake-up (3 us against a 2.47 us
-       wake-up in the 2 MHz range at ss, -40 C) and 32 at a range change (2 us
+       come from the system and range benches: 64 cycles at wake-up (4 us against
+       3.1 us in the 1 MHz range at ss, -40 C) and 32 at a range change (2 us
        against 1.59 us at ff, 85 C).
      - Benches system and range (output error when ready rises), sequencer
        testbench

@@ -1,7 +1,7 @@
 // snogmc sequencer
 
 module snogmc_seq #(
-    parameter int WAKE_CYCLES  = 48,
+    parameter int WAKE_CYCLES  = 64,
     parameter int RANGE_CYCLES = 32,
     parameter int PRE_CYCLES   = 8
 ) (

@@ -5,7 +5,7 @@
 module snogmc_seq_tb;
 
     // Sequencer rules
-    localparam int WAKE_CYCLES  = 48;
+    localparam int WAKE_CYCLES  = 64;
     localparam int RANGE_CYCLES = 32;
     localparam int PRE_CYCLES   = 8;
 

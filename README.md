@@ -70,7 +70,7 @@ are listed in `signoff/pending`.
 Power-down is entered without a clock: pd_req or rst_n turns the section off at
 once, even when the clock stops in the same cycle. Release is synchronous. After
 pd_req falls and passes a two-flop synchroniser, the section's nodes are
-precharged to vcm for 8 cycles (500 ns), and ready rises 48 cycles (3 us) after release.
+precharged to vcm for 8 cycles (500 ns), and ready rises 64 cycles (4 us) after release.
 A range change reloads the settle counter with 32 cycles (2 us), and a load never
 shortens the time left. Both counts are set from the range and system benches.
 

@@ -98,3 +98,21 @@ The sequencer's transistor netlist, alone at ff, 85 C with a 2 ns largest step,
 skipped counter states, and pre lasted 6 or 7 cycles. A 0.05 ns step gave correct
 logic. The sequencer deck runs with trtol=1, which agrees with the fine step within
 about 0.02 ns.
+
+## Offset stretch row missed
+The offset bench first gave an output offset sigma of 7.27 mV over its 30 fixed
+seeds at tt, and 12.2 mV after slice B moved to series switches, although the
+1 MHz range is electrically the same in both designs. Forty further seeds (31 to
+70, plain ngspice on the sign-off decks) gave 12.2 mV for the first design and
+11.4 mV for the second, so the first figure was a low draw of its 30 seeds and
+not a property of the design. In the 2 MHz range, where both slices average, the
+same 30 seeds give 7.8 mV. The 1 MHz figure is above the 8 mV stretch row. The
+largest contributors by hand estimate are the pfet_01v8_lvt steered sources,
+whose mismatch coefficient is about twice that of pfet_01v8. No fix is made yet.
+
+## ready close to an unsettled output at ss, -40 C
+With a wake-up count of 48 cycles, the system bench at ss, -40 C, 1.62 V in the
+1 MHz range raised ready 3.13 us after release, when the output common mode was
+still 9.6 mV from its final value, and settled to 10 mV only at 3.11 us. The slice-B
+gates now load vtn, vsn and vsp in both ranges, which slows the lines after the
+clamps release. The wake-up count is 64 cycles (4 us) now.

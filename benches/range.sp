@@ -60,12 +60,14 @@ meas tran cm_end_2m_b avg ocm from=13.3u to=13.5u
 meas tran od_end_2m avg od from=6.3u to=6.49u
 meas tran od_end_1m avg od from=9.8u to=9.99u
 meas tran od_end_2m_b avg od from=13.3u to=13.5u
-let err_wake = abs(ocm - cm_end_2m)
-let err_down = abs(ocm - cm_end_1m)
-let err_up = abs(ocm - cm_end_2m_b)
-meas tran settled_wake when err_wake=0.01 fall=last from=1u to=6.49u
-meas tran settled_down when err_down=0.01 fall=last from=6.5u to=9.99u
-meas tran settled_up when err_up=0.01 fall=last from=10u to=13.5u
+* Each error is held high up to its event, so a step that never leaves the
+* 10 mV band reads as settled at once.
+let err_wake = abs(ocm - cm_end_2m) + (time lt 1u)
+let err_down = abs(ocm - cm_end_1m) + (time lt 6.5u)
+let err_up = abs(ocm - cm_end_2m_b) + (time lt 10u)
+meas tran settled_wake when err_wake=0.01 fall=last from=0.9u to=6.49u
+meas tran settled_down when err_down=0.01 fall=last from=6.4u to=9.99u
+meas tran settled_up when err_up=0.01 fall=last from=9.9u to=13.5u
 let wake_2m_us = (settled_wake - 1u)/1u
 let settle_down_us = (settled_down - 6.5u)/1u
 let settle_up_us = (settled_up - 10u)/1u

@@ -4,8 +4,6 @@ wake: power-down and precharge of the wake cell on a stand-in bias
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench_iref.spice
 
-* Parameters
-
 * Stand-in bias cell
 * Diodes and mirrors of kit devices load every line that the wake cell clamps, at 4 uA a line.
 .subckt standin_bias iref vcm vtn vsn vcn vcp vsp vdda vssa

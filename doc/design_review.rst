@@ -62,9 +62,8 @@ through with the first transistor-level section.
        just after wake-up reloaded a shorter count.
      - Early ready
      - One settle counter whose loads only lengthen the time left. Its counts
-       come from the system and range benches: 64 cycles at wake-up (4 us against
-       3.1 us in the 1 MHz range at ss, -40 C) and 32 at a range change (2 us
-       against 1.59 us at ff, 85 C).
+       are checked by the system and range benches at every corner: 40 cycles at
+       wake-up (2.5 us) and 16 at a range change (1 us).
      - Benches system and range (output error when ready rises), sequencer
        testbench
    * - R7

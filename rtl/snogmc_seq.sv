@@ -1,8 +1,8 @@
 // snogmc sequencer
 
 module snogmc_seq #(
-    parameter int WAKE_CYCLES  = 64,
-    parameter int RANGE_CYCLES = 32,
+    parameter int WAKE_CYCLES  = 40,
+    parameter int RANGE_CYCLES = 16,
     parameter int PRE_CYCLES   = 8
 ) (
     input  logic clk,

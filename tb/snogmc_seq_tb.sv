@@ -5,8 +5,8 @@
 module snogmc_seq_tb;
 
     // Sequencer rules
-    localparam int WAKE_CYCLES  = 64;
-    localparam int RANGE_CYCLES = 32;
+    localparam int WAKE_CYCLES  = 40;
+    localparam int RANGE_CYCLES = 16;
     localparam int PRE_CYCLES   = 8;
 
     // The release of pd_req passes two synchroniser flops, so pd falls on the

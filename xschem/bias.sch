@@ -13,7 +13,7 @@ C {opin.sym} -1600 -500 0 0 {name=p6 lab=vcp}
 C {opin.sym} -1600 -460 0 0 {name=p7 lab=vsp}
 C {iopin.sym} -1600 -420 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -1600 -380 0 0 {name=p9 lab=vssa}
-T {bias, every reference branch at 4 uA} -1300 -950 0 0 0.5 0.5 {}
+T {bias, every reference branch at 4 uA, vsn at 16 uA} -1300 -950 0 0 0.5 0.5 {}
 T {input diode and pull mirrors} -1300 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 200 0 0 {name=Mi
 L=4
@@ -166,8 +166,8 @@ C {lab_pin.sym} 20 -300 0 1 {name=l49 sig_type=std_logic lab=vdda}
 T {as Mspc} -40 -258 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -500 0 0 {name=Mqsn
 L=2
-W=10
-nf=1 mult=1
+W=40
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -180,11 +180,11 @@ C {lab_pin.sym} 420 -530 0 1 {name=l50 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -500 0 0 {name=l51 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 420 -470 0 1 {name=l52 sig_type=std_logic lab=xsn}
 C {lab_pin.sym} 420 -500 0 1 {name=l53 sig_type=std_logic lab=vdda}
-T {as Msp} 360 -458 0 0 0.22 0.22 {}
+T {16 uA, four times Msp, so vsn settles fast under 10 pF of sink gates} 360 -458 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=Mqsnc
 L=1
-W=8
-nf=1 mult=1
+W=32
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -197,7 +197,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l54 sig_type=std_logic lab=xsn}
 C {lab_pin.sym} 380 -300 0 0 {name=l55 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 420 -270 0 1 {name=l56 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 420 -300 0 1 {name=l57 sig_type=std_logic lab=vdda}
-T {as Mspc} 360 -258 0 0 0.22 0.22 {}
+T {as Mspc, four times wider} 360 -258 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=Mqcn
 L=2
 W=10
@@ -268,8 +268,8 @@ C {lab_pin.sym} 20 200 0 1 {name=l73 sig_type=std_logic lab=vssa}
 T {tail replica} -40 242 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Msnc
 L=1
-W=4
-nf=1 mult=1
+W=16
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -282,11 +282,11 @@ C {lab_pin.sym} 420 -30 0 1 {name=l74 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 380 0 0 0 {name=l75 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 420 30 0 1 {name=l76 sig_type=std_logic lab=ysn}
 C {lab_pin.sym} 420 0 0 1 {name=l77 sig_type=std_logic lab=vssa}
-T {puts the sink replica at the sink VDS} 360 42 0 0 0.22 0.22 {}
+T {puts the sink replica at the sink VDS, 16 uA} 360 42 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Msn
 L=16
-W=6
-nf=1 mult=1
+W=24
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -299,7 +299,7 @@ C {lab_pin.sym} 420 170 0 1 {name=l78 sig_type=std_logic lab=ysn}
 C {lab_pin.sym} 380 200 0 0 {name=l79 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 420 230 0 1 {name=l80 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 420 200 0 1 {name=l81 sig_type=std_logic lab=vssa}
-T {sink replica} 360 242 0 0 0.22 0.22 {}
+T {four sink replicas wide, 16 uA} 360 242 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mcn
 L=1
 W=4

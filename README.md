@@ -70,8 +70,8 @@ are listed in `signoff/pending`.
 Power-down is entered without a clock: pd_req or rst_n turns the section off at
 once, even when the clock stops in the same cycle. Release is synchronous. After
 pd_req falls and passes a two-flop synchroniser, the section's nodes are
-precharged to vcm for 8 cycles (500 ns), and ready rises 64 cycles (4 us) after release.
-A range change reloads the settle counter with 32 cycles (2 us), and a load never
+precharged to vcm for 8 cycles (500 ns), and ready rises 40 cycles (2.5 us) after release.
+A range change reloads the settle counter with 16 cycles (1 us), and a load never
 shortens the time left. Both counts are set from the range and system benches.
 
 ## Files

@@ -116,3 +116,15 @@ With a wake-up count of 48 cycles, the system bench at ss, -40 C, 1.62 V in the
 still 9.6 mV from its final value, and settled to 10 mV only at 3.11 us. The slice-B
 gates now load vtn, vsn and vsp in both ranges, which slows the lines after the
 clamps release. The wake-up count is 64 cycles (4 us) now.
+
+## Wake-up slowed to 2.9 us by the sink bias line
+Once slice B's gates stayed on the slice-A lines, the system bench woke in 2.93 us
+at tt and 3.13 us at ss, -40 C, against 1.84 us before. The vsn line carries
+about 10 pF of sink gates (96 um^2 each, both slices of every transconductor) and
+was charged by one 4 uA reference branch, with a time constant of about 0.4 us
+after the precharge boost ended. The vsn reference branch runs at 16 uA now, four
+fingers of the sink geometry, so the mirror ratio keeps the sinks' narrow-width
+behaviour. Wake-up is 1.39 us at tt and 1.49 us at ss, -40 C, for 12 uA more
+supply current.
+With the faster vsn line the counts went back to 40 cycles at wake-up and 16 at a
+range change, which the system and range benches check at every corner.

@@ -1,4 +1,4 @@
-snogmc sequencer gate netlist on kit cell transistors
+seq_spice: sequencer gate netlist on kit cell transistors
 
 * Include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -31,25 +31,37 @@ load on the integrator nodes.
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) on the schematic, each from
-`signoff sim signoff/snogmc.toml BENCH --corner tt` on the committed sources.
-Nothing is drawn or extracted yet.
+Figures on the schematic from one `signoff run signoff/snogmc.toml` in a clean clone
+of the commit "Speed the sink bias line, return to the planned settle counts, add
+cascode and vcm rows", at the three corners of the specification: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
+1.98 V, 85 C, low resistors and capacitors). Nothing is drawn or extracted yet.
+A dash marks a row that the specification sets at one corner only.
 
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| function_tt, in-band tone gain after wake-up | -1 to 1 dB | -0.025 dB | system |
-| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 1.017 MHz | ac |
-| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 2.016 MHz | ac |
-| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.2 dBc | hd3 |
-| noise, 10 kHz to fc, 1 MHz range (estimate from .noise) | at most 250 uVrms | 171 uVrms | noise |
-| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 1.84 us | system |
-| cmfb_pm, worst node and range | at least 50 deg | 73.5 deg | cmfb |
-| idd, 2 MHz range | at most 300 uA | 195 uA | idd |
-| ipd, at ff, 85 C, 1.98 V | at most 1 uA | 0.047 uA | ipd |
-| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 7.27 mV | offset |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function, in-band tone gain after wake-up | -1 to 1 dB | -0.027 | -0.063 | -0.013 | system |
+| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 1.016 | 0.935 | 1.110 | ac |
+| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 2.027 | 1.865 | 2.212 | ac |
+| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.2 | -36.2 | -48.3 | hd3 |
+| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 171 | 140 | 202 | noise |
+| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 1.39 | 1.49 | 1.50 | system |
+| cmfb_pm, worst node and range | at least 50 deg | 74.2 | 78.0 | 71.2 | cmfb |
+| idd, 2 MHz range | at most 300 uA | 208 | - | - | idd |
+| ipd, clock stopped | at most 1 uA | - | - | 0.042 | ipd |
+| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 12.2 (missed) | - | - | offset |
+| wake_2m, wake-up in the 2 MHz range | at most 5 us | 1.07 | 1.08 | 1.25 | range |
+| range_ready, output error when ready rises | at most 10 mV | 1.70 | 1.74 | 1.51 | range |
+| range_ready_low, cycles until ready falls | at most 4 | 3.01 | 3.02 | 3.01 | range |
+| cascode_current, least over the hd3 tone | at least 1 uA | 4.54 | 2.32 | 6.57 | ota |
+| vcm | 0.85 to 1.05 V | 0.969 | 0.916 | 0.999 | bias |
+| seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | seq_bench |
 
-The rows that are not met yet, and the parts of the design that are not built yet,
-are listed in `signoff/pending`.
+The offset stretch row is missed in the 1 MHz range, where slice A alone sets the
+offset. The same samples give 7.8 mV in the 2 MHz range (plain ngspice on the
+sign-off decks). The model row and the sequencer's flow rows have no bench yet.
+Every row that is not met, and every part of the design not built yet, is listed
+in `signoff/pending`.
 
 ## Pins
 

@@ -97,7 +97,8 @@ through with the first transistor-level section.
      - No transistor run changed the range or woke the section in the 2 MHz
        range, so the 16-cycle count behind ready after a range change was set by
        no simulation. Switching slice B's gates onto the live bias lines moved the
-       output common mode by 75 mV when ready rose.
+       output common mode by 75 mV when ready rose (range bench at tt, schematic,
+       before the fix).
      - Wrong ready after a range change
      - Slice B is switched in its current paths with its gates held on the slice-A
        lines. A range bench wakes the section in the 2 MHz range and changes the

@@ -58,8 +58,8 @@ A dash marks a row that the specification sets at one corner only.
 | seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | seq_bench |
 
 The offset stretch row is missed in the 1 MHz range, where slice A alone sets the
-offset. The same samples give 7.8 mV in the 2 MHz range (plain ngspice on the
-sign-off decks). The model row and the sequencer's flow rows have no bench yet.
+offset. The same 30 samples in the 2 MHz range gave 7.8 mV in a plain ngspice run
+of the sign-off decks, made before the vsn reference branch was widened. The model row and the sequencer's flow rows have no bench yet.
 Every row that is not met, and every part of the design not built yet, is listed
 in `signoff/pending`.
 

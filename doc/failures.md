@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry says what failed, why, and what fixed it. Figures come from schematic
-simulations at the corner named.
+simulations at the corner named: plain ngspice runs of scratch copies of the block
+benches (ota, bias, wake, seq_spice) while each block was built, and
+`signoff sim signoff/snogmc.toml BENCH` runs of the named bench otherwise.
 
 ## Bias mirror ratios off by 10 %
 A 4/2 NMOS mirrored from a 10/2 diode gave 3.59 uA in place of 4 uA at tt, and
@@ -47,6 +49,16 @@ recovered through their 4 uA diodes in about 2 us, and node A's common mode rose
 to 1.65 V on the way. Slice B now keeps its gates on the slice-A lines at all
 times and is switched by small series switches in its tail, sink and source
 paths, so no bias line is ever switched.
+
+After that change the lines were still kicked by about 60 mV at each range change,
+because the channel charge of slice B's large sinks and tail moves onto vsn and vtn
+as their series switches open and close, and the output took 1.1 to 1.4 us to come
+within 10 mV. The faster vsn reference branch below brought this to 0.5 us.
+
+## Series source switch dropping 26 mV
+The first PMOS switch between slice B's folding sources and the fold node, W = 4 at
+L = 0.35, dropped 26 mV at 8 uA and took that much off the sources' 0.36 V of
+drain-source voltage. It is W = 10 now (14.14 in ota_q), about 10 mV.
 
 ## Precharge replica too weak
 With 8 units in the vcm replica of the wake cell, nodes A and B were 44 to 78 mV
@@ -128,3 +140,9 @@ behaviour. Wake-up is 1.39 us at tt and 1.49 us at ss, -40 C, for 12 uA more
 supply current.
 With the faster vsn line the counts went back to 40 cycles at wake-up and 16 at a
 range change, which the system and range benches check at every corner.
+
+## Range bench measures that found no crossing
+At ss, -40 C the change from 2 MHz to 1 MHz never moved the output common mode out
+of the 10 mV band, so the measure of its last crossing found nothing and voided the
+run. Each error is now held high up to its own event, so a step that stays inside
+the band reads as settled at once.

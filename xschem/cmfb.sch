@@ -8,7 +8,7 @@ C {ipin.sym} -900 -500 0 0 {name=p1 lab=senp}
 C {ipin.sym} -900 -460 0 0 {name=p2 lab=senn}
 C {ipin.sym} -900 -420 0 0 {name=p3 lab=vcm}
 C {ipin.sym} -900 -380 0 0 {name=p4 lab=vtn}
-C {ipin.sym} -900 -340 0 0 {name=p5 lab=vst}
+C {opin.sym} -900 -340 0 0 {name=p5 lab=vst}
 C {iopin.sym} -900 -300 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -900 -260 0 0 {name=p7 lab=vssa}
 T {common-mode feedback} -700 -700 0 0 0.5 0.5 {}
@@ -132,39 +132,3 @@ C {lab_pin.sym} 470 30 0 1 {name=l34 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 470 0 0 1 {name=l35 sig_type=std_logic lab=vssa}
 T {4 uA at the tail density} 410 42 0 0 0.22 0.22 {}
 T {An output common mode above vcm lowers the current in Md, so the steered sources back off.} -700 150 0 0 0.3 0.3 {}
-T {wire loads} -700 230 0 0 0.4 0.4 {}
-C {capa.sym} -700 330 0 0 {name=cw_vst
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -700 300 0 1 {name=l36 sig_type=std_logic lab=vst}
-C {lab_pin.sym} -700 360 0 1 {name=l37 sig_type=std_logic lab=vssa}
-C {capa.sym} -580 330 0 0 {name=cw_tail_p
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -580 300 0 1 {name=l38 sig_type=std_logic lab=tail_p}
-C {lab_pin.sym} -580 360 0 1 {name=l39 sig_type=std_logic lab=vssa}
-C {capa.sym} -460 330 0 0 {name=cw_tail_n
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -460 300 0 1 {name=l40 sig_type=std_logic lab=tail_n}
-C {lab_pin.sym} -460 360 0 1 {name=l41 sig_type=std_logic lab=vssa}
-C {capa.sym} -340 330 0 0 {name=cw_senp
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -340 300 0 1 {name=l42 sig_type=std_logic lab=senp}
-C {lab_pin.sym} -340 360 0 1 {name=l43 sig_type=std_logic lab=vssa}
-C {capa.sym} -220 330 0 0 {name=cw_senn
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -220 300 0 1 {name=l44 sig_type=std_logic lab=senn}
-C {lab_pin.sym} -220 360 0 1 {name=l45 sig_type=std_logic lab=vssa}

@@ -29,7 +29,7 @@ B 5 -122.5 -42.5 -117.5 -37.5 {name=senp dir=in}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=senn dir=in}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vcm dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=vtn dir=in}
-B 5 -122.5 37.5 -117.5 42.5 {name=vst dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=vst dir=out}
 B 5 117.5 -42.5 122.5 -37.5 {name=vdda dir=inout}
 B 5 117.5 -22.5 122.5 -17.5 {name=vssa dir=inout}
 T {@symname} -60 -95 0 0 0.3 0.3 {}

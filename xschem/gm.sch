@@ -44,11 +44,3 @@ C {lab_pin.sym} -120 220 0 0 {name=l39 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} -120 240 0 0 {name=l40 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 120 160 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 180 0 1 {name=l42 sig_type=std_logic lab=vssa}
-T {wire loads} 500 250 0 0 0.4 0.4 {}
-C {capa.sym} 500 350 0 0 {name=cw_vst
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 500 320 0 1 {name=l55 sig_type=std_logic lab=vst}
-C {lab_pin.sym} 500 380 0 1 {name=l56 sig_type=std_logic lab=vssa}

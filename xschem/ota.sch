@@ -482,109 +482,3 @@ C {lab_pin.sym} 1680 300 0 0 {name=l142 sig_type=std_logic lab=rng}
 C {lab_pin.sym} 1720 330 0 1 {name=l143 sig_type=std_logic lab=sink_nb}
 C {lab_pin.sym} 1720 300 0 1 {name=l144 sig_type=std_logic lab=vssa}
 T {as Mswkp} 1660 342 0 0 0.22 0.22 {}
-T {wire loads} -1500 560 0 0 0.4 0.4 {}
-C {capa.sym} -1500 660 0 0 {name=cw_fold_p
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1500 630 0 1 {name=l105 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} -1500 690 0 1 {name=l106 sig_type=std_logic lab=vssa}
-C {capa.sym} -1380 660 0 0 {name=cw_fold_n
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1380 630 0 1 {name=l107 sig_type=std_logic lab=fold_n}
-C {lab_pin.sym} -1380 690 0 1 {name=l108 sig_type=std_logic lab=vssa}
-C {capa.sym} -1260 660 0 0 {name=cw_sink_p
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1260 630 0 1 {name=l109 sig_type=std_logic lab=sink_p}
-C {lab_pin.sym} -1260 690 0 1 {name=l110 sig_type=std_logic lab=vssa}
-C {capa.sym} -1140 660 0 0 {name=cw_sink_n
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1140 630 0 1 {name=l111 sig_type=std_logic lab=sink_n}
-C {lab_pin.sym} -1140 690 0 1 {name=l112 sig_type=std_logic lab=vssa}
-C {capa.sym} -1020 660 0 0 {name=cw_tail_a
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1020 630 0 1 {name=l113 sig_type=std_logic lab=tail_a}
-C {lab_pin.sym} -1020 690 0 1 {name=l114 sig_type=std_logic lab=vssa}
-C {capa.sym} -900 660 0 0 {name=cw_tail_b
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -900 630 0 1 {name=l115 sig_type=std_logic lab=tail_b}
-C {lab_pin.sym} -900 690 0 1 {name=l116 sig_type=std_logic lab=vssa}
-C {capa.sym} -780 660 0 0 {name=cw_outp
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -780 630 0 1 {name=l117 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -780 690 0 1 {name=l118 sig_type=std_logic lab=vssa}
-C {capa.sym} -660 660 0 0 {name=cw_outn
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -660 630 0 1 {name=l119 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -660 690 0 1 {name=l120 sig_type=std_logic lab=vssa}
-C {capa.sym} -1500 780 0 0 {name=cw_inp
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1500 750 0 1 {name=l121 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -1500 810 0 1 {name=l122 sig_type=std_logic lab=vssa}
-C {capa.sym} -1380 780 0 0 {name=cw_inn
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1380 750 0 1 {name=l123 sig_type=std_logic lab=inn}
-C {lab_pin.sym} -1380 810 0 1 {name=l124 sig_type=std_logic lab=vssa}
-C {capa.sym} -1260 780 0 0 {name=cw_tail_bs
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1260 750 0 1 {name=l145 sig_type=std_logic lab=tail_bs}
-C {lab_pin.sym} -1260 810 0 1 {name=l146 sig_type=std_logic lab=vssa}
-C {capa.sym} -1140 780 0 0 {name=cw_sink_pb
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1140 750 0 1 {name=l147 sig_type=std_logic lab=sink_pb}
-C {lab_pin.sym} -1140 810 0 1 {name=l148 sig_type=std_logic lab=vssa}
-C {capa.sym} -1020 780 0 0 {name=cw_sink_nb
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1020 750 0 1 {name=l149 sig_type=std_logic lab=sink_nb}
-C {lab_pin.sym} -1020 810 0 1 {name=l150 sig_type=std_logic lab=vssa}
-C {capa.sym} -900 780 0 0 {name=cw_fold_pb
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -900 750 0 1 {name=l151 sig_type=std_logic lab=fold_pb}
-C {lab_pin.sym} -900 810 0 1 {name=l152 sig_type=std_logic lab=vssa}
-C {capa.sym} -780 780 0 0 {name=cw_fold_nb
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -780 750 0 1 {name=l153 sig_type=std_logic lab=fold_nb}
-C {lab_pin.sym} -780 810 0 1 {name=l154 sig_type=std_logic lab=vssa}

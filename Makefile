@@ -11,7 +11,7 @@ CELLS := gm gmq bias wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all views netlists seq seq-bench test signoff clean
+.PHONY: all views netlists seq seq-bench layout test signoff clean
 .NOTPARALLEL:
 
 # Run the section at the typical corner
@@ -31,12 +31,22 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEM_SOURCES)
 
 seq: build/seq/snogmc_seq.spice
 
-build/seq/snogmc_seq.v: rtl/snogmc_seq.sv synth/snogmc_seq.ys
+build/seq/snogmc_seq.v: rtl/snogmc_seq.sv synth/snogmc_seq.tcl
 	mkdir -p build/seq
-	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -s synth/snogmc_seq.ys
+	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/seq/yosys.log -c synth/snogmc_seq.tcl
 
 build/seq/snogmc_seq.spice: build/seq/snogmc_seq.v scripts/gate_to_spice.py
 	$(PYTHON) scripts/gate_to_spice.py build/seq/snogmc_seq.v $(HD_SPICE) -o $@
+
+# Drawn gm, written from a clean folder so that no old cell is loaded
+layout: build/layout/gm.gds
+
+build/layout/gm.gds: layout/gm.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/gm.tcl
+	test -s $@
 
 # Sequencer testbench on the RTL and on the gate netlist
 seq-bench: build/seq/snogmc_seq.v

@@ -8,7 +8,8 @@ idd: supply current of the whole IP, awake in the 2 MHz range
 * Supplies
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
-xiref iref bench_iref
+xiref irefb bench_iref
+viref irefb iref 0
 
 * Clock, reset and requests
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
@@ -31,7 +32,8 @@ cvcm vcm 0 2p
 crdy ready 0 10f
 
 * Control
-* The IP's own supply pins, averaged over 1 us once ready has risen
+* The IP's own supply pins and the reference it sinks, averaged over 1 us once
+* ready has risen
 .control
 set num_threads=1
 tran 1n 6.5u 0 5n
@@ -41,7 +43,10 @@ meas tran ia avg i(vdda) from=$&ready_t to=$&t_end
 meas tran id avg i(vccd) from=$&ready_t to=$&t_end
 let idd_ua = -1e6*(ia + id)
 let idda_ua = -1e6*ia
+meas tran ir avg i(viref) from=$&ready_t to=$&t_end
 let iddd_ua = -1e6*id
-print idd_ua idda_ua iddd_ua
+let iref_ua = 1e6*ir
+let idd_ref_ua = idd_ua + iref_ua
+print idd_ua idda_ua iddd_ua iref_ua idd_ref_ua
 .endc
 .end

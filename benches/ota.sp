@@ -35,16 +35,28 @@ Bsn srcn 0 v = v(vcm) - v(sig)/2
 Rsp srcp inp 1k
 Rsn srcn inn 1k
 
+* Cascode replicas on copies of the fold, gate and output voltages
+* Device currents inside a drawn cell do not survive extraction, so each PMOS
+* cascode's current is read from a replica of it, sized as Mcpp and Mcpn in ota.sch.
+Efp rfp 0 xgm1.x1.fold_p 0 1
+Efn rfn 0 xgm1.x1.fold_n 0 1
+Ecp rcp 0 vcp 0 1
+Vcasp rfp rsp 0
+Vcasn rfn rsn 0
+xrcp outp_r rcp rsp vdda_gm sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xrcn outn_r rcp rsn vdda_gm sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+Eorp outp_r 0 outp 0 1
+Eorn outn_r 0 outn 0 1
+
 .control
 set num_threads=1
-save i(vop) i(von) i(vdd) i(vddg) v(vcm)
-save @m.xgm1.x1.xmcpp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xgm1.x1.xmcpn.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(vop) i(von) i(vdd) i(vddg) v(vcm) i(vcasp) i(vcasn)
 
 * Run four cycles and measure the last two
 echo running the 500 kHz transient in the 2 MHz range
 tran 5n 8u
-let icasp = abs(@m.xgm1.x1.xmcpp.msky130_fd_pr__pfet_01v8_lvt[id])
-let icasn = abs(@m.xgm1.x1.xmcpn.msky130_fd_pr__pfet_01v8_lvt[id])
+let icasp = abs(i(vcasp))
+let icasn = abs(i(vcasn))
 meas tran icasp_min min icasp from=4u to=8u
 meas tran icasn_min min icasn from=4u to=8u
 meas tran icasp_max max icasp from=4u to=8u

@@ -18,9 +18,9 @@ XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 all: views
 	signoff sim $(CONFIG) system --corner tt
 
-views: netlists seq
+views: netlists seq layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/bias_cell.spice
 
 # xschem needs its folder in HOME, and runs one at a time
 build/xschem/%.spice: xschem/%.sch $(XSCHEM_SOURCES)
@@ -28,6 +28,11 @@ build/xschem/%.spice: xschem/%.sch $(XSCHEM_SOURCES)
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
 		-o ../build/xschem $*.sch
 	test -s $@
+
+# Bias cell as a subcircuit for the gm configuration's bench, where it is not a listed cell
+build/xschem/bias_cell.spice: build/xschem/bias.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	grep -q '^\.subckt bias ' $@
 
 seq: build/seq/snogmc_seq.spice
 

@@ -3,6 +3,7 @@ gm: transconductance of one gm in both ranges, outputs held at vcm
 * Include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include bench_iref.spice
+.include ../build/xschem/bias_cell.spice
 
 * Supplies and reference
 Vdd vdda 0 {vdd}

@@ -1,0 +1,387 @@
+# gm transconductor layout
+
+# Sizes {type W L}, W in total over the units of a device
+set pair      {nfet_01v8_lvt 4 6}
+set dda       {nfet_01v8_lvt 2 6}
+set sink      {nfet_01v8 6 16}
+set tail      {nfet_01v8 16 4}
+set dda_tail  {nfet_01v8 8 4}
+set ncascode  {nfet_01v8 8 1}
+set nswitch   {nfet_01v8 1 0.15}
+set fold      {pfet_01v8 10 2}
+set steer     {pfet_01v8_lvt 10 2}
+set diode     {pfet_01v8_lvt 9.6 2}
+set pcascode  {pfet_01v8_lvt 16 1}
+set pswitch   {pfet_01v8 10 0.35}
+
+# Devices {size drain gate source}
+array set device {
+    Mipa  {pair fold_n inp tail_a}
+    Mina  {pair fold_p inn tail_a}
+    Mipb  {pair fold_n inp tail_b}
+    Minb  {pair fold_p inn tail_b}
+    Mta   {tail tail_a vtn vssa}
+    Mtb   {tail tail_bs vtn vssa}
+    Mkpa  {sink sink_p vsn vssa}
+    Mkna  {sink sink_n vsn vssa}
+    Mkpb  {sink sink_pb vsn vssa}
+    Mknb  {sink sink_nb vsn vssa}
+    Mcnp  {ncascode outp vcn sink_p}
+    Mcnn  {ncascode outn vcn sink_n}
+    Mswt  {nswitch tail_b rng tail_bs}
+    Mswkp {nswitch sink_p rng sink_pb}
+    Mswkn {nswitch sink_n rng sink_nb}
+    Mfpa  {fold fold_p vsp vdda}
+    Mfna  {fold fold_n vsp vdda}
+    Mfpb  {fold fold_pb vsp vdda}
+    Mfnb  {fold fold_nb vsp vdda}
+    Mspa  {steer fold_p vst vdda}
+    Msna  {steer fold_n vst vdda}
+    Mspb  {steer fold_pb vst vdda}
+    Msnb  {steer fold_nb vst vdda}
+    Mcpp  {pcascode outp vcp fold_p}
+    Mcpn  {pcascode outn vcp fold_n}
+    Mswfp {pswitch fold_p rng_n fold_pb}
+    Mswfn {pswitch fold_n rng_n fold_nb}
+    Md    {diode vst vst vdda}
+    Msp   {dda vdda senp tail_p}
+    Mrp   {dda vst vcm tail_p}
+    Msn   {dda vdda senn tail_n}
+    Mrn   {dda vst vcm tail_n}
+    Mtp   {dda_tail tail_p vtn vssa}
+    Mtn   {dda_tail tail_n vtn vssa}
+}
+
+# Rows from the bottom, each group {dummies order}
+# A device's unit width is its W over the number of times the row names it.
+# Keep tail and source units as wide as the bias devices that they mirror,
+# because a narrower unit carries less current per um.
+set rows {
+    {{0 {Mkpa Mkpb Mknb Mkna}} {0 {Mswkp Mswkn}}}
+    {{1 {Mta Mtb Mtp Mtn Mtb Mta}} {1 {Mcnp Mcnn Mcnn Mcnp}} {0 {Mswt}}}
+    {{1 {Msp Mrp Mrn Msn Msn Mrn Mrp Msp}}}
+    {{1 {Mipa Mina Mipb Minb Minb Mipb Mina Mipa}}}
+    {{1 {Mfpa Mfpb Mfnb Mfna}} {0 {Mswfp Mswfn}} {1 {Mspa Mspb Md Msnb Msna}} {1 {Mcpp Mcpn Mcpn Mcpp}}}
+}
+
+# Ports in schematic order
+set ports {inp inn outp outn senp senn vcm vtn vsn vcn vcp vsp rng rng_n vdda vssa}
+
+# Grid in um
+set unit_gap 0.5
+set group_gap 1.5
+set track_pitch 0.6
+set trunk_pitch 0.8
+set supply_width 2.0
+
+# Work in internal units of 5 nm
+units internal
+snap internal
+proc u {value} {expr {int(round($value * 200))}}
+
+# Paint boxes and vias
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+proc via1 {x y} {rect m2c [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]}
+proc via2 {x y} {rect m3c [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]}
+
+# Measure a generated device once: diffusion offset, size and gate pad depth
+proc shape {type w l} {
+    global shapes
+    set key "$type $w $l"
+    if {![info exists shapes($key)]} {
+        box values -40000 -40000 -40000 -40000
+        magic::gencell sky130::sky130_fd_pr__$type probe w $w l $l nf 1 m 1 \
+            guard 0 topc 0 botc 1
+        set def [instance list celldef probe]
+        select cell probe
+        lassign [box values] ix iy
+        edit
+        box values -80000 -80000 0 0
+        select area ndiff,pdiff
+        lassign [select bbox] dx1 dy1 dx2 dy2
+        select area m1
+        set pad [lindex [select bbox] 1]
+        select clear
+        select top cell
+        edit
+        select cell probe
+        delete
+        set shapes($key) [list $def [expr {$dx1 - $ix}] [expr {$dy1 - $iy}] \
+            [expr {$dx2 - $dx1}] [expr {$dy2 - $dy1}] [expr {$dy1 - $pad}]]
+    }
+    return $shapes($key)
+}
+
+# Place a device with its diffusion corner at x, y
+proc place {name type w l x y} {
+    lassign [shape $type $w $l] def dx dy width height
+    box values [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x - $dx}] [expr {$y - $dy}]
+    getcell $def
+    identify $name
+    return [list $width $height]
+}
+
+# Draw a supply rail as a tap strip under first metal
+proc rail {net y x1 x2} {
+    if {$net eq "vssa"} {
+        set tap psd
+        set contact psc
+    } else {
+        set tap nsd
+        set contact nsc
+    }
+    rect li $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]
+    rect $contact [expr {$x1 + 60}] [expr {$y - 17}] [expr {$x2 - 60}] [expr {$y + 17}]
+    rect $tap $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]
+    rect mcon [expr {$x1 + 60}] [expr {$y - 17}] [expr {$x2 - 60}] [expr {$y + 17}]
+    rect m1 $x1 [expr {$y - 60}] $x2 [expr {$y + 60}]
+}
+
+# Drop the empty start cell so that only gm and its devices are written
+load gm
+cellname delete (UNNAMED)
+puts "gm: building from [llength [array names device]] devices"
+
+# List the units of each row and its tracks
+set row_index 0
+foreach row $rows {
+    array unset count
+    foreach group $row {
+        foreach name [lindex $group 1] {incr count($name)}
+    }
+    set units {}
+    set gate_nets {}
+    set drain_nets {}
+    set first [lindex $row 0 1 0]
+    set family [string range [lindex [set [lindex $device($first) 0]] 0] 0 3]
+    set supply [expr {$family eq "pfet" ? "vdda" : "vssa"}]
+    foreach group $row {
+        lassign $group dummies order
+        set sequence $order
+        if {$dummies} {
+            set sequence [list dummy {*}$order dummy]
+        }
+        set position 0
+        foreach name $sequence {
+            # Size a dummy like its neighbour and tie it to the supply, so LVS drops it
+            if {$name eq "dummy"} {
+                set neighbour [lindex $order [expr {$position == 0 ? 0 : "end"}]]
+                lassign [set [lindex $device($neighbour) 0]] type total l
+                set w [expr {double($total) / $count($neighbour)}]
+                set nets [list $supply $supply $supply]
+            } else {
+                lassign $device($name) size drain gate source
+                lassign [set $size] type total l
+                set w [expr {double($total) / $count($name)}]
+                set nets [list $drain $gate $source]
+            }
+            lappend units [list $name $type $w $l $nets [expr {$position == [llength $sequence] - 1}]]
+            incr position
+            lassign $nets drain gate source
+            if {$gate ne $supply && [lsearch $gate_nets $gate] < 0} {lappend gate_nets $gate}
+            foreach net [list $drain $source] {
+                if {$net ne $supply && [lsearch $drain_nets $net] < 0} {lappend drain_nets $net}
+            }
+        }
+    }
+    set row_units($row_index) $units
+    set row_supply($row_index) $supply
+    set row_gates($row_index) $gate_nets
+    set row_drains($row_index) $drain_nets
+    incr row_index
+}
+set row_count $row_index
+
+# Assign a trunk column to every net that crosses channels
+array unset uses
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach net [concat $row_gates($row) $row_drains($row)] {incr uses($net)}
+}
+set trunks {}
+foreach net [lsort [array names uses]] {
+    if {$uses($net) > 1 && $net ni {vdda vssa}} {lappend trunks $net}
+}
+set bus_left [u [expr {$supply_width + 1.0}]]
+set column 0
+foreach net $trunks {
+    set trunk_x($net) [expr {$bus_left + $column * [u $trunk_pitch]}]
+    incr column
+}
+set device_left [expr {$bus_left + $column * [u $trunk_pitch] + [u 1.0]}]
+
+# Stack rows and channels from the bottom rail up
+set pitch [u $track_pitch]
+set serial 0
+set y 0
+set rails [list [list $row_supply(0) $y]]
+for {set row 0} {$row < $row_count} {incr row} {
+    puts "gm: placing row [expr {$row + 1}] of $row_count"
+    set rail_below($row) $y
+    set y [expr {$y + [u 0.8] - $pitch}]
+    foreach net $row_gates($row) {
+        set y [expr {$y + $pitch}]
+        set track($row,gate,$net) $y
+    }
+
+    # Place units with their diffusions on one base line
+    set depth 0
+    foreach unit $row_units($row) {
+        lassign $unit name type w l
+        set depth [expr {max($depth, [lindex [shape $type $w $l] 5])}]
+    }
+    set base [expr {$y + [u 0.45] + $depth}]
+    set x $device_left
+    set top $base
+    set placed {}
+    foreach unit $row_units($row) {
+        lassign $unit name type w l nets last
+        lassign [place "${name}_[incr serial]" $type $w $l $x $base] width height
+        lappend placed [list $x [expr {$x + $width}] [expr {$base + $height}] [expr {$base - $depth}] $nets]
+        set top [expr {max($top, $base + $height)}]
+        set x [expr {$x + $width + [u [expr {$last ? $group_gap : $unit_gap}]]}]
+    }
+    set row_right($row) $x
+    set row_placed($row) $placed
+
+    # Add drain and source tracks, then the rail or rails above
+    set y [expr {$top + [u 0.5] - $pitch}]
+    foreach net $row_drains($row) {
+        set y [expr {$y + $pitch}]
+        set track($row,drain,$net) $y
+    }
+    set y [expr {$y + [u 0.8]}]
+    set rail_above($row) $y
+    lappend rails [list $row_supply($row) $y]
+    # Put both rails where the n-well starts
+    if {$row + 1 < $row_count && $row_supply([expr {$row + 1}]) ne $row_supply($row)} {
+        set well_bottom [expr {$y + [u 0.9]}]
+        set y [expr {$y + [u 1.8]}]
+        lappend rails [list $row_supply([expr {$row + 1}]) $y]
+    }
+}
+
+# Find the cell edges
+set cell_top [expr {$y + [u 0.6]}]
+set device_right 0
+for {set row 0} {$row < $row_count} {incr row} {
+    set device_right [expr {max($device_right, $row_right($row))}]
+}
+set vdda_left [expr {$device_right + [u 1.0]}]
+set vdda_right [expr {$vdda_left + [u $supply_width]}]
+
+# Draw stubs from every terminal to its track or rail
+array unset reach
+for {set row 0} {$row < $row_count} {incr row} {
+    foreach unit $row_placed($row) {
+        lassign $unit left right top pad nets
+        lassign $nets drain gate source
+        set gate_x [expr {($left + $right) / 2}]
+        if {$gate eq $row_supply($row)} {
+            rect m1 [expr {$gate_x - 26}] [expr {$rail_below($row) - 60}] [expr {$gate_x + 26}] [expr {$pad + 40}]
+        } else {
+            set ty $track($row,gate,$gate)
+            rect m1 [expr {$gate_x - 26}] [expr {$ty - 38}] [expr {$gate_x + 26}] [expr {$pad + 40}]
+            via1 $gate_x $ty
+            lappend reach($row,gate,$gate) $gate_x
+        }
+        foreach net [list $drain $source] x [list [expr {$left + 29}] [expr {$right - 29}]] {
+            if {$net eq $row_supply($row)} {
+                rect m1 [expr {$x - 26}] [expr {$top - 40}] [expr {$x + 26}] [expr {$rail_above($row) + 60}]
+            } else {
+                set ty $track($row,drain,$net)
+                rect m1 [expr {$x - 26}] [expr {$top - 40}] [expr {$x + 26}] [expr {$ty + 38}]
+                via1 $x $ty
+                lappend reach($row,drain,$net) $x
+            }
+        }
+    }
+}
+
+# Draw tracks with vias to trunks, and the CMFB drains to the vdda strap
+array unset trunk_span
+foreach key [array names track] {
+    lassign [split $key ,] row side net
+    set ty $track($key)
+    set xs $reach($key)
+    if {[info exists trunk_x($net)]} {
+        lappend xs $trunk_x($net)
+        via2 $trunk_x($net) $ty
+        lappend trunk_span($net) $ty
+    }
+    if {$net eq "vdda"} {
+        set strap [expr {($vdda_left + $vdda_right) / 2}]
+        lappend xs $strap
+        via1 $strap $ty
+    }
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {$ty - 40}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$ty + 40}]
+}
+
+# Draw trunks
+foreach net $trunks {
+    set ys $trunk_span($net)
+    rect m3 [expr {$trunk_x($net) - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] \
+        [expr {$trunk_x($net) + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
+}
+
+# Draw rails and the supply straps on both sides
+set vssa_top 0
+set vdda_bottom $cell_top
+foreach item $rails {
+    lassign $item net ry
+    if {$net eq "vssa"} {
+        rail vssa $ry 0 [expr {$device_right + [u 0.2]}]
+        set vssa_top [expr {max($vssa_top, $ry)}]
+    } else {
+        rail vdda $ry 0 $vdda_right
+        set vdda_bottom [expr {min($vdda_bottom, $ry)}]
+    }
+}
+foreach key [array names track] {
+    if {[lindex [split $key ,] 2] eq "vdda"} {
+        set vdda_bottom [expr {min($vdda_bottom, $track($key))}]
+    }
+}
+rect m1 0 -60 [u $supply_width] [expr {$vssa_top + 60}]
+rect m1 $vdda_left [expr {$vdda_bottom - 60}] $vdda_right [expr {$cell_top - [u 0.6] + 60}]
+
+# Draw the n-well over the p-channel rows
+rect nwell [u -0.4] $well_bottom [expr {$vdda_right + [u 0.4]}] [expr {$cell_top + [u 0.2]}]
+
+# Label the ports in schematic order
+set index 0
+foreach net $ports {
+    incr index
+    if {$net eq "vssa"} {
+        set box [list 0 [expr {$vssa_top / 2}] [u $supply_width] [expr {$vssa_top / 2 + 100}]]
+        set layer m1
+    } elseif {$net eq "vdda"} {
+        set mid [expr {($vdda_bottom + $cell_top) / 2}]
+        set box [list $vdda_left $mid $vdda_right [expr {$mid + 100}]]
+        set layer m1
+    } elseif {[info exists trunk_x($net)]} {
+        set ty [lindex $trunk_span($net) 0]
+        set box [list [expr {$trunk_x($net) - 40}] [expr {$ty - 40}] [expr {$trunk_x($net) + 40}] [expr {$ty + 40}]]
+        set layer m3
+    } else {
+        set key [lindex [array names track "*,$net"] 0]
+        set ty $track($key)
+        set x [lindex $reach($key) 0]
+        set box [list [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]]
+        set layer m2
+    }
+    box values {*}$box
+    label $net c $layer
+    port make $index
+}
+
+# Write the views
+select top cell
+puts "gm: cell [expr {[lindex [box values] 2] / 200.0}] x [expr {[lindex [box values] 3] / 200.0}] um"
+writeall force
+gds write gm.gds
+puts "gm: wrote gm.gds"
+quit -noprompt

@@ -11,7 +11,7 @@ CELLS := gm gmq bias wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all views netlists seq seq-bench layout test signoff clean
+.PHONY: all views netlists seq seq-bench layout test signoff crossings clean
 .NOTPARALLEL:
 
 # Run the section at the typical corner
@@ -74,6 +74,28 @@ test: views
 
 signoff: views
 	signoff run $(CONFIG)
+
+# Block and section benches at the crossings of the specification's ranges, outside CI
+# Each crossing runs alone so that signoff judges every row there. The record is written
+# even when a row is missed, and the target then fails.
+CROSSINGS := xs_cold_low xs_hot_high xf_hot_lowv xf_cold_high xf_hot_high
+CROSSING_BENCHES := ota bias wake cmfb ac hd3 noise system range
+CROSSING_CONFIG := crossings/snogmc_crossings.toml
+
+crossings: views
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date -u +%Y-%m-%d > build/crossings/date
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		echo "crossings: $$corner"; \
+		signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 3 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+		cat build/crossings/$$corner.log; \
+	done; \
+	$(PYTHON) scripts/crossings_table.py build/crossings --config $(CROSSING_CONFIG) \
+		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) -o doc/crossings.md || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

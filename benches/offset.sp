@@ -33,6 +33,7 @@ set num_threads=1
 op
 let offset_mv = 1000*(v(outp) - v(outn))
 let ocm_v = (v(outp) + v(outn))/2
-print offset_mv ocm_v
+let ocm_err_mv = 1000*(ocm_v - v(vcm))
+print offset_mv ocm_v ocm_err_mv
 .endc
 .end

@@ -5,7 +5,8 @@ The plan of snogmc was reviewed before any circuit was drawn, by reading and han
 calculation against the specification. Each finding below names the case that
 fails, how badly, what the design does about it, and the bench or run that shows
 the fix. Findings C1 to C3 come from a second reading of the plan and were worked
-through with the first transistor-level section.
+through with the first transistor-level section. Findings D1 to D6 come from a
+review of the built section, before its transconductor was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +121,49 @@ through with the first transistor-level section.
      - The pin table limits vcm to gates, at most 2 pF and 10 nA. Every bench loads
        vcm with 2 pF and takes the input common mode from vcm, during wake-up too.
      - Benches system, range, ac, hd3, noise
+   * - D1
+     - The offset stretch row read 12.2 mV of output offset sigma against 8 mV
+       (offset bench, 30 samples, schematic). A gate-source sensitivity run of
+       every device put 64 % of it on the lvt steered folding sources and 25 % on
+       the fixed folding sources, each with more transconductance than the pair.
+     - Misses a stretch row
+     - D1_FIX
+     - Row offset (stretch) and row ocm, 30 samples
+   * - D2
+     - No crossing of the specification's ranges was run. vcm stands on the drop
+       of the PTAT reference in a res_high_po resistor, so at ss, 1.62 V, 85 C
+       with high resistors it rose to 1.111 V, above the vcm row, and left the
+       PMOS output cascodes 0.11 V into triode.
+     - Misses the vcm row at two crossings
+     - D2_FIX
+     - ``make crossings`` (doc/crossings.md), project corners D2_CORNERS
+   * - D3
+     - benches/ota.sp read the cascode current by @m instance names, which the
+       extracted netlist renumbers, so the cascode_current row could not be
+       judged on the drawn gm.
+     - Row not measurable once drawn
+     - Each PMOS cascode's current is read from a bench replica driven by copies
+       of its fold, gate and output net voltages. At tt and ff_hot it gives the
+       @m figures within 0.01 uA on the schematic.
+     - Row cascode_current, on the extracted gm
+   * - D4
+     - The synthesis script named the kit's Liberty by an absolute path, so a
+       machine with another PDK_ROOT could not build the sequencer.
+     - Build fails elsewhere
+     - The synthesis script is a Yosys Tcl script that takes the Liberty from
+       PDK_ROOT, which the Makefile passes on.
+     - ``make seq``, the same netlist as before
+   * - D5
+     - The idd figure leaves out the 10 uA reference that the bench's own supply
+       delivers into iref.
+     - Understated supply current
+     - The idd bench prints the figure with the reference too (idd_ref_ua), and
+       the README gives it beside the row.
+     - Bench idd
+   * - D6
+     - The wire loads inside cmfb were shared by gm and gmq. A drawn gm must carry
+       none, since LVS refuses ideal elements and the extraction brings its own.
+     - LVS of the drawn gm fails
+     - ota, cmfb and gm carry no wire capacitors. gmq carries its own, the cmfb's
+       included, on the nets it can reach.
+     - LVS of gm (signoff/gm.toml), benches of the section

@@ -5,12 +5,12 @@ set pair      {nfet_01v8_lvt 4 6}
 set dda       {nfet_01v8_lvt 2 6}
 set sink      {nfet_01v8 6 16}
 set tail      {nfet_01v8 16 4}
-set dda_tail  {nfet_01v8 8 4}
+set dda_tail  {nfet_01v8 16 4}
 set ncascode  {nfet_01v8 8 1}
 set nswitch   {nfet_01v8 1 0.15}
-set fold      {pfet_01v8 10 2}
-set steer     {pfet_01v8_lvt 10 2}
-set diode     {pfet_01v8_lvt 9.6 2}
+set fold      {pfet_01v8 12 3}
+set steer     {pfet_01v8 22 3.5}
+set diode     {pfet_01v8 34 3.5}
 set pcascode  {pfet_01v8_lvt 16 1}
 set pswitch   {pfet_01v8 10 0.35}
 
@@ -58,10 +58,10 @@ array set device {
 # because a narrower unit carries less current per um.
 set rows {
     {{0 {Mkpa Mkpb Mknb Mkna}} {0 {Mswkp Mswkn}}}
-    {{1 {Mta Mtb Mtp Mtn Mtb Mta}} {1 {Mcnp Mcnn Mcnn Mcnp}} {0 {Mswt}}}
+    {{1 {Mta Mtb Mtp Mtn Mtn Mtp Mtb Mta}} {1 {Mcnp Mcnn Mcnn Mcnp}} {0 {Mswt}}}
     {{1 {Msp Mrp Mrn Msn Msn Mrn Mrp Msp}}}
     {{1 {Mipa Mina Mipb Minb Minb Mipb Mina Mipa}}}
-    {{1 {Mfpa Mfpb Mfnb Mfna}} {0 {Mswfp Mswfn}} {1 {Mspa Mspb Md Msnb Msna}} {1 {Mcpp Mcpn Mcpn Mcpp}}}
+    {{1 {Mfpa Mfpb Mfnb Mfna}} {0 {Mswfp Mswfn}} {1 {Mspa Mspb Md Msnb Msna Md Msna Msnb Md Mspb Mspa}} {1 {Mcpp Mcpn Mcpn Mcpp}}}
 }
 
 # Ports in schematic order

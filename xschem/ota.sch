@@ -21,8 +21,8 @@ C {iopin.sym} -1700 -180 0 0 {name=p14 lab=vssa}
 T {folded-cascode OTA} -1500 -1000 0 0 0.5 0.5 {}
 T {slice A} -1300 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=Mfpa
-L=2
-W=10
+L=3
+W=12
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,10 +36,10 @@ C {lab_pin.sym} -1180 -730 0 1 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1220 -700 0 0 {name=l18 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -1180 -670 0 1 {name=l19 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -1180 -700 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {fixed part, 4 uA, 20 um^2 for offset and noise} -1240 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -700 0 0 {name=Mspa
-L=2
-W=10
+T {fixed part, 3 uA, 36 um^2, larger would slow vsp at wake-up} -1240 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -700 0 0 {name=Mspa
+L=3.5
+W=22
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,15 +48,15 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8_lvt}
+model=pfet_01v8}
 C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {steered part, 4 uA, lvt to keep vst high at 1.62 V} -940 -658 0 0 0.22 0.22 {}
+T {steered part, 5 uA, 77 um^2, regular VT for half the lvt mismatch} -940 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
-L=2
-W=10
+L=3
+W=12
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,9 +71,9 @@ C {lab_pin.sym} -620 -700 0 0 {name=l26 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -580 -670 0 1 {name=l27 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -580 -700 0 1 {name=l28 sig_type=std_logic lab=vdda}
 T {as Mfpa} -640 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=Msna
-L=2
-W=10
+C {sky130_fd_pr/pfet_01v8.sym} -300 -700 0 0 {name=Msna
+L=3.5
+W=22
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,7 +82,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8_lvt}
+model=pfet_01v8}
 C {lab_pin.sym} -280 -730 0 1 {name=l29 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -320 -700 0 0 {name=l30 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -280 -670 0 1 {name=l31 sig_type=std_logic lab=fold_n}
@@ -175,8 +175,8 @@ C {lab_pin.sym} -430 300 0 1 {name=l52 sig_type=std_logic lab=vssa}
 T {as Mkpa} -490 342 0 0 0.22 0.22 {}
 T {slice B} 0 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 0 {name=Mfpb
-L=2
-W=10
+L=3
+W=12
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -190,10 +190,10 @@ C {lab_pin.sym} 120 -730 0 1 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {fixed part, 4 uA, 20 um^2 for offset and noise} 60 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
-L=2
-W=10
+T {fixed part, 3 uA, 36 um^2, larger would slow vsp at wake-up} 60 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=Mspb
+L=3.5
+W=22
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,15 +202,15 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8_lvt}
+model=pfet_01v8}
 C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {steered part, 4 uA, lvt to keep vst high at 1.62 V} 360 -658 0 0 0.22 0.22 {}
+T {steered part, 5 uA, 77 um^2, regular VT for half the lvt mismatch} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
-L=2
-W=10
+L=3
+W=12
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -225,9 +225,9 @@ C {lab_pin.sym} 680 -700 0 0 {name=l62 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 720 -670 0 1 {name=l63 sig_type=std_logic lab=fold_nb}
 C {lab_pin.sym} 720 -700 0 1 {name=l64 sig_type=std_logic lab=vdda}
 T {as Mfpb} 660 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=Msnb
-L=2
-W=10
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=Msnb
+L=3.5
+W=22
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -236,7 +236,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8_lvt}
+model=pfet_01v8}
 C {lab_pin.sym} 1020 -730 0 1 {name=l65 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 980 -700 0 0 {name=l66 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 1020 -670 0 1 {name=l67 sig_type=std_logic lab=fold_nb}

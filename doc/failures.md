@@ -120,7 +120,8 @@ seeds at tt, and 12.2 mV after slice B moved to series switches, although the
 not a property of the design. In the 2 MHz range, where both slices average, the
 same 30 seeds give 7.8 mV. The 1 MHz figure is above the 8 mV stretch row. The
 largest contributors by hand estimate are the pfet_01v8_lvt steered sources,
-whose mismatch coefficient is about twice that of pfet_01v8. No fix is made yet.
+whose mismatch coefficient is about twice that of pfet_01v8. The next entry
+finds the shares and gives the fix.
 
 ## ready close to an unsettled output at ss, -40 C
 With a wake-up count of 48 cycles, the system bench at ss, -40 C, 1.62 V in the
@@ -146,3 +147,54 @@ At ss, -40 C the change from 2 MHz to 1 MHz never moved the output common mode o
 of the 10 mV band, so the measure of its last crossing found nothing and voided the
 run. Each error is now held high up to its own event, so a step that stays inside
 the band reads as settled at once.
+
+## Offset shares and the folding sources
+
+The differential output offset sigma read 12.2 mV on the schematic against the stretch limit of 8 mV (`signoff sim signoff/snogmc.toml offset --samples 30`, tt, 30 fixed-seed samples).
+
+The cause was found with a series gate source on every transistor of the section, one at a time, with mismatch off. Each sensitivity was multiplied by the kit's threshold sigma for that device (matching constant over the square root of W L, in mV um: nfet_01v8 3.36, nfet_01v8_lvt 5.46, pfet_01v8 5.86, pfet_01v8_lvt 10.89). The root sum of squares was 11.3 mV, in line with the 30 samples. Gm3 and GmQ weigh 1.42 times as much as Gm1 and Gm4.
+
+| Part of every transconductor | Device | Vth sigma | Share of the output offset |
+|---|---|---|---|
+| Steered folding sources | pfet_01v8_lvt 10/2 | 2.44 mV | 9.1 mV (64 %) |
+| Fixed folding sources | pfet_01v8 10/2 | 1.31 mV | 5.6 mV (25 %) |
+| Input pair | nfet_01v8_lvt 4/6 | 1.11 mV | 3.7 mV (10 %) |
+| Cascode sinks | nfet_01v8 6/16 | 0.34 mV | 0.9 mV (1 %) |
+
+Each folding source had more transconductance than the pair (1.31 and 1.13 times), so its threshold error reached the output at full weight. The attempts below each ran the offset bench with 30 samples (same command). Wake-up, phase margin and corner figures inside the table come from the signoff decks run again in plain ngspice on the attempt netlist.
+
+| Attempt | Change | Offset sigma | Why it was not kept |
+|---|---|---|---|
+| 1, area of the fixed sources | Mfp*, Mfn* 10/2 to 20/4 | 11.3 mV | The fixed share falls to 2.6 mV but the steered lvt part still gives 9.8 mV. The longer device carries 11 % less than its L 2 replica in the bias, so the output common mode sat 26 mV low. Restoring the current (22.6/4) made vsp so heavy that wake-up took 2.47 us at ss_cold (1.49 us before). |
+| 2, less gm in the steered part | Msp*, Msn* 10/2 to 10/6, Md to 9.6/6, still lvt | 8.66 mV | The longer steered gates slow vst, and the CMFB phase margin fell to 39.5 deg at ff_hot (limit 50). |
+| 3, type of the steered part | Msp*, Msn* and Md to pfet_01v8, sizes kept | 10.1 mV | Halves the steered threshold sigma, but the fixed sources and the pair still sum to 6.8 mV. vst falls to 0.37 V at ss_cold, which still holds Mrp and Mrn in saturation. |
+| 4, share of the steered part | steered pfet_01v8 10/4 at 2 uA, fixed 34.3/4 at 6 uA, Md 19.2/4 | 6.25 mV | The fixed sources then load vsp with about six times the gate area. Wake-up took 3.9 us at ss_cold, beyond the 2 us stretch, and the output common mode moved from -13 to +31 mV over the corners because the L 4 fixed sources do not track their L 2 replica. |
+| 5, kept | fixed 12/3 at 3 uA, steered pfet_01v8 22/3.5 at 4.8 uA, Md pfet_01v8 34/3.5, CMFB tails Mtp, Mtn 8/4 to 16/4 | 6.91 mV | |
+
+Attempt 5 combines the three levers within the two limits that the attempts found. The gate area on vsp may grow by less than about 1.7 times before wake-up slows, so the fixed sources carry less current (3 uA) at 1.8 times their old area. The steered sources take the rest on regular VT at 3.8 times their old area. Their gate capacitance on vst was paid for by doubling the CMFB tail current, which doubles the current in Md and keeps the vst pole above the loop crossover. The linear estimate of the output offset is 6.1 mV (pair 3.7, steered 3.6, fixed 3.2, sinks 0.9). The cost is 32 uA of supply current (four CMFBs at 8 uA more each) and about 2.8 times the folding-source area in every transconductor (Md six times).
+
+The row read 6.91 mV right after the change and 5.53 mV once the bias and wake
+cells of the vcm entry below were netlisted with it. Their device count changed,
+which redraws every sample, and both readings lie within the spread that 30
+samples give around the linear 6.1 mV.
+
+Note that vst sits at 0.36 V at ss_cold with regular VT in Md, 15 mV above the saturation edge of Mrp and Mrn. At ff, 85 C and 1.62 V Mrp enters triode by 16 mV. The loop still holds there (phase margin 67.7 deg and the output common mode 8 mV low, from the cmfb and offset decks rerun in plain ngspice at 1.62 V), but a smaller W/L in Md or more current in the CMFB pairs must be checked at both crossings first.
+
+## Extracted gm 6 % low with the tails drawn in 4 um units
+The first layout of gm drew the tails (Mta, Mtb) and the CMFB tails as units of
+W = 4. The extracted gm gave gm_2m_us = 63.3 against 67.2 on the schematic at tt
+(`signoff sim signoff/gm.toml gm --corner tt`, with and without `--schematic`).
+A scratch schematic run with only the tails split into the same units lost 4.3 %
+of gm, because the narrow-width effect lowers the current of a W = 4 unit that
+mirrors the W = 8 bias diode. Every tail unit is now W = 8, the width of the bias
+diode. The extracted gm_2m_us is now 65.85 against 67.16 (-1.9 %). Most of what
+remains comes from the input pair's W = 2 units, which cost 1.6 % in the same
+scratch run. gm_ratio is 1.990 on both.
+
+## Output common-mode current off by 0.8 uA with the folding sources in 5 um units
+Drawing the folding sources (W = 10) as two units of W = 5 moved the
+common-mode current of each output by +0.78 uA in a scratch schematic run of the
+gm bench at tt (outputs held at vcm), against -0.02 uA without the split. The
+units no longer match the W = 10 bias device that they mirror. The folding
+sources, the steered sources and the CMFB diode are now drawn as one unit of
+the schematic's width each. The extracted gm then gives +0.04 uA.

@@ -124,8 +124,8 @@ proc place {name type w l x y} {
     return [list $width $height]
 }
 
-# Draw a supply rail as a tap strip under first metal
-proc rail {net y x1 x2} {
+# Draw a tap strip under first metal, across or upright
+proc strip {net x1 y1 x2 y2} {
     if {$net eq "vssa"} {
         set tap psd
         set contact psc
@@ -133,11 +133,32 @@ proc rail {net y x1 x2} {
         set tap nsd
         set contact nsc
     }
-    rect li $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]
-    rect $contact [expr {$x1 + 60}] [expr {$y - 17}] [expr {$x2 - 60}] [expr {$y + 17}]
-    rect $tap $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]
-    rect mcon [expr {$x1 + 60}] [expr {$y - 17}] [expr {$x2 - 60}] [expr {$y + 17}]
-    rect m1 $x1 [expr {$y - 60}] $x2 [expr {$y + 60}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        set cuts [list [expr {$x1 + 60}] $y1 [expr {$x2 - 60}] $y2]
+        set metal [list $x1 [expr {$y1 - 43}] $x2 [expr {$y2 + 43}]]
+    } else {
+        set cuts [list $x1 [expr {$y1 + 60}] $x2 [expr {$y2 - 60}]]
+        set metal [list [expr {$x1 - 43}] $y1 [expr {$x2 + 43}] $y2]
+    }
+    rect li $x1 $y1 $x2 $y2
+    rect $contact {*}$cuts
+    rect $tap $x1 $y1 $x2 $y2
+    rect mcon {*}$cuts
+    rect m1 {*}$metal
+}
+proc rail {net y x1 x2} {strip $net $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]}
+
+# Close a guard ring over the rails at ys, with sides centred on x1 and x2
+# Each side is broken at every rail it meets, to keep its contacts 0.3 um clear of
+# the rail's.
+proc ring {net x1 x2 ys} {
+    rail $net [lindex $ys 0] [expr {$x1 - 17}] [expr {$x2 + 17}]
+    rail $net [lindex $ys end] [expr {$x1 - 17}] [expr {$x2 + 17}]
+    foreach bottom [lrange $ys 0 end-1] top [lrange $ys 1 end] {
+        foreach x [list $x1 $x2] {
+            strip $net [expr {$x - 17}] [expr {$bottom + 17}] [expr {$x + 17}] [expr {$top - 17}]
+        }
+    }
 }
 
 # Drop the empty start cell so that only gm and its devices are written
@@ -347,6 +368,14 @@ foreach key [array names track] {
 }
 rect m1 0 -60 [u $supply_width] [expr {$vssa_top + 60}]
 rect m1 $vdda_left [expr {$vdda_bottom - 60}] $vdda_right [expr {$cell_top - [u 0.6] + 60}]
+
+# Ring the matched pairs and the n-well row
+set ring_right 0
+foreach row {2 3} {
+    set ring_right [expr {max($ring_right, $row_right($row) - [u $group_gap] + [u 1.0])}]
+}
+ring vssa 60 $ring_right [list $rail_below(2) $rail_above(2) $rail_above(3)]
+ring vdda 60 [expr {($vdda_left + $vdda_right) / 2}] [list $rail_below(4) $rail_above(4)]
 
 # Draw the n-well over the p-channel rows
 rect nwell [u -0.4] $well_bottom [expr {$vdda_right + [u 0.4]}] [expr {$cell_top + [u 0.2]}]

@@ -127,7 +127,11 @@ review of the built section, before its transconductor was drawn.
        every device put 64 % of it on the lvt steered folding sources and 25 % on
        the fixed folding sources, each with more transconductance than the pair.
      - Misses a stretch row
-     - D1_FIX
+     - Both folding sources now carry less transconductance than before at more
+       area: the fixed part 12/3 at 3 uA, the steered part regular-VT 22/3.5 at
+       about 5 uA, with the CMFB diode 34/3.5 and the CMFB tails doubled to 8 uA
+       to keep the vst pole above crossover. The row reads 5.5 mV (schematic, 30
+       samples). The three attempts before it are in the design failures.
      - Row offset (stretch) and row ocm, 30 samples
    * - D2
      - No crossing of the specification's ranges was run. vcm stands on the drop
@@ -135,8 +139,12 @@ review of the built section, before its transconductor was drawn.
        with high resistors it rose to 1.111 V, above the vcm row, and left the
        PMOS output cascodes 0.11 V into triode.
      - Misses the vcm row at two crossings
-     - D2_FIX
-     - ``make crossings`` (doc/crossings.md), project corners D2_CORNERS
+     - The drop under the vcm replica is the VGS difference of an nfet_01v8 diode
+       at a fifth of the tail's W/L and an nfet_01v8_lvt follower, so it follows
+       the tails' overdrive. The folding-source bias stands on the same kind of
+       drop in pfet_01v8_lvt in place of Rcp. vcm now spans 0.881 to 1.013 V at
+       the three corners and five crossings (bias bench, schematic).
+     - ``make crossings`` (doc/crossings.md), project corners xs_cold_low and xs_hot_high
    * - D3
      - benches/ota.sp read the cascode current by @m instance names, which the
        extracted netlist renumbers, so the cascode_current row could not be

@@ -102,16 +102,23 @@ C {lab_pin.sym} -780 -270 0 1 {name=l33 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -780 -300 0 1 {name=l34 sig_type=std_logic lab=vdda}
 T {puts the replica at the VSD of the sources} -840 -258 0 0 0.22 0.22 {}
 T {vcp} -500 -660 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -400 -500 0 0 {name=Rcp
-W=0.35
-L=90
-model=res_high_po
+C {sky130_fd_pr/pfet_01v8.sym} -400 -500 0 0 {name=Mscp
+L=2
+W=20
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} -400 -530 0 1 {name=l35 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -400 -470 0 1 {name=l36 sig_type=std_logic lab=ycp}
-C {lab_pin.sym} -420 -500 0 0 {name=l37 sig_type=std_logic lab=vssa}
-T {0.36 V, VSD of the sources} -380 -458 0 0 0.22 0.22 {}
+model=pfet_01v8}
+C {lab_pin.sym} -380 -530 0 1 {name=l201 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -420 -500 0 0 {name=l202 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -380 -470 0 1 {name=l203 sig_type=std_logic lab=ycp}
+C {lab_pin.sym} -380 -500 0 1 {name=l204 sig_type=std_logic lab=vdda}
+T {twice Msp, 8 uA, feeds Mcp and Mfcp} -440 -458 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -300 0 0 {name=Mcp
 L=1
 W=8
@@ -344,16 +351,144 @@ C {lab_pin.sym} 1180 0 0 0 {name=l90 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1220 30 0 1 {name=l91 sig_type=std_logic lab=ycm}
 C {lab_pin.sym} 1220 0 0 1 {name=l92 sig_type=std_logic lab=vssa}
 T {input device replica with the same body effect} 1160 42 0 0 0.22 0.22 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 250 0 0 {name=Rcm
-W=0.35
-L=68
-model=res_high_po
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=Mtcm
+L=4
+W=16
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1200 220 0 1 {name=l93 sig_type=std_logic lab=ycm}
-C {lab_pin.sym} 1200 280 0 1 {name=l94 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1180 250 0 0 {name=l95 sig_type=std_logic lab=vssa}
-T {0.27 V, VDS of the tails} 1220 292 0 0 0.22 0.22 {}
+model=nfet_01v8}
+C {lab_pin.sym} 1220 220 0 1 {name=l205 sig_type=std_logic lab=ycm}
+C {lab_pin.sym} 1180 250 0 0 {name=l206 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 1220 280 0 1 {name=l207 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 250 0 1 {name=l208 sig_type=std_logic lab=vssa}
+T {tail replica at 8 uA, sinks Mcm and Mfcm} 1160 292 0 0 0.22 0.22 {}
+T {vcm drop} 1500 -660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=Mqg
+L=2
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 1620 -530 0 1 {name=l209 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1580 -500 0 0 {name=l210 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 1620 -470 0 1 {name=l211 sig_type=std_logic lab=xgcm}
+C {lab_pin.sym} 1620 -500 0 1 {name=l212 sig_type=std_logic lab=vdda}
+T {as Msp} 1560 -458 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=Mqgc
+L=1
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 1620 -330 0 1 {name=l213 sig_type=std_logic lab=xgcm}
+C {lab_pin.sym} 1580 -300 0 0 {name=l214 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1620 -270 0 1 {name=l215 sig_type=std_logic lab=gcm}
+C {lab_pin.sym} 1620 -300 0 1 {name=l216 sig_type=std_logic lab=vdda}
+T {as Mspc} 1560 -258 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=Mgcm
+L=5
+W=2
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 1620 170 0 1 {name=l217 sig_type=std_logic lab=gcm}
+C {lab_pin.sym} 1580 200 0 0 {name=l218 sig_type=std_logic lab=gcm}
+C {lab_pin.sym} 1620 230 0 1 {name=l219 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1620 200 0 1 {name=l220 sig_type=std_logic lab=vssa}
+T {W/L a fifth of Mtn's at the same 4 uA, for about one tail overdrive of drop} 1560 242 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=Mfcm
+L=4
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8_lvt}
+C {lab_pin.sym} 2020 -30 0 1 {name=l221 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1980 0 0 0 {name=l222 sig_type=std_logic lab=gcm}
+C {lab_pin.sym} 2020 30 0 1 {name=l223 sig_type=std_logic lab=ycm}
+C {lab_pin.sym} 2020 0 0 1 {name=l224 sig_type=std_logic lab=vssa}
+T {lvt, 4 uA, its threshold step under Mgcm adds about 0.1 V of tail margin} 1960 42 0 0 0.22 0.22 {}
+T {vcp drop} 2300 -660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -500 0 0 {name=Mgcp
+L=4.5
+W=2.5
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 2420 -530 0 1 {name=l225 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2380 -500 0 0 {name=l226 sig_type=std_logic lab=gcp}
+C {lab_pin.sym} 2420 -470 0 1 {name=l227 sig_type=std_logic lab=gcp}
+C {lab_pin.sym} 2420 -500 0 1 {name=l228 sig_type=std_logic lab=vdda}
+T {W/L a ninth of Mfcp's, so the sources keep about 0.1 V over saturation} 2360 -458 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=Mfcp
+L=2
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 2420 -330 0 1 {name=l229 sig_type=std_logic lab=ycp}
+C {lab_pin.sym} 2380 -300 0 0 {name=l230 sig_type=std_logic lab=gcp}
+C {lab_pin.sym} 2420 -270 0 1 {name=l231 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2420 -300 0 1 {name=l232 sig_type=std_logic lab=vdda}
+T {W/L of Msp, 4 uA} 2360 -258 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=Mpgcp
+L=4
+W=8
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 2420 170 0 1 {name=l233 sig_type=std_logic lab=gcp}
+C {lab_pin.sym} 2380 200 0 0 {name=l234 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2420 230 0 1 {name=l235 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2420 200 0 1 {name=l236 sig_type=std_logic lab=vssa}
+T {4 uA, as Mpsp} 2360 242 0 0 0.22 0.22 {}
 T {wire loads} -1300 500 0 0 0.4 0.4 {}
 C {capa.sym} -1300 600 0 0 {name=cw_iref
 m=1

@@ -35,11 +35,12 @@ T {0.42/0.15, least capacitance on the nodes} 170 -830 0 0 0.25 0.25 {}
 T {Precharge vcm replica} 1220 -1460 0 0 0.4 0.4 {}
 T {70 mV drop at 130 uA} 1240 -1355 0 0 0.2 0.2 {}
 T {5.8 kOhm, 4 uA a unit at tt} 1260 -1215 0 0 0.2 0.2 {}
-T {32 vcm units, 2.3 kOhm out} 1240 -1075 0 0 0.2 0.2 {}
-T {82 kOhm / 32, 0.32 V drop} 1260 -935 0 0 0.2 0.2 {}
+T {32 units, long, for a VGS near vcm} 1240 -1075 0 0 0.2 0.2 {}
 T {minimum} 1490 -1075 0 0 0.2 0.2 {}
-T {Each unit copies the vcm generator (W=4 L=6 on 82 kOhm at 4 uA). With fewer units} 1220 -890 0 0 0.25 0.25 {}
-T {the 20 pF of nodes are still short of vcm when pre falls.} 1220 -865 0 0 0.25 0.25 {}
+T {The units stand on vssa, and their length sets VGS up to 0.15 V above vcm. The outputs fall when} 1220 -890 0 0 0.25 0.25 {}
+T {pre ends, until the CMFB turns the steered sources back on, so a level above vcm settles sooner.} 1220 -865 0 0 0.25 0.25 {}
+T {A copy of the vcm generator would need the reference, which is still settling during pre.} 1220 -840 0 0 0.25 0.25 {}
+T {With fewer units the 20 pF of nodes are still short of vcm when pre falls.} 1220 -815 0 0 0.25 0.25 {}
 T {Precharge pass gates} 1770 -1460 0 0 0.4 0.4 {}
 T {PMOS lvt 12/0.35 for 1 kOhm at mid-rail down to ss -40 C, NMOS lvt 2/0.5 for 70 pA off} 1770 -1430 0 0 0.25 0.25 {}
 T {smaller, vcm has 2 pF} 2670 -1195 0 0 0.2 0.2 {}
@@ -157,10 +158,7 @@ N 1300 -1260 1280 -1260 {lab=vssa}
 N 1280 -1120 1260 -1120 {lab=replica}
 N 1320 -1150 1340 -1150 {lab=replica}
 N 1320 -1120 1340 -1120 {lab=vssa}
-N 1320 -1090 1340 -1090 {lab=replica_source}
-N 1320 -1010 1360 -1010 {lab=replica_source}
-N 1320 -950 1360 -950 {lab=vssa}
-N 1300 -980 1280 -980 {lab=vssa}
+N 1320 -1090 1340 -1090 {lab=vssa}
 N 1530 -1120 1510 -1120 {lab=pre_n}
 N 1570 -1150 1590 -1150 {lab=replica}
 N 1570 -1120 1590 -1120 {lab=vssa}
@@ -229,8 +227,6 @@ N 1850 -790 1890 -790 {lab=boost_n}
 N 1850 -730 1890 -730 {lab=vssa}
 N 2010 -790 2050 -790 {lab=replica}
 N 2010 -730 2050 -730 {lab=vssa}
-N 2170 -790 2210 -790 {lab=replica_source}
-N 2170 -730 2210 -730 {lab=vssa}
 C {devices/ipin.sym} -1400 -1400 0 0 {name=p1 lab=pd}
 C {devices/ipin.sym} -1400 -1360 0 0 {name=p2 lab=pre}
 C {devices/ipin.sym} -1400 -1320 0 0 {name=p3 lab=rng}
@@ -736,8 +732,8 @@ C {devices/lab_pin.sym} 1360 -1290 0 1 {name=l120 sig_type=std_logic lab=feed}
 C {devices/lab_pin.sym} 1360 -1230 0 1 {name=l121 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1280 -1260 0 0 {name=l122 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -1120 0 0 {name=Mreplica
-W=4
-L=6
+W=1
+L=10
 nf=1
 mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -752,16 +748,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1260 -1120 0 0 {name=l123 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1340 -1150 0 1 {name=l124 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1340 -1120 0 1 {name=l125 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1340 -1090 0 1 {name=l126 sig_type=std_logic lab=replica_source}
-C {sky130_fd_pr/res_high_po.sym} 1320 -980 0 0 {name=Rreplica
-W=2.85
-L=21.3
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1360 -1010 0 1 {name=l127 sig_type=std_logic lab=replica_source}
-C {devices/lab_pin.sym} 1360 -950 0 1 {name=l128 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1280 -980 0 0 {name=l129 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1340 -1090 0 1 {name=l126 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 -1120 0 0 {name=Mreplica_clamp
 W=0.42
 L=0.15
@@ -1020,8 +1007,3 @@ m=1
 value=10f}
 C {devices/lab_pin.sym} 2050 -790 0 1 {name=l196 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 2050 -730 0 1 {name=l197 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2170 -760 0 0 {name=cw_replica_source
-m=1
-value=5f}
-C {devices/lab_pin.sym} 2210 -790 0 1 {name=l198 sig_type=std_logic lab=replica_source}
-C {devices/lab_pin.sym} 2210 -730 0 1 {name=l199 sig_type=std_logic lab=vssa}

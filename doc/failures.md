@@ -198,3 +198,93 @@ gm bench at tt (outputs held at vcm), against -0.02 uA without the split. The
 units no longer match the W = 10 bias device that they mirror. The folding
 sources, the steered sources and the CMFB diode are now drawn as one unit of
 the schematic's width each. The extracted gm then gives +0.04 uA.
+
+## vcm above its window at the hot crossings with high resistors
+vcm was the VGS of an input-device replica standing on Rcm (res_high_po) that
+carried the PTAT reference, so its drop was the product of the current and the
+sheet resistance. The bias bench gave vcm = 1.111 V at xs_hot_high and 1.117 V at
+xf_hot_high, above the 1.05 V of the vcm row, and 0.852 V at xs_cold_low.
+
+The drop is now made from transistors that track the tails. Mgcm, an nfet_01v8
+diode at a fifth of the tail replica's W/L, carries 4 uA. Mfcm, an
+nfet_01v8_lvt follower, takes its gate and sets ycm, the source of the
+input-device replica Mcm. Mtcm, a replica of one tail, sinks both branches at
+8 uA. ycm is the VGS difference of Mgcm and Mfcm. It holds about one tail
+overdrive from the 5:1 ratio, plus the threshold step between the two device
+types, which stays near 0.1 V at every corner. After the change, the bias bench
+(schematic, `signoff sim crossings/snogmc_crossings.toml bias` at the eight
+corners) gives vcm from 0.881 V (xf_cold_high) to 1.013 V (xs_hot_high).
+
+The tables give the least saturation margin (VDS minus the simulator's vdsat, in
+volts) over gm1, gm3 and gmq in both ranges. They come from an operating-point
+deck of the section at the eight corners (schematic, run through signoff sim with
+the crossings corners, with the OTA and CMFB sizes of the offset entry above). The corners are, in
+order, tt, ss_cold, ff_hot, xs_cold_low, xs_hot_high, xf_hot_lowv, xf_cold_high
+and xf_hot_high.
+
+| Figure | tt | ss_c | ff_h | xs_cl | xs_hh | xf_hl | xf_ch | xf_hh |
+|---|---|---|---|---|---|---|---|---|
+| Before: vcm (V) | 0.969 | 0.916 | 0.999 | 0.852 | 1.111 | 0.992 | 0.909 | 1.117 |
+| Before: tail | 0.135 | 0.113 | 0.133 | 0.053 | 0.164 | 0.117 | 0.147 | 0.236 |
+| Before: folding sources | 0.215 | 0.176 | 0.230 | 0.107 | 0.267 | 0.219 | 0.216 | 0.355 |
+| Before: PMOS cascodes | 0.332 | 0.324 | 0.402 | 0.466 | -0.100 | 0.067 | 0.639 | 0.150 |
+| After: vcm (V) | 0.945 | 0.913 | 0.978 | 0.913 | 1.013 | 0.972 | 0.881 | 0.978 |
+| After: tail | 0.113 | 0.110 | 0.112 | 0.110 | 0.090 | 0.100 | 0.123 | 0.112 |
+| After: folding sources | 0.159 | 0.106 | 0.208 | 0.106 | 0.174 | 0.200 | 0.138 | 0.208 |
+| After: PMOS cascodes | 0.415 | 0.397 | 0.449 | 0.398 | 0.107 | 0.107 | 0.746 | 0.448 |
+
+Three attempts came before the kept one, each run at the eight corners with the
+same deck.
+
+1. A diode at a quarter of the tail's W/L (nfet_01v8 W=2 L=4) with a follower at
+   the tail density (nfet_01v8 W=8 L=4), and the same pair in pfet_01v8 for vcp.
+   vcm was 0.743 to 0.868 V and the tails were 0.044 to 0.095 V into triode.
+   In moderate inversion, and with the body effect of the follower, the VGS
+   difference came to about one saturation voltage and left no margin.
+2. The same with a sixteenth of the W/L (L=16, and L=8 for the pfet diode). The
+   drop grows with the overdrive, so the spread came back: vcm 0.918 to 1.197 V.
+   The pfet_01v8 diode needed a VSG near 1.6 V, so its current sink was 0.080 V
+   into triode at xs_hot_high, and the PMOS cascodes were 0.038 V into triode.
+3. An nfet_01v8_lvt follower over the nfet_01v8 diode at a fifth of the W/L,
+   which is the kept NMOS side: vcm 0.881 to 1.013 V, tails 0.088 to 0.121 V
+   above saturation. On the PMOS side a pfet_01v8 diode at an eighth of the W/L
+   gave the folding sources 0.057 to 0.102 V, but left the diode's current sink
+   only 0.029 V at xs_hot_high. A pfet_01v8 diode under a pfet_01v8_lvt follower
+   made the threshold step depend on temperature, and the folding sources ranged
+   from 0.066 V to 0.296 V.
+
+The kept PMOS side has both devices in pfet_01v8_lvt. Mgcp, the diode, has a
+ninth of the follower's W/L (W=2.5 L=4.5 against W=10 L=2), and Mscp, a
+folding-source replica at 8 uA, feeds Mcp and the follower. This replaces Rcp.
+
+## PMOS output cascodes in triode at ss, 1.62 V, 85 C, high resistors
+The folding sources stood on the drop of Rcp, so at xs_hot_high their VSD grew to
+0.43 V while vcm rose to 1.11 V, and the PMOS cascodes were 0.100 V into triode.
+The VGS-difference drop above fixes both. The cascodes now keep 0.107 V at
+xs_hot_high and xf_hot_lowv. With the change, the DC gain of the section (ac
+bench) is within 0.01 dB of 0 dB at the eight corners, and the CMFB loop gain of
+node B (cmfb bench) is 49.7 dB in the 1 MHz range at xs_hot_high. The crossings
+run before the change, with the earlier OTA sizes, gave -0.196 dB and 32 to
+33 dB there.
+
+## Precharge level off vcm at the crossings
+The precharge replica in the wake cell was an lvt input-device copy on Rreplica,
+fed from vdda through Rfeed, so its level followed the supply. Rreplica is
+removed, and the 32 units are nfet_01v8_lvt diodes (W=1 L=10) on vssa. A copy of
+the new vcm generator was not used, because it needs the reference current,
+which is still settling during pre. With the new bias, the replica level (an
+operating-point deck of the wake cell held in pre on its own bias cell) stands
+from -15 mV to +143 mV off vcm, against -67 mV to +197 mV for the old replica.
+
+A first size (W=1 L=7.5) put the level within 71 mV of vcm on both sides, but
+wake-up at xs_hot_high (system bench) took 2.044 us, over the 2 us stretch row.
+The old replica gave 1.952 us there. The outputs fall by 0.1 to 0.2 V when pre
+ends, until the CMFB turns the steered sources back on, so a level slightly above
+vcm settles sooner. With L=10 the system bench at xs_hot_high gives 1.736 us.
+
+## Thin CMFB sense margin at ss, 1.62 V, 85 C, high resistors
+With the sizes of the offset entry and the vcm generator above, the operating-point
+deck at xs_hot_high leaves the CMFB tail 9 mV above saturation and puts the
+vcm-side sense device Mrp 21 mV into triode. The sense pairs run at twice the input
+pair's density and the vst diode is a regular pfet, so vst sits low there. No row
+fails: cmfb_pm is at least 61 deg at every corner and crossing. No fix is made yet.

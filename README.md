@@ -27,41 +27,82 @@ unit gm, linearity and headroom stay the same in both ranges. Slice B's gates st
 on the slice-A bias lines, and small series switches in its tail, sink and source
 paths turn it on and off, so no bias line is switched when the range changes. The common-mode
 feedback senses each output with a differential-difference pair, so it puts no
-load on the integrator nodes.
+load on the integrator nodes. Its diode steers the larger, regular-VT part of
+each folding source, and the fixed part carries the rest at less
+transconductance than the pair, so the sources add little offset.
+
+The bias cell mirrors the 10 uA reference into every line. vcm is the VGS of an
+input-device replica standing on the VGS difference of a diode at a fifth of the
+tail's W/L and an lvt follower, so the drop under the pair follows the tails'
+overdrive over process, supply, temperature and resistor spread. The folding
+sources' bias stands on the same kind of drop in PMOS.
+
+One transconductor, gm (the ota with its cmfb), is drawn in Magic by
+layout/gm.tcl. The input pairs of both slices form one common-centroid array with
+dummies, the CMFB's sense pairs another, and the folding sources, sinks and tails
+are interdigitated by function. A substrate-tap ring encloses the two matched
+NMOS rows and a well-tap ring the PMOS row. Every section bench simulates the
+capacitance-extracted gm in place of Gm1, Gm3 and Gm4.
+
+![Drawn gm](doc/gm_layout.png)
 
 ## Results
 
-Figures on the schematic from one `signoff run signoff/snogmc.toml` in a clean clone
-of the commit "Speed the sink bias line, return to the planned settle counts, add
-cascode and vcm rows", at the three corners of the specification: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
-1.98 V, 85 C, low resistors and capacitors). Nothing is drawn or extracted yet.
-A dash marks a row that the specification sets at one corner only.
+Figures from one `signoff run` of each configuration by `.ci/run` in a clean clone
+of the commit "Make vcm and the folding-source bias from transistor drops that
+follow the tails, keep the slow crossings as corners, simulate the extracted gm in
+the section". Every section figure comes from the whole section with Gm1, Gm3 and
+Gm4 as the capacitance-extracted layout of gm, and GmQ, the bias and wake cells
+and the sequencer as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low) and
+two crossings kept as project corners, xs_cold_low (ss, 1.62 V, -40 C, low) and
+xs_hot_high (ss, 1.62 V, 85 C, high). A dash marks a row that is set at one
+corner only.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function, in-band tone gain after wake-up | -1 to 1 dB | -0.027 | -0.063 | -0.013 | system |
-| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 1.016 | 0.935 | 1.110 | ac |
-| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 2.027 | 1.865 | 2.212 | ac |
-| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.2 | -36.2 | -48.3 | hd3 |
-| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 171 | 140 | 202 | noise |
-| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 1.39 | 1.49 | 1.50 | system |
-| cmfb_pm, worst node and range | at least 50 deg | 74.2 | 78.0 | 71.2 | cmfb |
-| idd, 2 MHz range | at most 300 uA | 208 | - | - | idd |
-| ipd, clock stopped | at most 1 uA | - | - | 0.042 | ipd |
-| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 12.2 (missed) | - | - | offset |
-| wake_2m, wake-up in the 2 MHz range | at most 5 us | 1.07 | 1.08 | 1.25 | range |
-| range_ready, output error when ready rises | at most 10 mV | 1.70 | 1.74 | 1.51 | range |
-| range_ready_low, cycles until ready falls | at most 4 | 3.01 | 3.02 | 3.01 | range |
-| cascode_current, least over the hd3 tone | at least 1 uA | 4.54 | 2.32 | 6.57 | ota |
-| vcm | 0.85 to 1.05 V | 0.969 | 0.916 | 0.999 | bias |
-| seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | seq_bench |
+| Row | Limit | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | Bench |
+|---|---|---|---|---|---|---|---|
+| function, in-band tone gain after wake-up | -1 to 1 dB | -0.023 | -0.113 | 0.017 | -0.053 | -0.039 | system |
+| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 0.970 | 0.848 | 1.104 | 1.053 | 0.821 | ac |
+| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 1.951 | 1.703 | 2.223 | 2.118 | 1.645 | ac |
+| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.3 | -36.7 | -48.2 | -37.0 | -48.2 | hd3 |
+| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 171 | 139 | 203 | 154 | 182 | noise |
+| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.74 | 1.10 | 1.50 | 1.01 | 1.66 | system |
+| cmfb_pm, worst node and range | at least 50 deg | 65.7 | 65.7 | 66.0 | 62.2 | 74.6 | cmfb |
+| idd, 2 MHz range | at most 300 uA | 251 | - | - | - | - | idd |
+| ipd, clock stopped | at most 1 uA | - | - | 0.091 | - | - | ipd |
+| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 5.20 | - | - | - | - | offset |
+| wake_2m, wake-up in the 2 MHz range | at most 5 us | 1.29 | 0.91 | 0.99 | 1.00 | 1.69 | range |
+| range_ready, output error when ready rises | at most 10 mV | 4.37 | 3.36 | 5.35 | 2.85 | 9.53 | range |
+| range_ready_low, cycles until ready falls | at most 4 | 3.01 | 3.02 | 3.01 | 3.02 | 3.02 | range |
+| cascode_current, least over the hd3 tone | at least 1 uA | 4.35 | 2.35 | 6.06 | 2.35 | 5.73 | ota |
+| vcm | 0.85 to 1.05 V | 0.945 | 0.913 | 0.978 | 0.913 | 1.013 | bias |
+| ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -22.1 to -0.2 | - | - | - | - | offset |
+| seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | - | - | seq_bench |
 
-The offset stretch row is missed in the 1 MHz range, where slice A alone sets the
-offset. The same 30 samples in the 2 MHz range gave 7.8 mV in a plain ngspice run
-of the sign-off decks, made before the vsn reference branch was widened. The model row and the sequencer's flow rows have no bench yet.
-Every row that is not met, and every part of the design not built yet, is listed
-in `signoff/pending`.
+The idd row counts the IP's own supply pins. With the 10 uA reference that the
+bench's supply delivers into iref, the IP draws 261 uA at tt. range_ready has
+less than 0.5 mV of margin at xs_hot_high on the extracted gm, where the
+schematic gave 6.4 mV. The model row and the sequencer's flow rows have no bench
+yet. Every row that is not met, and every part of the design not built yet, is
+listed in `signoff/pending`.
+
+The drawn gm is judged alone in signoff/gm.toml, which passes DRC (the kit's
+KLayout deck and Magic's full rules), LVS and its row at tt, ss_cold and ff_hot.
+
+| Figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| gm_ratio, 2 MHz over 1 MHz range (1.9 to 2.1) | 1.992 | 1.988 | 1.994 | extracted layout |
+| transconductance, 2 MHz range (uS) | 66.1 | 66.4 | 65.8 | extracted layout |
+| transconductance, 1 MHz range (uS) | 33.2 | 33.4 | 33.0 | extracted layout |
+
+The drawn gm is 120.8 um by 65.8 um, 7951 um^2 (gm.area_um2). The whole section is
+not drawn. Its area is estimated at about 0.053 mm^2: three gm at the drawn area,
+GmQ, the bias and wake cells scaled from their gate area by the drawn gm's ratio
+of layout to gate area (5.6), the sequencer's 52 cells at 70 % utilisation, and the
+four MIM capacitors (9566 um^2 of plate) with 10 % for spacing.
+
+The block benches ran at five crossings of the specification's ranges as well,
+outside CI, with the same rows. doc/crossings.md holds that record.
 
 ## Pins
 
@@ -92,17 +133,21 @@ shortens the time left. Both counts are set from the range and system benches.
 |---|---|
 | xschem/ | Leaf cells: ota, ota_q, cmfb, gm, gmq, bias, wake |
 | spice/ | Hand-written levels above them: snogmc_core, snogmc_section, snogmc |
+| layout/ | Magic script of the drawn gm |
 | rtl/ | The sequencer, snogmc_seq.sv |
-| synth/, scripts/ | Yosys script and the writer of the gate netlist as SPICE |
+| synth/ | Yosys script of the sequencer |
+| scripts/ | Gate netlist writer, layout plot, crossings record |
 | tb/ | Self-checking sequencer testbench for Icarus |
-| benches/ | One ngspice deck a bench, named as in signoff/snogmc.toml |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, design failures and run times |
+| benches/ | One ngspice deck a bench, named as in the configurations |
+| signoff/ | Sign-off configurations (snogmc, gm), the locked limits and the pending list |
+| crossings/ | Configuration of the crossings run, outside CI |
+| tests/ | Tests of the gate netlist writer and the planted faults |
+| doc/ | Design review, design failures, crossings record, run times, layout plot |
 
 ## Use
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Yosys with
-read_slang, Icarus Verilog and `signoff`, the sign-off command of this project's
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen,
+KLayout, Yosys with read_slang, Icarus Verilog and `signoff`, the sign-off command of this project's
 machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -116,3 +161,8 @@ Build every view, run the tests and every sign-off configuration:
     make test
 
 `.ci/run` installs the Python packages and calls `make test`.
+
+Run each block's benches at the five crossings of the specification's ranges,
+outside CI (about 30 minutes on three cores), and rewrite doc/crossings.md:
+
+    make crossings

@@ -11,8 +11,10 @@ the transistors. Each table is signoff's own, left by
 
     signoff sim crossings/snogmc_crossings.toml ota bias wake cmfb ac hd3 noise system range --corner CROSSING
 
-in the run of 2026-12-25. Every figure comes from the schematic unless the table's
-status says extracted. With `--corner`, signoff holds every row of the benches
+in the run of 2026-12-25. Gm1, Gm3 and Gm4 are the capacitance-extracted layout of
+gm wherever the configuration gives gm a layout, and GmQ, the bias and wake
+cells and the sequencer are schematics, which is why signoff's status reads "on
+the schematic". With `--corner`, signoff holds every row of the benches
 that ran at that crossing, so function_tt, which sign-off holds at tt alone, is
 printed here as well, and a stretch row is printed but gates nothing.
 
@@ -30,93 +32,93 @@ printed here as well, and a stretch row is printed but gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.023023 | dB | xs_cold_low | -0.023023 | -0.023023 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.023023 | dB | xs_cold_low | -0.023023 | -0.023023 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.1436 | MHz | xs_cold_low | 1.1436 | 1.1436 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.2565 | MHz | xs_cold_low | 2.2565 | 2.2565 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.577 | dBc | xs_cold_low | -36.577 | -36.577 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 152.8 | uVrms | xs_cold_low | 152.8 | 152.8 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.5996 | us | xs_cold_low | 1.5996 | 1.5996 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.5996 | us | xs_cold_low | 1.5996 | 1.5996 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 77.882 | deg | xs_cold_low | 77.882 | 77.882 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.2682 | us | xs_cold_low | 1.2682 | 1.2682 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 0.889 | mV | xs_cold_low | 0.889 | 0.889 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0171 | cycles | xs_cold_low | 3.0171 | 3.0171 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.2788 | uA | xs_cold_low | 2.2788 | 2.2788 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.85188 | V | xs_cold_low | 0.85188 | 0.85188 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.053034 | dB | xs_cold_low | -0.053034 | -0.053034 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.053034 | dB | xs_cold_low | -0.053034 | -0.053034 | met on the schematic |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0525 | MHz | xs_cold_low | 1.0525 | 1.0525 | met on the schematic |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.1182 | MHz | xs_cold_low | 2.1182 | 2.1182 | met on the schematic |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.954 | dBc | xs_cold_low | -36.954 | -36.954 | met on the schematic |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 153.95 | uVrms | xs_cold_low | 153.95 | 153.95 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.0117 | us | xs_cold_low | 1.0117 | 1.0117 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 1.0117 | us | xs_cold_low | 1.0117 | 1.0117 | met on the schematic (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 62.236 | deg | xs_cold_low | 62.236 | 62.236 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.0037 | us | xs_cold_low | 1.0037 | 1.0037 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.846 | mV | xs_cold_low | 2.846 | 2.846 | met on the schematic |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0174 | cycles | xs_cold_low | 3.0174 | 3.0174 | met on the schematic |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.3504 | uA | xs_cold_low | 2.3504 | 2.3504 | met on the schematic |
+| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.91323 | V | xs_cold_low | 0.91323 | 0.91323 | met on the schematic |
 
 ## xs_hot_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.27739 | dB | xs_hot_high | -0.27739 | -0.27739 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.27739 | dB | xs_hot_high | -0.27739 | -0.27739 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.83767 | MHz | xs_hot_high | 0.83767 | 0.83767 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.6702 | MHz | xs_hot_high | 1.6702 | 1.6702 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -48.451 | dBc | xs_hot_high | -48.451 | -48.451 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 177.93 | uVrms | xs_hot_high | 177.93 | 177.93 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.9648 | us | xs_hot_high | 1.9648 | 1.9648 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.9648 | us | xs_hot_high | 1.9648 | 1.9648 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 78.664 | deg | xs_hot_high | 78.664 | 78.664 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.5956 | us | xs_hot_high | 1.5956 | 1.5956 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.49 | mV | xs_hot_high | 2.49 | 2.49 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.039232 | dB | xs_hot_high | -0.039232 | -0.039232 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.039232 | dB | xs_hot_high | -0.039232 | -0.039232 | met on the schematic |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.82045 | MHz | xs_hot_high | 0.82045 | 0.82045 | met on the schematic |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.6449 | MHz | xs_hot_high | 1.6449 | 1.6449 | met on the schematic |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -48.238 | dBc | xs_hot_high | -48.238 | -48.238 | met on the schematic |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 182.11 | uVrms | xs_hot_high | 182.11 | 182.11 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.6579 | us | xs_hot_high | 1.6579 | 1.6579 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 1.6579 | us | xs_hot_high | 1.6579 | 1.6579 | met on the schematic (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 74.565 | deg | xs_hot_high | 74.565 | 74.565 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.6867 | us | xs_hot_high | 1.6867 | 1.6867 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 9.5331 | mV | xs_hot_high | 9.5331 | 9.5331 | met on the schematic |
 | Clock cycles from a range request until ready falls | at most 4 | 3.0166 | cycles | xs_hot_high | 3.0166 | 3.0166 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.0987 | uA | xs_hot_high | 6.0987 | 6.0987 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 1.111 | V | xs_hot_high | 1.111 | 1.111 | missed on the schematic |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 5.7245 | uA | xs_hot_high | 5.7245 | 5.7245 | met on the schematic |
+| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 1.0133 | V | xs_hot_high | 1.0133 | 1.0133 | met on the schematic |
 
 ## xf_hot_lowv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.041265 | dB | xf_hot_lowv | -0.041265 | -0.041265 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.041265 | dB | xf_hot_lowv | -0.041265 | -0.041265 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0973 | MHz | xf_hot_lowv | 1.0973 | 1.0973 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.1804 | MHz | xf_hot_lowv | 2.1804 | 2.1804 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -48.122 | dBc | xf_hot_lowv | -48.122 | -48.122 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 201.57 | uVrms | xf_hot_lowv | 201.57 | 201.57 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.4046 | us | xf_hot_lowv | 1.4046 | 1.4046 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.4046 | us | xf_hot_lowv | 1.4046 | 1.4046 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 71.957 | deg | xf_hot_lowv | 71.957 | 71.957 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.2221 | us | xf_hot_lowv | 1.2221 | 1.2221 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 1.5126 | mV | xf_hot_lowv | 1.5126 | 1.5126 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.017216 | dB | xf_hot_lowv | 0.017216 | 0.017216 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.017216 | dB | xf_hot_lowv | 0.017216 | 0.017216 | met on the schematic |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0908 | MHz | xf_hot_lowv | 1.0908 | 1.0908 | met on the schematic |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.192 | MHz | xf_hot_lowv | 2.192 | 2.192 | met on the schematic |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.949 | dBc | xf_hot_lowv | -47.949 | -47.949 | met on the schematic |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 201.93 | uVrms | xf_hot_lowv | 201.93 | 201.93 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.5247 | us | xf_hot_lowv | 1.5247 | 1.5247 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 1.5247 | us | xf_hot_lowv | 1.5247 | 1.5247 | met on the schematic (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 67.997 | deg | xf_hot_lowv | 67.997 | 67.997 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.4405 | us | xf_hot_lowv | 1.4405 | 1.4405 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 5.9536 | mV | xf_hot_lowv | 5.9536 | 5.9536 | met on the schematic |
 | Clock cycles from a range request until ready falls | at most 4 | 3.0128 | cycles | xf_hot_lowv | 3.0128 | 3.0128 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.422 | uA | xf_hot_lowv | 6.422 | 6.422 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.99163 | V | xf_hot_lowv | 0.99163 | 0.99163 | met on the schematic |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 5.7884 | uA | xf_hot_lowv | 5.7884 | 5.7884 | met on the schematic |
+| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97235 | V | xf_hot_lowv | 0.97235 | 0.97235 | met on the schematic |
 
 ## xf_cold_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.055425 | dB | xf_cold_high | -0.055425 | -0.055425 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.055425 | dB | xf_cold_high | -0.055425 | -0.055425 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.9854 | MHz | xf_cold_high | 0.9854 | 0.9854 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.9685 | MHz | xf_cold_high | 1.9685 | 1.9685 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.157 | dBc | xf_cold_high | -36.157 | -36.157 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 139.07 | uVrms | xf_cold_high | 139.07 | 139.07 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.9206 | us | xf_cold_high | 1.9206 | 1.9206 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.9206 | us | xf_cold_high | 1.9206 | 1.9206 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 75.227 | deg | xf_cold_high | 75.227 | 75.227 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.5432 | us | xf_cold_high | 1.5432 | 1.5432 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 1.8868 | mV | xf_cold_high | 1.8868 | 1.8868 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.058261 | dB | xf_cold_high | -0.058261 | -0.058261 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.058261 | dB | xf_cold_high | -0.058261 | -0.058261 | met on the schematic |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.92768 | MHz | xf_cold_high | 0.92768 | 0.92768 | met on the schematic |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.8681 | MHz | xf_cold_high | 1.8681 | 1.8681 | met on the schematic |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.493 | dBc | xf_cold_high | -36.493 | -36.493 | met on the schematic |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 139.58 | uVrms | xf_cold_high | 139.58 | 139.58 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.285 | us | xf_cold_high | 1.285 | 1.285 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 1.285 | us | xf_cold_high | 1.285 | 1.285 | met on the schematic (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 63.433 | deg | xf_cold_high | 63.433 | 63.433 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.70714 | us | xf_cold_high | 0.70714 | 0.70714 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.7075 | mV | xf_cold_high | 2.7075 | 2.7075 | met on the schematic |
 | Clock cycles from a range request until ready falls | at most 4 | 3.011 | cycles | xf_cold_high | 3.011 | 3.011 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.7094 | uA | xf_cold_high | 2.7094 | 2.7094 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.90912 | V | xf_cold_high | 0.90912 | 0.90912 | met on the schematic |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.4555 | uA | xf_cold_high | 2.4555 | 2.4555 | met on the schematic |
+| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.88126 | V | xf_cold_high | 0.88126 | 0.88126 | met on the schematic |
 
 ## xf_hot_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.037886 | dB | xf_hot_high | -0.037886 | -0.037886 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.037886 | dB | xf_hot_high | -0.037886 | -0.037886 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.90146 | MHz | xf_hot_high | 0.90146 | 0.90146 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.8021 | MHz | xf_hot_high | 1.8021 | 1.8021 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.915 | dBc | xf_hot_high | -47.915 | -47.915 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 182.78 | uVrms | xf_hot_high | 182.78 | 182.78 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.5052 | us | xf_hot_high | 1.5052 | 1.5052 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.5052 | us | xf_hot_high | 1.5052 | 1.5052 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 73.754 | deg | xf_hot_high | 73.754 | 73.754 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.2859 | us | xf_hot_high | 1.2859 | 1.2859 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.886 | mV | xf_hot_high | 2.886 | 2.886 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0112 | cycles | xf_hot_high | 3.0112 | 3.0112 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.6551 | uA | xf_hot_high | 6.6551 | 6.6551 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 1.117 | V | xf_hot_high | 1.117 | 1.117 | missed on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.00049011 | dB | xf_hot_high | -0.00049011 | -0.00049011 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.00049011 | dB | xf_hot_high | -0.00049011 | -0.00049011 | met on the schematic |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.89055 | MHz | xf_hot_high | 0.89055 | 0.89055 | met on the schematic |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.7897 | MHz | xf_hot_high | 1.7897 | 1.7897 | met on the schematic |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.747 | dBc | xf_hot_high | -47.747 | -47.747 | met on the schematic |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 182.14 | uVrms | xf_hot_high | 182.14 | 182.14 | met on the schematic |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.74536 | us | xf_hot_high | 0.74536 | 0.74536 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 0.74536 | us | xf_hot_high | 0.74536 | 0.74536 | met on the schematic (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 69.231 | deg | xf_hot_high | 69.231 | 69.231 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.3462 | us | xf_hot_high | 1.3462 | 1.3462 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 6.0449 | mV | xf_hot_high | 6.0449 | 6.0449 | met on the schematic |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0114 | cycles | xf_hot_high | 3.0114 | 3.0114 | met on the schematic |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.0635 | uA | xf_hot_high | 6.0635 | 6.0635 | met on the schematic |
+| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97755 | V | xf_hot_high | 0.97755 | 0.97755 | met on the schematic |

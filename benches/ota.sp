@@ -74,16 +74,6 @@ let idd_gm_ua = -iddg_avg * 1e6
 let idd_bias_ua = -idd_avg * 1e6
 print icas_min_ua icas_max_ua iout_amp_ua iout_mean_na idd_gm_ua idd_bias_ua
 
-* Small-signal gm of one input device, both slices, then slice A alone
-echo running the small-signal gm in both ranges
-ac lin 1 10k 10k
-let gm_ab_us = 2 * mag(i(vop)) * 1e6
-print gm_ab_us
-alter vrng dc=0
-ac lin 1 10k 10k
-let gm_a_us = 2 * mag(i(vop)) * 1e6
-let gm_ratio = ac1.gm_ab_us / gm_a_us
-print gm_a_us gm_ratio
 .endc
 
 .end

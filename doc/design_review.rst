@@ -130,8 +130,10 @@ review of the built section, before its transconductor was drawn.
      - Both folding sources now carry less transconductance than before at more
        area: the fixed part 12/3 at 3 uA, the steered part regular-VT 22/3.5 at
        about 5 uA, with the CMFB diode 34/3.5 and the CMFB tails doubled to 8 uA
-       to keep the vst pole above crossover. The row reads 5.5 mV (schematic, 30
-       samples). The three attempts before it are in the design failures.
+       to keep the vst pole above crossover. The row reads 5.20 mV on the
+       extracted gm in the sign-off run named in the README (5.5 mV on the
+       schematic in a signoff sim run). The attempts before it are in the design
+       failures.
      - Row offset (stretch) and row ocm, 30 samples
    * - D2
      - No crossing of the specification's ranges was run. vcm stands on the drop
@@ -143,7 +145,8 @@ review of the built section, before its transconductor was drawn.
        at a fifth of the tail's W/L and an nfet_01v8_lvt follower, so it follows
        the tails' overdrive. The folding-source bias stands on the same kind of
        drop in pfet_01v8_lvt in place of Rcp. vcm now spans 0.881 to 1.013 V at
-       the three corners and five crossings (bias bench, schematic).
+       the three corners and five crossings (bias bench, signoff sim runs on the
+       schematic, and ``make crossings`` on the extracted gm).
      - ``make crossings`` (doc/crossings.md), project corners xs_cold_low and xs_hot_high
    * - D3
      - benches/ota.sp read the cascode current by @m instance names, which the

@@ -283,8 +283,30 @@ ends, until the CMFB turns the steered sources back on, so a level slightly abov
 vcm settles sooner. With L=10 the system bench at xs_hot_high gives 1.736 us.
 
 ## Thin CMFB sense margin at ss, 1.62 V, 85 C, high resistors
-With the sizes of the offset entry and the vcm generator above, the operating-point
-deck at xs_hot_high leaves the CMFB tail 9 mV above saturation and puts the
+With the sizes of the offset entry and the vcm generator above, a scratch
+operating-point deck of the section at xs_hot_high (schematic, run through
+`signoff sim` with the crossings configuration) leaves the CMFB tail 9 mV above saturation and puts the
 vcm-side sense device Mrp 21 mV into triode. The sense pairs run at twice the input
 pair's density and the vst diode is a regular pfet, so vst sits low there. No row
 fails: cmfb_pm is at least 61 deg at every corner and crossing. No fix is made yet.
+
+## gm netlisting failed once its wire loads were removed
+With the wire capacitors taken out of gm.sch for LVS, xschem exited with status 10
+and logged "undriven node: vst", because vst was an input pin of both the ota and
+the cmfb symbols and nothing else touched it. vst is the cmfb's output, so its pin
+in cmfb.sch and cmfb.sym is an output now.
+
+## Sink current from a differential sweep
+The first replacement of the @m reads in the ota bench took each sink current as
+the output current with its cascode cut off by a large differential input. It
+matched the @m figure at tt (4.537 uA) but read 6.36 uA against 6.57 uA at ff_hot,
+where half the tail current is less than the sink current, so the cascode never
+cuts off. The bench reads each PMOS cascode through a replica driven by its net
+voltages instead, which gives 4.538 uA and 6.566 uA (`signoff sim` of the ota
+bench, schematic).
+
+## gm configuration failing on an undrawn bias cell
+Listing the bias cell in signoff/gm.toml with an empty layout, so that the gm bench
+could use it, failed the gm_ratio row with "bias has no layout yet". The bench now
+includes the bias cell's netlist as a subcircuit that the Makefile writes from
+xschem's, and gm is the configuration's only cell.

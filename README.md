@@ -49,9 +49,10 @@ capacitance-extracted gm in place of Gm1, Gm3 and Gm4.
 ## Results
 
 Figures from one `signoff run` of each configuration by `.ci/run` in a clean clone
-of the commit "Make vcm and the folding-source bias from transistor drops that
-follow the tails, keep the slow crossings as corners, simulate the extracted gm in
-the section". Every section figure comes from the whole section with Gm1, Gm3 and
+of the commit "Leave the transconductance to the gm bench, and note this work's
+remaining failures" (the commit "Make vcm and the folding-source bias from
+transistor drops that follow the tails, keep the slow crossings as corners,
+simulate the extracted gm in the section" gave the same figures). Every section figure comes from the whole section with Gm1, Gm3 and
 Gm4 as the capacitance-extracted layout of gm, and GmQ, the bias and wake cells
 and the sequencer as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low) and

@@ -2,7 +2,6 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/snogmc.toml
 PYTHON ?= python3
@@ -11,7 +10,7 @@ CELLS := gm gmq bias wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all views netlists seq seq-bench layout test signoff crossings clean
+.PHONY: all views netlists seq seq-flow seq-bench layout test signoff crossings clean
 .NOTPARALLEL:
 
 # Run the section at the typical corner
@@ -36,12 +35,34 @@ build/xschem/bias_cell.spice: build/xschem/bias.spice
 
 seq: build/seq/snogmc_seq.spice
 
-build/seq/snogmc_seq.v: rtl/snogmc_seq.sv synth/snogmc_seq.tcl
-	mkdir -p build/seq
-	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/seq/yosys.log -c synth/snogmc_seq.tcl
+# Sequencer through the stock OpenROAD flow, from a clean work folder
+# The flow's own log goes to build/flow/flow.log, so that a bench reading this
+# target's output sees only the figures.
+FLOW_HOME ?= /opt/orfs/flow
+SEQ_RESULTS := build/flow/results/sky130hd/snogmc_seq/base
+SEQ_FLOW_SOURCES := rtl/snogmc_seq.sv flow/config.mk flow/constraint.sdc flow/padding.tcl \
+	flow/post_cts.tcl
 
-build/seq/snogmc_seq.spice: build/seq/snogmc_seq.v scripts/gate_to_spice.py
-	$(PYTHON) scripts/gate_to_spice.py build/seq/snogmc_seq.v $(HD_SPICE) -o $@
+$(SEQ_RESULTS)/6_final.odb: $(SEQ_FLOW_SOURCES)
+	rm -rf build/flow
+	mkdir -p build/flow
+	@echo "seq: OpenROAD flow, log in build/flow/flow.log"
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		WORK_HOME=$(CURDIR)/build/flow finish > build/flow/flow.log 2>&1 \
+		|| { tail -40 build/flow/flow.log; exit 1; }
+	test -s $@
+
+# Routed gate netlist, as SPICE over the kit cells and as Verilog
+build/seq/snogmc_seq.spice build/seq/snogmc_seq.v &: $(SEQ_RESULTS)/6_final.odb flow/netlist.tcl
+	mkdir -p build/seq
+	SEQ_RESULTS=$(SEQ_RESULTS) SEQ_SPICE=build/seq/snogmc_seq.spice SEQ_VERILOG=build/seq/snogmc_seq.v \
+		openroad -no_init -threads 2 -exit flow/netlist.tcl > build/seq/netlist.log 2>&1 \
+		|| { cat build/seq/netlist.log; exit 1; }
+	grep '^netlist:' build/seq/netlist.log
+
+# Violations and slack of the routed sequencer
+seq-flow: $(SEQ_RESULTS)/6_final.odb
+	$(PYTHON) flow/seq_flow.py
 
 # Drawn gm, written from a clean folder so that no old cell is loaded
 layout: build/layout/gm.gds
@@ -97,5 +118,65 @@ crossings: views
 		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) -o doc/crossings.md || exit 1; \
 	exit $$status
 
+# Model bench at every corner and crossing, outside CI
+# The record is written even when a corner fails, and the target then fails.
+MODEL_CORNERS := tt,ss_cold,ff_hot,xs_cold_low,xs_hot_high,xf_hot_lowv,xf_cold_high,xf_hot_high
+MODEL_CONFIG := crossings/snogmc_crossings.toml
+
+.PHONY: model-records
+model-records: netlists layout
+	rm -rf build/records/model build/records/model.log build/records/model.date
+	mkdir -p build/records
+	date -u +%Y-%m-%d > build/records/model.date
+	status=0; \
+	signoff sim $(MODEL_CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/records/model \
+		> build/records/model.log 2>&1 || status=1; \
+	cat build/records/model.log; \
+	$(PYTHON) scripts/model_record.py build/records/model --config $(MODEL_CONFIG) \
+		--corners $(MODEL_CORNERS) --date build/records/model.date -o doc/channel_attenuation.md || status=1; \
+	exit $$status
+
+# Datasheet tables and curves from the last sign-off runs and records
+DATASHEET_RUNS := build/signoff/gm build/crossings/xf_hot_lowv build/crossings/xf_cold_high \
+	build/crossings/xf_hot_high build/records/model
+
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN_LABEL)" || { echo "datasheet: name the runs, as in make datasheet RUN_LABEL='...'"; exit 1; }
+	$(PYTHON) scripts/datasheet.py build/signoff/snogmc --more $(DATASHEET_RUNS) \
+		--configs signoff/snogmc.toml signoff/gm.toml --label "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/snogmc/spec --out doc --run "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_layout.py build/layout/gm.gds doc/gm_layout.png
+
 clean:
 	rm -rf build spec
+
+# Burst record of power-down, wake-up and range cycling, outside CI
+# The sequencer RTL gives the times, and the system and range benches at each corner give
+# the settling. The record is written even when a cycle misses, and the target then fails.
+BURST_SEED := 1
+BURST_CYCLES := 1200
+BURST_CORNERS := tt ss_cold ff_hot xs_cold_low xs_hot_high
+
+.PHONY: burst-record
+
+burst-record:
+	rm -rf build/records/burst_* build/records/date
+	mkdir -p build/records
+	date -u +%Y-%m-%d > build/records/date
+	$(PYTHON) scripts/burst_record.py stimulus --seed $(BURST_SEED) --cycles $(BURST_CYCLES) \
+		-o build/records/burst_stimulus.txt
+	iverilog -g2012 -o build/records/burst_tb.vvp tb/snogmc_seq_burst_tb.sv rtl/snogmc_seq.sv
+	vvp -n build/records/burst_tb.vvp +stimulus=build/records/burst_stimulus.txt \
+		+log=build/records/burst_log.txt
+	status=0; \
+	for corner in $(BURST_CORNERS); do \
+		echo "burst-record: $$corner"; \
+		signoff sim $(CONFIG) system range --corner $$corner -j 2 \
+			--out build/records/burst_$$corner > build/records/burst_$$corner.log 2>&1 || status=1; \
+		grep '^row ' build/records/burst_$$corner.log; \
+	done; \
+	$(PYTHON) scripts/burst_record.py record --log build/records/burst_log.txt --runs build/records \
+		--corners $(BURST_CORNERS) --seed $(BURST_SEED) --date "$$(cat build/records/date)" \
+		-o doc/burst_record.md --csv doc/burst_record.csv || status=1; \
+	exit $$status

@@ -84,5 +84,9 @@ let ready_err_mv = max(err_wake_mv, max(err_down_mv, err_up_mv))
 print wake_2m_us settle_down_us settle_up_us ready_2m_us ready_down_us ready_up_us
 print ready_low_down_cycles ready_low_up_cycles ready_low_cycles
 print err_wake_mv err_down_mv err_up_mv ready_err_mv
+* Write the waveforms for the burst record
+set wr_singlescale
+set wr_vecnames
+wrdata range_wave.txt ocm od v(ready) v(xdut.rng) v(xdut.pd)
 .endc
 .end

@@ -65,5 +65,9 @@ let wake_us = (settled_t - 1u)/1u
 let ready_us = (ready_t - 1u)/1u
 let ready_cm_err_mv = 1000*abs(ocm_at_ready - ocm_final)
 print gain_db wake_us ready_us ready_cm_err_mv ocm_final
+* Write the waveforms for the burst record
+set wr_singlescale
+set wr_vecnames
+wrdata system_wave.txt ocm v(od) v(ready) v(xdut.rng) v(xdut.pd)
 .endc
 .end

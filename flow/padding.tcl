@@ -1,0 +1,3 @@
+# Tie cell padding
+# A conb_1 that abuts some cells breaks npc.2, so keep a site free on each side.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

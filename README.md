@@ -97,13 +97,51 @@ KLayout deck and Magic's full rules), LVS and its row at tt, ss_cold and ff_hot.
 | transconductance, 1 MHz range (uS) | 33.2 | 33.4 | 33.0 | extracted layout |
 
 The drawn gm is 120.8 um by 65.8 um, 7951 um^2 (gm.area_um2). The whole section is
-not drawn. Its area is estimated at about 0.053 mm^2: three gm at the drawn area,
+not drawn. Its area is estimated at about 0.056 mm^2: three gm at the drawn area,
 GmQ, the bias and wake cells scaled from their gate area by the drawn gm's ratio
-of layout to gate area (5.6), the sequencer's 52 cells at 70 % utilisation, and the
+of layout to gate area (5.6), the routed sequencer's 60 um by 60 um block, and the
 four MIM capacitors (9566 um^2 of plate) with 10 % for spacing.
 
 The block benches ran at five crossings of the specification's ranges as well,
 outside CI, with the same rows. doc/crossings.md holds that record.
+
+## Model
+
+model/snogmc_model.py models the section as the nodal equations of its half
+circuit. Each transconductor enters as its four admittances, with its
+transconductance, excess delay, output conductance and input, output and
+feedback capacitance, and the nodes carry the MIM capacitors, the wire loads, the
+wake cell's load and the next stage. From these it gives the -3 dB frequency, Q
+and DC gain of both ranges, the output noise as each transconductor's
+input-referred density carried to the output by its own transfer function, and
+HD3 from each transconductor's third-order coefficient at the node swings.
+
+The model bench (benches/model_bench.py) fits these parameters at each corner
+from simulations of the extracted gm, of gmq, the bias and wake cells, and of the
+kit's MIM capacitor, and simulates the transistor section's .ac in the same run.
+Row model_fc holds the model's -3 dB frequency to the transistors' within 5 % in
+the worse range. It reads 0.25 to 0.62 % at the eight corners and crossings of
+`make model-records`.
+
+The model carries the long records. doc/channel_attenuation.md gives the
+adjacent- and alternate-channel attenuation at 5 MHz spacing at every corner and
+crossing: at tt, 28.4 and 40.5 dB in the 1 MHz range (5 and 10 MHz) and 28.8 and
+40.8 dB in the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the
+sequencer RTL through 1200 cycles of power-down, wake-up and range changes at
+seeded random times, with the clock stopped in some power-downs, and takes the
+output's error at every rise of ready from settling fitted to the transistor
+system and range benches at each of the five corners. BURST_SUMMARY
+
+## Sequencer
+
+The sequencer goes through the kit's stock OpenROAD flow for sky130hd (flow/),
+with the slow and fast Liberty corners, a 5 % derate, a 0.1 ns hold margin, a
+16 MHz clock and port budgets of 40 % of the period. The routed block is 60 um by
+60 um with 74 cells. flow/netlist.tcl writes its routed netlist as SPICE over
+the kit's cells with their supply pins (OpenROAD's write_cdl), and the Icarus
+gate-level bench and every whole-IP bench simulate that netlist. The seq_flow
+bench counts routing, antenna and electrical violations and the kit's KLayout DRC
+of the routed GDS, and reads the worst slacks from OpenSTA at each corner.
 
 ## Pins
 
@@ -136,21 +174,24 @@ shortens the time left. Both counts are set from the range and system benches.
 | spice/ | Hand-written levels above them: snogmc_core, snogmc_section, snogmc |
 | layout/ | Magic script of the drawn gm |
 | rtl/ | The sequencer, snogmc_seq.sv |
-| synth/ | Yosys script of the sequencer |
-| scripts/ | Gate netlist writer, layout plot, crossings record |
-| tb/ | Self-checking sequencer testbench for Icarus |
-| benches/ | One ngspice deck a bench, named as in the configurations |
+| flow/ | The sequencer's OpenROAD flow settings, constraints, netlist writer and figures |
+| model/ | Python model of the section |
+| benches/ | One ngspice deck a bench, named as in the configurations, and the model bench |
+| tb/ | Self-checking sequencer testbench and the burst-record testbench for Icarus |
+| scripts/ | Records, datasheet tables and plots, layout plot |
 | signoff/ | Sign-off configurations (snogmc, gm), the locked limits and the pending list |
 | crossings/ | Configuration of the crossings run, outside CI |
-| tests/ | Tests of the gate netlist writer and the planted faults |
-| doc/ | Design review, design failures, crossings record, run times, layout plot |
+| tests/ | Tests of the model, the flow figures and the burst record, and the planted faults |
+| doc/ | Datasheet, design review, design failures, records, run times, plots |
 
 ## Use
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen,
-KLayout, Yosys with read_slang, Icarus Verilog and `signoff`, the sign-off command of this project's
-machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item is on the pending list.
+KLayout, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, Icarus Verilog, Python 3.11 with NumPy and Matplotlib, and `signoff`,
+the sign-off command of this project's machines. Only a `signoff run` whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+on the pending list.
 
 Run the section through wake-up and an in-band tone at the typical corner, and print
 its figures:
@@ -163,7 +204,16 @@ Build every view, run the tests and every sign-off configuration:
 
 `.ci/run` installs the Python packages and calls `make test`.
 
-Run each block's benches at the five crossings of the specification's ranges,
-outside CI (about 30 minutes on three cores), and rewrite doc/crossings.md:
+The long records run outside CI, and each rewrites its file in doc/, failures
+included:
 
-    make crossings
+| Target | Record | Time |
+|---|---|---|
+| `make crossings` | Block and section benches at the five crossings, doc/crossings.md | CROSSINGS_TIME |
+| `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 2 minutes |
+| `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | BURST_TIME |
+
+After a `signoff run` of snogmc and gm, and the records above, rewrite the
+datasheet's tables and curves:
+
+    make datasheet RUN_LABEL="the runs that made them"

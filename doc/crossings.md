@@ -32,18 +32,18 @@ printed here as well, and a stretch row is printed but gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.053034 | dB | xs_cold_low | -0.053034 | -0.053034 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.053034 | dB | xs_cold_low | -0.053034 | -0.053034 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.052998 | dB | xs_cold_low | -0.052998 | -0.052998 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.052998 | dB | xs_cold_low | -0.052998 | -0.052998 | met on the schematic |
 | -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0525 | MHz | xs_cold_low | 1.0525 | 1.0525 | met on the schematic |
 | -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.1182 | MHz | xs_cold_low | 2.1182 | 2.1182 | met on the schematic |
 | HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.954 | dBc | xs_cold_low | -36.954 | -36.954 | met on the schematic |
 | Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 153.95 | uVrms | xs_cold_low | 153.95 | 153.95 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.0117 | us | xs_cold_low | 1.0117 | 1.0117 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.0117 | us | xs_cold_low | 1.0117 | 1.0117 | met on the schematic (stretch) |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.0029 | us | xs_cold_low | 1.0029 | 1.0029 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 1.0029 | us | xs_cold_low | 1.0029 | 1.0029 | met on the schematic (stretch) |
 | CMFB loop phase margin, worst loop and range | at least 50 | 62.236 | deg | xs_cold_low | 62.236 | 62.236 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.0037 | us | xs_cold_low | 1.0037 | 1.0037 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.846 | mV | xs_cold_low | 2.846 | 2.846 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0174 | cycles | xs_cold_low | 3.0174 | 3.0174 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.0077 | us | xs_cold_low | 1.0077 | 1.0077 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.83 | mV | xs_cold_low | 2.83 | 2.83 | met on the schematic |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0246 | cycles | xs_cold_low | 3.0246 | 3.0246 | met on the schematic |
 | Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.3504 | uA | xs_cold_low | 2.3504 | 2.3504 | met on the schematic |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.91323 | V | xs_cold_low | 0.91323 | 0.91323 | met on the schematic |
 
@@ -51,18 +51,18 @@ printed here as well, and a stretch row is printed but gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.039232 | dB | xs_hot_high | -0.039232 | -0.039232 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.039232 | dB | xs_hot_high | -0.039232 | -0.039232 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.03922 | dB | xs_hot_high | -0.03922 | -0.03922 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.03922 | dB | xs_hot_high | -0.03922 | -0.03922 | met on the schematic |
 | -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.82045 | MHz | xs_hot_high | 0.82045 | 0.82045 | met on the schematic |
 | -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.6449 | MHz | xs_hot_high | 1.6449 | 1.6449 | met on the schematic |
 | HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -48.238 | dBc | xs_hot_high | -48.238 | -48.238 | met on the schematic |
 | Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 182.11 | uVrms | xs_hot_high | 182.11 | 182.11 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.6579 | us | xs_hot_high | 1.6579 | 1.6579 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.6579 | us | xs_hot_high | 1.6579 | 1.6579 | met on the schematic (stretch) |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.6675 | us | xs_hot_high | 1.6675 | 1.6675 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 1.6675 | us | xs_hot_high | 1.6675 | 1.6675 | met on the schematic (stretch) |
 | CMFB loop phase margin, worst loop and range | at least 50 | 74.565 | deg | xs_hot_high | 74.565 | 74.565 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.6867 | us | xs_hot_high | 1.6867 | 1.6867 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 9.5331 | mV | xs_hot_high | 9.5331 | 9.5331 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0166 | cycles | xs_hot_high | 3.0166 | 3.0166 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.6903 | us | xs_hot_high | 1.6903 | 1.6903 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 9.4485 | mV | xs_hot_high | 9.4485 | 9.4485 | met on the schematic |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0235 | cycles | xs_hot_high | 3.0235 | 3.0235 | met on the schematic |
 | Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 5.7245 | uA | xs_hot_high | 5.7245 | 5.7245 | met on the schematic |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 1.0133 | V | xs_hot_high | 1.0133 | 1.0133 | met on the schematic |
 
@@ -70,18 +70,18 @@ printed here as well, and a stretch row is printed but gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.017216 | dB | xf_hot_lowv | 0.017216 | 0.017216 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.017216 | dB | xf_hot_lowv | 0.017216 | 0.017216 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.017266 | dB | xf_hot_lowv | 0.017266 | 0.017266 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.017266 | dB | xf_hot_lowv | 0.017266 | 0.017266 | met on the schematic |
 | -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0908 | MHz | xf_hot_lowv | 1.0908 | 1.0908 | met on the schematic |
 | -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.192 | MHz | xf_hot_lowv | 2.192 | 2.192 | met on the schematic |
 | HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.949 | dBc | xf_hot_lowv | -47.949 | -47.949 | met on the schematic |
 | Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 201.93 | uVrms | xf_hot_lowv | 201.93 | 201.93 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.5247 | us | xf_hot_lowv | 1.5247 | 1.5247 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.5247 | us | xf_hot_lowv | 1.5247 | 1.5247 | met on the schematic (stretch) |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.5243 | us | xf_hot_lowv | 1.5243 | 1.5243 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 1.5243 | us | xf_hot_lowv | 1.5243 | 1.5243 | met on the schematic (stretch) |
 | CMFB loop phase margin, worst loop and range | at least 50 | 67.997 | deg | xf_hot_lowv | 67.997 | 67.997 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.4405 | us | xf_hot_lowv | 1.4405 | 1.4405 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 5.9536 | mV | xf_hot_lowv | 5.9536 | 5.9536 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0128 | cycles | xf_hot_lowv | 3.0128 | 3.0128 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.4403 | us | xf_hot_lowv | 1.4403 | 1.4403 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 5.9254 | mV | xf_hot_lowv | 5.9254 | 5.9254 | met on the schematic |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0175 | cycles | xf_hot_lowv | 3.0175 | 3.0175 | met on the schematic |
 | Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 5.7884 | uA | xf_hot_lowv | 5.7884 | 5.7884 | met on the schematic |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97235 | V | xf_hot_lowv | 0.97235 | 0.97235 | met on the schematic |
 
@@ -89,18 +89,18 @@ printed here as well, and a stretch row is printed but gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.058261 | dB | xf_cold_high | -0.058261 | -0.058261 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.058261 | dB | xf_cold_high | -0.058261 | -0.058261 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.058234 | dB | xf_cold_high | -0.058234 | -0.058234 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.058234 | dB | xf_cold_high | -0.058234 | -0.058234 | met on the schematic |
 | -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.92768 | MHz | xf_cold_high | 0.92768 | 0.92768 | met on the schematic |
 | -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.8681 | MHz | xf_cold_high | 1.8681 | 1.8681 | met on the schematic |
 | HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.493 | dBc | xf_cold_high | -36.493 | -36.493 | met on the schematic |
 | Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 139.58 | uVrms | xf_cold_high | 139.58 | 139.58 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.285 | us | xf_cold_high | 1.285 | 1.285 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.285 | us | xf_cold_high | 1.285 | 1.285 | met on the schematic (stretch) |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.2858 | us | xf_cold_high | 1.2858 | 1.2858 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 1.2858 | us | xf_cold_high | 1.2858 | 1.2858 | met on the schematic (stretch) |
 | CMFB loop phase margin, worst loop and range | at least 50 | 63.433 | deg | xf_cold_high | 63.433 | 63.433 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.70714 | us | xf_cold_high | 0.70714 | 0.70714 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.7075 | mV | xf_cold_high | 2.7075 | 2.7075 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.011 | cycles | xf_cold_high | 3.011 | 3.011 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.70987 | us | xf_cold_high | 0.70987 | 0.70987 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.6989 | mV | xf_cold_high | 2.6989 | 2.6989 | met on the schematic |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0143 | cycles | xf_cold_high | 3.0143 | 3.0143 | met on the schematic |
 | Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.4555 | uA | xf_cold_high | 2.4555 | 2.4555 | met on the schematic |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.88126 | V | xf_cold_high | 0.88126 | 0.88126 | met on the schematic |
 
@@ -114,11 +114,11 @@ printed here as well, and a stretch row is printed but gates nothing.
 | -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.7897 | MHz | xf_hot_high | 1.7897 | 1.7897 | met on the schematic |
 | HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.747 | dBc | xf_hot_high | -47.747 | -47.747 | met on the schematic |
 | Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 182.14 | uVrms | xf_hot_high | 182.14 | 182.14 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 0.74536 | us | xf_hot_high | 0.74536 | 0.74536 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 0.74536 | us | xf_hot_high | 0.74536 | 0.74536 | met on the schematic (stretch) |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.74693 | us | xf_hot_high | 0.74693 | 0.74693 | met on the schematic |
+| Wake-up, stretch target | at most 2 | 0.74693 | us | xf_hot_high | 0.74693 | 0.74693 | met on the schematic (stretch) |
 | CMFB loop phase margin, worst loop and range | at least 50 | 69.231 | deg | xf_hot_high | 69.231 | 69.231 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.3462 | us | xf_hot_high | 1.3462 | 1.3462 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 6.0449 | mV | xf_hot_high | 6.0449 | 6.0449 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0114 | cycles | xf_hot_high | 3.0114 | 3.0114 | met on the schematic |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.3456 | us | xf_hot_high | 1.3456 | 1.3456 | met on the schematic |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 6.0209 | mV | xf_hot_high | 6.0209 | 6.0209 | met on the schematic |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0148 | cycles | xf_hot_high | 3.0148 | 3.0148 | met on the schematic |
 | Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.0635 | uA | xf_hot_high | 6.0635 | 6.0635 | met on the schematic |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97755 | V | xf_hot_high | 0.97755 | 0.97755 | met on the schematic |

@@ -310,3 +310,60 @@ Listing the bias cell in signoff/gm.toml with an empty layout, so that the gm be
 could use it, failed the gm_ratio row with "bias has no layout yet". The bench now
 includes the bias cell's netlist as a subcircuit that the Makefile writes from
 xschem's, and gm is the configuration's only cell.
+
+## Model a quarter of a decibel low at 10 MHz with a one-pole gm
+With y21 = -gm / (1 + s tau), fitted from 0.2 to 6 MHz, the model fell 0.25 dB
+below the transistor section at 10 MHz and 1.3 dB at 20 MHz at tt, so the
+alternate-channel figure of the 2 MHz range was 1.4 dB low. The extracted gm's
+y21 keeps a flat magnitude up to 30 MHz while its phase lag grows in proportion
+to frequency (12 degrees at 10 MHz), which is a delay rather than a pole. The
+model uses y21 = -gm exp(-s tau), fitted from 0.2 to 20 MHz, and agrees within
+0.36 dB at every corner and crossing. fc_err_pct was below 0.7 % with either form.
+
+## Transfer sweep slow under the sign-off settings
+A `dc` sweep of a transconductor's input took 65 to 100 s at the hot corners
+under `signoff sim`, against 1.6 s in a plain ngspice run, because with
+ngbehavior=hsa every point started over with gmin stepping (165 times in 161
+points). The model bench now sweeps the input by a 200 us ramp in a transient,
+slow enough to be quasi-static. It gives the same first- and third-order
+coefficients within 0.05 % and takes about 3 s.
+
+## Model Q of an overdamped section
+With GmQ's range wires crossed (the planted fault gmq_range_crossed), the model
+printed Q = 0.50 and f0 = 0.40 MHz in the 1 MHz range, where the section has
+Q = 0.35 and f0 = 0.97 MHz. The pole search looked for one complex pair and
+stopped on the first of two real poles. It now deflates that pole, finds its
+partner, and takes w0 = sqrt(p1 p2) and Q = w0 / -(p1 + p2). A known-answer test
+at Q = 1/3 holds it.
+
+## Metal 3 below minimum area at a side pin of the routed sequencer
+The kit's KLayout deck found one m3.6 at the ready pin on the right edge. The
+flow writes a met3 pin on a side edge to the GDS as pin purpose only, without
+drawn metal, and the via landing and the short stub into the pin came to
+0.13 um^2. The pins are now placed on the top and bottom edges in met2, and the
+kit's DRC is part of the seq_flow violation count.
+
+## Delay cells as port buffers
+buffer_ports picked sky130_fd_sc_hd__clkdlybuf4s15_1 for all seven ports, about
+1 ns at ss on the outputs and 8 transistors each. BUFFER_PORTS_ARGS names
+sky130_fd_sc_hd__buf_2 now.
+
+## Hold at the range synchroniser input
+With the input budget's minimum of 0 ns, rng_req reached range_meta with 0.069 ns
+of hold slack at the fast corner, under the 0.1 ns margin. The flow's repair
+after the clock tree added one dlygate4sd3_1, and the worst hold slack is now
+0.157 ns at the fast corner.
+
+## Gate netlist with supply pins
+Yosys write_spice orders a kit cell's pins as its Verilog model does (Y, A, B, C,
+VPWR, VGND, VPB, VNB), not as the kit's SPICE subcircuit (A, B, C, VGND, VNB,
+VPB, VPWR, Y), so it cannot write the netlist over the kit's cells. OpenROAD's
+write_cdl with the kit's SPICE as masters orders the cell pins right, but lists
+the block's ports alphabetically, names the supplies VDD and VSS, keeps escaped
+bus names (settle_count\[3\]) and the tap cells. flow/netlist.tcl renames the
+supplies to vccd and vssd, makes every name SPICE-safe, drops the tap and filler
+cells and remakes the ports in the order clk rst_n pd_req rng_req pd pre rng ready
+vccd vssd before write_cdl, and checks the order it gets. write_verilog after
+those edits listed every port twice, because the timer's view of the block is
+not updated, so the Verilog is written first. The project's own gate netlist
+writer and its tests are retired.

@@ -140,12 +140,14 @@ model-records: netlists layout
 DATASHEET_RUNS := build/signoff/gm build/crossings/xf_hot_lowv build/crossings/xf_cold_high \
 	build/crossings/xf_hot_high build/records/model
 
+PLOT_LABEL ?= $(RUN_LABEL)
+
 .PHONY: datasheet
 datasheet:
 	@test -n "$(RUN_LABEL)" || { echo "datasheet: name the runs, as in make datasheet RUN_LABEL='...'"; exit 1; }
 	$(PYTHON) scripts/datasheet.py build/signoff/snogmc --more $(DATASHEET_RUNS) \
 		--configs signoff/snogmc.toml signoff/gm.toml --label "$(RUN_LABEL)"
-	$(PYTHON) scripts/plot_datasheet.py build/signoff/snogmc/spec --out doc --run "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/snogmc/spec --out doc --run "$(PLOT_LABEL)"
 	$(PYTHON) scripts/plot_layout.py build/layout/gm.gds doc/gm_layout.png
 
 clean:

@@ -745,7 +745,8 @@ range (wake-up in the 2 MHz range, then a range change each way), run at every c
     signoff sim signoff/snogmc.toml system range --corner CORNER --out build/records/burst_CORNER
 
 Both simulate the whole IP with Gm1, Gm3 and Gm4 as the capacitance-extracted layout of
-gm, and GmQ, the bias and wake cells and the sequencer as schematics, without mismatch.
+gm, GmQ, the bias and wake cells as schematics and the routed sequencer as the kit cells'
+transistors, without mismatch.
 The system bench carries an in-band tone, so its steady response (the tone and its second
 and third harmonics) is taken out of both outputs first. Each event's error against its
 final value is then fitted, for the output common mode and the differential output, to a

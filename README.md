@@ -49,43 +49,53 @@ capacitance-extracted gm in place of Gm1, Gm3 and Gm4.
 ## Results
 
 Figures from one `signoff run` of each configuration by `.ci/run` in a clean clone
-of the commit "Leave the transconductance to the gm bench, and note this work's
-remaining failures" (the commit "Make vcm and the folding-source bias from
-transistor drops that follow the tails, keep the slow crossings as corners,
-simulate the extracted gm in the section" gave the same figures). Every section figure comes from the whole section with Gm1, Gm3 and
-Gm4 as the capacitance-extracted layout of gm, and GmQ, the bias and wake cells
-and the sequencer as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low) and
-two crossings kept as project corners, xs_cold_low (ss, 1.62 V, -40 C, low) and
-xs_hot_high (ss, 1.62 V, 85 C, high). A dash marks a row that is set at one
-corner only.
+of the commit "Add the section's Python model and its bench, the sequencer's
+OpenROAD flow with its routed netlist, two planted faults and the long records"
+(7f6336c), where both configurations end SIGNOFF PASS. Every section figure comes
+from the whole section with Gm1, Gm3 and Gm4 as the capacitance-extracted layout
+of gm, and GmQ, the bias and wake cells as schematics. The whole-IP benches
+simulate the routed sequencer as the kit cells' transistors. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot
+(ff, 1.98 V, 85 C, low) and two crossings kept as project corners, xs_cold_low
+(ss, 1.62 V, -40 C, low) and xs_hot_high (ss, 1.62 V, 85 C, high). A dash marks a
+row that is set at one corner only. doc/datasheet.md holds every row at these
+corners and at the other three crossings.
 
 | Row | Limit | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | Bench |
 |---|---|---|---|---|---|---|---|
-| function, in-band tone gain after wake-up | -1 to 1 dB | -0.023 | -0.113 | 0.017 | -0.053 | -0.039 | system |
+| function, in-band tone gain after wake-up | -1 to 1 dB | -0.022 | -0.113 | 0.017 | -0.053 | -0.039 | system |
 | fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 0.970 | 0.848 | 1.104 | 1.053 | 0.821 | ac |
 | fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 1.951 | 1.703 | 2.223 | 2.118 | 1.645 | ac |
 | hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.3 | -36.7 | -48.2 | -37.0 | -48.2 | hd3 |
 | noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 171 | 139 | 203 | 154 | 182 | noise |
-| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.74 | 1.10 | 1.50 | 1.01 | 1.66 | system |
+| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.74 | 0.74 | 1.50 | 1.00 | 1.67 | system |
 | cmfb_pm, worst node and range | at least 50 deg | 65.7 | 65.7 | 66.0 | 62.2 | 74.6 | cmfb |
-| idd, 2 MHz range | at most 300 uA | 251 | - | - | - | - | idd |
-| ipd, clock stopped | at most 1 uA | - | - | 0.091 | - | - | ipd |
+| idd, 2 MHz range | at most 300 uA | 254 | - | - | - | - | idd |
+| ipd, clock stopped | at most 1 uA | - | - | 0.095 | - | - | ipd |
 | offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 5.20 | - | - | - | - | offset |
-| wake_2m, wake-up in the 2 MHz range | at most 5 us | 1.29 | 0.91 | 0.99 | 1.00 | 1.69 | range |
-| range_ready, output error when ready rises | at most 10 mV | 4.37 | 3.36 | 5.35 | 2.85 | 9.53 | range |
-| range_ready_low, cycles until ready falls | at most 4 | 3.01 | 3.02 | 3.01 | 3.02 | 3.02 | range |
+| model_fc, model against transistors, worse range | at most 5 % | 0.37 | 0.61 | 0.26 | 0.62 | 0.46 | model |
+| seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | - | - | seq_bench |
+| seq_route, violations of the routed sequencer | 0 | 0 | - | - | - | - | seq_flow |
+| seq_setup, worst setup slack, slow and fast | at least 0 ns | 34.91 | - | - | - | - | seq_flow |
+| seq_hold, worst hold slack, slow and fast | at least 0 ns | 0.157 | - | - | - | - | seq_flow |
+| wake_2m, wake-up in the 2 MHz range | at most 5 us | 1.28 | 0.91 | 1.00 | 1.01 | 1.69 | range |
+| range_ready, output error when ready rises | at most 10 mV | 4.35 | 3.34 | 5.34 | 2.83 | 9.45 | range |
+| range_ready_low, cycles until ready falls | at most 4 | 3.02 | 3.02 | 3.01 | 3.02 | 3.02 | range |
 | cascode_current, least over the hd3 tone | at least 1 uA | 4.35 | 2.35 | 6.06 | 2.35 | 5.73 | ota |
 | vcm | 0.85 to 1.05 V | 0.945 | 0.913 | 0.978 | 0.913 | 1.013 | bias |
 | ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -22.1 to -0.2 | - | - | - | - | offset |
-| seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | - | - | seq_bench |
 
 The idd row counts the IP's own supply pins. With the 10 uA reference that the
-bench's supply delivers into iref, the IP draws 261 uA at tt. range_ready has
-less than 0.5 mV of margin at xs_hot_high on the extracted gm, where the
-schematic gave 6.4 mV. The model row and the sequencer's flow rows have no bench
-yet. Every row that is not met, and every part of the design not built yet, is
-listed in `signoff/pending`.
+bench's supply delivers into iref, the IP draws 264 uA at tt. range_ready has
+about 0.5 mV of margin at xs_hot_high on the extracted gm, where the schematic
+gave 6.4 mV. The routed sequencer, in place of the earlier synthesised one, raised
+idd by 2.4 uA and ipd by 3.5 nA, and moved the other whole-IP figures by under
+1 %, except wake at ss_cold, which fell from 1.10 to 0.74 us. In this run the
+output common mode at ss_cold enters its 10 mV band at 1.74 us (wake-up waveform
+in doc/datasheet.md). The earlier run's waveform was not kept, so the cause of
+that move was not traced. The planted faults are all caught: the
+section's and GmQ's circuit slips by fc_1m, the sequencer's settle-load slip by
+seq_bench, and the crossed gates of the drawn gm by its LVS.
 
 The drawn gm is judged alone in signoff/gm.toml, which passes DRC (the kit's
 KLayout deck and Magic's full rules), LVS and its row at tt, ss_cold and ff_hot.
@@ -130,7 +140,14 @@ crossing: at tt, 28.4 and 40.5 dB in the 1 MHz range (5 and 10 MHz) and 28.8 and
 sequencer RTL through 1200 cycles of power-down, wake-up and range changes at
 seeded random times, with the clock stopped in some power-downs, and takes the
 output's error at every rise of ready from settling fitted to the transistor
-system and range benches at each of the five corners. BURST_SUMMARY
+system and range benches at each of the five corners. At tt the worst error when ready rises is 5.44 mV, and at four of the five
+corners every ready rise is within 10 mV. At xs_hot_high the record puts 5 of 1734
+ready rises over 10 mV (worst 10.98 mV, cycle 466). Each of them follows range
+changes back to back, where the record's sum of separately fitted responses is only
+an estimate. A one-off transistor run of cycle 466 from a scratch deck, which is not
+kept in the project, gave 7.23 mV at xs_hot_high and 3.46 mV at tt. The record
+stays failed, and listed in signoff/pending, until a transistor run in the project
+settles those cycles.
 
 ## Sequencer
 
@@ -209,9 +226,9 @@ included:
 
 | Target | Record | Time |
 |---|---|---|
-| `make crossings` | Block and section benches at the five crossings, doc/crossings.md | CROSSINGS_TIME |
+| `make crossings` | Block and section benches at the five crossings, doc/crossings.md | about 80 minutes on three cores |
 | `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 2 minutes |
-| `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | BURST_TIME |
+| `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 48 minutes alone on the machine |
 
 After a `signoff run` of snogmc and gm, and the records above, rewrite the
 datasheet's tables and curves:

@@ -21,28 +21,38 @@ range (wake-up in the 2 MHz range, then a range change each way), run at every c
 
     signoff sim signoff/snogmc.toml system range --corner CORNER --out build/records/burst_CORNER
 
-Both simulate the whole IP with Gm1, Gm3 and Gm4 as the capacitance-extracted layout of gm,
-and GmQ, the bias and wake cells and the sequencer as schematics, without mismatch. Each
-event's error against its final value is fitted, for the output common mode and the
-differential output, to a delay plus one exponential, or a sum of two where one misses the
-waveform by more than 0.1 mV. The delay is half the age at which the bench's own
-ready rose after the event, each amplitude is the fitted error at the delay, and the fit is
-judged from 0.9 of that age on. No ready rise of the burst reads a fit at a younger age. The system bench carries an in-band tone, so its steady
-response (the tone and its second and third harmonics) is taken out of both outputs first.
-The fits and the settling error at ready are therefore figures of the model fitted to the
-transistor benches, not of a transistor run of the burst.
+Both simulate the whole IP with Gm1, Gm3 and Gm4 as the capacitance-extracted layout of
+gm, GmQ, the bias and wake cells as schematics and the routed sequencer as the kit cells'
+transistors, without mismatch.
+The system bench carries an in-band tone, so its steady response (the tone and its second
+and third harmonics) is taken out of both outputs first. Each event's error against its
+final value is then fitted, for the output common mode and the differential output, to a
+delay plus one exponential, or a sum of two where one misses the waveform by more than
+0.1 mV. The delay is half the age at which the bench's own ready rose after the
+event, and each amplitude is the fitted error at the delay. A fit is judged from 0.9 of
+that age on, and no ready rise of the burst reads it at a younger age. The errors at ready
+below are therefore figures of the model fitted to the transistor benches, not of a
+transistor run of the burst.
 
 At every ready rise, the error is the sum of the fitted errors of the wake-up and of every
 range change since, each at its own age, with its sign. As in row range_ready, the error
-is the larger of the common-mode and differential parts, and it must be at most 10 mV.
+is the larger of the common-mode and differential parts, and it must be at most
+10 mV. A fit whose residual is over 1 mV leaves the record undecided,
+and the target then fails.
+
 A power-down clears every earlier event from the sum, because its clamps pull the output
 and bias nodes to ground within tens of nanoseconds, and pd stays high for at least two
 clock edges after the release. The shortest power-down in the burst lasted 2.2
-cycles from pd_req to the fall of pd.
+cycles from the rise of pd_req to the fall of pd.
 
 ## Fitted settling
 
-Each fit lists its terms as the amplitude at the delay and the time constant. The residual is the largest difference from the transistor waveform at any age at which the record reads the fit. The last two columns compare the bench's own error when its ready rose with the fit at the same age, as a check. For the wake-up in the 1 MHz range, that error is taken after the tone is removed, so it is smaller than the figure that the system bench prints.
+Each fit lists its terms as the amplitude at the delay and the time constant.
+The residual is the largest difference from the transistor waveform at any age
+at which the record reads the fit. The last two columns compare the bench's own
+error when its ready rose with the fit at the same age, as a check. For the
+wake-up in the 1 MHz range, that error is taken after the tone is removed, so it
+is smaller than the figure that the system bench prints.
 
 ### tt
 
@@ -111,7 +121,8 @@ Each fit lists its terms as the amplitude at the delay and the time constant. Th
 
 ## Results
 
-The events are the same at every corner, since their times come from the RTL. A miss is a ready rise whose error is over the limit.
+The events are the same at every corner, since their times come from the RTL.
+A miss is a ready rise whose error is over the limit.
 
 ### tt
 
@@ -131,6 +142,7 @@ The events are the same at every corner, since their times come from the RTL. A 
 | Its cycle and event | 466, range change 2 to 1 MHz at 5532.531 us |
 | Worst bound, magnitudes added (mV) | 7.89 (cycle 648) |
 | Misses over 10 mV | 0 |
+| Misses after back-to-back range changes | 0 |
 
 ### ss_cold
 
@@ -150,6 +162,7 @@ The events are the same at every corner, since their times come from the RTL. A 
 | Its cycle and event | 466, range change 2 to 1 MHz at 5532.531 us |
 | Worst bound, magnitudes added (mV) | 6.26 (cycle 648) |
 | Misses over 10 mV | 0 |
+| Misses after back-to-back range changes | 0 |
 
 ### ff_hot
 
@@ -169,6 +182,7 @@ The events are the same at every corner, since their times come from the RTL. A 
 | Its cycle and event | 466, range change 2 to 1 MHz at 5532.531 us |
 | Worst bound, magnitudes added (mV) | 9.47 (cycle 648) |
 | Misses over 10 mV | 0 |
+| Misses after back-to-back range changes | 0 |
 
 ### xs_cold_low
 
@@ -188,6 +202,7 @@ The events are the same at every corner, since their times come from the RTL. A 
 | Its cycle and event | 466, range change 2 to 1 MHz at 5532.531 us |
 | Worst bound, magnitudes added (mV) | 4.60 (cycle 648) |
 | Misses over 10 mV | 0 |
+| Misses after back-to-back range changes | 0 |
 
 ### xs_hot_high
 
@@ -207,24 +222,33 @@ The events are the same at every corner, since their times come from the RTL. A 
 | Its cycle and event | 466, range change 2 to 1 MHz at 5532.531 us |
 | Worst bound, magnitudes added (mV) | 27.01 (cycle 648) |
 | Misses over 10 mV | 5 |
+| Misses after back-to-back range changes | 5 |
 
-| Cycle | Time (us) | Last event | Error (mV) |
-|---|---|---|---|
-| 75 | 926.281 | range change 2 to 1 MHz | 10.10 |
-| 139 | 1635.406 | range change 2 to 1 MHz | 10.42 |
-| 231 | 2720.844 | range change 2 to 1 MHz | 10.86 |
-| 466 | 5532.531 | range change 2 to 1 MHz | 10.98 |
-| 626 | 7575.219 | range change 2 to 1 MHz | 10.78 |
+| Cycle | Time (us) | Last event | Back-to-back changes | Error (mV) |
+|---|---|---|---|---|
+| 75 | 926.281 | range change 2 to 1 MHz | yes | 10.10 |
+| 139 | 1635.406 | range change 2 to 1 MHz | yes | 10.42 |
+| 231 | 2720.844 | range change 2 to 1 MHz | yes | 10.86 |
+| 466 | 5532.531 | range change 2 to 1 MHz | yes | 10.98 |
+| 626 | 7575.219 | range change 2 to 1 MHz | yes | 10.78 |
 
 ## Limits of the record
 
 The sum with signs assumes that the settling of the output is linear once it is within
-tens of millivolts of its final value. The bound column adds the magnitudes instead, which
-holds whatever the signs. The benches run without mismatch, so the differential output
-moves by microvolts only, except for the wake-up in the 1 MHz range, whose fit carries the
-transient of the system bench's tone. The input is otherwise taken at vcm, as in the range
-bench. No bench holds a power-down shorter than the whole reset, so the clearing of the
-history by a short power-down is taken from the clamps' strength, not simulated.
+tens of millivolts of its final value. The bound adds the magnitudes instead, which holds
+whatever the signs.
+
+Range changes are back to back when one follows the previous one within the delay of that
+one's fit. Their sum then takes each response at its own age while the other is still in
+its first, unfitted part, and it does not allow for the earlier change settling at the
+speed of the range that the later one selects. Treat the error of such a ready rise as an
+estimate, and confirm a miss there with a transistor run of that cycle.
+
+The benches run without mismatch, so the differential output moves by microvolts only,
+except for the wake-up in the 1 MHz range, whose fit carries the transient of the system
+bench's tone. The input is otherwise taken at vcm, as in the range bench. Both benches
+start from a power-down that lasts through reset, so the clearing of the history by a
+short power-down is taken from the clamps' strength, not simulated.
 
 ## Runs
 

@@ -367,3 +367,42 @@ vccd vssd before write_cdl, and checks the order it gets. write_verilog after
 those edits listed every port twice, because the timer's view of the block is
 not updated, so the Verilog is written first. The project's own gate netlist
 writer and its tests are retired.
+
+## Burst testbench stimulus fell through its case
+A `case` on a `string` variable matched no branch in Icarus 13, so every stimulus
+line of the burst testbench fell through. Icarus compares string variables wrongly
+in a case. The name is read into a 64-bit vector now, which compares correctly.
+
+## Sequencer preset unseen at time zero in the burst testbench
+With pd_req and rst_n set in their declarations, the sequencer's preset saw no
+edge, and pd stayed unknown until the first clock edge, because declaration
+assignments raise no event at time zero. The testbench drives rst_n, pd_req and
+rng_req from x at 1 ns.
+
+## Clock restart drawn before its stop
+A clock restart drawn one cycle after the stop could fall before the stop itself,
+which left the clock stopped over several cycles (7 of 1200 in the first draw).
+The stop is up to 85 ns into its cycle and the restart as early as 66 ns into the
+next. A restart now comes at least two cycles after the stop, and a test checks
+that clock, pd_req and rng_req events alternate.
+
+## Settling fits that missed the bench at ready
+A single exponential fitted from the event on missed the range change down by
+0.35 mV at ready (4.03 against 4.37 mV at tt), and the wake-up fits missed the
+ringing of the differential output by 55 mV, because the early hump and ringing
+are not exponential and a relative weighting favoured the tail. The fit now starts
+at half the bench's own ready age, is judged from 0.9 of it, and takes two
+exponentials when one misses by more than 0.1 mV. At ss_cold the two-exponential
+fit of the change down then stopped in a local minimum (0.20 mV residual). A 10 mV
+weighting floor and a full start grid with five refined starts give 0.014 mV.
+
+## Burst record misses after back-to-back range changes
+At xs_hot_high the burst record put 5 of 1734 ready rises over 10 mV (worst
+10.98 mV, cycle 466, with range changes down, up and down 22, 20 and 16 cycles
+before ready). The record sums each change's own fitted response, which for
+changes back to back counts the early, unfitted part of each and does not let the
+later range speed up the earlier change. A one-off transistor run of cycle 466
+from a scratch deck, not kept in the project, gave 7.23 mV at xs_hot_high and
+3.46 mV at tt, against 10.98 and 5.44 mV from the summed fits at the same ready
+time. Nothing in the design was changed. The record flags such changes, every miss
+is one, the target fails on them, and signoff/pending lists the record.

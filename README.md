@@ -133,21 +133,21 @@ Row model_fc holds the model's -3 dB frequency to the transistors' within 5 % in
 the worse range. It reads 0.25 to 0.62 % at the eight corners and crossings of
 `make model-records`.
 
-The model carries the long records. doc/channel_attenuation.md gives the
-adjacent- and alternate-channel attenuation at 5 MHz spacing at every corner and
-crossing: at tt, 28.4 and 40.5 dB in the 1 MHz range (5 and 10 MHz) and 28.8 and
-40.8 dB in the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the
-sequencer RTL through 1200 cycles of power-down, wake-up and range changes at
-seeded random times, with the clock stopped in some power-downs, and takes the
-output's error at every rise of ready from settling fitted to the transistor
-system and range benches at each of the five corners. At tt the worst error when ready rises is 5.44 mV, and at four of the five
-corners every ready rise is within 10 mV. At xs_hot_high the record puts 5 of 1734
-ready rises over 10 mV (worst 10.98 mV, cycle 466). Each of them follows range
-changes back to back, where the record's sum of separately fitted responses is only
-an estimate. A one-off transistor run of cycle 466 from a scratch deck, which is not
-kept in the project, gave 7.23 mV at xs_hot_high and 3.46 mV at tt. The record
-stays failed, and listed in signoff/pending, until a transistor run in the project
-settles those cycles.
+The model carries the long records. doc/channel_attenuation.md gives the adjacent-
+and alternate-channel attenuation at 5 MHz spacing at every corner and crossing:
+at tt, 28.4 and 40.5 dB in the 1 MHz range (5 and 10 MHz) and 28.8 and 40.8 dB in
+the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the sequencer RTL
+through 1200 cycles of power-down, wake-up and range changes at seeded random
+times, with the clock stopped in some power-downs, and takes the output's error at
+every rise of ready from settling fitted to the transistor system and range
+benches at each of the five corners. At tt the worst error when ready rises is
+5.44 mV, and at four of the five corners every ready rise is within 10 mV. At
+xs_hot_high the record puts 5 of 1734 ready rises over 10 mV (worst 10.98 mV,
+cycle 466). Each of them follows range changes back to back, where the record's
+sum of separately fitted responses is only an estimate. A one-off transistor run
+of cycle 466 from a scratch deck, which is not kept in the project, gave 7.23 mV
+at xs_hot_high and 3.46 mV at tt. The record stays failed, and listed in
+signoff/pending, until a transistor run in the project settles those cycles.
 
 ## Sequencer
 

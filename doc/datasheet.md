@@ -128,18 +128,18 @@ figure in it is a model figure, except the transistor cutoffs beside them.
 | xf_cold_high | 0.931 / 0.928 | 1.877 / 1.868 | 0.701 / 0.720 | 29.1 | 41.1 | 29.4 | 41.4 |
 | xf_hot_high | 0.892 / 0.891 | 1.794 / 1.790 | 0.722 / 0.740 | 30.3 | 42.3 | 30.6 | 42.7 |
 
-The burst record (doc/burst_record.md, `make burst-record`) runs the sequencer
-RTL through 1200 cycles of power-down, wake-up and range changes at seeded random
-times, with the clock stopped in some power-downs, and takes the output's error
-at every rise of ready from settling fitted to the transistor system and range
-benches at the five sign-off corners. At tt the worst error when ready rises is 5.44 mV, and at four of the five
-corners every ready rise is within 10 mV. At xs_hot_high the record puts 5 of 1734
-ready rises over 10 mV (worst 10.98 mV, cycle 466). Each of them follows range
-changes back to back, where the record's sum of separately fitted responses is only
-an estimate. A one-off transistor run of cycle 466 from a scratch deck, which is not
-kept in the project, gave 7.23 mV at xs_hot_high and 3.46 mV at tt. The record
-stays failed, and listed in signoff/pending, until a transistor run in the project
-settles those cycles.
+The burst record (doc/burst_record.md, `make burst-record`) runs the sequencer RTL
+through 1200 cycles of power-down, wake-up and range changes at seeded random
+times, with the clock stopped in some power-downs, and takes the output's error at
+every rise of ready from settling fitted to the transistor system and range
+benches at the five sign-off corners. At tt the worst error when ready rises is
+5.44 mV, and at four of the five corners every ready rise is within 10 mV. At
+xs_hot_high the record puts 5 of 1734 ready rises over 10 mV (worst 10.98 mV,
+cycle 466). Each of them follows range changes back to back, where the record's
+sum of separately fitted responses is only an estimate. A one-off transistor run
+of cycle 466 from a scratch deck, which is not kept in the project, gave 7.23 mV
+at xs_hot_high and 3.46 mV at tt. The record stays failed, and listed in
+signoff/pending, until a transistor run in the project settles those cycles.
 
 ## Sequencer timing
 

@@ -54,6 +54,8 @@ print vcm_v ocm_lo_v ocm_hi_v ocm_err_mv
 ac dec 40 10k 100meg
 let hlo = vdb(olp,oln)
 let hhi = vdb(ohp,ohn)
+set wr_singlescale
+set wr_vecnames
 wrdata ac_response.txt hlo hhi
 meas ac gain_1m_db find hlo at=10k
 meas ac gain_2m_db find hhi at=10k

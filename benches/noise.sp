@@ -42,6 +42,8 @@ let fc_mhz = fc/1e6
 print fc_mhz
 noise v(outp,outn) vsp dec 100 10k $&fc
 setplot noise1
+set wr_singlescale
+set wr_vecnames
 wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total*1e6

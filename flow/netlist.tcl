@@ -37,19 +37,14 @@ foreach {old new} $supplies {
   if {$net eq "NULL"} { error "netlist: no supply net $old in the routed block" }
   $net rename $new
 }
-foreach net [$block getNets] {
-  set name [$net getName]
-  set fresh [plain $name]
-  if {$fresh eq $name} continue
-  if {[$block findNet $fresh] ne "NULL"} { error "netlist: net $name clashes with $fresh" }
-  $net rename $fresh
-}
-foreach inst [$block getInsts] {
-  set name [$inst getName]
-  set fresh [plain $name]
-  if {$fresh eq $name} continue
-  if {[$block findInst $fresh] ne "NULL"} { error "netlist: instance $name clashes with $fresh" }
-  $inst rename $fresh
+foreach {kind objects find} [list net [$block getNets] findNet instance [$block getInsts] findInst] {
+  foreach object $objects {
+    set name [$object getName]
+    set fresh [plain $name]
+    if {$fresh eq $name} continue
+    if {[$block $find $fresh] ne "NULL"} { error "netlist: $kind $name clashes with $fresh" }
+    $object rename $fresh
+  }
 }
 
 # Put the ports in the order of the subcircuit that the benches instantiate

@@ -50,27 +50,16 @@ def test_figures_are_read(tmp_path):
     assert figures["endpoints"] == 36
 
 
-def test_garbled_figure_fails(tmp_path):
-    text = FIGURES.replace("hold_slack_ns_fast 0.157", "hold_slack_ns_fast INF ns")
-    with pytest.raises(seq_flow.FlowError, match="cannot parse"):
-        seq_flow.read_figures(write(tmp_path, "figures.txt", text))
-
-
-def test_untimed_corner_fails(tmp_path):
-    text = FIGURES.replace("setup_slack_ns_slow 34.91", "setup_slack_ns_slow 1e+30")
-    with pytest.raises(seq_flow.FlowError, match="nothing was timed"):
-        seq_flow.read_figures(write(tmp_path, "figures.txt", text))
-
-
-def test_missing_figure_fails(tmp_path):
-    text = FIGURES.replace("antenna 0\n", "")
-    with pytest.raises(seq_flow.FlowError, match="lacks antenna"):
-        seq_flow.read_figures(write(tmp_path, "figures.txt", text))
-
-
-def test_no_endpoints_fails(tmp_path):
-    text = FIGURES.replace("endpoints 36", "endpoints 0")
-    with pytest.raises(seq_flow.FlowError, match="no timing endpoints"):
+@pytest.mark.parametrize("old, new, message", [
+    ("hold_slack_ns_fast 0.157", "hold_slack_ns_fast INF ns", "cannot parse"),
+    ("setup_slack_ns_slow 34.91", "setup_slack_ns_slow 1e+30", "nothing was timed"),
+    ("antenna 0\n", "", "lacks antenna"),
+    ("endpoints 36", "endpoints 0", "no timing endpoints"),
+])
+def test_bad_figures_fail(tmp_path, old, new, message):
+    text = FIGURES.replace(old, new)
+    assert text != FIGURES
+    with pytest.raises(seq_flow.FlowError, match=message):
         seq_flow.read_figures(write(tmp_path, "figures.txt", text))
 
 

@@ -131,9 +131,10 @@ from simulations of the extracted gm, of gmq, the bias and wake cells, and of th
 kit's MIM capacitor, and simulates the transistor section's .ac in the same run.
 Row model_fc holds the model's -3 dB frequency to the transistors' within 5 % in
 the worse range. It reads 0.25 to 0.62 % at the eight corners and crossings of
-`make model-records`.
+`make model-records` on 2026-12-25, with the extracted gm.
 
-The model carries the long records. doc/channel_attenuation.md gives the adjacent-
+The model carries the long records, and every figure below is a model figure
+from the run named in its file. doc/channel_attenuation.md gives the adjacent-
 and alternate-channel attenuation at 5 MHz spacing at every corner and crossing:
 at tt, 28.4 and 40.5 dB in the 1 MHz range (5 and 10 MHz) and 28.8 and 40.8 dB in
 the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the sequencer RTL
@@ -153,8 +154,8 @@ signoff/pending, until a transistor run in the project settles those cycles.
 
 The sequencer goes through the kit's stock OpenROAD flow for sky130hd (flow/),
 with the slow and fast Liberty corners, a 5 % derate, a 0.1 ns hold margin, a
-16 MHz clock and port budgets of 40 % of the period. The routed block is 60 um by
-60 um with 74 cells. flow/netlist.tcl writes its routed netlist as SPICE over
+16 MHz clock and port budgets of 40 % of the period. In the sign-off run named
+under Results, the routed block is 60 um by 60 um with 74 cells. flow/netlist.tcl writes its routed netlist as SPICE over
 the kit's cells with their supply pins (OpenROAD's write_cdl), and the Icarus
 gate-level bench and every whole-IP bench simulate that netlist. The seq_flow
 bench counts routing, antenna and electrical violations and the kit's KLayout DRC

@@ -3,7 +3,11 @@
 Each entry says what failed, why, and what fixed it. Figures come from schematic
 simulations at the corner named: plain ngspice runs of scratch copies of the block
 benches (ota, bias, wake, seq_spice) while each block was built, and
-`signoff sim signoff/snogmc.toml BENCH` runs of the named bench otherwise.
+`signoff sim signoff/snogmc.toml BENCH` runs of the named bench otherwise, with
+the extracted gm in the section once it was drawn. The entries from the model on
+are model figures from the model bench against its own transistor .ac, flow figures
+from the seq_flow bench, and burst figures from `make burst-record` and, where
+named, one transistor run from a scratch deck.
 
 ## Bias mirror ratios off by 10 %
 A 4/2 NMOS mirrored from a 10/2 diode gave 3.59 uA in place of 4 uA at tt, and

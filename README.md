@@ -49,9 +49,10 @@ capacitance-extracted gm in place of Gm1, Gm3 and Gm4.
 ## Results
 
 Figures from one `signoff run` of each configuration by `.ci/run` in a clean clone
-of the commit "Add the section's Python model and its bench, the sequencer's
-OpenROAD flow with its routed netlist, two planted faults and the long records"
-(7f6336c), where both configurations end SIGNOFF PASS. Every section figure comes
+of the commit "Name the response files' columns and read them one way, fold the
+flow's repeated tests and renames, and name the runs behind quoted figures"
+(3e613e1), where both configurations end SIGNOFF PASS. The run before it, of
+7f6336c, gave the same figures. Every section figure comes
 from the whole section with Gm1, Gm3 and Gm4 as the capacitance-extracted layout
 of gm, and GmQ, the bias and wake cells as schematics. The whole-IP benches
 simulate the routed sequencer as the kit cells' transistors. The corners are tt

@@ -4,23 +4,22 @@ The whole-IP benches simulate the sequencer on the kit's cell transistors, so th
 set the length of a sign-off run. The times below are wall-clock seconds of each
 ngspice run, read from the start and end of its run folder, in one
 `signoff run signoff/snogmc.toml` by `.ci/run` in a clean clone of the commit
-"Add the section's Python model and its bench, the sequencer's OpenROAD flow with
-its routed netlist, two planted faults and the long records" (7f6336c). Each
-ngspice run uses one thread, but the five corners of system and range and the
-other benches all run at once, so the runs share the machine. Two simulations of
-`make burst-record` shared the 8 cores with that run.
+"Name the response files' columns and read them one way, fold the flow's repeated
+tests and renames, and name the runs behind quoted figures" (3e613e1), alone on 8
+cores. Each ngspice run uses one thread, but the five corners of system and range
+and the other benches all run at once, so the runs share the machine.
 
 | Bench | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high |
 |---|---|---|---|---|---|
-| system (14 us) | 678 | 574 | 656 | 686 | 528 |
-| range (13.5 us) | 738 | 723 | 749 | 711 | 633 |
-| idd (6.5 us) | 292 | | | | |
-| ipd (8 us) | | | 155 | | |
-| model (four decks) | 9 | 10 | 11 | 10 | 10 |
+| system (14 us) | 693 | 702 | 773 | 627 | 590 |
+| range (13.5 us) | 716 | 686 | 774 | 676 | 634 |
+| idd (6.5 us) | 340 | | | | |
+| ipd (8 us) | | | 197 | | |
+| model (four decks) | 10 | 8 | 10 | 10 | 9 |
 
-The spec check of that run took 1222 s and the planted faults 65 s. The whole of
+The spec check took 1268 s and the planted faults 72 s. The whole of
 `.ci/run` (netlists, the sequencer's OpenROAD flow, layout, tests and both
-sign-off configurations) took 1370 s, about 23 minutes.
+sign-off configurations) took 1432 s, about 24 minutes.
 
 The routed sequencer has 74 cells and 877 transistors, against 52 cells and 694
 transistors for the earlier synthesised netlist. The seq_spice bench, run alone at

@@ -33,7 +33,7 @@ build/xschem/bias_cell.spice: build/xschem/bias.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 	grep -q '^\.subckt bias ' $@
 
-seq: build/seq/snogmc_seq.spice
+seq: build/seq/snogmc_seq.spice build/seq/snogmc_seq.gds
 
 # Sequencer through the stock OpenROAD flow, from a clean work folder
 # The flow's own log goes to build/flow/flow.log, so that a bench reading this
@@ -60,18 +60,26 @@ build/seq/snogmc_seq.spice build/seq/snogmc_seq.v &: $(SEQ_RESULTS)/6_final.odb 
 		|| { cat build/seq/netlist.log; exit 1; }
 	grep '^netlist:' build/seq/netlist.log
 
+# Routed layout with the section's supply labels and its pins on drawn metal
+build/seq/snogmc_seq.gds: $(SEQ_RESULTS)/6_final.odb flow/supply_labels.py
+	mkdir -p build/seq
+	klayout -b -r flow/supply_labels.py -rd source=$(SEQ_RESULTS)/6_final.gds -rd target=$@
+
 # Violations and slack of the routed sequencer
 seq-flow: $(SEQ_RESULTS)/6_final.odb
 	$(PYTHON) flow/seq_flow.py
 
-# Drawn gm, written from a clean folder so that no old cell is loaded
-layout: build/layout/gm.gds
+# Drawn leaves, each written from a clean folder of its own so that no old cell is loaded
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter $(CELLS:%=layout/%.tcl),$(wildcard layout/*.tcl)))
 
-build/layout/gm.gds: layout/gm.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/gm.tcl
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/$*.tcl
+	mv build/layout/$*/$*.gds $@
 	test -s $@
 
 # Sequencer testbench on the RTL and on the gate netlist
@@ -116,6 +124,26 @@ crossings: views
 	done; \
 	$(PYTHON) scripts/crossings_table.py build/crossings --config $(CROSSING_CONFIG) \
 		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) -o doc/crossings.md || exit 1; \
+	exit $$status
+
+# Saturation margins of the signal path at every corner and crossing, outside CI
+# The record is written even when a device is in triode, and the target then fails.
+OPMARGIN_CORNERS := tt ss_cold ff_hot xs_cold_low xs_hot_high xf_hot_lowv xf_cold_high xf_hot_high
+
+.PHONY: opmargin-record
+opmargin-record: netlists
+	rm -rf build/records/opmargin
+	mkdir -p build/records/opmargin
+	date -u +%Y-%m-%d > build/records/opmargin/date
+	status=0; \
+	for corner in $(OPMARGIN_CORNERS); do \
+		echo "opmargin-record: $$corner"; \
+		signoff sim $(CROSSING_CONFIG) opmargin --corner $$corner --schematic \
+			--out build/records/opmargin/$$corner > build/records/opmargin/$$corner.log 2>&1 || status=1; \
+		head -1 build/records/opmargin/$$corner.log; \
+	done; \
+	$(PYTHON) scripts/opmargin_table.py build/records/opmargin --config $(CROSSING_CONFIG) \
+		--corners $(OPMARGIN_CORNERS) -o doc/opmargin.md || status=1; \
 	exit $$status
 
 # Model bench at every corner and crossing, outside CI

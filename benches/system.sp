@@ -60,11 +60,13 @@ meas tran ocm_final avg ocm from=$&ready_t to=$&t_end
 let ocm_err = abs(ocm - ocm_final)
 meas tran settled_t when ocm_err=0.01 fall=last
 meas tran ocm_at_ready find ocm at=$&ready_t
+meas tran ocm_peak max ocm from=1u to=$&t_end
 let gain_db = 20*log10(sqrt(oc1^2 + os1^2)/sqrt(ic1^2 + is1^2))
 let wake_us = (settled_t - 1u)/1u
 let ready_us = (ready_t - 1u)/1u
 let ready_cm_err_mv = 1000*abs(ocm_at_ready - ocm_final)
-print gain_db wake_us ready_us ready_cm_err_mv ocm_final
+let ocm_rise_mv = 1000*(ocm_peak - ocm_final)
+print gain_db wake_us ready_us ready_cm_err_mv ocm_final ocm_rise_mv
 * Write the waveforms for the burst record
 set wr_singlescale
 set wr_vecnames

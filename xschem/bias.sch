@@ -489,53 +489,3 @@ C {lab_pin.sym} 2380 200 0 0 {name=l234 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2420 230 0 1 {name=l235 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2420 200 0 1 {name=l236 sig_type=std_logic lab=vssa}
 T {4 uA, as Mpsp} 2360 242 0 0 0.22 0.22 {}
-T {wire loads} -1300 500 0 0 0.4 0.4 {}
-C {capa.sym} -1300 600 0 0 {name=cw_iref
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1300 570 0 1 {name=l132 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -1300 630 0 1 {name=l133 sig_type=std_logic lab=vssa}
-C {capa.sym} -1180 600 0 0 {name=cw_vtn
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1180 570 0 1 {name=l134 sig_type=std_logic lab=vtn}
-C {lab_pin.sym} -1180 630 0 1 {name=l135 sig_type=std_logic lab=vssa}
-C {capa.sym} -1060 600 0 0 {name=cw_vsn
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1060 570 0 1 {name=l138 sig_type=std_logic lab=vsn}
-C {lab_pin.sym} -1060 630 0 1 {name=l139 sig_type=std_logic lab=vssa}
-C {capa.sym} -940 600 0 0 {name=cw_vcn
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -940 570 0 1 {name=l142 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} -940 630 0 1 {name=l143 sig_type=std_logic lab=vssa}
-C {capa.sym} -820 600 0 0 {name=cw_vcp
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -820 570 0 1 {name=l144 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} -820 630 0 1 {name=l145 sig_type=std_logic lab=vssa}
-C {capa.sym} -700 600 0 0 {name=cw_vsp
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -700 570 0 1 {name=l146 sig_type=std_logic lab=vsp}
-C {lab_pin.sym} -700 630 0 1 {name=l147 sig_type=std_logic lab=vssa}
-C {capa.sym} -580 600 0 0 {name=cw_vcm
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -580 570 0 1 {name=l150 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} -580 630 0 1 {name=l151 sig_type=std_logic lab=vssa}

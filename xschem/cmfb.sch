@@ -12,7 +12,7 @@ C {opin.sym} -900 -340 0 0 {name=p5 lab=vst}
 C {iopin.sym} -900 -300 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -900 -260 0 0 {name=p7 lab=vssa}
 T {common-mode feedback} -700 -700 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=Md
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=Md
 L=3.5
 W=34
 nf=1 mult=1
@@ -23,7 +23,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} 20 -480 0 1 {name=l8 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -450 0 0 {name=l9 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 20 -420 0 1 {name=l10 sig_type=std_logic lab=vst}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -450 0 1 {name=l11 sig_type=std_logic lab=vdda}
 T {8 uA, 6 % under the steered current ratio to offset their lower VSD} -40 -408 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -200 0 0 {name=Msp
 L=6
-W=2
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,10 +45,10 @@ C {lab_pin.sym} -380 -230 0 1 {name=l12 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -420 -200 0 0 {name=l13 sig_type=std_logic lab=senp}
 C {lab_pin.sym} -380 -170 0 1 {name=l14 sig_type=std_logic lab=tail_p}
 C {lab_pin.sym} -380 -200 0 1 {name=l15 sig_type=std_logic lab=vssa}
-T {4 uA, twice the input pair density} -440 -158 0 0 0.22 0.22 {}
+T {4 uA, W 3 keeps the tails 80 mV clear of triode at ss 85 C} -440 -158 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -200 0 0 {name=Mrp
 L=6
-W=2
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -82,7 +82,7 @@ C {lab_pin.sym} -230 0 0 1 {name=l23 sig_type=std_logic lab=vssa}
 T {8 uA at the tail density, puts the vst pole well above crossover} -290 42 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=Msn
 L=6
-W=2
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,10 +96,10 @@ C {lab_pin.sym} 320 -230 0 1 {name=l24 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 -200 0 0 {name=l25 sig_type=std_logic lab=senn}
 C {lab_pin.sym} 320 -170 0 1 {name=l26 sig_type=std_logic lab=tail_n}
 C {lab_pin.sym} 320 -200 0 1 {name=l27 sig_type=std_logic lab=vssa}
-T {4 uA, twice the input pair density} 260 -158 0 0 0.22 0.22 {}
+T {4 uA, W 3 keeps the tails 80 mV clear of triode at ss 85 C} 260 -158 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=Mrn
 L=6
-W=2
+W=3
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,5 +132,5 @@ C {lab_pin.sym} 470 30 0 1 {name=l34 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 470 0 0 1 {name=l35 sig_type=std_logic lab=vssa}
 T {8 uA at the tail density, puts the vst pole well above crossover} 410 42 0 0 0.22 0.22 {}
 T {An output common mode above vcm lowers the current in Md, so the steered sources back off.} -700 150 0 0 0.3 0.3 {}
-T {Md and the steered sources are regular VT for matching. At ss, -40 C and 1.62 V vst sits at 0.36 V,} -700 190 0 0 0.3 0.3 {}
-T {15 mV above the saturation edge of Mrp and Mrn. A smaller W/L in Md would push them into triode.} -700 215 0 0 0.3 0.3 {}
+T {Md and the steered sources are lvt. With regular VT vst fell to 0.36 V at ss, -40 C and 1.62 V and Mrp, Mrn} -700 190 0 0 0.3 0.3 {}
+T {reached triode, so their drain conductance passed supply ripple to the output common mode.} -700 215 0 0 0.3 0.3 {}

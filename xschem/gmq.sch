@@ -44,25 +44,3 @@ C {lab_pin.sym} -120 220 0 0 {name=l39 sig_type=std_logic lab=vtn}
 C {lab_pin.sym} -120 240 0 0 {name=l40 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 120 160 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 120 180 0 1 {name=l42 sig_type=std_logic lab=vssa}
-T {wire loads, the cmfb's own included} 500 250 0 0 0.4 0.4 {}
-C {capa.sym} 500 350 0 0 {name=cw_vst
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 500 320 0 1 {name=l55 sig_type=std_logic lab=vst}
-C {lab_pin.sym} 500 380 0 1 {name=l56 sig_type=std_logic lab=vssa}
-C {capa.sym} 620 350 0 0 {name=cw_senp
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 620 320 0 1 {name=l57 sig_type=std_logic lab=senp}
-C {lab_pin.sym} 620 380 0 1 {name=l58 sig_type=std_logic lab=vssa}
-C {capa.sym} 740 350 0 0 {name=cw_senn
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 740 320 0 1 {name=l59 sig_type=std_logic lab=senn}
-C {lab_pin.sym} 740 380 0 1 {name=l60 sig_type=std_logic lab=vssa}

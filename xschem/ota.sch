@@ -37,7 +37,7 @@ C {lab_pin.sym} -1220 -700 0 0 {name=l18 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -1180 -670 0 1 {name=l19 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -1180 -700 0 1 {name=l20 sig_type=std_logic lab=vdda}
 T {fixed part, 3 uA, 36 um^2, larger would slow vsp at wake-up} -1240 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -700 0 0 {name=Mspa
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -700 0 0 {name=Mspa
 L=3.5
 W=22
 nf=1 mult=1
@@ -48,12 +48,12 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {steered part, 5 uA, 77 um^2, regular VT for half the lvt mismatch} -940 -658 0 0 0.22 0.22 {}
+T {steered part, 5 uA, 77 um^2, lvt so that vst clears the CMFB sense devices} -940 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
 L=3
 W=12
@@ -71,7 +71,7 @@ C {lab_pin.sym} -620 -700 0 0 {name=l26 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -580 -670 0 1 {name=l27 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -580 -700 0 1 {name=l28 sig_type=std_logic lab=vdda}
 T {as Mfpa} -640 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -700 0 0 {name=Msna
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=Msna
 L=3.5
 W=22
 nf=1 mult=1
@@ -82,7 +82,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} -280 -730 0 1 {name=l29 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -320 -700 0 0 {name=l30 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -280 -670 0 1 {name=l31 sig_type=std_logic lab=fold_n}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
 T {fixed part, 3 uA, 36 um^2, larger would slow vsp at wake-up} 60 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=Mspb
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
 L=3.5
 W=22
 nf=1 mult=1
@@ -202,12 +202,12 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {steered part, 5 uA, 77 um^2, regular VT for half the lvt mismatch} 360 -658 0 0 0.22 0.22 {}
+T {steered part, 5 uA, 77 um^2, lvt so that vst clears the CMFB sense devices} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
 L=3
 W=12
@@ -225,7 +225,7 @@ C {lab_pin.sym} 680 -700 0 0 {name=l62 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 720 -670 0 1 {name=l63 sig_type=std_logic lab=fold_nb}
 C {lab_pin.sym} 720 -700 0 1 {name=l64 sig_type=std_logic lab=vdda}
 T {as Mfpb} 660 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=Msnb
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=Msnb
 L=3.5
 W=22
 nf=1 mult=1
@@ -236,7 +236,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} 1020 -730 0 1 {name=l65 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 980 -700 0 0 {name=l66 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 1020 -670 0 1 {name=l67 sig_type=std_logic lab=fold_nb}

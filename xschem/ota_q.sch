@@ -37,7 +37,7 @@ C {lab_pin.sym} -1220 -700 0 0 {name=l18 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -1180 -670 0 1 {name=l19 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -1180 -700 0 1 {name=l20 sig_type=std_logic lab=vdda}
 T {fixed part, 3 uA x 1.414, 51 um^2, larger would slow vsp at wake-up} -1240 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -700 0 0 {name=Mspa
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -700 0 0 {name=Mspa
 L=3.5
 W=31.11
 nf=1 mult=1
@@ -48,12 +48,12 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {steered part, 5 uA x 1.414, regular VT for half the lvt mismatch} -940 -658 0 0 0.22 0.22 {}
+T {steered part, 5 uA x 1.414, lvt so that vst clears the CMFB sense devices} -940 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
 L=3
 W=16.97
@@ -71,7 +71,7 @@ C {lab_pin.sym} -620 -700 0 0 {name=l26 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -580 -670 0 1 {name=l27 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -580 -700 0 1 {name=l28 sig_type=std_logic lab=vdda}
 T {as Mfpa} -640 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -700 0 0 {name=Msna
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=Msna
 L=3.5
 W=31.11
 nf=1 mult=1
@@ -82,7 +82,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} -280 -730 0 1 {name=l29 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -320 -700 0 0 {name=l30 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -280 -670 0 1 {name=l31 sig_type=std_logic lab=fold_n}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
 T {fixed part, 3 uA x 1.414, 51 um^2, larger would slow vsp at wake-up} 60 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=Mspb
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
 L=3.5
 W=31.11
 nf=1 mult=1
@@ -202,12 +202,12 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {steered part, 5 uA x 1.414, regular VT for half the lvt mismatch} 360 -658 0 0 0.22 0.22 {}
+T {steered part, 5 uA x 1.414, lvt so that vst clears the CMFB sense devices} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
 L=3
 W=16.97
@@ -225,7 +225,7 @@ C {lab_pin.sym} 680 -700 0 0 {name=l62 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 720 -670 0 1 {name=l63 sig_type=std_logic lab=fold_nb}
 C {lab_pin.sym} 720 -700 0 1 {name=l64 sig_type=std_logic lab=vdda}
 T {as Mfpb} 660 -658 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=Msnb
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=Msnb
 L=3.5
 W=31.11
 nf=1 mult=1
@@ -236,7 +236,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 spiceprefix=X
-model=pfet_01v8}
+model=pfet_01v8_lvt}
 C {lab_pin.sym} 1020 -730 0 1 {name=l65 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 980 -700 0 0 {name=l66 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 1020 -670 0 1 {name=l67 sig_type=std_logic lab=fold_nb}
@@ -482,109 +482,3 @@ C {lab_pin.sym} 1680 300 0 0 {name=l142 sig_type=std_logic lab=rng}
 C {lab_pin.sym} 1720 330 0 1 {name=l143 sig_type=std_logic lab=sink_nb}
 C {lab_pin.sym} 1720 300 0 1 {name=l144 sig_type=std_logic lab=vssa}
 T {as Mswkp} 1660 342 0 0 0.22 0.22 {}
-T {wire loads} -1500 560 0 0 0.4 0.4 {}
-C {capa.sym} -1500 660 0 0 {name=cw_fold_p
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1500 630 0 1 {name=l105 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} -1500 690 0 1 {name=l106 sig_type=std_logic lab=vssa}
-C {capa.sym} -1380 660 0 0 {name=cw_fold_n
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1380 630 0 1 {name=l107 sig_type=std_logic lab=fold_n}
-C {lab_pin.sym} -1380 690 0 1 {name=l108 sig_type=std_logic lab=vssa}
-C {capa.sym} -1260 660 0 0 {name=cw_sink_p
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1260 630 0 1 {name=l109 sig_type=std_logic lab=sink_p}
-C {lab_pin.sym} -1260 690 0 1 {name=l110 sig_type=std_logic lab=vssa}
-C {capa.sym} -1140 660 0 0 {name=cw_sink_n
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1140 630 0 1 {name=l111 sig_type=std_logic lab=sink_n}
-C {lab_pin.sym} -1140 690 0 1 {name=l112 sig_type=std_logic lab=vssa}
-C {capa.sym} -1020 660 0 0 {name=cw_tail_a
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1020 630 0 1 {name=l113 sig_type=std_logic lab=tail_a}
-C {lab_pin.sym} -1020 690 0 1 {name=l114 sig_type=std_logic lab=vssa}
-C {capa.sym} -900 660 0 0 {name=cw_tail_b
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -900 630 0 1 {name=l115 sig_type=std_logic lab=tail_b}
-C {lab_pin.sym} -900 690 0 1 {name=l116 sig_type=std_logic lab=vssa}
-C {capa.sym} -780 660 0 0 {name=cw_outp
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -780 630 0 1 {name=l117 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -780 690 0 1 {name=l118 sig_type=std_logic lab=vssa}
-C {capa.sym} -660 660 0 0 {name=cw_outn
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -660 630 0 1 {name=l119 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -660 690 0 1 {name=l120 sig_type=std_logic lab=vssa}
-C {capa.sym} -1500 780 0 0 {name=cw_inp
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1500 750 0 1 {name=l121 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -1500 810 0 1 {name=l122 sig_type=std_logic lab=vssa}
-C {capa.sym} -1380 780 0 0 {name=cw_inn
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1380 750 0 1 {name=l123 sig_type=std_logic lab=inn}
-C {lab_pin.sym} -1380 810 0 1 {name=l124 sig_type=std_logic lab=vssa}
-C {capa.sym} -1260 780 0 0 {name=cw_tail_bs
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1260 750 0 1 {name=l145 sig_type=std_logic lab=tail_bs}
-C {lab_pin.sym} -1260 810 0 1 {name=l146 sig_type=std_logic lab=vssa}
-C {capa.sym} -1140 780 0 0 {name=cw_sink_pb
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1140 750 0 1 {name=l147 sig_type=std_logic lab=sink_pb}
-C {lab_pin.sym} -1140 810 0 1 {name=l148 sig_type=std_logic lab=vssa}
-C {capa.sym} -1020 780 0 0 {name=cw_sink_nb
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -1020 750 0 1 {name=l149 sig_type=std_logic lab=sink_nb}
-C {lab_pin.sym} -1020 810 0 1 {name=l150 sig_type=std_logic lab=vssa}
-C {capa.sym} -900 780 0 0 {name=cw_fold_pb
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -900 750 0 1 {name=l151 sig_type=std_logic lab=fold_pb}
-C {lab_pin.sym} -900 810 0 1 {name=l152 sig_type=std_logic lab=vssa}
-C {capa.sym} -780 780 0 0 {name=cw_fold_nb
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -780 750 0 1 {name=l153 sig_type=std_logic lab=fold_nb}
-C {lab_pin.sym} -780 810 0 1 {name=l154 sig_type=std_logic lab=vssa}

@@ -33,18 +33,17 @@ T {0.42/0.5, because a 0.15 PMOS leaks 57 nA/um at ff 85 C} 170 -1060 0 0 0.25 0
 T {Power-down clamps, integrator nodes} 170 -860 0 0 0.4 0.4 {}
 T {0.42/0.15, least capacitance on the nodes} 170 -830 0 0 0.25 0.25 {}
 T {Precharge vcm replica} 1220 -1460 0 0 0.4 0.4 {}
-T {70 mV drop at 130 uA} 1240 -1355 0 0 0.2 0.2 {}
-T {5.8 kOhm, 4 uA a unit at tt} 1260 -1215 0 0 0.2 0.2 {}
-T {32 units, long, for a VGS near vcm} 1240 -1075 0 0 0.2 0.2 {}
+T {70 mV drop at 1 mA} 1240 -1355 0 0 0.2 0.2 {}
+T {0.73 kOhm, 8 uA a unit at tt} 1260 -1215 0 0 0.2 0.2 {}
+T {128 units, L 8 for a VGS near vcm} 1240 -1075 0 0 0.2 0.2 {}
 T {minimum} 1490 -1075 0 0 0.2 0.2 {}
-T {The units stand on vssa, and their length sets VGS up to 0.15 V above vcm. The outputs fall when} 1220 -890 0 0 0.25 0.25 {}
-T {pre ends, until the CMFB turns the steered sources back on, so a level above vcm settles sooner.} 1220 -865 0 0 0.25 0.25 {}
-T {A copy of the vcm generator would need the reference, which is still settling during pre.} 1220 -840 0 0 0.25 0.25 {}
-T {With fewer units the 20 pF of nodes are still short of vcm when pre falls.} 1220 -815 0 0 0.25 0.25 {}
+T {The units stand on vssa, and their length sets VGS within 0.12 V under and 0.04 V over vcm. The transconductors} 1220 -890 0 0 0.25 0.25 {}
+T {push up to 100 uA into the nodes while their lines build up, so the replica runs at 1 mA to hold} 1220 -865 0 0 0.25 0.25 {}
+T {them within 40 mV. A copy of the vcm generator would need the reference, still settling during pre.} 1220 -840 0 0 0.25 0.25 {}
+T {The level falls with the supply, so the nodes start under vcm at 1.62 V and over it at 1.98 V.} 1220 -815 0 0 0.25 0.25 {}
 T {Precharge pass gates} 1770 -1460 0 0 0.4 0.4 {}
 T {PMOS lvt 12/0.35 for 1 kOhm at mid-rail down to ss -40 C, NMOS lvt 2/0.5 for 70 pA off} 1770 -1430 0 0 0.25 0.25 {}
 T {smaller, vcm has 2 pF} 2670 -1195 0 0 0.2 0.2 {}
-T {Wire loads} 1770 -1060 0 0 0.4 0.4 {}
 N -1120 -1400 -1140 -1400 {lab=pd}
 N -1080 -1430 -1060 -1430 {lab=vdda}
 N -1080 -1400 -1060 -1400 {lab=vdda}
@@ -203,30 +202,6 @@ N 2710 -1240 2690 -1240 {lab=pre_n}
 N 2750 -1270 2770 -1270 {lab=replica}
 N 2750 -1240 2770 -1240 {lab=vdda}
 N 2750 -1210 2770 -1210 {lab=vcm}
-N 1850 -1030 1890 -1030 {lab=pd}
-N 1850 -970 1890 -970 {lab=vssa}
-N 2010 -1030 2050 -1030 {lab=pd_n}
-N 2010 -970 2050 -970 {lab=vssa}
-N 2170 -1030 2210 -1030 {lab=pre}
-N 2170 -970 2210 -970 {lab=vssa}
-N 2330 -1030 2370 -1030 {lab=pre_n}
-N 2330 -970 2370 -970 {lab=vssa}
-N 2490 -1030 2530 -1030 {lab=rng_n}
-N 2490 -970 2530 -970 {lab=vssa}
-N 1850 -910 1890 -910 {lab=iref}
-N 1850 -850 1890 -850 {lab=vssa}
-N 2010 -910 2050 -910 {lab=irefin}
-N 2010 -850 2050 -850 {lab=vssa}
-N 2170 -910 2210 -910 {lab=feed}
-N 2170 -850 2210 -850 {lab=vssa}
-N 2330 -910 2370 -910 {lab=boost_feed}
-N 2330 -850 2370 -850 {lab=vssa}
-N 2490 -910 2530 -910 {lab=boost}
-N 2490 -850 2530 -850 {lab=vssa}
-N 1850 -790 1890 -790 {lab=boost_n}
-N 1850 -730 1890 -730 {lab=vssa}
-N 2010 -790 2050 -790 {lab=replica}
-N 2010 -730 2050 -730 {lab=vssa}
 C {devices/ipin.sym} -1400 -1400 0 0 {name=p1 lab=pd}
 C {devices/ipin.sym} -1400 -1360 0 0 {name=p2 lab=pre}
 C {devices/ipin.sym} -1400 -1320 0 0 {name=p3 lab=rng}
@@ -705,9 +680,9 @@ C {devices/lab_pin.sym} 950 -810 0 1 {name=l113 sig_type=std_logic lab=nbn}
 C {devices/lab_pin.sym} 950 -780 0 1 {name=l114 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 950 -750 0 1 {name=l115 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -1400 0 0 {name=Mfeed
-W=20
+W=160
 L=0.5
-nf=4
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -724,7 +699,7 @@ C {devices/lab_pin.sym} 1340 -1400 0 1 {name=l118 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1340 -1370 0 1 {name=l119 sig_type=std_logic lab=feed}
 C {sky130_fd_pr/res_high_po.sym} 1320 -1260 0 0 {name=Rfeed
 W=2.85
-L=49.5
+L=6.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -732,10 +707,10 @@ C {devices/lab_pin.sym} 1360 -1290 0 1 {name=l120 sig_type=std_logic lab=feed}
 C {devices/lab_pin.sym} 1360 -1230 0 1 {name=l121 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1280 -1260 0 0 {name=l122 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -1120 0 0 {name=Mreplica
-W=1
-L=10
+W=2
+L=8
 nf=1
-mult=32
+mult=128
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -947,63 +922,3 @@ C {devices/lab_pin.sym} 2690 -1240 0 0 {name=l170 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 2770 -1270 0 1 {name=l171 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 2770 -1240 0 1 {name=l172 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2770 -1210 0 1 {name=l173 sig_type=std_logic lab=vcm}
-C {devices/capa.sym} 1850 -1000 0 0 {name=cw_pd
-m=1
-value=5f}
-C {devices/lab_pin.sym} 1890 -1030 0 1 {name=l174 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1890 -970 0 1 {name=l175 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2010 -1000 0 0 {name=cw_pd_n
-m=1
-value=3f}
-C {devices/lab_pin.sym} 2050 -1030 0 1 {name=l176 sig_type=std_logic lab=pd_n}
-C {devices/lab_pin.sym} 2050 -970 0 1 {name=l177 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2170 -1000 0 0 {name=cw_pre
-m=1
-value=3f}
-C {devices/lab_pin.sym} 2210 -1030 0 1 {name=l178 sig_type=std_logic lab=pre}
-C {devices/lab_pin.sym} 2210 -970 0 1 {name=l179 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2330 -1000 0 0 {name=cw_pre_n
-m=1
-value=5f}
-C {devices/lab_pin.sym} 2370 -1030 0 1 {name=l180 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} 2370 -970 0 1 {name=l181 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2490 -1000 0 0 {name=cw_rng_n
-m=1
-value=2f}
-C {devices/lab_pin.sym} 2530 -1030 0 1 {name=l182 sig_type=std_logic lab=rng_n}
-C {devices/lab_pin.sym} 2530 -970 0 1 {name=l183 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 1850 -880 0 0 {name=cw_iref
-m=1
-value=2f}
-C {devices/lab_pin.sym} 1890 -910 0 1 {name=l184 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1890 -850 0 1 {name=l185 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2010 -880 0 0 {name=cw_irefin
-m=1
-value=2f}
-C {devices/lab_pin.sym} 2050 -910 0 1 {name=l186 sig_type=std_logic lab=irefin}
-C {devices/lab_pin.sym} 2050 -850 0 1 {name=l187 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2170 -880 0 0 {name=cw_feed
-m=1
-value=2f}
-C {devices/lab_pin.sym} 2210 -910 0 1 {name=l188 sig_type=std_logic lab=feed}
-C {devices/lab_pin.sym} 2210 -850 0 1 {name=l189 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2330 -880 0 0 {name=cw_boost_feed
-m=1
-value=2f}
-C {devices/lab_pin.sym} 2370 -910 0 1 {name=l190 sig_type=std_logic lab=boost_feed}
-C {devices/lab_pin.sym} 2370 -850 0 1 {name=l191 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2490 -880 0 0 {name=cw_boost
-m=1
-value=2f}
-C {devices/lab_pin.sym} 2530 -910 0 1 {name=l192 sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} 2530 -850 0 1 {name=l193 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 1850 -760 0 0 {name=cw_boost_n
-m=1
-value=2f}
-C {devices/lab_pin.sym} 1890 -790 0 1 {name=l194 sig_type=std_logic lab=boost_n}
-C {devices/lab_pin.sym} 1890 -730 0 1 {name=l195 sig_type=std_logic lab=vssa}
-C {devices/capa.sym} 2010 -760 0 0 {name=cw_replica
-m=1
-value=10f}
-C {devices/lab_pin.sym} 2050 -790 0 1 {name=l196 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 2050 -730 0 1 {name=l197 sig_type=std_logic lab=vssa}

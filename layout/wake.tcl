@@ -1,0 +1,207 @@
+# wake cell layout
+
+set cell wake
+
+# Sizes {type W L}, W in total over the units of a device
+set logic_n     {nfet_01v8 0.42 0.15}
+set logic_nw    {nfet_01v8 1 0.15}
+set logic_p     {pfet_01v8 0.84 0.35}
+set logic_pw    {pfet_01v8 2 0.35}
+set clamp_n     {nfet_01v8 0.42 0.15}
+set clamp_p     {pfet_01v8 0.42 0.5}
+set ref_n       {nfet_01v8_lvt 2 0.5}
+set ref_p       {pfet_01v8 2 0.5}
+set boost       {pfet_01v8 4 0.5}
+set boost_pull  {pfet_01v8 0.42 8}
+set boost_sense {nfet_01v8_lvt 4 0.5}
+set feed        {pfet_01v8 160 0.5}
+set pass_n      {nfet_01v8_lvt 2 0.5}
+set pass_n_vcm  {nfet_01v8_lvt 0.42 0.5}
+set pass_p      {pfet_01v8_lvt 12 0.35}
+set pass_p_vcm  {pfet_01v8_lvt 4 0.35}
+# One row's share of the replica, eight units of W=2
+set replica     {nfet_01v8_lvt 16 8}
+
+# Devices {size drain gate source}
+array set device {
+    Mpd_up         {logic_p pd_n pd vdda}
+    Mpd_down       {logic_n pd_n pd vssa}
+    Mpre_up        {logic_pw pre_n pre vdda}
+    Mpre_down      {logic_nw pre_n pre vssa}
+    Mrng_up        {logic_pw rng_n rng vdda}
+    Mrng_down      {logic_nw rng_n rng vssa}
+    Mref_n         {ref_n irefin pd_n iref}
+    Mref_p         {ref_p iref pd irefin}
+    Mref_clamp     {clamp_n iref pd vssa}
+    Mboost         {boost boost_feed boost_n vdda}
+    Mboost_pull    {boost_pull boost pre_n vdda}
+    Mboost_sense   {boost_sense boost vtn vssa}
+    Mboost_hold    {logic_n boost pre_n vssa}
+    Mboost_up      {logic_p boost_n boost vdda}
+    Mboost_down    {logic_n boost_n boost vssa}
+    Mclamp_vtn     {clamp_n vtn pd vssa}
+    Mclamp_vsn     {clamp_n vsn pd vssa}
+    Mclamp_vcn     {clamp_n vcn pd vssa}
+    Mclamp_vcm     {clamp_n vcm pd vssa}
+    Mclamp_vcp     {clamp_p vcp pd_n vdda}
+    Mclamp_vsp     {clamp_p vsp pd_n vdda}
+    Mclamp_nap     {clamp_n nap pd vssa}
+    Mclamp_nan     {clamp_n nan pd vssa}
+    Mclamp_nbp     {clamp_n nbp pd vssa}
+    Mclamp_nbn     {clamp_n nbn pd vssa}
+    Mfeed          {feed feed pre_n vdda}
+    Mreplica       {replica replica replica vssa}
+    Mreplica_clamp {clamp_n replica pre_n vssa}
+    Mpass_nap_n    {pass_n replica pre nap}
+    Mpass_nap_p    {pass_p nap pre_n replica}
+    Mpass_nan_n    {pass_n replica pre nan}
+    Mpass_nan_p    {pass_p nan pre_n replica}
+    Mpass_nbp_n    {pass_n replica pre nbp}
+    Mpass_nbp_p    {pass_p nbp pre_n replica}
+    Mpass_nbn_n    {pass_n replica pre nbn}
+    Mpass_nbn_p    {pass_p nbn pre_n replica}
+    Mpass_vcm_n    {pass_n_vcm replica pre vcm}
+    Mpass_vcm_p    {pass_p_vcm vcm pre_n replica}
+}
+
+# Rows from the bottom, each group {dummies order}
+# A device's unit width is its W over the number of times the row names it.
+# The replica's 128 units stand eight to a row in sixteen rows, one array with a
+# dummy at each end of every row.
+set replica_row [list [list 1 [lrepeat 8 Mreplica]]]
+set rows [lrepeat 16 $replica_row]
+lappend rows {
+    {0 {Mpd_down Mpre_down Mrng_down Mboost_down Mboost_hold Mref_clamp Mreplica_clamp}}
+    {0 {Mref_n Mboost_sense Mboost_sense}}
+    {0 {Mclamp_vtn Mclamp_vsn Mclamp_vcn}}
+    {0 {Mclamp_nap Mclamp_nan}} {0 {Mpass_nap_n Mpass_nan_n}}
+    {0 {Mclamp_nbp Mclamp_nbn}} {0 {Mpass_nbp_n Mpass_nbn_n}}
+    {0 {Mclamp_vcm}} {0 {Mpass_vcm_n}}
+}
+lappend rows {
+    {0 {Mpd_up Mpre_up Mrng_up Mboost_up Mref_p Mboost Mclamp_vcp Mclamp_vsp}}
+    {0 {Mboost_pull}}
+    {0 {Mpass_nap_p Mpass_nan_p Mpass_nan_p Mpass_nap_p}}
+    {0 {Mpass_nbp_p Mpass_nbn_p Mpass_nbn_p Mpass_nbp_p}}
+    {0 {Mpass_vcm_p}}
+}
+lappend rows [list [list 0 [lrepeat 32 Mfeed]]]
+
+# Ports in schematic order
+set ports {pd pre rng rng_n irefin iref vcm vtn vsn vcn vcp vsp nap nan nbp nbn vdda vssa}
+
+# Tap rings {net {rows}}: the replica array, the logic row and the n-well rows
+set rings {{vssa {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}} {vssa {16}} {vdda {17 18}}}
+
+# Resistors {name W L net net}, drawn on their sides in lanes under the bottom rail
+set resistors {
+    {Rfeed 2.85 6.2 replica feed}
+    {Rboost 0.35 20 iref boost_feed}
+}
+
+# Draw the resistors and take each end up to a track of its net on its own m3 column
+proc extras {} {
+    global resistors track reach device_left device_right
+    set used {}
+    set above {}
+    set lane {}
+    set lane_top [expr {-[u 0.5]}]
+    set x $device_left
+    foreach item $resistors {
+        lassign $item name width length left_net right_net
+        set variant [string map {. p} [format %.2f $width]]
+
+        # Generate the resistor on its side
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_$variant $name w $width l $length guard 1
+        select cell $name
+        clockwise 90
+        move to 0 0
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+
+        # Find the end pads from the cell corner
+        edit
+        set pads {}
+        foreach window [list [list $x1 [expr {$x1 + [u 5]}]] [list [expr {$x2 - [u 5]}] $x2]] {
+            box values [lindex $window 0] $y1 [lindex $window 1] $y2
+            select area m1
+            lassign [select bbox] px1 py1 px2 py2
+            lappend pads [list [expr {($px1 + $px2) / 2 - $x1}] [expr {($py1 + $py2) / 2 - $y1}]]
+        }
+        select clear
+        select top cell
+        edit
+
+        # Start a new lane when this one is full
+        if {$x + $x2 - $x1 > $device_right} {
+            set above $lane
+            set lane {}
+            set lane_top [expr {[tcl::mathfunc::min {*}[lmap neighbour $above {lindex $neighbour 1}]] - [u 0.5]}]
+            set x $device_left
+        }
+
+        # Slide right until both m3 columns clear the ones already used
+        set clear 0
+        while {!$clear} {
+            set clear 1
+            foreach pad $pads {
+                foreach column $used {
+                    if {abs($x + [lindex $pad 0] - $column) < [u 1.2]} {set clear 0}
+                }
+            }
+            if {!$clear} {incr x [u 0.5]}
+        }
+        set y [expr {$lane_top - ($y2 - $y1)}]
+        select cell $name
+        move to $x $y
+        set right [expr {$x + $x2 - $x1}]
+        lappend lane [list $x $y $right]
+
+        # Tie the guard ring to the rail, or to the guard of the lane above
+        # The kit draws the guard's li 0.18 um inside the cell edge and 0.17 um wide.
+        set guard_top [expr {$lane_top - 36}]
+        foreach tie_x [list [expr {$x + [u 1.5]}] [expr {($x + $right) / 2}] [expr {$right - [u 1.5]}]] {
+            set tie_top {}
+            if {![llength $above]} {
+                set tie_top 0
+            }
+            foreach neighbour $above {
+                lassign $neighbour ax ay aright
+                if {$tie_x > $ax + [u 1.0] && $tie_x < $aright - [u 1.0]} {
+                    set tie_top [expr {$ay + 70}]
+                }
+            }
+            if {$tie_top ne {}} {
+                rect li [expr {$tie_x - 40}] [expr {$guard_top - 34}] [expr {$tie_x + 40}] $tie_top
+            }
+        }
+
+        # Take each end to the lowest track of its net
+        # A track is the only second metal at its height, so it can run on to the column.
+        foreach pad $pads net [list $left_net $right_net] {
+            set px [expr {$x + [lindex $pad 0]}]
+            set py [expr {$y + [lindex $pad 1]}]
+            lappend used $px
+            set ty {}
+            foreach key [array names track "*,$net"] {
+                if {$ty eq {} || $track($key) < $ty} {
+                    set ty $track($key)
+                    set reach_x $reach($key)
+                }
+            }
+            rect m1 [expr {$px - 40}] [expr {$py - 40}] [expr {$px + 40}] [expr {$py + 40}]
+            via1 $px $py
+            rect m2 [expr {$px - 40}] [expr {$py - 40}] [expr {$px + 40}] [expr {$py + 40}]
+            via2 $px $py
+            rect m3 [expr {$px - 40}] [expr {$py - 40}] [expr {$px + 40}] [expr {$ty + 40}]
+            via2 $px $ty
+            set xs [concat $reach_x $px]
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {$ty - 40}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$ty + 40}]
+        }
+        set x [expr {$right + [u 0.5]}]
+    }
+}
+
+source [file join [file dirname [info script]] rows.tcl]

@@ -410,3 +410,48 @@ from a scratch deck, not kept in the project, gave 7.23 mV at xs_hot_high and
 3.46 mV at tt, against 10.98 and 5.44 mV from the summed fits at the same ready
 time. Nothing in the design was changed. The record flags such changes, every miss
 is one, the target fails on them, and signoff/pending lists the record.
+
+## CMFB vcm-side sense devices in triode
+With a regular-VT CMFB diode (Md, pfet_01v8 34/3.5) vst sat at vdda less about
+1.2 V of VSG, 0.36 V at ss_cold and 0.50 V at xs_hot_high. The vcm-side sense
+devices (Mrp, Mrn) drain into vst, so they stood 15 mV above their saturation edge
+at ss_cold and 21 mV into triode at xs_hot_high, and the CMFB tails only 8 mV
+above theirs (opmargin bench, eight corners, schematic). Widening the sense
+devices to W 8 alone moved the margin from the tails to Mrp and Mrn and cost the
+CMFB 15 degrees of phase margin. Md and the steered folding sources are now
+pfet_01v8_lvt at the same sizes, which lifts vst by 0.46 V at ss_cold, and the
+sense devices are W 3, which lowers their VGS enough to give the tails 84 mV. The
+least margin of the signal path is now 78 mV (the sinks at xs_cold_low,
+doc/opmargin.md). Offset sigma read 5.32 mV in 30 samples at tt, against 5.53 mV
+with the regular-VT diode, because the lvt steered devices are 3.8 times the area
+of the 10/2 ones that failed before. CMFB phase margin fell from 65.2 to 55.7
+degrees at ff_hot.
+
+## Output common mode riding on the supply
+At ss_cold the output common mode moved 80 mV per volt of supply ripple at 100 kHz
+(cmpsr bench), four times the figure at tt. A probe of the section at ss_cold gave
+the bias lines the same ripple as at tt, and a single gm with its outputs held at
+vcm gave the same common-mode current from the supply at both corners. The
+difference was the drain conductance of Mrp and Mrn near triode, 1.95 uS at
+ss_cold against 0.25 uS at tt: their drains sit on vst, which follows vdda, so
+every volt of ripple reached the CMFB as 86 mV of sensed error. With the sense
+devices back in saturation (entry above) the output common mode moves 16 to 21 mV
+per volt, of which vcm itself moves 14 to 18, and the new row holds 32 dB at
+xs_hot_high against 30.
+
+## Wake-up common-mode overshoot
+During the precharge the output common mode rose to 1.22 V at tt and 1.35 V at
+ff_hot, 0.28 and 0.37 V above its final value. A probe of the precharge currents
+showed the replica taking 198 uA at 1.3 us against 94 uA from its feed: about
+100 uA flowed into it from the integrator nodes, because the boost pulls vsp down
+to full current in the fixed folding sources about 100 ns before the sink and
+tail lines (10 pF on vsn) come up, while the steered sources are still off. The
+32-unit replica at 4 uA a unit, in strong inversion, rose 0.27 V under it. Less
+boost made it worse (0.55 V at ff_hot with no boost), because the imbalance then
+lasts past the end of pre. The replica now runs at 1 mA in 128 units of 2/8, so
+the same current moves it by about 35 mV, and its level sits between 0.12 V
+under and 0.04 V over vcm instead of up to 0.15 V over. On the way, 128 units
+of 1/10 at a quarter of the feed resistance gave a rise of 0.21 V at ff_hot, and
+the same units at L 7 gave 0.105 V. The largest rise is now 79 mV at ff_hot (scratch section deck, eight
+corners, schematic), and wake-up takes 1.51 us at xs_hot_high against 1.19 us
+before, because the level there starts 0.12 V under vcm.

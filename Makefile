@@ -108,7 +108,7 @@ signoff: views
 # Each crossing runs alone so that signoff judges every row there. The record is written
 # even when a row is missed, and the target then fails.
 CROSSINGS := xs_cold_low xs_hot_high xf_hot_lowv xf_cold_high xf_hot_high
-CROSSING_BENCHES := ota bias wake cmfb ac hd3 noise system range
+CROSSING_BENCHES := ota bias wake cmfb cmpsr ac hd3 noise system range
 CROSSING_CONFIG := crossings/snogmc_crossings.toml
 
 crossings: views
@@ -165,7 +165,8 @@ model-records: netlists layout
 	exit $$status
 
 # Datasheet tables and curves from the last sign-off runs and records
-DATASHEET_RUNS := build/signoff/gm build/crossings/xf_hot_lowv build/crossings/xf_cold_high \
+DATASHEET_RUNS := build/signoff/gm build/signoff/gmq build/signoff/bias build/signoff/wake \
+	build/crossings/xf_hot_lowv build/crossings/xf_cold_high \
 	build/crossings/xf_hot_high build/records/model
 
 PLOT_LABEL ?= $(RUN_LABEL)
@@ -174,9 +175,10 @@ PLOT_LABEL ?= $(RUN_LABEL)
 datasheet:
 	@test -n "$(RUN_LABEL)" || { echo "datasheet: name the runs, as in make datasheet RUN_LABEL='...'"; exit 1; }
 	$(PYTHON) scripts/datasheet.py build/signoff/snogmc --more $(DATASHEET_RUNS) \
-		--configs signoff/snogmc.toml signoff/gm.toml --label "$(RUN_LABEL)"
+		--configs signoff/snogmc.toml signoff/gm.toml signoff/gmq.toml signoff/bias.toml \
+		signoff/wake.toml --label "$(RUN_LABEL)"
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/snogmc/spec --out doc --run "$(PLOT_LABEL)"
-	$(PYTHON) scripts/plot_layout.py build/layout/gm.gds doc/gm_layout.png
+	for cell in $(CELLS); do $(PYTHON) scripts/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build spec

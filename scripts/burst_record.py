@@ -11,6 +11,7 @@ import re
 import sys
 
 import numpy as np
+import scipy.optimize
 
 PERIOD_NS = 62.5
 LIMIT_MV = 10.0
@@ -353,45 +354,6 @@ def _solve_amplitudes(age, error, weight, taus, delay):
     return amplitudes, misfit
 
 
-def _minimise(function, start, steps, iterations=400):
-    """Nelder-Mead simplex, enough for two or three parameters."""
-    points = [np.array(start, dtype=float)]
-    for index, step in enumerate(steps):
-        point = np.array(start, dtype=float)
-        point[index] += step
-        points.append(point)
-    values = [function(point) for point in points]
-    for _ in range(iterations):
-        order = np.argsort(values)
-        points = [points[i] for i in order]
-        values = [values[i] for i in order]
-        centroid = np.mean(points[:-1], axis=0)
-        reflected = centroid + (centroid - points[-1])
-        value = function(reflected)
-        if value < values[0]:
-            expanded = centroid + 2 * (centroid - points[-1])
-            expanded_value = function(expanded)
-            if expanded_value < value:
-                points[-1], values[-1] = expanded, expanded_value
-            else:
-                points[-1], values[-1] = reflected, value
-        elif value < values[-2]:
-            points[-1], values[-1] = reflected, value
-        else:
-            contracted = centroid + 0.5 * (points[-1] - centroid)
-            contracted_value = function(contracted)
-            if contracted_value < values[-1]:
-                points[-1], values[-1] = contracted, contracted_value
-            else:
-                for index in range(1, len(points)):
-                    points[index] = points[0] + 0.5 * (points[index] - points[0])
-                    values[index] = function(points[index])
-        if np.max(np.abs(np.array(points[1:]) - points[0])) < 1e-6:
-            break
-    best = int(np.argmin(values))
-    return points[best], values[best]
-
-
 def fit_exponentials(age, error, delay, count):
     """Weighted fit of count exponentials to the error from the delay on."""
     selected = age >= delay
@@ -418,10 +380,18 @@ def fit_exponentials(age, error, delay, count):
         candidates = [np.array([a, b]) for a in grid for b in grid if b - a >= 0.2]
 
     # Refine the five best starts, since two exponentials have local minima
+    # Each simplex steps 0.3 in log tau from its start, and the search stops on the
+    # simplex size alone, because the misfit is infinite outside the allowed taus.
     ranked = sorted(candidates, key=misfit)[:5]
-    refined = [_minimise(misfit, candidate, [0.3] * count) for candidate in ranked]
-    log_taus, _ = min(refined, key=lambda result: result[1])
-    taus = np.exp(log_taus)
+    refined = []
+    for candidate in ranked:
+        simplex = np.vstack([candidate, candidate + 0.3 * np.eye(count)])
+        result = scipy.optimize.minimize(
+            misfit, candidate, method="Nelder-Mead",
+            options={"initial_simplex": simplex, "xatol": 1e-6, "fatol": math.inf, "maxiter": 400})
+        refined.append(result)
+    best = min(refined, key=lambda result: result.fun)
+    taus = np.exp(best.x)
     amplitudes, _ = _solve_amplitudes(fit_age, fit_error, weight, taus, delay)
     return amplitudes, taus
 
@@ -443,7 +413,7 @@ def fit_settling(age, error, delay, judged_from):
                           f"before {judged_from * 1e9:.0f} ns")
     peak = float(error[np.argmax(np.abs(error))])
     if abs(peak) < FLOOR_V:
-        return Fit("none")
+        return Fit("none", delay=delay)
 
     judged = age >= judged_from
     chosen = None
@@ -554,19 +524,35 @@ def system_events(folder):
                                        wake, end, (ready, end), ready, steady=True)}
 
 
+@dataclasses.dataclass
+class BackToBack:
+    wake: float
+    changes: list
+    ready: float
+    cm_mv: float
+    od_mv: float
+
+    @property
+    def error_mv(self):
+        return max(self.cm_mv, self.od_mv)
+
+
 def range_events(folder):
-    """Wake-up in the 2 MHz range and a range change each way from the range bench."""
+    """Wake-up in the 2 MHz range, a range change each way and the back-to-back changes of the range bench."""
     path = folder / "range_wave.txt"
     wave = read_wave(path, RANGE_COLUMNS)
     time = wave["time"]
     wake = single(crossings(time, wave["v(xdut.pd)"], rising=False), "pd fall", path)
-    down = single([t for t in crossings(time, wave["v(xdut.rng)"], rising=False) if t > wake],
-                  "rng fall after wake-up", path)
-    up = single([t for t in crossings(time, wave["v(xdut.rng)"], rising=True) if t > down],
-                "rng rise after the change down", path)
+    falls = [t for t in crossings(time, wave["v(xdut.rng)"], rising=False) if t > wake]
+    rises = [t for t in crossings(time, wave["v(xdut.rng)"], rising=True) if t > wake]
+    down = single(falls, "rng fall after wake-up", path)
+    up = single([t for t in rises if t > down], "rng rise after the change down", path)
+    later = sorted([(t, 0) for t in falls if t > up] + [(t, 1) for t in rises if t > up])
+    if [value for _, value in later] != [0, 1, 0]:
+        raise RecordError(f"{path}: rng after the change up is {later}, expected a fall, a rise and a fall")
     readies = crossings(time, wave["v(ready)"], rising=True)
-    if len(readies) != 3:
-        raise RecordError(f"{path}: {len(readies)} ready rises, expected 3")
+    if len(readies) != 4:
+        raise RecordError(f"{path}: {len(readies)} ready rises, expected 4")
     end = time[-1]
 
     # Take each final value just before the next range request, as the bench does
@@ -575,14 +561,43 @@ def range_events(folder):
     before = 3 * PERIOD_NS * 1e-9
     margin = PERIOD_NS / 2 * 1e-9
     span = 0.2e-6
-    return {
+    following = later[0][0]
+    events = {
         "wake_2m": event_from_wave("wake_2m", time, wave["ocm"], wave["od"], wake, down - margin,
                                    (down - before - span, down - before), readies[0]),
         "down": event_from_wave("down", time, wave["ocm"], wave["od"], down, up - margin,
                                 (up - before - span, up - before), readies[1]),
-        "up": event_from_wave("up", time, wave["ocm"], wave["od"], up, end,
-                              (end - span, end), readies[2]),
+        "up": event_from_wave("up", time, wave["ocm"], wave["od"], up, following - margin,
+                              (following - before - span, following - before), readies[2]),
     }
+
+    # Error of the bench's own back-to-back changes when ready rises
+    ready = readies[3]
+    errors = []
+    for name in ("ocm", "od"):
+        final = window_mean(time, wave[name], end - span, end)
+        errors.append(1e3 * abs(float(np.interp(ready, time, wave[name])) - final))
+    changes = [(up, 1)] + later
+    return events, BackToBack(wake, [(down, 0)] + changes, ready, *errors)
+
+
+def check_back_to_back(check, events):
+    """Record's error at the range bench's back-to-back ready rise, as (rule, plain sum, allowance) in mV.
+
+    The allowance is the sum of the residuals of the fits that the rule reads for the
+    three changes back to back.
+    """
+    cycle = Cycle(index=-1, start_ns=0.0, wake_ns=1e9 * check.wake, wake_range=1,
+                  range_edges=[(1e9 * t, value) for t, value in check.changes])
+    ready_ns = 1e9 * check.ready
+    rule = max(settling_at(cycle, ready_ns, events)[:2])
+    plain = max(settling_at(cycle, ready_ns, events, drop_reversed=False)[:2])
+    changes = [(1e9 * t, "up" if value else "down") for t, value in check.changes]
+    dropped = reversed_changes(changes, events)
+    group = range(len(changes) - 3, len(changes))
+    used = [changes[index][1] for index in group if index not in dropped]
+    allowance = sum(max(events[name].cm.residual_mv, events[name].od.residual_mv) for name in used)
+    return rule, plain, allowance
 
 
 def corner_events(runs, corner):
@@ -590,14 +605,15 @@ def corner_events(runs, corner):
     folder = pathlib.Path(runs) / f"burst_{corner}" / "spec"
     say(f"{corner}: reading {folder}")
     events = system_events(folder / "system" / corner)
-    events.update(range_events(folder / "range" / corner))
+    range_fits, check = range_events(folder / "range" / corner)
+    events.update(range_fits)
     for event in events.values():
         model_cm, model_od = event.model_at_ready_mv()
         say(f"  {event.name}: cm {event.cm.describe()}, residual {event.cm.residual_mv:.3f} mV; "
             f"at ready bench {event.cm_at_ready_mv:.3f} mV, model {model_cm:.3f} mV")
         say(f"  {event.name}: od {event.od.describe()}; at ready bench {event.od_at_ready_mv:.4f} mV, "
             f"model {model_od:.4f} mV")
-    return events
+    return events, check
 
 
 # Record
@@ -625,28 +641,40 @@ def ready_kind(cycle, ready_ns):
     return "up" if changes[-1] else "down"
 
 
-def settling_at(cycle, ready_ns, events):
+def reversed_changes(changes, events):
+    """Indices of the range changes that the next change follows within the delay of their fit."""
+    return {index for index, ((earlier, name), (later, _)) in enumerate(zip(changes, changes[1:]))
+            if (later - earlier) * 1e-9 < events[name].cm.delay}
+
+
+def settling_at(cycle, ready_ns, events, drop_reversed=True):
     """Error at a ready rise from the wake-up and every range change since, in mV.
 
-    The parts add with their signs, as for a linear settling, and the bound adds their
-    magnitudes. The power-down before the wake-up clears what came before it, since its
-    clamps pull every output and bias node down.
+    The parts add with their signs, as for a linear settling, and the bound adds the
+    magnitudes of every part. A range change that the next one follows within its fit's
+    delay is left out of the signed sum, because the next change returns slice B's
+    switches and the charge that they moved before the output has followed. The
+    power-down before the wake-up clears what came before it, since its clamps pull
+    every output and bias node down.
     """
-    parts = [("wake_2m" if cycle.wake_range else "wake_1m", cycle.wake_ns)]
-    parts += [("up" if value else "down", time_ns) for time_ns, value in cycle.range_edges
-              if time_ns < ready_ns]
+    changes = [(time_ns, "up" if value else "down") for time_ns, value in cycle.range_edges
+               if time_ns < ready_ns]
+    dropped = reversed_changes(changes, events) if drop_reversed else set()
+    parts = [("wake_2m" if cycle.wake_range else "wake_1m", cycle.wake_ns, False)]
+    parts += [(name, time_ns, index in dropped) for index, (time_ns, name) in enumerate(changes)]
     cm = od = cm_bound = od_bound = 0.0
-    for name, time_ns in parts:
+    for name, time_ns, left_out in parts:
         age = (ready_ns - time_ns) * 1e-9
         if age < JUDGED_FRACTION * events[name].ready_age:
             raise RecordError(f"cycle {cycle.index}: ready at {ready_ns} ns reads the {name} fit at "
                               f"{age * 1e9:.0f} ns, younger than the bench's own ready")
         cm_part = float(events[name].cm.error(age))
         od_part = float(events[name].od.error(age))
-        cm += cm_part
-        od += od_part
         cm_bound += abs(cm_part)
         od_bound += abs(od_part)
+        if not left_out:
+            cm += cm_part
+            od += od_part
     return 1e3 * abs(cm), 1e3 * abs(od), 1e3 * max(cm_bound, od_bound)
 
 
@@ -654,8 +682,7 @@ def crowded(cycle, ready_ns, events):
     """Whether a range change before a ready rise followed the previous one within its fit's delay."""
     changes = [(time_ns, "up" if value else "down") for time_ns, value in cycle.range_edges
                if time_ns < ready_ns]
-    return any((later - earlier) * 1e-9 < events[name].cm.delay
-               for (earlier, name), (later, _) in zip(changes, changes[1:]))
+    return bool(reversed_changes(changes, events))
 
 
 def record_corner(cycles, events):
@@ -740,13 +767,13 @@ runs rtl/snogmc_seq.sv in Icarus under the seeded stimulus and logs every edge o
 rng_req, pd, pre, rng and ready, so no count is taken from anywhere else.
 
 The settling comes from the transistor benches system (wake-up in the 1 MHz range) and
-range (wake-up in the 2 MHz range, then a range change each way), run at every corner by
+range (wake-up in the 2 MHz range, a range change each way, then three changes back to
+back), run at every corner by
 
     signoff sim signoff/snogmc.toml system range --corner CORNER --out build/records/burst_CORNER
 
-Both simulate the whole IP with Gm1, Gm3 and Gm4 as the capacitance-extracted layout of
-gm, GmQ, the bias and wake cells as schematics and the routed sequencer as the kit cells'
-transistors, without mismatch.
+Both simulate the whole IP from the capacitance-extracted layouts of gm, GmQ, the bias and
+wake cells and the routed sequencer, without mismatch.
 The system bench carries an in-band tone, so its steady response (the tone and its second
 and third harmonics) is taken out of both outputs first. Each event's error against its
 final value is then fitted, for the output common mode and the differential output, to a
@@ -758,10 +785,18 @@ below are therefore figures of the model fitted to the transistor benches, not o
 transistor run of the burst.
 
 At every ready rise, the error is the sum of the fitted errors of the wake-up and of every
-range change since, each at its own age, with its sign. As in row range_ready, the error
-is the larger of the common-mode and differential parts, and it must be at most
-{limit_ready:.0f} mV. A fit whose residual is over {fail:.0f} mV leaves the record undecided,
-and the target then fails.
+range change since, each at its own age, with its sign. A range change that the next one
+follows within its fit's delay is left out of the sum, because the next change returns
+slice B's switches, and the charge that they moved onto the bias lines, before the output
+has followed. As in row range_ready, the error is the larger of the common-mode and
+differential parts, and it must be at most {limit_ready:.0f} mV. A fit whose residual is over
+{fail:.0f} mV leaves the record undecided, and the target then fails.
+
+The range bench checks that rule at every corner. Its last three changes (down, up two
+cycles later and down four cycles after that, as in the burst's worst cycles) are
+simulated in transistors, and the error when ready rises must not exceed the record's
+figure for the same changes by more than the residuals of the fits that the figure reads.
+Otherwise the target fails.
 
 A power-down clears every earlier event from the sum, because its clamps pull the output
 and bias nodes to ground within tens of nanoseconds, and pd stays high for at least two
@@ -777,10 +812,12 @@ tens of millivolts of its final value. The bound adds the magnitudes instead, wh
 whatever the signs.
 
 Range changes are back to back when one follows the previous one within the delay of that
-one's fit. Their sum then takes each response at its own age while the other is still in
-its first, unfitted part, and it does not allow for the earlier change settling at the
-speed of the range that the later one selects. Treat the error of such a ready rise as an
-estimate, and confirm a miss there with a transistor run of that cycle.
+one's fit. Each fit starts from a settled section, so adding the responses of a change and
+of its reversal counts the kick on the bias lines twice, with different dynamics, where in
+the section the second change takes it back. Only the last change of such a group is
+therefore summed. The transistor check above covers one pattern at every corner. Treat
+the error of a ready rise after other back-to-back patterns as an estimate, and confirm a
+miss there with a transistor run of that cycle.
 
 The benches run without mismatch, so the differential output moves by microvolts only,
 except for the wake-up in the 1 MHz range, whose fit carries the transient of the system
@@ -797,7 +834,7 @@ def format_fit(fit):
                      for amplitude, tau in zip(fit.amplitudes, fit.taus))
 
 
-def write_markdown(path, date, seed, corner_events_, corner_readies, counts, shortest, runs):
+def write_markdown(path, date, seed, corner_events_, corner_readies, corner_checks, counts, shortest, runs):
     lines = [DOC_HEADER.format(date=date, seed=seed, limit=RESIDUAL_LIMIT_MV, fail=RESIDUAL_FAIL_MV,
                                limit_ready=LIMIT_MV, shortest=shortest).rstrip(), ""]
 
@@ -850,6 +887,19 @@ def write_markdown(path, date, seed, corner_events_, corner_readies, counts, sho
             if len(misses) > 20:
                 lines.append(f"| ... | | {len(misses) - 20} more in burst_record.csv | | |")
             lines.append("")
+
+    # Back-to-back check
+    lines += ["## Back-to-back changes in transistors", "",
+              "The range bench's error when ready rises after its three changes back to back, against",
+              "the record's figure for the same changes, with and without the rule that leaves out a",
+              "reversed change. The allowance is the sum of the residuals of the fits that the record's",
+              "figure reads.", "",
+              "| Corner | Bench (mV) | Record (mV) | Plain sum (mV) | Allowance (mV) | Check |",
+              "|---|---|---|---|---|---|"]
+    for corner, (bench, rule, plain, allowance) in corner_checks.items():
+        verdict = "holds" if bench <= rule + allowance and bench <= LIMIT_MV else "fails"
+        lines.append(f"| {corner} | {bench:.2f} | {rule:.2f} | {plain:.2f} | {allowance:.3f} | {verdict} |")
+    lines.append("")
 
     lines += [DOC_LIMITS.rstrip(), "", "## Runs", "",
               "| Corner | Run folder |", "|---|---|"]
@@ -910,9 +960,14 @@ def command_record(arguments):
 
     corner_events_ = {}
     corner_readies = {}
+    corner_checks = {}
     for corner in arguments.corners:
-        events = corner_events(arguments.runs, corner)
+        events, check = corner_events(arguments.runs, corner)
         corner_events_[corner] = events
+        rule, plain, allowance = check_back_to_back(check, events)
+        corner_checks[corner] = (check.error_mv, rule, plain, allowance)
+        say(f"{corner}: back-to-back changes, bench {check.error_mv:.3f} mV, record {rule:.3f} mV "
+            f"(plain sum {plain:.3f} mV, allowance {allowance:.3f} mV)")
         readies = record_corner(cycles, events)
         corner_readies[corner] = readies
         top = worst(readies)
@@ -921,7 +976,7 @@ def command_record(arguments):
             f"({top.kind}), {misses} misses")
 
     write_markdown(arguments.output, arguments.date, arguments.seed, corner_events_, corner_readies,
-                   counts, shortest, arguments.runs)
+                   corner_checks, counts, shortest, arguments.runs)
     write_csv(arguments.csv, arguments.date, cycles, corner_readies)
     say(f"wrote {arguments.output} and {arguments.csv}")
 
@@ -933,6 +988,14 @@ def command_record(arguments):
         misses = sum(1 for ready in readies if ready.error_mv > LIMIT_MV)
         if misses:
             say(f"FAIL {corner}: {misses} ready rises over {LIMIT_MV:.0f} mV")
+            status = 1
+    for corner, (bench, rule, _, allowance) in corner_checks.items():
+        if bench > LIMIT_MV:
+            say(f"FAIL {corner}: back-to-back changes in the range bench, {bench:.3f} mV at ready")
+            status = 1
+        if bench > rule + allowance:
+            say(f"FAIL {corner}: back-to-back changes in the range bench, {bench:.3f} mV at ready "
+                f"against {rule:.3f} + {allowance:.3f} mV from the record")
             status = 1
     say("PASS" if status == 0 else "record written with failures")
     return status

@@ -15,13 +15,16 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "xs_cold_low", "xs_hot_high", "xf_hot_lowv
 
 # Where each bench's figure comes from
 SOURCES = {
-    "model": "model, fitted to block simulations with the extracted gm",
-    "bias": "schematic",
+    "model": "model, fitted to block simulations of the extracted leaves",
+    "bias": "extracted bias cell",
     "seq_bench": "RTL and gate netlist in Icarus",
     "seq_flow": "routed sequencer, OpenSTA in the flow",
     "gm": "extracted layout",
+    "gmq": "extracted layout",
+    "bias_lines": "extracted layout",
+    "wake_level": "extracted layout",
 }
-SECTION_SOURCE = "transistors, extracted gm in the section"
+SECTION_SOURCE = "transistors, extracted leaves in the section"
 
 
 def load_rows(paths):

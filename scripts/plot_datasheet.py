@@ -62,7 +62,7 @@ def plot_magnitude(spec, out, run):
     axes.set_ylim(-80, 5)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Differential gain (dB)")
-    axes.set_title("Magnitude response, extracted gm in the section")
+    axes.set_title("Magnitude response, extracted leaves in the section")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     finish(figure, os.path.join(out, "magnitude_response.png"), run)

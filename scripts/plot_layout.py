@@ -1,4 +1,4 @@
-"""Layout picture of the drawn gm"""
+"""Layout picture of a drawn leaf"""
 
 import argparse
 import os

@@ -159,6 +159,34 @@ def test_system_events_remove_the_tone(tmp_path):
     assert float(event.cm.error(2.5e-6)) == pytest.approx(-6e-3 * np.exp(-1.25e-6 / 400e-9), rel=0.05)
 
 
+def test_range_events_find_the_back_to_back_changes(tmp_path):
+    # Build the range bench's waveform with a known kick after every rng edge
+    time = np.arange(0, 17.4e-6, 5e-9)
+    edges = [(6.6875e-6, 0), (10.1875e-6, 1), (13.6875e-6, 0), (13.8125e-6, 1), (14.0625e-6, 0)]
+    rng = np.ones_like(time)
+    ocm = np.full_like(time, 0.9)
+    for edge, value in edges:
+        rng[time >= edge] = value
+        ocm += np.where(time >= edge, (20e-3 if value == 0 else -20e-3) * np.exp(-(time - edge) / 300e-9), 0)
+    readies = [3.5e-6] + [edge + 1e-6 for edge, _ in edges[:2]] + [edges[-1][0] + 1e-6]
+    ready = np.zeros_like(time)
+    for rise, fall in zip(readies, [edge for edge, _ in edges[:3]] + [1.0]):
+        ready[(time > rise) & (time < fall)] = 1.8
+    pd = np.where(time < 1e-6, 1.8, 0.0)
+    rows = np.column_stack([time, ocm, np.zeros_like(time), ready, 1.8 * rng, pd])
+    folder = tmp_path / "range"
+    folder.mkdir()
+    write_wave(folder / "range_wave.txt", burst_record.RANGE_COLUMNS, rows)
+    fits, check = burst_record.range_events(folder)
+    print(fits["down"].cm.describe(), check)
+    assert [value for _, value in check.changes] == [0, 1, 0, 1, 0]
+    assert check.ready == pytest.approx(readies[-1], abs=5e-9)
+    age = readies[-1] - np.array([edge for edge, _ in edges])
+    expected = np.sum(np.array([20, -20, 20, -20, 20]) * np.exp(-age / 300e-9))
+    assert check.cm_mv == pytest.approx(abs(expected), abs=0.01)
+    assert fits["down"].cm.taus[0] == pytest.approx(300e-9, rel=0.02)
+
+
 def test_system_events_need_the_tone_frequency(tmp_path):
     folder = tmp_path / "system"
     folder.mkdir()
@@ -255,6 +283,34 @@ def test_back_to_back_changes_are_flagged():
     assert burst_record.crowded(close, 4000.0, parts)
     assert not burst_record.crowded(close, 1200.0, parts)
     assert not burst_record.crowded(apart, 4000.0, parts)
+
+
+def test_reversed_changes_are_left_out_of_the_sum():
+    parts = events(wake=1e-3, down=4e-3, up=-2e-3)
+    for event in parts.values():
+        event.cm.delay = 500e-9
+    cycle = Cycle(index=0, start_ns=0.0, wake_ns=100.0, wake_range=1,
+                  range_edges=[(1000.0, 0), (1125.0, 1), (1375.0, 0)])
+    cm, _, bound = burst_record.settling_at(cycle, 4000.0, parts)
+    assert cm == pytest.approx(5.0, rel=1e-3)
+    assert bound == pytest.approx(11.0, rel=1e-3)
+    plain, _, _ = burst_record.settling_at(cycle, 4000.0, parts, drop_reversed=False)
+    assert plain == pytest.approx(7.0, rel=1e-3)
+
+
+def test_back_to_back_check_reads_the_last_three_changes():
+    parts = events(wake=1e-3, down=4e-3, up=-2e-3)
+    for event in parts.values():
+        event.cm.delay = 500e-9
+    parts["down"].cm.residual_mv = 0.05
+    parts["up"].cm.residual_mv = 0.5
+    check = burst_record.BackToBack(wake=1e-6, changes=[(6.5e-6, 0), (10e-6, 1), (13.6e-6, 0),
+                                                        (13.725e-6, 1), (13.975e-6, 0)],
+                                    ready=15e-6, cm_mv=3.0, od_mv=0.0)
+    rule, plain, allowance = burst_record.check_back_to_back(check, parts)
+    assert rule == pytest.approx(1 + 4 - 2 + 4, rel=1e-3)
+    assert plain == pytest.approx(1 + 4 - 2 + 4 - 2 + 4, rel=1e-3)
+    assert allowance == pytest.approx(0.05)
 
 
 def test_later_events_are_left_out():

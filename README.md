@@ -27,9 +27,11 @@ unit gm, linearity and headroom stay the same in both ranges. Slice B's gates st
 on the slice-A bias lines, and small series switches in its tail, sink and source
 paths turn it on and off, so no bias line is switched when the range changes. The common-mode
 feedback senses each output with a differential-difference pair, so it puts no
-load on the integrator nodes. Its diode steers the larger, regular-VT part of
-each folding source, and the fixed part carries the rest at less
-transconductance than the pair, so the sources add little offset.
+load on the integrator nodes. Its diode steers the larger, lvt part of each
+folding source, and the fixed part carries the rest at less transconductance than
+the pair, so the sources add little offset. The lvt diode keeps the sense devices
+in saturation at the slow, low-supply corners, where a regular-VT one left them in
+triode and let supply ripple into the output common mode.
 
 The bias cell mirrors the 10 uA reference into every line. vcm is the VGS of an
 input-device replica standing on the VGS difference of a diode at a fifth of the
@@ -37,14 +39,27 @@ tail's W/L and an lvt follower, so the drop under the pair follows the tails'
 overdrive over process, supply, temperature and resistor spread. The folding
 sources' bias stands on the same kind of drop in PMOS.
 
-One transconductor, gm (the ota with its cmfb), is drawn in Magic by
-layout/gm.tcl. The input pairs of both slices form one common-centroid array with
+Every analog leaf is drawn in Magic by a short script in layout/, each a size
+table, a device table and its rows, placed and wired by the shared row placer
+layout/rows.tcl. In gm and gmq (one device table, layout/gm_table.tcl, two size
+tables) the input pairs of both slices form one common-centroid array with
 dummies, the CMFB's sense pairs another, and the folding sources, sinks and tails
-are interdigitated by function. A substrate-tap ring encloses the two matched
-NMOS rows and a well-tap ring the PMOS row. Every section bench simulates the
-capacitance-extracted gm in place of Gm1, Gm3 and Gm4.
+are interdigitated by function, in units no narrower than the bias devices they
+copy. A substrate-tap ring encloses the two matched NMOS rows and a well-tap ring
+the PMOS row. In the bias cell each mirror family is one interdigitated row with
+dummies, and the vcm and folding-source drop generators sit beside the devices
+they track. The wake cell holds its 128 precharge replica units in one array with
+dummies, and both cells draw their res_high_po resistors with the kit's own
+device. Every section bench simulates the four capacitance-extracted leaves and
+the extracted routed sequencer.
 
-![Drawn gm](doc/gm_layout.png)
+| gm | gmq |
+|---|---|
+| ![Drawn gm](doc/gm_layout.png) | ![Drawn gmq](doc/gmq_layout.png) |
+
+| bias | wake |
+|---|---|
+| ![Drawn bias cell](doc/bias_layout.png) | ![Drawn wake cell](doc/wake_layout.png) |
 
 ## Results
 
@@ -158,7 +173,10 @@ with the slow and fast Liberty corners, a 5 % derate, a 0.1 ns hold margin, a
 16 MHz clock and port budgets of 40 % of the period. In the sign-off run named
 under Results, the routed block is 60 um by 60 um with 74 cells. flow/netlist.tcl writes its routed netlist as SPICE over
 the kit's cells with their supply pins (OpenROAD's write_cdl), and the Icarus
-gate-level bench and every whole-IP bench simulate that netlist. The seq_flow
+gate-level bench simulates that netlist. flow/supply_labels.py copies the routed
+GDS with the section's supply names and its pin shapes on drawn metal, so that
+signoff extracts it and matches it to that netlist, and every whole-IP bench
+simulates the extracted sequencer. The seq_flow
 bench counts routing, antenna and electrical violations and the kit's KLayout DRC
 of the routed GDS, and reads the worst slacks from OpenSTA at each corner.
 
@@ -191,14 +209,14 @@ shortens the time left. Both counts are set from the range and system benches.
 |---|---|
 | xschem/ | Leaf cells: ota, ota_q, cmfb, gm, gmq, bias, wake |
 | spice/ | Hand-written levels above them: snogmc_core, snogmc_section, snogmc |
-| layout/ | Magic script of the drawn gm |
+| layout/ | Magic scripts of the four drawn leaves, their shared row placer and gm's device table |
 | rtl/ | The sequencer, snogmc_seq.sv |
 | flow/ | The sequencer's OpenROAD flow settings, constraints, netlist writer and figures |
 | model/ | Python model of the section |
 | benches/ | One ngspice deck a bench, named as in the configurations, and the model bench |
 | tb/ | Self-checking sequencer testbench and the burst-record testbench for Icarus |
 | scripts/ | Records, datasheet tables and plots, layout plot |
-| signoff/ | Sign-off configurations (snogmc, gm), the locked limits and the pending list |
+| signoff/ | Sign-off configurations (snogmc and the leaves gm, gmq, bias, wake), the locked limits and the pending list |
 | crossings/ | Configuration of the crossings run, outside CI |
 | tests/ | Tests of the model, the flow figures and the burst record, and the planted faults |
 | doc/ | Datasheet, design review, design failures, records, run times, plots |
@@ -207,7 +225,7 @@ shortens the time left. Both counts are set from the range and system benches.
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen,
 KLayout, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under
-`$FLOW_HOME`, Icarus Verilog, Python 3.11 with NumPy and Matplotlib, and `signoff`,
+`$FLOW_HOME`, Icarus Verilog, Python 3.11 with NumPy, SciPy and Matplotlib, and `signoff`,
 the sign-off command of this project's machines. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 on the pending list.
@@ -231,6 +249,7 @@ included:
 | `make crossings` | Block and section benches at the five crossings, doc/crossings.md | about 80 minutes on three cores |
 | `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 2 minutes |
 | `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 48 minutes alone on the machine |
+| `make opmargin-record` | Saturation margin of every signal-path group at every corner and crossing, doc/opmargin.md | about 30 seconds |
 
 After a `signoff run` of snogmc and gm, and the records above, rewrite the
 datasheet's tables and curves:

@@ -94,7 +94,7 @@ seq-bench: build/seq/snogmc_seq.v
 
 # Unit tests of the project's own scripts, then every sign-off configuration
 test: views
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest scipy
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
@@ -106,8 +106,9 @@ signoff: views
 
 # Block and section benches at the crossings of the specification's ranges, outside CI
 # Each crossing runs alone so that signoff judges every row there. The record is written
-# even when a row is missed, and the target then fails.
-CROSSINGS := xs_cold_low xs_hot_high xf_hot_lowv xf_cold_high xf_hot_high
+# even when a row is missed, and the target then fails. The slow crossings are corners of
+# the sign-off run itself.
+CROSSINGS := xf_hot_lowv xf_cold_high xf_hot_high
 CROSSING_BENCHES := ota bias wake cmfb cmpsr ac hd3 noise system range
 CROSSING_CONFIG := crossings/snogmc_crossings.toml
 

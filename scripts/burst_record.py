@@ -582,22 +582,19 @@ def range_events(folder):
 
 
 def check_back_to_back(check, events):
-    """Record's error at the range bench's back-to-back ready rise, as (rule, plain sum, allowance) in mV.
+    """Record's error at the range bench's back-to-back ready rise, as (record, signed sum, allowance) in mV.
 
-    The allowance is the sum of the residuals of the fits that the rule reads for the
-    three changes back to back.
+    The allowance is the sum of the residuals of the fits of the three changes back to back.
     """
     cycle = Cycle(index=-1, start_ns=0.0, wake_ns=1e9 * check.wake, wake_range=1,
                   range_edges=[(1e9 * t, value) for t, value in check.changes])
     ready_ns = 1e9 * check.ready
-    rule = max(settling_at(cycle, ready_ns, events)[:2])
-    plain = max(settling_at(cycle, ready_ns, events, drop_reversed=False)[:2])
-    changes = [(1e9 * t, "up" if value else "down") for t, value in check.changes]
-    dropped = reversed_changes(changes, events)
-    group = range(len(changes) - 3, len(changes))
-    used = [changes[index][1] for index in group if index not in dropped]
-    allowance = sum(max(events[name].cm.residual_mv, events[name].od.residual_mv) for name in used)
-    return rule, plain, allowance
+    cm_mv, od_mv, bound_mv = settling_at(cycle, ready_ns, events)
+    ready = Ready(cycle.index, ready_ns, ready_kind(cycle, ready_ns), cm_mv, od_mv, bound_mv,
+                  crowded(cycle, ready_ns, events))
+    names = ["up" if value else "down" for _, value in check.changes[-3:]]
+    allowance = sum(max(events[name].cm.residual_mv, events[name].od.residual_mv) for name in names)
+    return ready.error_mv, max(cm_mv, od_mv), allowance
 
 
 def corner_events(runs, corner):
@@ -630,6 +627,9 @@ class Ready:
 
     @property
     def error_mv(self):
+        """The bound after back-to-back range changes, where the signed sum is not reliable."""
+        if self.crowded:
+            return self.bound_mv
         return max(self.cm_mv, self.od_mv)
 
 
@@ -641,40 +641,28 @@ def ready_kind(cycle, ready_ns):
     return "up" if changes[-1] else "down"
 
 
-def reversed_changes(changes, events):
-    """Indices of the range changes that the next change follows within the delay of their fit."""
-    return {index for index, ((earlier, name), (later, _)) in enumerate(zip(changes, changes[1:]))
-            if (later - earlier) * 1e-9 < events[name].cm.delay}
-
-
-def settling_at(cycle, ready_ns, events, drop_reversed=True):
+def settling_at(cycle, ready_ns, events):
     """Error at a ready rise from the wake-up and every range change since, in mV.
 
-    The parts add with their signs, as for a linear settling, and the bound adds the
-    magnitudes of every part. A range change that the next one follows within its fit's
-    delay is left out of the signed sum, because the next change returns slice B's
-    switches and the charge that they moved before the output has followed. The
-    power-down before the wake-up clears what came before it, since its clamps pull
-    every output and bias node down.
+    The parts add with their signs, as for a linear settling, and the bound adds their
+    magnitudes. The power-down before the wake-up clears what came before it, since its
+    clamps pull every output and bias node down.
     """
-    changes = [(time_ns, "up" if value else "down") for time_ns, value in cycle.range_edges
-               if time_ns < ready_ns]
-    dropped = reversed_changes(changes, events) if drop_reversed else set()
-    parts = [("wake_2m" if cycle.wake_range else "wake_1m", cycle.wake_ns, False)]
-    parts += [(name, time_ns, index in dropped) for index, (time_ns, name) in enumerate(changes)]
+    parts = [("wake_2m" if cycle.wake_range else "wake_1m", cycle.wake_ns)]
+    parts += [("up" if value else "down", time_ns) for time_ns, value in cycle.range_edges
+              if time_ns < ready_ns]
     cm = od = cm_bound = od_bound = 0.0
-    for name, time_ns, left_out in parts:
+    for name, time_ns in parts:
         age = (ready_ns - time_ns) * 1e-9
         if age < JUDGED_FRACTION * events[name].ready_age:
             raise RecordError(f"cycle {cycle.index}: ready at {ready_ns} ns reads the {name} fit at "
                               f"{age * 1e9:.0f} ns, younger than the bench's own ready")
         cm_part = float(events[name].cm.error(age))
         od_part = float(events[name].od.error(age))
+        cm += cm_part
+        od += od_part
         cm_bound += abs(cm_part)
         od_bound += abs(od_part)
-        if not left_out:
-            cm += cm_part
-            od += od_part
     return 1e3 * abs(cm), 1e3 * abs(od), 1e3 * max(cm_bound, od_bound)
 
 
@@ -682,7 +670,8 @@ def crowded(cycle, ready_ns, events):
     """Whether a range change before a ready rise followed the previous one within its fit's delay."""
     changes = [(time_ns, "up" if value else "down") for time_ns, value in cycle.range_edges
                if time_ns < ready_ns]
-    return bool(reversed_changes(changes, events))
+    return any((later - earlier) * 1e-9 < events[name].cm.delay
+               for (earlier, name), (later, _) in zip(changes, changes[1:]))
 
 
 def record_corner(cycles, events):
@@ -785,18 +774,19 @@ below are therefore figures of the model fitted to the transistor benches, not o
 transistor run of the burst.
 
 At every ready rise, the error is the sum of the fitted errors of the wake-up and of every
-range change since, each at its own age, with its sign. A range change that the next one
-follows within its fit's delay is left out of the sum, because the next change returns
-slice B's switches, and the charge that they moved onto the bias lines, before the output
-has followed. As in row range_ready, the error is the larger of the common-mode and
-differential parts, and it must be at most {limit_ready:.0f} mV. A fit whose residual is over
-{fail:.0f} mV leaves the record undecided, and the target then fails.
+range change since, each at its own age, with its sign. Range changes are back to back
+when one follows the previous one within the delay of that one's fit. The signed sum is
+not reliable there (see the limits below), so a ready rise after changes back to back
+takes the bound instead, which adds the magnitudes of every part. As in row range_ready,
+the error is the larger of the common-mode and differential parts, and it must be at most
+{limit_ready:.0f} mV. A fit whose residual is over {fail:.0f} mV leaves the record undecided, and the
+target then fails.
 
-The range bench checks that rule at every corner. Its last three changes (down, up two
+The range bench checks the bound at every corner. Its last three changes (down, up two
 cycles later and down four cycles after that, as in the burst's worst cycles) are
 simulated in transistors, and the error when ready rises must not exceed the record's
-figure for the same changes by more than the residuals of the fits that the figure reads.
-Otherwise the target fails.
+figure for the same changes by more than the residuals of their fits. Otherwise the
+target fails.
 
 A power-down clears every earlier event from the sum, because its clamps pull the output
 and bias nodes to ground within tens of nanoseconds, and pd stays high for at least two
@@ -811,13 +801,14 @@ The sum with signs assumes that the settling of the output is linear once it is 
 tens of millivolts of its final value. The bound adds the magnitudes instead, which holds
 whatever the signs.
 
-Range changes are back to back when one follows the previous one within the delay of that
-one's fit. Each fit starts from a settled section, so adding the responses of a change and
-of its reversal counts the kick on the bias lines twice, with different dynamics, where in
-the section the second change takes it back. Only the last change of such a group is
-therefore summed. The transistor check above covers one pattern at every corner. Treat
-the error of a ready rise after other back-to-back patterns as an estimate, and confirm a
-miss there with a transistor run of that cycle.
+Each fit starts from a settled section. A change that the next one follows within its
+delay has not settled when the next one switches slice B back, so the section does not
+add their fitted responses. The second change takes back part of the kick that the first
+put on the bias lines, and the first then settles at the speed of the range that the
+second selects. The signed sum can then be too large or too small and even of the wrong
+sign, which is why those ready rises take the bound. The transistor check above covers
+one pattern at every corner, and a miss of the bound is confirmed with a transistor run
+of that cycle.
 
 The benches run without mismatch, so the differential output moves by microvolts only,
 except for the wake-up in the 1 MHz range, whose fit carries the transient of the system
@@ -891,14 +882,13 @@ def write_markdown(path, date, seed, corner_events_, corner_readies, corner_chec
     # Back-to-back check
     lines += ["## Back-to-back changes in transistors", "",
               "The range bench's error when ready rises after its three changes back to back, against",
-              "the record's figure for the same changes, with and without the rule that leaves out a",
-              "reversed change. The allowance is the sum of the residuals of the fits that the record's",
-              "figure reads.", "",
-              "| Corner | Bench (mV) | Record (mV) | Plain sum (mV) | Allowance (mV) | Check |",
+              "the record's figure for the same changes (the bound) and the signed sum. The allowance is",
+              "the sum of the residuals of the three changes' fits.", "",
+              "| Corner | Bench (mV) | Record (mV) | Signed sum (mV) | Allowance (mV) | Check |",
               "|---|---|---|---|---|---|"]
-    for corner, (bench, rule, plain, allowance) in corner_checks.items():
-        verdict = "holds" if bench <= rule + allowance and bench <= LIMIT_MV else "fails"
-        lines.append(f"| {corner} | {bench:.2f} | {rule:.2f} | {plain:.2f} | {allowance:.3f} | {verdict} |")
+    for corner, (bench, record, signed, allowance) in corner_checks.items():
+        verdict = "holds" if bench <= record + allowance and bench <= LIMIT_MV else "fails"
+        lines.append(f"| {corner} | {bench:.2f} | {record:.2f} | {signed:.2f} | {allowance:.3f} | {verdict} |")
     lines.append("")
 
     lines += [DOC_LIMITS.rstrip(), "", "## Runs", "",
@@ -964,10 +954,10 @@ def command_record(arguments):
     for corner in arguments.corners:
         events, check = corner_events(arguments.runs, corner)
         corner_events_[corner] = events
-        rule, plain, allowance = check_back_to_back(check, events)
-        corner_checks[corner] = (check.error_mv, rule, plain, allowance)
-        say(f"{corner}: back-to-back changes, bench {check.error_mv:.3f} mV, record {rule:.3f} mV "
-            f"(plain sum {plain:.3f} mV, allowance {allowance:.3f} mV)")
+        record, signed, allowance = check_back_to_back(check, events)
+        corner_checks[corner] = (check.error_mv, record, signed, allowance)
+        say(f"{corner}: back-to-back changes, bench {check.error_mv:.3f} mV, record {record:.3f} mV "
+            f"(signed sum {signed:.3f} mV, allowance {allowance:.3f} mV)")
         readies = record_corner(cycles, events)
         corner_readies[corner] = readies
         top = worst(readies)
@@ -989,13 +979,13 @@ def command_record(arguments):
         if misses:
             say(f"FAIL {corner}: {misses} ready rises over {LIMIT_MV:.0f} mV")
             status = 1
-    for corner, (bench, rule, _, allowance) in corner_checks.items():
+    for corner, (bench, record, _, allowance) in corner_checks.items():
         if bench > LIMIT_MV:
             say(f"FAIL {corner}: back-to-back changes in the range bench, {bench:.3f} mV at ready")
             status = 1
-        if bench > rule + allowance:
+        if bench > record + allowance:
             say(f"FAIL {corner}: back-to-back changes in the range bench, {bench:.3f} mV at ready "
-                f"against {rule:.3f} + {allowance:.3f} mV from the record")
+                f"against {record:.3f} + {allowance:.3f} mV from the record")
             status = 1
     say("PASS" if status == 0 else "record written with failures")
     return status

@@ -19,12 +19,12 @@ the transistors. Each table is signoff's own, left by
 
     signoff sim {config} {benches} --corner CROSSING
 
-in the run of {date}. Gm1, Gm3 and Gm4 are the capacitance-extracted layout of
-gm wherever the configuration gives gm a layout, and GmQ, the bias and wake
-cells and the sequencer are schematics, which is why signoff's status reads "on
-the schematic". With `--corner`, signoff holds every row of the benches
-that ran at that crossing, so function_tt, which sign-off holds at tt alone, is
-printed here as well, and a stretch row is printed but gates nothing.
+in the run of {date}. Every analog leaf and the routed sequencer are simulated
+from their capacitance-extracted layouts. With `--corner`, signoff holds every row
+of the benches that ran at that crossing, so function_tt, which sign-off holds at
+tt alone, is printed here as well, and a stretch row is printed but gates nothing.
+The slow crossings xs_cold_low and xs_hot_high are corners of the sign-off run
+itself, so a run of the fast crossings alone covers the rest.
 """
 
 

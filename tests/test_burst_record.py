@@ -285,17 +285,21 @@ def test_back_to_back_changes_are_flagged():
     assert not burst_record.crowded(apart, 4000.0, parts)
 
 
-def test_reversed_changes_are_left_out_of_the_sum():
+def test_back_to_back_ready_is_judged_by_the_bound():
     parts = events(wake=1e-3, down=4e-3, up=-2e-3)
     for event in parts.values():
         event.cm.delay = 500e-9
-    cycle = Cycle(index=0, start_ns=0.0, wake_ns=100.0, wake_range=1,
-                  range_edges=[(1000.0, 0), (1125.0, 1), (1375.0, 0)])
-    cm, _, bound = burst_record.settling_at(cycle, 4000.0, parts)
-    assert cm == pytest.approx(5.0, rel=1e-3)
-    assert bound == pytest.approx(11.0, rel=1e-3)
-    plain, _, _ = burst_record.settling_at(cycle, 4000.0, parts, drop_reversed=False)
-    assert plain == pytest.approx(7.0, rel=1e-3)
+    close = Cycle(index=0, start_ns=0.0, wake_ns=100.0, wake_range=1,
+                  range_edges=[(1000.0, 0), (1125.0, 1), (1375.0, 0)], ready_ns=[4000.0])
+    ready = burst_record.record_corner([close], parts)[0]
+    assert ready.crowded
+    assert ready.cm_mv == pytest.approx(7.0, rel=1e-3)
+    assert ready.error_mv == pytest.approx(11.0, rel=1e-3)
+    apart = Cycle(index=1, start_ns=0.0, wake_ns=100.0, wake_range=1, range_edges=[(1000.0, 0)],
+                  ready_ns=[4000.0])
+    ready = burst_record.record_corner([apart], parts)[0]
+    assert not ready.crowded
+    assert ready.error_mv == pytest.approx(5.0, rel=1e-3)
 
 
 def test_back_to_back_check_reads_the_last_three_changes():
@@ -307,10 +311,10 @@ def test_back_to_back_check_reads_the_last_three_changes():
     check = burst_record.BackToBack(wake=1e-6, changes=[(6.5e-6, 0), (10e-6, 1), (13.6e-6, 0),
                                                         (13.725e-6, 1), (13.975e-6, 0)],
                                     ready=15e-6, cm_mv=3.0, od_mv=0.0)
-    rule, plain, allowance = burst_record.check_back_to_back(check, parts)
-    assert rule == pytest.approx(1 + 4 - 2 + 4, rel=1e-3)
-    assert plain == pytest.approx(1 + 4 - 2 + 4 - 2 + 4, rel=1e-3)
-    assert allowance == pytest.approx(0.05)
+    record, signed, allowance = burst_record.check_back_to_back(check, parts)
+    assert record == pytest.approx(1 + 4 + 2 + 4 + 2 + 4, rel=1e-3)
+    assert signed == pytest.approx(1 + 4 - 2 + 4 - 2 + 4, rel=1e-3)
+    assert allowance == pytest.approx(0.05 + 0.5 + 0.05)
 
 
 def test_later_events_are_left_out():

@@ -9,116 +9,85 @@ combinations of the specification's ranges (1.62 to 1.98 V, -40 to 85 C, ss and
 ff, resistors and capacitors low or high), where the passives can work against
 the transistors. Each table is signoff's own, left by
 
-    signoff sim crossings/snogmc_crossings.toml ota bias wake cmfb ac hd3 noise system range --corner CROSSING
+    signoff sim crossings/snogmc_crossings.toml ota bias wake cmfb cmpsr ac hd3 noise system range --corner CROSSING
 
-in the run of 2026-12-25. Gm1, Gm3 and Gm4 are the capacitance-extracted layout of
-gm wherever the configuration gives gm a layout, and GmQ, the bias and wake
-cells and the sequencer are schematics, which is why signoff's status reads "on
-the schematic". With `--corner`, signoff holds every row of the benches
-that ran at that crossing, so function_tt, which sign-off holds at tt alone, is
-printed here as well, and a stretch row is printed but gates nothing.
+in the run of 2026-12-26. Every analog leaf and the routed sequencer are simulated
+from their capacitance-extracted layouts. With `--corner`, signoff holds every row
+of the benches that ran at that crossing, so function_tt, which sign-off holds at
+tt alone, is printed here as well, and a stretch row is printed but gates nothing.
+The slow crossings xs_cold_low and xs_hot_high are corners of the sign-off run
+itself, so a run of the fast crossings alone covers the rest.
 
 ## Crossings
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
-| xs_cold_low | ss | 1.62 | -40 | low |
-| xs_hot_high | ss | 1.62 | 85 | high |
 | xf_hot_lowv | ff | 1.62 | 85 | low |
 | xf_cold_high | ff | 1.98 | -40 | high |
 | xf_hot_high | ff | 1.98 | 85 | high |
-
-## xs_cold_low
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.052998 | dB | xs_cold_low | -0.052998 | -0.052998 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.052998 | dB | xs_cold_low | -0.052998 | -0.052998 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0525 | MHz | xs_cold_low | 1.0525 | 1.0525 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.1182 | MHz | xs_cold_low | 2.1182 | 2.1182 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.954 | dBc | xs_cold_low | -36.954 | -36.954 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 153.95 | uVrms | xs_cold_low | 153.95 | 153.95 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.0029 | us | xs_cold_low | 1.0029 | 1.0029 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.0029 | us | xs_cold_low | 1.0029 | 1.0029 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 62.236 | deg | xs_cold_low | 62.236 | 62.236 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.0077 | us | xs_cold_low | 1.0077 | 1.0077 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.83 | mV | xs_cold_low | 2.83 | 2.83 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0246 | cycles | xs_cold_low | 3.0246 | 3.0246 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.3504 | uA | xs_cold_low | 2.3504 | 2.3504 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.91323 | V | xs_cold_low | 0.91323 | 0.91323 | met on the schematic |
-
-## xs_hot_high
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.03922 | dB | xs_hot_high | -0.03922 | -0.03922 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.03922 | dB | xs_hot_high | -0.03922 | -0.03922 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.82045 | MHz | xs_hot_high | 0.82045 | 0.82045 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.6449 | MHz | xs_hot_high | 1.6449 | 1.6449 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -48.238 | dBc | xs_hot_high | -48.238 | -48.238 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 182.11 | uVrms | xs_hot_high | 182.11 | 182.11 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.6675 | us | xs_hot_high | 1.6675 | 1.6675 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.6675 | us | xs_hot_high | 1.6675 | 1.6675 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 74.565 | deg | xs_hot_high | 74.565 | 74.565 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.6903 | us | xs_hot_high | 1.6903 | 1.6903 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 9.4485 | mV | xs_hot_high | 9.4485 | 9.4485 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0235 | cycles | xs_hot_high | 3.0235 | 3.0235 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 5.7245 | uA | xs_hot_high | 5.7245 | 5.7245 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 1.0133 | V | xs_hot_high | 1.0133 | 1.0133 | met on the schematic |
 
 ## xf_hot_lowv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.017266 | dB | xf_hot_lowv | 0.017266 | 0.017266 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.017266 | dB | xf_hot_lowv | 0.017266 | 0.017266 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0908 | MHz | xf_hot_lowv | 1.0908 | 1.0908 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.192 | MHz | xf_hot_lowv | 2.192 | 2.192 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.949 | dBc | xf_hot_lowv | -47.949 | -47.949 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 201.93 | uVrms | xf_hot_lowv | 201.93 | 201.93 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.5243 | us | xf_hot_lowv | 1.5243 | 1.5243 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.5243 | us | xf_hot_lowv | 1.5243 | 1.5243 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 67.997 | deg | xf_hot_lowv | 67.997 | 67.997 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.4403 | us | xf_hot_lowv | 1.4403 | 1.4403 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 5.9254 | mV | xf_hot_lowv | 5.9254 | 5.9254 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0175 | cycles | xf_hot_lowv | 3.0175 | 3.0175 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 5.7884 | uA | xf_hot_lowv | 5.7884 | 5.7884 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97235 | V | xf_hot_lowv | 0.97235 | 0.97235 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.0070357 | dB | xf_hot_lowv | -0.0070357 | -0.0070357 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.0070357 | dB | xf_hot_lowv | -0.0070357 | -0.0070357 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0643 | MHz | xf_hot_lowv | 1.0643 | 1.0643 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.1216 | MHz | xf_hot_lowv | 2.1216 | 2.1216 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.885 | dBc | xf_hot_lowv | -47.885 | -47.885 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 193.75 | uVrms | xf_hot_lowv | 193.75 | 193.75 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.3575 | us | xf_hot_lowv | 1.3575 | 1.3575 | met |
+| Wake-up, stretch target | at most 2 | 1.3575 | us | xf_hot_lowv | 1.3575 | 1.3575 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 56.605 | deg | xf_hot_lowv | 56.605 | 56.605 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.1048 | us | xf_hot_lowv | 1.1048 | 1.1048 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.2252 | mV | xf_hot_lowv | 2.2252 | 2.2252 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 1.8766 | mV | xf_hot_lowv | 1.8766 | 1.8766 | met |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0223 | cycles | xf_hot_lowv | 3.0223 | 3.0223 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.35 | uA | xf_hot_lowv | 6.35 | 6.35 | met |
+| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97297 | V | xf_hot_lowv | 0.97297 | 0.97297 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 33.294 | dB | xf_hot_lowv | 33.294 | 33.294 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 0.1814 | mV | xf_hot_lowv | 0.1814 | 0.1814 | met |
 
 ## xf_cold_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.058234 | dB | xf_cold_high | -0.058234 | -0.058234 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.058234 | dB | xf_cold_high | -0.058234 | -0.058234 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.92768 | MHz | xf_cold_high | 0.92768 | 0.92768 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.8681 | MHz | xf_cold_high | 1.8681 | 1.8681 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.493 | dBc | xf_cold_high | -36.493 | -36.493 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 139.58 | uVrms | xf_cold_high | 139.58 | 139.58 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.2858 | us | xf_cold_high | 1.2858 | 1.2858 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 1.2858 | us | xf_cold_high | 1.2858 | 1.2858 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 63.433 | deg | xf_cold_high | 63.433 | 63.433 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.70987 | us | xf_cold_high | 0.70987 | 0.70987 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.6989 | mV | xf_cold_high | 2.6989 | 2.6989 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0143 | cycles | xf_cold_high | 3.0143 | 3.0143 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.4555 | uA | xf_cold_high | 2.4555 | 2.4555 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.88126 | V | xf_cold_high | 0.88126 | 0.88126 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.036889 | dB | xf_cold_high | -0.036889 | -0.036889 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.036889 | dB | xf_cold_high | -0.036889 | -0.036889 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.92594 | MHz | xf_cold_high | 0.92594 | 0.92594 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.8441 | MHz | xf_cold_high | 1.8441 | 1.8441 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.432 | dBc | xf_cold_high | -36.432 | -36.432 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 134.48 | uVrms | xf_cold_high | 134.48 | 134.48 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.91951 | us | xf_cold_high | 0.91951 | 0.91951 | met |
+| Wake-up, stretch target | at most 2 | 0.91951 | us | xf_cold_high | 0.91951 | 0.91951 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 60.703 | deg | xf_cold_high | 60.703 | 60.703 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.66583 | us | xf_cold_high | 0.66583 | 0.66583 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.081 | mV | xf_cold_high | 2.081 | 2.081 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 1.6989 | mV | xf_cold_high | 1.6989 | 1.6989 | met |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0179 | cycles | xf_cold_high | 3.0179 | 3.0179 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.536 | uA | xf_cold_high | 2.536 | 2.536 | met |
+| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.88193 | V | xf_cold_high | 0.88193 | 0.88193 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.603 | dB | xf_cold_high | 36.603 | 36.603 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 66.557 | mV | xf_cold_high | 66.557 | 66.557 | met |
 
 ## xf_hot_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.00049011 | dB | xf_hot_high | -0.00049011 | -0.00049011 | met on the schematic |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.00049011 | dB | xf_hot_high | -0.00049011 | -0.00049011 | met on the schematic |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.89055 | MHz | xf_hot_high | 0.89055 | 0.89055 | met on the schematic |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.7897 | MHz | xf_hot_high | 1.7897 | 1.7897 | met on the schematic |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.747 | dBc | xf_hot_high | -47.747 | -47.747 | met on the schematic |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 182.14 | uVrms | xf_hot_high | 182.14 | 182.14 | met on the schematic |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 0.74693 | us | xf_hot_high | 0.74693 | 0.74693 | met on the schematic |
-| Wake-up, stretch target | at most 2 | 0.74693 | us | xf_hot_high | 0.74693 | 0.74693 | met on the schematic (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 69.231 | deg | xf_hot_high | 69.231 | 69.231 | met on the schematic |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.3456 | us | xf_hot_high | 1.3456 | 1.3456 | met on the schematic |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 6.0209 | mV | xf_hot_high | 6.0209 | 6.0209 | met on the schematic |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0148 | cycles | xf_hot_high | 3.0148 | 3.0148 | met on the schematic |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.0635 | uA | xf_hot_high | 6.0635 | 6.0635 | met on the schematic |
-| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97755 | V | xf_hot_high | 0.97755 | 0.97755 | met on the schematic |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.016196 | dB | xf_hot_high | -0.016196 | -0.016196 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.016196 | dB | xf_hot_high | -0.016196 | -0.016196 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.87093 | MHz | xf_hot_high | 0.87093 | 0.87093 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.7393 | MHz | xf_hot_high | 1.7393 | 1.7393 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.777 | dBc | xf_hot_high | -47.777 | -47.777 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 176.19 | uVrms | xf_hot_high | 176.19 | 176.19 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 1.3588 | us | xf_hot_high | 1.3588 | 1.3588 | met |
+| Wake-up, stretch target | at most 2 | 1.3588 | us | xf_hot_high | 1.3588 | 1.3588 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 59.803 | deg | xf_hot_high | 59.803 | 59.803 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.1221 | us | xf_hot_high | 1.1221 | 1.1221 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.9276 | mV | xf_hot_high | 2.9276 | 2.9276 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.3779 | mV | xf_hot_high | 2.3779 | 2.3779 | met |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0186 | cycles | xf_hot_high | 3.0186 | 3.0186 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.4931 | uA | xf_hot_high | 6.4931 | 6.4931 | met |
+| Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97818 | V | xf_hot_high | 0.97818 | 0.97818 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.152 | dB | xf_hot_high | 36.152 | 36.152 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 12 | mV | xf_hot_high | 12 | 12 | met |

@@ -6,7 +6,9 @@ calculation against the specification. Each finding below names the case that
 fails, how badly, what the design does about it, and the bench or run that shows
 the fix. Findings C1 to C3 come from a second reading of the plan and were worked
 through with the first transistor-level section. Findings D1 to D6 come from a
-review of the built section, before its transconductor was drawn.
+review of the built section, before its transconductor was drawn. Findings E1 to
+E4 come from a review of the section with its gm drawn, before the other leaves
+were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +180,61 @@ review of the built section, before its transconductor was drawn.
      - ota, cmfb and gm carry no wire capacitors. gmq carries its own, the cmfb's
        included, on the nets it can reach.
      - LVS of gm (signoff/gm.toml), benches of the section
+   * - E1
+     - range_ready read 9.45 mV against 10 mV at xs_hot_high on the extracted gm,
+       and the burst record put 5 of 1734 ready rises over 10 mV there, each after
+       range changes down, up and down within about 20 cycles, which no
+       transistor run covered.
+     - Half a millivolt of margin on a project row, and misses in the record
+     - In transistors the changes back to back were not worse than one change:
+       on the reviewed design the range bench's pattern (down, up 2 cycles later,
+       down 4 cycles after that) gave 7.09 mV at xs_hot_high against 9.45 mV for
+       one change down. The record's misses came from its signed sum of
+       separately fitted responses, which does not hold while the bias lines are
+       still settling from the change before. The record now judges such ready
+       rises by the bound, the magnitudes added, and checks it against the range
+       bench's pattern at every corner. With the changes of E2 and E4, which were
+       not separated, one change down gives 3.35 mV at xs_hot_high and the
+       pattern 2.65 mV, and the record has no miss (worst 5.59 mV). The range
+       count stays at 16 cycles.
+     - Row range_ready_b2b (at most 10 mV at every corner), bench range, and
+       ``make burst-record`` (doc/burst_record.md)
+   * - E2
+     - The CMFB's vcm-side sense devices (Mrp, Mrn) stood 21 mV into triode at
+       xs_hot_high and 0.3 mV into triode at xf_hot_lowv, and 15 mV above their
+       saturation edge at ss_cold. The CMFB tails stood 8 mV above theirs at
+       xs_hot_high. vst, where Mrp and Mrn drain, is vdda less the VSG of a
+       regular-VT diode, 0.36 V at ss_cold.
+     - Risk to the CMFB, and the cause of E3
+     - The CMFB diode and the steered folding sources are pfet_01v8_lvt at the
+       same sizes, which lifts vst by 0.46 V at ss_cold, and the sense devices
+       are W 3 in place of W 2, which lowers their VGS and gives the tails 84 mV
+       at xs_hot_high. The least margin over the signal path is 78 mV (the sinks
+       at xs_cold_low). The cost is offset: the stretch row reads 7.18 mV in the
+       sign-off run against 5.20 mV before (30 samples, extracted leaves), and
+       the CMFB phase margin falls to 56.0 degrees at ff_hot.
+     - ``make opmargin-record`` (doc/opmargin.md, eight corners and crossings),
+       rows offset and cmfb_pm
+   * - E3
+     - At ss_cold the output common mode moved about 80 mV per volt of supply
+       ripple at 100 kHz, four times the figure at tt.
+     - Weak supply rejection at the cold corners
+     - The cause was E2: Mrp and Mrn, near triode, drain onto vst, which follows
+       vdda, and their drain conductance (1.95 uS at ss_cold against 0.25 uS at
+       tt) turned every volt of ripple into 86 mV of sensed error. With E2 mended
+       the output common mode moves 16 to 24 mV per volt, of which vcm itself
+       moves 14 to 18.
+     - Row cm_supply_rejection (at least 30 dB at every corner), bench cmpsr
+   * - E4
+     - During the precharge the output common mode rose to 1.22 V at tt and
+       1.35 V at ff_hot, 0.28 and 0.37 V above its final value. The boost brings
+       the fixed folding sources to full current about 100 ns before the sink and
+       tail lines, while the steered sources are still off, so about 100 uA flowed
+       from the nodes into the replica, which rose 0.27 V under it.
+     - Swings the next stage's input common mode at every wake-up
+     - The replica runs at 1 mA in 128 units of 2/8, so the imbalance moves it
+       by about 35 mV, and its own level lies between 0.12 V under and 0.04 V
+       over vcm. The 0.5 us pre phase costs about 0.8 nJ more a wake-up. Wake-up at
+       xs_hot_high takes longer, because the nodes start under vcm there.
+     - Row wake_cm_rise (at most 100 mV at every corner), bench system, and the
+       precharge_level row of signoff/wake.toml

@@ -64,72 +64,82 @@ the extracted routed sequencer.
 ## Results
 
 Figures from one `signoff run` of each configuration by `.ci/run` in a clean clone
-of the commit "Name the response files' columns and read them one way, fold the
-flow's repeated tests and renames, and name the runs behind quoted figures"
-(3e613e1), where both configurations end SIGNOFF PASS. The run before it, of
-7f6336c, gave the same figures. Every section figure comes
-from the whole section with Gm1, Gm3 and Gm4 as the capacitance-extracted layout
-of gm, and GmQ, the bias and wake cells as schematics. The whole-IP benches
-simulate the routed sequencer as the kit cells' transistors. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot
-(ff, 1.98 V, 85 C, low) and two crossings kept as project corners, xs_cold_low
-(ss, 1.62 V, -40 C, low) and xs_hot_high (ss, 1.62 V, 85 C, high). A dash marks a
-row that is set at one corner only. doc/datasheet.md holds every row at these
-corners and at the other three crossings.
+of the commit "Judge ready rises after back-to-back range changes by the bound and
+check it against the range bench, install scipy for make test, and record the
+burst, model and crossings runs" (7680b94), where every configuration ends SIGNOFF
+PASS.
+Every section figure comes from the whole section with gm, gmq, the bias and wake
+cells as their capacitance-extracted layouts, and every whole-IP figure with the
+routed sequencer extracted too. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low) and
+two crossings kept as project corners, xs_cold_low (ss, 1.62 V, -40 C, low) and
+xs_hot_high (ss, 1.62 V, 85 C, high). A dash marks a row that is set at one corner
+only. doc/datasheet.md holds every row at these corners and at the three fast
+crossings.
 
 | Row | Limit | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | Bench |
 |---|---|---|---|---|---|---|---|
-| function, in-band tone gain after wake-up | -1 to 1 dB | -0.022 | -0.113 | 0.017 | -0.053 | -0.039 | system |
-| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 0.970 | 0.848 | 1.104 | 1.053 | 0.821 | ac |
-| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 1.951 | 1.703 | 2.223 | 2.118 | 1.645 | ac |
-| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.3 | -36.7 | -48.2 | -37.0 | -48.2 | hd3 |
-| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 171 | 139 | 203 | 154 | 182 | noise |
-| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.74 | 0.74 | 1.50 | 1.00 | 1.67 | system |
-| cmfb_pm, worst node and range | at least 50 deg | 65.7 | 65.7 | 66.0 | 62.2 | 74.6 | cmfb |
-| idd, 2 MHz range | at most 300 uA | 254 | - | - | - | - | idd |
-| ipd, clock stopped | at most 1 uA | - | - | 0.095 | - | - | ipd |
-| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 5.20 | - | - | - | - | offset |
-| model_fc, model against transistors, worse range | at most 5 % | 0.37 | 0.61 | 0.26 | 0.62 | 0.46 | model |
+| function, in-band tone gain after wake-up | -1 to 1 dB | -0.015 | -0.061 | 0.005 | -0.021 | -0.055 | system |
+| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 0.966 | 0.869 | 1.078 | 1.075 | 0.819 | ac |
+| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 1.925 | 1.721 | 2.154 | 2.131 | 1.629 | ac |
+| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.3 | -36.8 | -48.1 | -37.0 | -48.4 | hd3 |
+| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 166 | 135 | 195 | 150 | 177 | noise |
+| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 1.10 | 1.09 | 0.80 | 0.88 | 1.68 | system |
+| cmfb_pm, worst node and range | at least 50 deg | 60.1 | 65.7 | 56.0 | 62.4 | 64.0 | cmfb |
+| idd, 2 MHz range | at most 300 uA | 264 | - | - | - | - | idd |
+| ipd, clock stopped | at most 1 uA | - | - | 0.083 | - | - | ipd |
+| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 7.18 | - | - | - | - | offset |
+| model_fc, model against transistors, worse range | at most 5 % | 0.20 | 0.71 | 0.04 | 0.70 | 0.06 | model |
 | seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | - | - | seq_bench |
 | seq_route, violations of the routed sequencer | 0 | 0 | - | - | - | - | seq_flow |
 | seq_setup, worst setup slack, slow and fast | at least 0 ns | 34.91 | - | - | - | - | seq_flow |
 | seq_hold, worst hold slack, slow and fast | at least 0 ns | 0.157 | - | - | - | - | seq_flow |
-| wake_2m, wake-up in the 2 MHz range | at most 5 us | 1.28 | 0.91 | 1.00 | 1.01 | 1.69 | range |
-| range_ready, output error when ready rises | at most 10 mV | 4.35 | 3.34 | 5.34 | 2.83 | 9.45 | range |
-| range_ready_low, cycles until ready falls | at most 4 | 3.02 | 3.02 | 3.01 | 3.02 | 3.02 | range |
-| cascode_current, least over the hd3 tone | at least 1 uA | 4.35 | 2.35 | 6.06 | 2.35 | 5.73 | ota |
-| vcm | 0.85 to 1.05 V | 0.945 | 0.913 | 0.978 | 0.913 | 1.013 | bias |
-| ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -22.1 to -0.2 | - | - | - | - | offset |
+| wake_2m, wake-up in the 2 MHz range | at most 5 us | 1.00 | 0.90 | 0.70 | 0.90 | 1.28 | range |
+| range_ready, output error when ready rises | at most 10 mV | 2.32 | 2.37 | 2.24 | 1.84 | 3.35 | range |
+| range_ready_b2b, the same after changes down, up and down back to back | at most 10 mV | 1.92 | 1.87 | 1.90 | 1.52 | 2.65 | range |
+| range_ready_low, cycles until ready falls | at most 4 | 3.02 | 3.03 | 3.02 | 3.03 | 3.03 | range |
+| cascode_current, least over the hd3 tone | at least 1 uA | 4.62 | 2.49 | 6.49 | 2.49 | 6.47 | ota |
+| vcm | 0.85 to 1.05 V | 0.948 | 0.918 | 0.978 | 0.918 | 1.019 | bias |
+| ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -14.7 to 8.0 | - | - | - | - | offset |
+| cm_supply_rejection, 100 kHz supply ripple against output common mode, worse range | at least 30 dB | 35.5 | 33.8 | 36.1 | 33.8 | 32.3 | cmpsr |
+| wake_cm_rise, largest rise of the output common mode over its final value at wake-up | at most 100 mV | 35.4 | 11.4 | 79.8 | 51.4 | 0.2 | system |
 
-The idd row counts the IP's own supply pins. With the 10 uA reference that the
-bench's supply delivers into iref, the IP draws 264 uA at tt. range_ready has
-about 0.5 mV of margin at xs_hot_high on the extracted gm, where the schematic
-gave 6.4 mV. The routed sequencer, in place of the earlier synthesised one, raised
-idd by 2.4 uA and ipd by 3.5 nA, and moved the other whole-IP figures by under
-1 %, except wake at ss_cold, which fell from 1.10 to 0.74 us. In this run the
-output common mode at ss_cold enters its 10 mV band at 1.74 us (wake-up waveform
-in doc/datasheet.md). The earlier run's waveform was not kept, so the cause of
-that move was not traced. The planted faults are all caught: the
-section's and GmQ's circuit slips by fc_1m, the sequencer's settle-load slip by
+Two figures of merit are computed in every run, with no bound: the power per pole
+in the 2 MHz range, idd times 1.8 V over two poles, is 237 uW at tt, and the
+dynamic range, 200 mVpp differential (70.7 mVrms) over the worst output noise
+(195 uVrms at ff_hot), is 363, or 51.2 dB.
+
+The idd row counts the IP's own supply pins, 252 uA on vdda and 11.4 uA on vccd.
+With the 10 uA reference that the bench's supply delivers into iref, the IP draws
+274 uA at tt. The sequencer's share is 5.2 uA with its gate netlist, which has no
+wiring (a `signoff sim` of idd at tt on the schematics), and 11.4 uA extracted,
+because its wiring capacitance switches at 16 MHz. The offset stretch row rose from 5.20 mV to 7.18 mV with the
+lvt CMFB diode and steered sources of design-review finding E2 (doc/failures.md).
+The planted faults are all caught: the section's sense-node slip and the drawn
+GmQ's crossed range gates by fc_1m, the sequencer's settle-load slip by
 seq_bench, and the crossed gates of the drawn gm by its LVS.
 
-The drawn gm is judged alone in signoff/gm.toml, which passes DRC (the kit's
-KLayout deck and Magic's full rules), LVS and its row at tt, ss_cold and ff_hot.
+Each drawn leaf is judged alone in its own configuration, which passes DRC (the
+kit's KLayout deck and Magic's full rules), LVS and its row at tt, ss_cold and
+ff_hot on the extracted layout.
 
-| Figure | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| gm_ratio, 2 MHz over 1 MHz range (1.9 to 2.1) | 1.992 | 1.988 | 1.994 | extracted layout |
-| transconductance, 2 MHz range (uS) | 66.1 | 66.4 | 65.8 | extracted layout |
-| transconductance, 1 MHz range (uS) | 33.2 | 33.4 | 33.0 | extracted layout |
+| Cell | Row | Limit | tt | ss_cold | ff_hot | Size (um) | Area (um^2) |
+|---|---|---|---|---|---|---|---|
+| gm | gm_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.982 | 1.975 | 1.984 | 120.8 x 66.3 | 8012 |
+| gmq | gmq_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.982 | 1.976 | 1.985 | 120.8 x 77.9 | 9411 |
+| bias | bias_vcm, vcm under the section's gate loads | 0.85 to 1.05 V | 0.948 | 0.918 | 0.978 | 120.1 x 68.1 | 8173 |
+| wake | precharge_level, precharged node minus vcm when pre falls | -80 to 80 mV | -0.3 | -34.1 | 41.5 | 113.2 x 133.7 | 15135 |
 
-The drawn gm is 120.8 um by 65.8 um, 7951 um^2 (gm.area_um2). The whole section is
-not drawn. Its area is estimated at about 0.056 mm^2: three gm at the drawn area,
-GmQ, the bias and wake cells scaled from their gate area by the drawn gm's ratio
-of layout to gate area (5.6), the routed sequencer's 60 um by 60 um block, and the
-four MIM capacitors (9566 um^2 of plate) with 10 % for spacing.
+The section's top level is not drawn. Its area is estimated at about 0.071 mm^2:
+three gm, gmq, the bias and wake cells at their drawn areas, the routed
+sequencer's 60 um by 60 um block, and the four MIM capacitors (9566 um^2 of
+plate) with 10 % for spacing, without the wiring between them.
 
-The block benches ran at five crossings of the specification's ranges as well,
-outside CI, with the same rows. doc/crossings.md holds that record.
+doc/opmargin.md records the least saturation margin of every group of
+signal-path transistors at the three corners and five crossings, 78 mV at
+worst (`make opmargin-record`). The block benches ran at the three fast
+crossings as well, outside CI, with the same rows. doc/crossings.md holds that
+record.
 
 ## Model
 
@@ -143,28 +153,31 @@ input-referred density carried to the output by its own transfer function, and
 HD3 from each transconductor's third-order coefficient at the node swings.
 
 The model bench (benches/model_bench.py) fits these parameters at each corner
-from simulations of the extracted gm, of gmq, the bias and wake cells, and of the
-kit's MIM capacitor, and simulates the transistor section's .ac in the same run.
-Row model_fc holds the model's -3 dB frequency to the transistors' within 5 % in
-the worse range. It reads 0.25 to 0.62 % at the eight corners and crossings of
-`make model-records` on 2026-12-25, with the extracted gm.
+from simulations of the extracted gm, gmq, bias and wake cells and of the kit's
+MIM capacitor, and simulates the transistor section's .ac in the same run. Row
+model_fc holds the model's -3 dB frequency to the transistors' within 5 % in the
+worse range. It reads 0.01 to 0.71 % at the eight corners and crossings of
+`make model-records` on 2026-12-26, on commit e189703 with every leaf extracted.
 
 The model carries the long records, and every figure below is a model figure
 from the run named in its file. doc/channel_attenuation.md gives the adjacent-
 and alternate-channel attenuation at 5 MHz spacing at every corner and crossing:
-at tt, 28.4 and 40.5 dB in the 1 MHz range (5 and 10 MHz) and 28.8 and 40.8 dB in
+at tt, 28.8 and 40.8 dB in the 1 MHz range (5 and 10 MHz) and 29.2 and 41.3 dB in
 the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the sequencer RTL
 through 1200 cycles of power-down, wake-up and range changes at seeded random
 times, with the clock stopped in some power-downs, and takes the output's error at
 every rise of ready from settling fitted to the transistor system and range
-benches at each of the five corners. At tt the worst error when ready rises is
-5.44 mV, and at four of the five corners every ready rise is within 10 mV. At
-xs_hot_high the record puts 5 of 1734 ready rises over 10 mV (worst 10.98 mV,
-cycle 466). Each of them follows range changes back to back, where the record's
-sum of separately fitted responses is only an estimate. A one-off transistor run
-of cycle 466 from a scratch deck, which is not kept in the project, gave 7.23 mV
-at xs_hot_high and 3.46 mV at tt. The record stays failed, and listed in
-signoff/pending, until a transistor run in the project settles those cycles.
+benches at each of the five corners. In its run on 2026-12-26, with every leaf
+extracted, the simulations came from the working tree that was then committed as
+e189703 and the record's step was rerun on them with the script of 7680b94. Every
+one of the 1734 ready rises is within 10 mV at all five corners. The worst error is
+3.27 mV at tt and 5.59 mV at xs_hot_high (cycle 648). A ready rise after range
+changes back to back is judged by the bound, the magnitudes of every fitted part
+added, because the responses of changes that follow one another while the bias
+lines still settle do not add with their signs. The range bench runs the record's
+worst pattern of such changes (down, up 2 cycles later and down 4 cycles after
+that) in transistors, and gives 1.52 to 2.65 mV over the five corners, under the
+record's bound of 2.52 to 4.90 mV at every corner.
 
 ## Sequencer
 
@@ -246,12 +259,12 @@ included:
 
 | Target | Record | Time |
 |---|---|---|
-| `make crossings` | Block and section benches at the five crossings, doc/crossings.md | about 80 minutes on three cores |
+| `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 65 minutes on three cores, beside CI |
 | `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 2 minutes |
-| `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 48 minutes alone on the machine |
+| `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 92 minutes beside other simulations |
 | `make opmargin-record` | Saturation margin of every signal-path group at every corner and crossing, doc/opmargin.md | about 30 seconds |
 
-After a `signoff run` of snogmc and gm, and the records above, rewrite the
+After a `signoff run` of every configuration, and the records above, rewrite the
 datasheet's tables and curves:
 
     make datasheet RUN_LABEL="the runs that made them"

@@ -422,10 +422,14 @@ CMFB 15 degrees of phase margin. Md and the steered folding sources are now
 pfet_01v8_lvt at the same sizes, which lifts vst by 0.46 V at ss_cold, and the
 sense devices are W 3, which lowers their VGS enough to give the tails 84 mV. The
 least margin of the signal path is now 78 mV (the sinks at xs_cold_low,
-doc/opmargin.md). Offset sigma read 5.32 mV in 30 samples at tt, against 5.53 mV
-with the regular-VT diode, because the lvt steered devices are 3.8 times the area
-of the 10/2 ones that failed before. CMFB phase margin fell from 65.2 to 55.7
-degrees at ff_hot.
+doc/opmargin.md). CMFB phase margin fell from 65.2 to 55.7 degrees at ff_hot on
+the schematic. Offset sigma read 5.32 mV in 30 samples at tt on the schematic,
+against 5.53 mV with the regular-VT diode, but 8.34 mV with only gm extracted and
+7.18 mV in the sign-off run with every leaf extracted, against 5.20 mV before the
+change. Each count of devices redraws every sample, so the spread between these
+readings is partly that of 30 samples, and the lvt steered sources' larger
+threshold mismatch was not separated from it. The offset row is a stretch row
+and stays met, with 0.8 mV of margin.
 
 ## Output common mode riding on the supply
 At ss_cold the output common mode moved 80 mV per volt of supply ripple at 100 kHz
@@ -455,3 +459,33 @@ of 1/10 at a quarter of the feed resistance gave a rise of 0.21 V at ff_hot, and
 the same units at L 7 gave 0.105 V. The largest rise is now 79 mV at ff_hot (scratch section deck, eight
 corners, schematic), and wake-up takes 1.51 us at xs_hot_high against 1.19 us
 before, because the level there starts 0.12 V under vcm.
+
+## Back-to-back range changes summed as settled steps
+The burst record of 84ac397 put 5 of 1734 ready rises over 10 mV at xs_hot_high
+(worst 10.98 mV in cycle 466), each after range changes down, up and down within 6
+cycles, which no transistor run covered. The range bench now makes that pattern after
+its change up (down, up 2 cycles later and down 4 cycles after that) and prints the
+error when ready rises as b2b_ready_err_mv. On 84ac397, rebuilt in a scratch copy, it
+gave 7.09 mV at xs_hot_high against 9.45 mV for a single change down
+(`signoff sim signoff/snogmc.toml range --corner xs_hot_high`), while the record's sum
+of fits at the same ready time gave 10.98 mV. A scratch deck of ten patterns at
+xs_hot_high on the netlists of 13043c8 (single changes each way, and groups of two to
+four changes 1 to 14 cycles apart) gave at most 3.33 mV after changes back to back,
+against 3.35 mV for a single change down and 1.01 mV for a single change up. The
+signed sum of the fits was up to 3.5 mV off in those patterns, had the wrong sign in
+four of them and was too small in two.
+
+The section was not at fault. Each fit starts from a settled section, but a change
+that the next one follows within its fit's delay has not settled when slice B is
+switched back. A change down kicks vtn, vsn, vcp and vcn by 22 to 97 mV at
+xs_hot_high, and they take about 750 ns to come within 1 mV, so the second change
+takes back part of the first one's kick and the responses do not add. A first mend
+left such a change out of the sum. It matched the range bench, but with the fits
+listed in the record of 84ac397 it gave 8 misses in place of 5 (12.7 mV in cycle 812),
+because it kept a change whose reversal it dropped. A ready rise after changes back to
+back is now judged by the bound instead, which adds the magnitudes of every part and
+was not below the transistor error by more than the fits' residuals in any of the ten
+patterns, and the record checks the bound against the range bench's pattern at every
+corner. The sequencer and the circuit were not changed for this. With the netlists of
+13043c8 a single change down gives 3.35 mV at xs_hot_high in place of 9.45 mV, and the
+record has no miss (worst 5.59 mV, the bound of cycle 648).

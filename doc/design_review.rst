@@ -195,7 +195,8 @@ were drawn.
        rises by the bound, the magnitudes added, and checks it against the range
        bench's pattern at every corner. With the changes of E2 and E4, which were
        not separated, one change down gives 3.35 mV at xs_hot_high and the
-       pattern 2.65 mV, and the record has no miss (worst 5.59 mV). The range
+       pattern 2.65 mV (range bench, extracted, sign-off run of 7680b94), and the
+       record, a model of fits to those benches, has no miss (worst 5.59 mV). The range
        count stays at 16 cycles.
      - Row range_ready_b2b (at most 10 mV at every corner), bench range, and
        ``make burst-record`` (doc/burst_record.md)
@@ -210,7 +211,9 @@ were drawn.
        same sizes, which lifts vst by 0.46 V at ss_cold, and the sense devices
        are W 3 in place of W 2, which lowers their VGS and gives the tails 84 mV
        at xs_hot_high. The least margin over the signal path is 78 mV (the sinks
-       at xs_cold_low). The cost is offset: the stretch row reads 7.18 mV in the
+       at xs_cold_low). These margins come from the schematics, in the
+       opmargin record of 2026-12-26 named in doc/opmargin.md, and the margins
+       before the change from the same bench in a scratch run of 84ac397. The cost is offset: the stretch row reads 7.18 mV in the
        sign-off run against 5.20 mV before (30 samples, extracted leaves), and
        the CMFB phase margin falls to 56.0 degrees at ff_hot.
      - ``make opmargin-record`` (doc/opmargin.md, eight corners and crossings),
@@ -221,20 +224,24 @@ were drawn.
      - Weak supply rejection at the cold corners
      - The cause was E2: Mrp and Mrn, near triode, drain onto vst, which follows
        vdda, and their drain conductance (1.95 uS at ss_cold against 0.25 uS at
-       tt) turned every volt of ripple into 86 mV of sensed error. With E2 mended
-       the output common mode moves 16 to 24 mV per volt, of which vcm itself
-       moves 14 to 18.
+       tt) turned every volt of ripple into 86 mV of sensed error (operating
+       point of a scratch copy of the cmpsr deck, schematics of 84ac397). With E2
+       mended the output common mode moves 16 to 24 mV per volt, of which vcm
+       itself moves 14 to 18 (cmpsr bench, extracted leaves, sign-off run of
+       7680b94).
      - Row cm_supply_rejection (at least 30 dB at every corner), bench cmpsr
    * - E4
      - During the precharge the output common mode rose to 1.22 V at tt and
        1.35 V at ff_hot, 0.28 and 0.37 V above its final value. The boost brings
        the fixed folding sources to full current about 100 ns before the sink and
        tail lines, while the steered sources are still off, so about 100 uA flowed
-       from the nodes into the replica, which rose 0.27 V under it.
+       from the nodes into the replica, which rose 0.27 V under it (scratch
+       section deck at tt, schematics of 84ac397 with the E2 change).
      - Swings the next stage's input common mode at every wake-up
      - The replica runs at 1 mA in 128 units of 2/8, so the imbalance moves it
        by about 35 mV, and its own level lies between 0.12 V under and 0.04 V
-       over vcm. The 0.5 us pre phase costs about 0.8 nJ more a wake-up. Wake-up at
+       over vcm. The rise is 79.8 mV at worst, at ff_hot (system bench,
+       extracted, sign-off run of 7680b94). The 0.5 us pre phase costs about 0.8 nJ more a wake-up. Wake-up at
        xs_hot_high takes longer, because the nodes start under vcm there.
      - Row wake_cm_rise (at most 100 mV at every corner), bench system, and the
        precharge_level row of signoff/wake.toml

@@ -137,7 +137,8 @@ plate) with 10 % for spacing, without the wiring between them.
 
 doc/opmargin.md records the least saturation margin of every group of
 signal-path transistors at the three corners and five crossings, 78 mV at
-worst (`make opmargin-record`). The block benches ran at the three fast
+worst (`make opmargin-record` on 2026-12-26, on the schematics of the working
+tree that was then committed as 13043c8). The block benches ran at the three fast
 crossings as well, outside CI, with the same rows. doc/crossings.md holds that
 record.
 

@@ -489,3 +489,29 @@ patterns, and the record checks the bound against the range bench's pattern at e
 corner. The sequencer and the circuit were not changed for this. With the netlists of
 13043c8 a single change down gives 3.35 mV at xs_hot_high in place of 9.45 mV, and the
 record has no miss (worst 5.59 mV, the bound of cycle 648).
+
+## Routed sequencer unmatched in LVS
+Given the routed GDS as its layout, the sequencer failed signoff's LVS, first
+because its supply labels read VDD and VSS against vccd and vssd in the gate
+netlist, then because every signal port lacked its devices. The flow draws each
+port's label on a pin-purpose shape that reaches past the end of its wire, and the
+extraction reads drawn metal only, so the labels floated. flow/supply_labels.py
+now writes build/seq/snogmc_seq.gds with the supply labels renamed and the pin
+shapes copied onto their drawing layers, and the sequencer extracts and matches
+(`signoff extract signoff/snogmc.toml snogmc_seq`).
+
+## Planted GmQ range fault unseen once GmQ was drawn
+The gmq_range_crossed fault crossed the range wires in xschem/gmq.sch. With GmQ
+simulated from its layout, the schematic no longer reaches the section, and a
+first layout version that only swapped the order of the rng and rng_n ports left
+fc_1m met (0.817 MHz at xs_hot_high), because signoff joins ports by name. The
+patch now takes the slice-B switch gates of the drawn GmQ from the opposite range
+line in layout/gmq.tcl, and fc_1m catches it.
+
+## Rows unread in the first runs
+The dynamic-range goal was written as 20 log10 of a ratio, and signoff's goal
+formulas take no logarithm, so the first .ci/run of e189703 failed on goals. It is
+now recorded as the plain ratio. The first crossings run read wake_cm_rise as
+unmeasured at xf_hot_lowv, where the rise is 0.18 mV and signoff took the small
+value for a missing unit prefix. The system bench now lists ocm_rise_mv as printed
+in mV, as the range bench does for its errors.

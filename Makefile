@@ -109,7 +109,7 @@ signoff: views
 # even when a row is missed, and the target then fails. The slow crossings are corners of
 # the sign-off run itself.
 CROSSINGS := xf_hot_lowv xf_cold_high xf_hot_high
-CROSSING_BENCHES := ota bias wake cmfb cmpsr ac hd3 noise system range
+CROSSING_BENCHES := ota bias wake cmfb cmpsr ac hd3 noise system range range_b2b
 CROSSING_CONFIG := crossings/snogmc_crossings.toml
 
 crossings: views
@@ -205,7 +205,7 @@ burst-record:
 	status=0; \
 	for corner in $(BURST_CORNERS); do \
 		echo "burst-record: $$corner"; \
-		signoff sim $(CONFIG) system range --corner $$corner -j 2 \
+		signoff sim $(CONFIG) system range range_b2b --corner $$corner -j 3 \
 			--out build/records/burst_$$corner > build/records/burst_$$corner.log 2>&1 || status=1; \
 		grep '^row ' build/records/burst_$$corner.log; \
 	done; \

@@ -31,11 +31,17 @@ cln outn 0 0.2p
 cvcm vcm 0 2p
 crdy ready 0 10f
 
+* Solver
+* KLU takes about a third less time than the default solver over the sequencer's
+* clock edges. Only .noise needs the default solver.
+.options klu
+
 * Control
 * The IP's own supply pins and the reference it sinks, averaged over 1 us once
 * ready has risen
 .control
 set num_threads=1
+save v(ready) i(vdda) i(vccd) i(viref)
 tran 1n 6.5u 0 5n
 meas tran ready_t when v(ready)=0.9 rise=1
 let t_end = ready_t + 1u

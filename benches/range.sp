@@ -1,4 +1,4 @@
-range: wake-up in the 2 MHz range, a range change each way, then three back to back
+range: wake-up in the 2 MHz range, then a range change each way
 
 * Include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -6,7 +6,7 @@ range: wake-up in the 2 MHz range, a range change each way, then three back to b
 .include bench_iref.spice
 
 * Parameters
-.param twake=1u tdown=6.5u tup=10u tb2b=13.52u
+.param twake=1u tdown=6.5u tup=10u
 
 * Supplies
 vdda vdda 0 {vdd}
@@ -15,14 +15,10 @@ xiref iref bench_iref
 
 * Clock, reset and requests
 * Wake-up in the 2 MHz range, then 2 to 1 MHz at tdown and back at tup
-* From tb2b, down, up 2 cycles later and down 4 cycles after that, as in the
-* burst record's worst cycles. These requests sit between clock edges, so each
-* reaches rng on the third rising edge and the spacing of the rng edges is exact.
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
 vpdr pd_req 0 pwl(0 {vdd} {twake} {vdd} {twake+1n} 0)
-vrng rng_req 0 pwl(0 {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd}
-+ {tb2b} {vdd} {tb2b+1n} 0 {tb2b+125n} 0 {tb2b+126n} {vdd} {tb2b+375n} {vdd} {tb2b+376n} 0)
+vrng rng_req 0 pwl(0 {vdd} {tdown} {vdd} {tdown+1n} 0 {tup} 0 {tup+1n} {vdd})
 
 * Input at vcm through the source resistance
 ecm cm 0 vcm 0 1
@@ -39,19 +35,23 @@ cvcm vcm 0 2p
 ivcm vcm 0 10n
 crdy ready 0 10f
 
+* Solver
+* KLU takes about a third less time than the default solver over the sequencer's
+* clock edges. Only .noise needs the default solver.
+.options klu
+
 * Control
 * Each event is judged by the output common mode and the differential output at
-* the moment ready rises, against their values just before the next event. The
-* back-to-back changes are judged once, at the ready rise after the last of them.
+* the moment ready rises, against their values just before the next event.
 .control
 set num_threads=1
-tran 1n 17.4u 0 5n
+save v(outp) v(outn) v(ready) v(xdut.rng) v(xdut.pd)
+tran 1n 13.5u 0 5n
 let ocm = (v(outp) + v(outn))/2
 let od = v(outp) - v(outn)
 meas tran rdy_wake when v(ready)=0.9 rise=1
 meas tran rdy_down when v(ready)=0.9 rise=2
 meas tran rdy_up when v(ready)=0.9 rise=3
-meas tran rdy_b2b when v(ready)=0.9 rise=4
 meas tran low_down when v(ready)=0.9 fall=1
 meas tran low_up when v(ready)=0.9 fall=2
 meas tran cm_wake find ocm at=$&rdy_wake
@@ -60,18 +60,17 @@ meas tran cm_up find ocm at=$&rdy_up
 meas tran od_wake find od at=$&rdy_wake
 meas tran od_down find od at=$&rdy_down
 meas tran od_up find od at=$&rdy_up
-meas tran cm_b2b find ocm at=$&rdy_b2b
-meas tran od_b2b find od at=$&rdy_b2b
 meas tran cm_end_2m avg ocm from=6.3u to=6.49u
 meas tran cm_end_1m avg ocm from=9.8u to=9.99u
 meas tran cm_end_2m_b avg ocm from=13.3u to=13.5u
 meas tran od_end_2m avg od from=6.3u to=6.49u
 meas tran od_end_1m avg od from=9.8u to=9.99u
 meas tran od_end_2m_b avg od from=13.3u to=13.5u
-meas tran cm_end_1m_b avg ocm from=17.2u to=17.4u
-meas tran od_end_1m_b avg od from=17.2u to=17.4u
+meas tran cm_peak_wake max ocm from=1u to=6.49u
+
+* Find when each step last leaves the 10 mV band
 * Each error is held high up to its event, so a step that never leaves the
-* 10 mV band reads as settled at once.
+* band reads as settled at once.
 let err_wake = abs(ocm - cm_end_2m) + (time lt 1u)
 let err_down = abs(ocm - cm_end_1m) + (time lt 6.5u)
 let err_up = abs(ocm - cm_end_2m_b) + (time lt 10u)
@@ -84,7 +83,6 @@ let settle_up_us = (settled_up - 10u)/1u
 let ready_2m_us = (rdy_wake - 1u)/1u
 let ready_down_us = (rdy_down - 6.5u)/1u
 let ready_up_us = (rdy_up - 10u)/1u
-let ready_b2b_us = (rdy_b2b - 13.895u)/1u
 let ready_low_down_cycles = (low_down - 6.5u)/62.5n
 let ready_low_up_cycles = (low_up - 10u)/62.5n
 let ready_low_cycles = max(ready_low_down_cycles, ready_low_up_cycles)
@@ -92,10 +90,11 @@ let err_wake_mv = 1000*max(abs(cm_wake - cm_end_2m), abs(od_wake - od_end_2m))
 let err_down_mv = 1000*max(abs(cm_down - cm_end_1m), abs(od_down - od_end_1m))
 let err_up_mv = 1000*max(abs(cm_up - cm_end_2m_b), abs(od_up - od_end_2m_b))
 let ready_err_mv = max(err_wake_mv, max(err_down_mv, err_up_mv))
-let b2b_ready_err_mv = 1000*max(abs(cm_b2b - cm_end_1m_b), abs(od_b2b - od_end_1m_b))
-print wake_2m_us settle_down_us settle_up_us ready_2m_us ready_down_us ready_up_us ready_b2b_us
+let ocm_rise_2m_mv = 1000*(cm_peak_wake - cm_end_2m)
+print wake_2m_us settle_down_us settle_up_us ready_2m_us ready_down_us ready_up_us
 print ready_low_down_cycles ready_low_up_cycles ready_low_cycles
-print err_wake_mv err_down_mv err_up_mv ready_err_mv b2b_ready_err_mv
+print err_wake_mv err_down_mv err_up_mv ready_err_mv ocm_rise_2m_mv
+
 * Write the waveforms for the burst record
 set wr_singlescale
 set wr_vecnames

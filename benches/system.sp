@@ -44,11 +44,18 @@ bis is 0 v = v(id)*sin(2*pi*ftone*time)
 boc oc 0 v = v(od)*cos(2*pi*ftone*time)
 bos os 0 v = v(od)*sin(2*pi*ftone*time)
 
+* Solver
+* KLU takes about a third less time than the default solver over the sequencer's
+* clock edges. Only .noise needs the default solver.
+.options klu
+
 * Control
-* The tone is analysed over two periods from the moment ready rises.
+* The tone is analysed over two periods from the moment ready rises, and ready
+* rises 40 clock periods after the release, so the run ends 12 us in.
 .control
 set num_threads=1
-tran 1n 14u 0 5n
+save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.rng) v(xdut.pd) v(id) v(od) v(ic) v(is) v(oc) v(os)
+tran 1n 12u 0 5n
 let ocm = (v(outp) + v(outn))/2
 meas tran ready_t when v(ready)=0.9 rise=1
 let t_end = ready_t + 8u

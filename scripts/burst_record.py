@@ -538,7 +538,7 @@ class BackToBack:
 
 
 def range_events(folder):
-    """Wake-up in the 2 MHz range, a range change each way and the back-to-back changes of the range bench."""
+    """Wake-up in the 2 MHz range and a range change each way from the range bench."""
     path = folder / "range_wave.txt"
     wave = read_wave(path, RANGE_COLUMNS)
     time = wave["time"]
@@ -547,12 +547,11 @@ def range_events(folder):
     rises = [t for t in crossings(time, wave["v(xdut.rng)"], rising=True) if t > wake]
     down = single(falls, "rng fall after wake-up", path)
     up = single([t for t in rises if t > down], "rng rise after the change down", path)
-    later = sorted([(t, 0) for t in falls if t > up] + [(t, 1) for t in rises if t > up])
-    if [value for _, value in later] != [0, 1, 0]:
-        raise RecordError(f"{path}: rng after the change up is {later}, expected a fall, a rise and a fall")
+    if len(falls) != 1 or len(rises) != 1:
+        raise RecordError(f"{path}: {len(falls)} rng falls and {len(rises)} rises, expected one of each")
     readies = crossings(time, wave["v(ready)"], rising=True)
-    if len(readies) != 4:
-        raise RecordError(f"{path}: {len(readies)} ready rises, expected 4")
+    if len(readies) != 3:
+        raise RecordError(f"{path}: {len(readies)} ready rises, expected 3")
     end = time[-1]
 
     # Take each final value just before the next range request, as the bench does
@@ -561,28 +560,43 @@ def range_events(folder):
     before = 3 * PERIOD_NS * 1e-9
     margin = PERIOD_NS / 2 * 1e-9
     span = 0.2e-6
-    following = later[0][0]
-    events = {
+    return {
         "wake_2m": event_from_wave("wake_2m", time, wave["ocm"], wave["od"], wake, down - margin,
                                    (down - before - span, down - before), readies[0]),
         "down": event_from_wave("down", time, wave["ocm"], wave["od"], down, up - margin,
                                 (up - before - span, up - before), readies[1]),
-        "up": event_from_wave("up", time, wave["ocm"], wave["od"], up, following - margin,
-                              (following - before - span, following - before), readies[2]),
+        "up": event_from_wave("up", time, wave["ocm"], wave["od"], up, end,
+                              (end - span, end), readies[2]),
     }
 
-    # Error of the bench's own back-to-back changes when ready rises
-    ready = readies[3]
+
+def back_to_back_check(folder):
+    """Wake-up in the 2 MHz range and the three changes back to back of the range_b2b bench."""
+    path = folder / "range_b2b_wave.txt"
+    wave = read_wave(path, RANGE_COLUMNS)
+    time = wave["time"]
+    wake = single(crossings(time, wave["v(xdut.pd)"], rising=False), "pd fall", path)
+    changes = sorted([(t, 0) for t in crossings(time, wave["v(xdut.rng)"], rising=False) if t > wake]
+                     + [(t, 1) for t in crossings(time, wave["v(xdut.rng)"], rising=True) if t > wake])
+    if [value for _, value in changes] != [0, 1, 0]:
+        raise RecordError(f"{path}: rng after wake-up is {changes}, expected a fall, a rise and a fall")
+    readies = crossings(time, wave["v(ready)"], rising=True)
+    if len(readies) != 2:
+        raise RecordError(f"{path}: {len(readies)} ready rises, expected 2")
+    end = time[-1]
+
+    # Error when ready rises, against the last 200 ns of the run as the bench takes it
+    ready = readies[1]
+    span = 0.2e-6
     errors = []
     for name in ("ocm", "od"):
         final = window_mean(time, wave[name], end - span, end)
         errors.append(1e3 * abs(float(np.interp(ready, time, wave[name])) - final))
-    changes = [(up, 1)] + later
-    return events, BackToBack(wake, [(down, 0)] + changes, ready, *errors)
+    return BackToBack(wake, changes, ready, *errors)
 
 
 def check_back_to_back(check, events):
-    """Record's error at the range bench's back-to-back ready rise, as (record, signed sum, allowance) in mV.
+    """Record's error at the range_b2b bench's ready rise, as (record, signed sum, allowance) in mV.
 
     The allowance is the sum of the residuals of the fits of the three changes back to back.
     """
@@ -602,8 +616,8 @@ def corner_events(runs, corner):
     folder = pathlib.Path(runs) / f"burst_{corner}" / "spec"
     say(f"{corner}: reading {folder}")
     events = system_events(folder / "system" / corner)
-    range_fits, check = range_events(folder / "range" / corner)
-    events.update(range_fits)
+    events.update(range_events(folder / "range" / corner))
+    check = back_to_back_check(folder / "range_b2b" / corner)
     for event in events.values():
         model_cm, model_od = event.model_at_ready_mv()
         say(f"  {event.name}: cm {event.cm.describe()}, residual {event.cm.residual_mv:.3f} mV; "
@@ -755,13 +769,13 @@ The times come from the sequencer RTL. The burst testbench (tb/snogmc_seq_burst_
 runs rtl/snogmc_seq.sv in Icarus under the seeded stimulus and logs every edge of pd_req,
 rng_req, pd, pre, rng and ready, so no count is taken from anywhere else.
 
-The settling comes from the transistor benches system (wake-up in the 1 MHz range) and
-range (wake-up in the 2 MHz range, a range change each way, then three changes back to
-back), run at every corner by
+The settling comes from the transistor benches system (wake-up in the 1 MHz range),
+range (wake-up in the 2 MHz range and a range change each way) and range_b2b (wake-up in
+the 2 MHz range, then three changes back to back), run at every corner by
 
-    signoff sim signoff/snogmc.toml system range --corner CORNER --out build/records/burst_CORNER
+    signoff sim signoff/snogmc.toml system range range_b2b --corner CORNER --out build/records/burst_CORNER
 
-Both simulate the whole IP from the capacitance-extracted layouts of gm, GmQ, the bias and
+All three simulate the whole IP from the capacitance-extracted layouts of gm, GmQ, the bias and
 wake cells and the routed sequencer, without mismatch.
 The system bench carries an in-band tone, so its steady response (the tone and its second
 and third harmonics) is taken out of both outputs first. Each event's error against its
@@ -782,7 +796,7 @@ the error is the larger of the common-mode and differential parts, and it must b
 {limit_ready:.0f} mV. A fit whose residual is over {fail:.0f} mV leaves the record undecided, and the
 target then fails.
 
-The range bench checks the bound at every corner. Its last three changes (down, up two
+The range_b2b bench checks the bound at every corner. Its three changes (down, up two
 cycles later and down four cycles after that, as in the burst's worst cycles) are
 simulated in transistors, and the error when ready rises must not exceed the record's
 figure for the same changes by more than the residuals of their fits. Otherwise the
@@ -812,8 +826,8 @@ of that cycle.
 
 The benches run without mismatch, so the differential output moves by microvolts only,
 except for the wake-up in the 1 MHz range, whose fit carries the transient of the system
-bench's tone. The input is otherwise taken at vcm, as in the range bench. Both benches
-start from a power-down that lasts through reset, so the clearing of the history by a
+bench's tone. The input is otherwise taken at vcm, as in the range benches. Every bench
+starts from a power-down that lasts through reset, so the clearing of the history by a
 short power-down is taken from the clamps' strength, not simulated.
 """
 
@@ -881,7 +895,7 @@ def write_markdown(path, date, seed, corner_events_, corner_readies, corner_chec
 
     # Back-to-back check
     lines += ["## Back-to-back changes in transistors", "",
-              "The range bench's error when ready rises after its three changes back to back, against",
+              "The range_b2b bench's error when ready rises after its three changes back to back, against",
               "the record's figure for the same changes (the bound) and the signed sum. The allowance is",
               "the sum of the residuals of the three changes' fits.", "",
               "| Corner | Bench (mV) | Record (mV) | Signed sum (mV) | Allowance (mV) | Check |",
@@ -981,10 +995,10 @@ def command_record(arguments):
             status = 1
     for corner, (bench, record, _, allowance) in corner_checks.items():
         if bench > LIMIT_MV:
-            say(f"FAIL {corner}: back-to-back changes in the range bench, {bench:.3f} mV at ready")
+            say(f"FAIL {corner}: back-to-back changes in the range_b2b bench, {bench:.3f} mV at ready")
             status = 1
         if bench > record + allowance:
-            say(f"FAIL {corner}: back-to-back changes in the range bench, {bench:.3f} mV at ready "
+            say(f"FAIL {corner}: back-to-back changes in the range_b2b bench, {bench:.3f} mV at ready "
                 f"against {record:.3f} + {allowance:.3f} mV from the record")
             status = 1
     say("PASS" if status == 0 else "record written with failures")

@@ -159,32 +159,63 @@ def test_system_events_remove_the_tone(tmp_path):
     assert float(event.cm.error(2.5e-6)) == pytest.approx(-6e-3 * np.exp(-1.25e-6 / 400e-9), rel=0.05)
 
 
-def test_range_events_find_the_back_to_back_changes(tmp_path):
-    # Build the range bench's waveform with a known kick after every rng edge
-    time = np.arange(0, 17.4e-6, 5e-9)
-    edges = [(6.6875e-6, 0), (10.1875e-6, 1), (13.6875e-6, 0), (13.8125e-6, 1), (14.0625e-6, 0)]
+def range_wave(folder, name, stop, edges, readies, falls=None):
+    """Write a range bench waveform with a known kick after every rng edge."""
+    falls = falls or [edge for edge, _ in edges]
+    time = np.arange(0, stop, 5e-9)
     rng = np.ones_like(time)
     ocm = np.full_like(time, 0.9)
     for edge, value in edges:
         rng[time >= edge] = value
         ocm += np.where(time >= edge, (20e-3 if value == 0 else -20e-3) * np.exp(-(time - edge) / 300e-9), 0)
-    readies = [3.5e-6] + [edge + 1e-6 for edge, _ in edges[:2]] + [edges[-1][0] + 1e-6]
     ready = np.zeros_like(time)
-    for rise, fall in zip(readies, [edge for edge, _ in edges[:3]] + [1.0]):
+    for rise, fall in zip(readies, falls + [1.0]):
         ready[(time > rise) & (time < fall)] = 1.8
     pd = np.where(time < 1e-6, 1.8, 0.0)
     rows = np.column_stack([time, ocm, np.zeros_like(time), ready, 1.8 * rng, pd])
-    folder = tmp_path / "range"
     folder.mkdir()
-    write_wave(folder / "range_wave.txt", burst_record.RANGE_COLUMNS, rows)
-    fits, check = burst_record.range_events(folder)
-    print(fits["down"].cm.describe(), check)
-    assert [value for _, value in check.changes] == [0, 1, 0, 1, 0]
+    write_wave(folder / name, burst_record.RANGE_COLUMNS, rows)
+
+
+def test_range_events_fit_each_change(tmp_path):
+    edges = [(6.6875e-6, 0), (10.1875e-6, 1)]
+    readies = [3.5e-6] + [edge + 1e-6 for edge, _ in edges]
+    range_wave(tmp_path / "range", "range_wave.txt", 13.5e-6, edges, readies)
+    fits = burst_record.range_events(tmp_path / "range")
+    print(fits["down"].cm.describe(), fits["up"].cm.describe())
+    assert sorted(fits) == ["down", "up", "wake_2m"]
+    assert fits["down"].cm.taus[0] == pytest.approx(300e-9, rel=0.02)
+    assert fits["up"].cm.taus[0] == pytest.approx(300e-9, rel=0.02)
+    assert float(fits["up"].cm.error(0.0)) < 0 < float(fits["down"].cm.error(0.0))
+
+
+def test_range_events_refuse_extra_changes(tmp_path):
+    edges = [(6.6875e-6, 0), (10.1875e-6, 1), (11.6875e-6, 0)]
+    readies = [3.5e-6] + [edge + 1e-6 for edge, _ in edges]
+    range_wave(tmp_path / "range", "range_wave.txt", 13.5e-6, edges, readies)
+    with pytest.raises(RecordError):
+        burst_record.range_events(tmp_path / "range")
+
+
+def test_back_to_back_check_finds_the_changes(tmp_path):
+    edges = [(6.6875e-6, 0), (6.8125e-6, 1), (7.0625e-6, 0)]
+    readies = [3.5e-6, edges[-1][0] + 1e-6]
+    range_wave(tmp_path / "range_b2b", "range_b2b_wave.txt", 10.4e-6, edges, readies, [edges[0][0]])
+    check = burst_record.back_to_back_check(tmp_path / "range_b2b")
+    print(check)
+    assert [value for _, value in check.changes] == [0, 1, 0]
     assert check.ready == pytest.approx(readies[-1], abs=5e-9)
     age = readies[-1] - np.array([edge for edge, _ in edges])
-    expected = np.sum(np.array([20, -20, 20, -20, 20]) * np.exp(-age / 300e-9))
+    expected = np.sum(np.array([20, -20, 20]) * np.exp(-age / 300e-9))
     assert check.cm_mv == pytest.approx(abs(expected), abs=0.01)
-    assert fits["down"].cm.taus[0] == pytest.approx(300e-9, rel=0.02)
+
+
+def test_back_to_back_check_needs_three_changes(tmp_path):
+    edges = [(6.6875e-6, 0), (6.8125e-6, 1)]
+    readies = [3.5e-6, edges[-1][0] + 1e-6]
+    range_wave(tmp_path / "range_b2b", "range_b2b_wave.txt", 10.4e-6, edges, readies, [edges[0][0]])
+    with pytest.raises(RecordError):
+        burst_record.back_to_back_check(tmp_path / "range_b2b")
 
 
 def test_system_events_need_the_tone_frequency(tmp_path):

@@ -50,8 +50,8 @@ bos os 0 v = v(od)*sin(2*pi*ftone*time)
 .options klu
 
 * Control
-* The tone is analysed over two periods from the moment ready rises, and ready
-* rises 40 clock periods after the release, so the run ends 12 us in.
+* The tone is analysed over two periods from the moment ready rises, about 2.6 us
+* after the release, so the run ends 12 us in.
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.rng) v(xdut.pd) v(id) v(od) v(ic) v(is) v(oc) v(os)

@@ -515,3 +515,20 @@ now recorded as the plain ratio. The first crossings run read wake_cm_rise as
 unmeasured at xf_hot_lowv, where the rise is 0.18 mV and signoff took the small
 value for a missing unit prefix. The system bench now lists ocm_rise_mv as printed
 in mV, as the range bench does for its errors.
+
+## Whole-IP benches near their time-outs
+Alone on 8 cores the system and range benches took 914 to 1092 s a corner against
+their 30-minute time-outs, and on a machine loaded about twice over they missed
+them. Almost all of that time goes to the sequencer's clock edges: in a 3 us scratch
+copy of the system deck at tt each edge took about 50 accepted and 16 rejected time
+points, and with the clock held the same deck ran ten times faster. No single edge
+can be skipped, so each deck now solves with KLU, which took the scratch run from
+195 s to 125 s with the same time points, and saves only the nets it measures. The
+range bench's back-to-back changes moved into a deck of their own (range_b2b) that
+wakes up in the 2 MHz range and starts them after the same settled interval, and the
+system bench stops at 12 us, where its analysis window ends. At tt with the
+extracted leaves of 8cbdc22 (`signoff sim`), system took 504 s, range 575 s and
+range_b2b 446 s, each run beside other simulations, and their figures matched those
+of the default solver in the sign-off run of 7680b94 to the digits that the README
+prints (function -0.015 dB, wake 1.10 us, wake_cm_rise 35.4 mV, range_ready_b2b
+1.92 mV).

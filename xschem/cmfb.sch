@@ -13,8 +13,8 @@ C {iopin.sym} -900 -300 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -900 -260 0 0 {name=p7 lab=vssa}
 T {common-mode feedback} -700 -700 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=Md
-L=3.5
-W=34
+L=4.18
+W=41
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 -480 0 1 {name=l8 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -450 0 0 {name=l9 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 20 -420 0 1 {name=l10 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 20 -450 0 1 {name=l11 sig_type=std_logic lab=vdda}
-T {8 uA, 6 % under the steered current ratio to offset their lower VSD} -40 -408 0 0 0.22 0.22 {}
+T {8 uA, W set so that the output common mode sits on vcm} -40 -408 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -200 0 0 {name=Msp
 L=6
 W=3

@@ -22,7 +22,7 @@ T {folded-cascode OTA, every width 1.414 x that of ota} -1500 -1000 0 0 0.5 0.5 
 T {slice A} -1300 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=Mfpa
 L=3
-W=16.97
+W=21.21
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,10 +36,10 @@ C {lab_pin.sym} -1180 -730 0 1 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1220 -700 0 0 {name=l18 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -1180 -670 0 1 {name=l19 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -1180 -700 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {fixed part, 3 uA x 1.414, 51 um^2, larger would slow vsp at wake-up} -1240 -658 0 0 0.22 0.22 {}
+T {fixed part, 3.7 uA x 1.414, larger slows vsp and the wake-up} -1240 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -700 0 0 {name=Mspa
-L=3.5
-W=31.11
+L=4.18
+W=32.52
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,10 +53,10 @@ C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {steered part, 5 uA x 1.414, lvt so that vst clears the CMFB sense devices} -940 -658 0 0 0.22 0.22 {}
+T {steered part, 4.1 uA x 1.414, lvt for vst headroom} -940 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
 L=3
-W=16.97
+W=21.21
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,8 +72,8 @@ C {lab_pin.sym} -580 -670 0 1 {name=l27 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -580 -700 0 1 {name=l28 sig_type=std_logic lab=vdda}
 T {as Mfpa} -640 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=Msna
-L=3.5
-W=31.11
+L=4.18
+W=32.52
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,8 +89,8 @@ C {lab_pin.sym} -280 -670 0 1 {name=l31 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -280 -700 0 1 {name=l32 sig_type=std_logic lab=vdda}
 T {as Mspa} -340 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1050 -380 0 0 {name=Mipa
-L=6
-W=5.656
+L=10.4
+W=9.8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -104,10 +104,10 @@ C {lab_pin.sym} -1030 -410 0 1 {name=l33 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -1070 -380 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -1030 -350 0 1 {name=l35 sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} -1030 -380 0 1 {name=l36 sig_type=std_logic lab=vssa}
-T {4 uA x 1.414, 24 um^2 for offset and HD3, gm/Id 8.8} -1090 -338 0 0 0.22 0.22 {}
+T {4 uA x 1.414, 102 um^2 for offset, gm/Id 8.8 for HD3} -1090 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -380 0 0 {name=Mina
-L=6
-W=5.656
+L=10.4
+W=9.8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -176,7 +176,7 @@ T {as Mkpa} -490 342 0 0 0.22 0.22 {}
 T {slice B} 0 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 0 {name=Mfpb
 L=3
-W=16.97
+W=21.21
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -190,10 +190,10 @@ C {lab_pin.sym} 120 -730 0 1 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {fixed part, 3 uA x 1.414, 51 um^2, larger would slow vsp at wake-up} 60 -658 0 0 0.22 0.22 {}
+T {fixed part, 3.7 uA x 1.414, larger slows vsp and the wake-up} 60 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
-L=3.5
-W=31.11
+L=4.18
+W=32.52
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -207,10 +207,10 @@ C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {steered part, 5 uA x 1.414, lvt so that vst clears the CMFB sense devices} 360 -658 0 0 0.22 0.22 {}
+T {steered part, 4.1 uA x 1.414, lvt for vst headroom} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
 L=3
-W=16.97
+W=21.21
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -226,8 +226,8 @@ C {lab_pin.sym} 720 -670 0 1 {name=l63 sig_type=std_logic lab=fold_nb}
 C {lab_pin.sym} 720 -700 0 1 {name=l64 sig_type=std_logic lab=vdda}
 T {as Mfpb} 660 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=Msnb
-L=3.5
-W=31.11
+L=4.18
+W=32.52
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -243,8 +243,8 @@ C {lab_pin.sym} 1020 -670 0 1 {name=l67 sig_type=std_logic lab=fold_nb}
 C {lab_pin.sym} 1020 -700 0 1 {name=l68 sig_type=std_logic lab=vdda}
 T {as Mspb} 960 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -380 0 0 {name=Mipb
-L=6
-W=5.656
+L=10.4
+W=9.8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,10 +258,10 @@ C {lab_pin.sym} 270 -410 0 1 {name=l69 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 230 -380 0 0 {name=l70 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 270 -350 0 1 {name=l71 sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 270 -380 0 1 {name=l72 sig_type=std_logic lab=vssa}
-T {4 uA x 1.414, 24 um^2 for offset and HD3, gm/Id 8.8} 210 -338 0 0 0.22 0.22 {}
+T {4 uA x 1.414, 102 um^2 for offset, gm/Id 8.8 for HD3} 210 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 -380 0 0 {name=Minb
-L=6
-W=5.656
+L=10.4
+W=9.8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

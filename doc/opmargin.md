@@ -18,23 +18,23 @@ extracted netlists renumber. Inputs are held at vcm through 1 kOhm a side.
 
 | Group | Device | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | xf_hot_lowv | xf_cold_high | xf_hot_high |
 |---|---|---|---|---|---|---|---|---|---|
-| Input pairs | nfet_01v8_lvt 4/6 | 1009 | 1018 | 1014 | 1018 | 697 | 669 | 1336 | 1014 |
-| Input pair tails | nfet_01v8 16/4 | 116 | 112 | 120 | 112 | 106 | 114 | 123 | 120 |
+| Input pairs | nfet_01v8_lvt 6.93/10.4 | 1004 | 1011 | 1007 | 1011 | 688 | 663 | 1330 | 1007 |
+| Input pair tails | nfet_01v8 16/4 | 126 | 121 | 127 | 121 | 117 | 121 | 129 | 127 |
 | Cascode sinks | nfet_01v8 6/16 | 166 | 164 | 137 | 78 | 218 | 125 | 206 | 294 |
-| N cascodes | nfet_01v8 8/1 | 396 | 466 | 365 | 552 | 306 | 371 | 394 | 206 |
-| Fixed folding sources | pfet_01v8 12/3 | 153 | 100 | 202 | 100 | 157 | 185 | 138 | 202 |
-| Steered folding sources | pfet_01v8_lvt 22/3.5 | 121 | 86 | 148 | 86 | 126 | 131 | 105 | 148 |
-| P cascodes | pfet_01v8_lvt 16/1 | 412 | 396 | 440 | 397 | 90 | 92 | 745 | 439 |
-| CMFB sense, output side | nfet_01v8_lvt 3/6 | 1360 | 1280 | 1446 | 1280 | 1091 | 1091 | 1632 | 1446 |
-| CMFB sense, vcm side | nfet_01v8_lvt 3/6 | 715 | 471 | 949 | 471 | 446 | 596 | 975 | 949 |
-| CMFB tails | nfet_01v8 16/4 | 95 | 98 | 92 | 98 | 84 | 89 | 107 | 92 |
+| N cascodes | nfet_01v8 8/1 | 399 | 467 | 369 | 554 | 312 | 376 | 394 | 210 |
+| Fixed folding sources | pfet_01v8 15/3 | 154 | 100 | 202 | 100 | 157 | 185 | 139 | 202 |
+| Steered folding sources | pfet_01v8_lvt 23/4.18 | 123 | 88 | 151 | 88 | 129 | 134 | 107 | 151 |
+| P cascodes | pfet_01v8_lvt 16/1 | 408 | 394 | 435 | 395 | 84 | 87 | 745 | 435 |
+| CMFB sense, output side | nfet_01v8_lvt 3/6 | 1357 | 1278 | 1442 | 1279 | 1085 | 1087 | 1631 | 1442 |
+| CMFB sense, vcm side | nfet_01v8_lvt 3/6 | 715 | 472 | 950 | 472 | 447 | 596 | 975 | 950 |
+| CMFB tails | nfet_01v8 16/4 | 96 | 98 | 94 | 98 | 86 | 91 | 108 | 94 |
 
 ## Lines
 
 | Line | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | xf_hot_lowv | xf_cold_high | xf_hot_high |
 |---|---|---|---|---|---|---|---|---|
 | vcm (V) | 0.945 | 0.913 | 0.977 | 0.913 | 1.013 | 0.972 | 0.881 | 0.977 |
-| vst, 1 MHz range (V) | 1.158 | 0.820 | 1.480 | 0.819 | 0.973 | 1.122 | 1.331 | 1.481 |
-| vst, 2 MHz range (V) | 1.157 | 0.819 | 1.480 | 0.819 | 0.972 | 1.122 | 1.330 | 1.480 |
+| vst, 1 MHz range (V) | 1.159 | 0.821 | 1.481 | 0.821 | 0.975 | 1.123 | 1.331 | 1.481 |
+| vst, 2 MHz range (V) | 1.158 | 0.820 | 1.480 | 0.820 | 0.974 | 1.122 | 1.330 | 1.480 |
 
 The least margin over every group and corner is 78 mV.

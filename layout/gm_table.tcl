@@ -40,12 +40,12 @@ array set device {
 
 # Rows from the bottom, each group {dummies order}
 # A device's unit width is its W over the number of times the row names it.
-# Keep tail and source units as wide as the bias devices that they mirror,
-# because a narrower unit carries less current per um.
+# Keep tail and source units at least as wide as the bias device or diode unit
+# that they mirror, because a narrower unit carries less current per um.
 set rows {
     {{0 {Mkpa Mkpb Mknb Mkna}} {0 {Mswkp Mswkn}}}
     {{1 {Mta Mtb Mtp Mtn Mtn Mtp Mtb Mta}} {1 {Mcnp Mcnn Mcnn Mcnp}} {0 {Mswt}}}
     {{1 {Msp Mrp Mrn Msn Msn Mrn Mrp Msp}}}
     {{1 {Mipa Mina Mipb Minb Minb Mipb Mina Mipa}}}
-    {{1 {Mfpa Mfpb Mfnb Mfna}} {0 {Mswfp Mswfn}} {1 {Mspa Mspb Md Msnb Msna Md Msna Msnb Md Mspb Mspa}} {1 {Mcpp Mcpn Mcpn Mcpp}}}
+    {{1 {Mfpa Mfpb Mfnb Mfna}} {0 {Mswfp Mswfn}} {1 {Mspa Mspb Md Msnb Msna Md Md Msna Msnb Md Mspb Mspa}} {1 {Mcpp Mcpn Mcpn Mcpp}}}
 }

@@ -3,16 +3,16 @@
 set cell gmq
 
 # Sizes {type W L}, W in total over the units of a device
-set pair      {nfet_01v8_lvt 5.656 6}
+set pair      {nfet_01v8_lvt 9.8 10.4}
 set dda       {nfet_01v8_lvt 3 6}
 set sink      {nfet_01v8 8.484 16}
 set tail      {nfet_01v8 22.624 4}
 set dda_tail  {nfet_01v8 16 4}
 set ncascode  {nfet_01v8 11.312 1}
 set nswitch   {nfet_01v8 1.41 0.15}
-set fold      {pfet_01v8 16.97 3}
-set steer     {pfet_01v8_lvt 31.11 3.5}
-set diode     {pfet_01v8_lvt 34 3.5}
+set fold      {pfet_01v8 21.21 3}
+set steer     {pfet_01v8_lvt 32.52 4.18}
+set diode     {pfet_01v8_lvt 41 4.18}
 set pcascode  {pfet_01v8_lvt 22.624 1}
 set pswitch   {pfet_01v8 14.14 0.35}
 

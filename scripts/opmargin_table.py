@@ -24,7 +24,7 @@ extracted netlists renumber. Inputs are held at vcm through 1 kOhm a side.
 """
 
 GROUPS = [
-    ("pair", "Input pairs", "nfet_01v8_lvt 6.93/10.4"),
+    ("pair", "Input pairs", "nfet_01v8_lvt 6.94/10.4"),
     ("tail", "Input pair tails", "nfet_01v8 16/4"),
     ("sink", "Cascode sinks", "nfet_01v8 6/16"),
     ("ncas", "N cascodes", "nfet_01v8 8/1"),

@@ -90,7 +90,7 @@ C {lab_pin.sym} -280 -700 0 1 {name=l32 sig_type=std_logic lab=vdda}
 T {as Mspa} -340 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1050 -380 0 0 {name=Mipa
 L=10.4
-W=6.93
+W=6.94
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,7 +107,7 @@ C {lab_pin.sym} -1030 -380 0 1 {name=l36 sig_type=std_logic lab=vssa}
 T {4 uA, 72 um^2 for offset, gm/Id 8.8 for HD3} -1090 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -380 0 0 {name=Mina
 L=10.4
-W=6.93
+W=6.94
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -244,7 +244,7 @@ C {lab_pin.sym} 1020 -700 0 1 {name=l68 sig_type=std_logic lab=vdda}
 T {as Mspb} 960 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -380 0 0 {name=Mipb
 L=10.4
-W=6.93
+W=6.94
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -261,7 +261,7 @@ C {lab_pin.sym} 270 -380 0 1 {name=l72 sig_type=std_logic lab=vssa}
 T {4 uA, 72 um^2 for offset, gm/Id 8.8 for HD3} 210 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 -380 0 0 {name=Minb
 L=10.4
-W=6.93
+W=6.94
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -18,7 +18,7 @@ extracted netlists renumber. Inputs are held at vcm through 1 kOhm a side.
 
 | Group | Device | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | xf_hot_lowv | xf_cold_high | xf_hot_high |
 |---|---|---|---|---|---|---|---|---|---|
-| Input pairs | nfet_01v8_lvt 6.93/10.4 | 1004 | 1011 | 1007 | 1011 | 688 | 663 | 1330 | 1007 |
+| Input pairs | nfet_01v8_lvt 6.94/10.4 | 1004 | 1011 | 1007 | 1011 | 688 | 663 | 1330 | 1007 |
 | Input pair tails | nfet_01v8 16/4 | 126 | 121 | 127 | 121 | 117 | 121 | 129 | 127 |
 | Cascode sinks | nfet_01v8 6/16 | 166 | 164 | 137 | 78 | 218 | 125 | 206 | 294 |
 | N cascodes | nfet_01v8 8/1 | 399 | 467 | 369 | 554 | 312 | 376 | 394 | 210 |

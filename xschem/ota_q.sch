@@ -53,7 +53,7 @@ C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {steered part, 4.1 uA x 1.414, lvt for vst headroom} -940 -658 0 0 0.22 0.22 {}
+T {steered part, 4.2 uA x 1.414, lvt for vst headroom} -940 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
 L=3
 W=21.21
@@ -207,7 +207,7 @@ C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {steered part, 4.1 uA x 1.414, lvt for vst headroom} 360 -658 0 0 0.22 0.22 {}
+T {steered part, 4.2 uA x 1.414, lvt for vst headroom} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
 L=3
 W=21.21

@@ -18,14 +18,11 @@ T {L=0.5 for ff leakage} -760 -1235 0 0 0.2 0.2 {}
 T {minimum, holds nA} -760 -1095 0 0 0.2 0.2 {}
 T {Reference boost during pre} -780 -1040 0 0 0.4 0.4 {}
 T {wide for ss -40 C} -760 -915 0 0 0.2 0.2 {}
-T {21 kOhm, about 40 uA into iref} -740 -775 0 0 0.2 0.2 {}
-T {0.4 uA, sets the trip} -510 -915 0 0 0.2 0.2 {}
-T {trips near vtn = 0.5 V} -510 -775 0 0 0.2 0.2 {}
-T {minimum} -510 -635 0 0 0.2 0.2 {}
+T {21 kOhm, about 40 uA into iref, under 80 uA/um} -740 -775 0 0 0.2 0.2 {}
 T {L=0.35 for ff leakage} -260 -915 0 0 0.2 0.2 {}
 T {minimum} -260 -775 0 0 0.2 0.2 {}
-T {The boost lets the bias mirrors slew about five times faster. It ends when vtn} -780 -600 0 0 0.25 0.25 {}
-T {passes the sense threshold, so the lines settle at their own current before pre falls.} -780 -575 0 0 0.25 0.25 {}
+T {The boost lets the bias mirrors slew about five times faster. It ends once vsp carries about} -780 -600 0 0 0.25 0.25 {}
+T {a third of its current, so the lines settle at their own current long before pre falls.} -780 -575 0 0 0.25 0.25 {}
 T {Power-down clamps, n-lines to vssa} 170 -1460 0 0 0.4 0.4 {}
 T {0.42/0.15, 20 pA off at ff 85 C, holds nA of bias leakage} 170 -1430 0 0 0.25 0.25 {}
 T {Power-down clamps, p-lines to vdda} 170 -1090 0 0 0.4 0.4 {}
@@ -33,17 +30,33 @@ T {0.42/0.5, because a 0.15 PMOS leaks 57 nA/um at ff 85 C} 170 -1060 0 0 0.25 0
 T {Power-down clamps, integrator nodes} 170 -860 0 0 0.4 0.4 {}
 T {0.42/0.15, least capacitance on the nodes} 170 -830 0 0 0.25 0.25 {}
 T {Precharge vcm replica} 1220 -1460 0 0 0.4 0.4 {}
-T {70 mV drop at 1 mA} 1240 -1355 0 0 0.2 0.2 {}
-T {0.73 kOhm, 8 uA a unit at tt} 1260 -1215 0 0 0.2 0.2 {}
-T {128 units, L 8 for a VGS near vcm} 1240 -1075 0 0 0.2 0.2 {}
+T {40 mV drop at 250 uA} 1240 -1355 0 0 0.2 0.2 {}
+T {4.2 kOhm, 7 uA a unit at tt, 70 uA/um at ff} 1260 -1215 0 0 0.2 0.2 {}
+T {32 units, L 8 for a VGS near vcm} 1240 -1075 0 0 0.2 0.2 {}
 T {minimum} 1490 -1075 0 0 0.2 0.2 {}
-T {The units stand on vssa, and their length sets VGS within 0.12 V under and 0.04 V over vcm. The transconductors} 1220 -890 0 0 0.25 0.25 {}
-T {push up to 100 uA into the nodes while their lines build up, so the replica runs at 1 mA to hold} 1220 -865 0 0 0.25 0.25 {}
-T {them within 40 mV. A copy of the vcm generator would need the reference, still settling during pre.} 1220 -840 0 0 0.25 0.25 {}
+T {The units stand on vssa, and their length and current density set VGS near vcm. The lifts bring the sink} 1220 -890 0 0 0.25 0.25 {}
+T {and tail lines up ahead of the source line, so the transconductors push little into the nodes and} 1220 -865 0 0 0.25 0.25 {}
+T {250 uA holds them. A copy of the vcm generator would need the reference, still settling during pre.} 1220 -840 0 0 0.25 0.25 {}
 T {The level falls with the supply, so the nodes start under vcm at 1.62 V and over it at 1.98 V.} 1220 -815 0 0 0.25 0.25 {}
 T {Precharge pass gates} 1770 -1460 0 0 0.4 0.4 {}
 T {PMOS lvt 12/0.35 for 1 kOhm at mid-rail down to ss -40 C, NMOS lvt 2/0.5 for 70 pA off} 1770 -1430 0 0 0.25 0.25 {}
 T {smaller, vcm has 2 pF} 2670 -1195 0 0 0.2 0.2 {}
+T {0.7 uA in pre} -510 -915 0 0 0.2 0.2 {}
+T {mirrors the trip current} -510 -635 0 0 0.2 0.2 {}
+T {Boost trip on the source line} -780 -480 0 0 0.4 0.4 {}
+T {vsp diode density, 2 uA at the level} -760 -355 0 0 0.2 0.2 {}
+T {holds settle in power-down} -760 -215 0 0 0.2 0.2 {}
+T {boost = pre and not settle} -510 -215 0 0 0.2 0.2 {}
+T {The boost starts with pre and ends when the sense device on vsp outruns the mirrored} -780 -160 0 0 0.25 0.25 {}
+T {trip current. vsp then goes on to its level, past the trip, so the boost stays off.} -780 -135 0 0 0.25 0.25 {}
+T {Lifts on the sink and tail lines} 170 -480 0 0 0.4 0.4 {}
+T {sink type, 2 uA at the line level} 170 -215 0 0 0.2 0.2 {}
+T {tail type, 2 uA at the line level} 170 115 0 0 0.2 0.2 {}
+T {25 kOhm, at most 90 uA/um at ff} 930 -215 0 0 0.2 0.2 {}
+T {25 kOhm, at most 90 uA/um at ff} 930 115 0 0 0.2 0.2 {}
+T {Each lift feeds its line from vdda during pre until the sense device, of the same type as the} 170 180 0 0 0.25 0.25 {}
+T {line devices, outruns the 0.7 uA pull-up at about a third of the line current. The lift then holds} 170 205 0 0 0.25 0.25 {}
+T {the line there until the boost brings vsp down, so the sinks and tails lead the folding sources.} 170 230 0 0 0.25 0.25 {}
 N -1120 -1400 -1140 -1400 {lab=pd}
 N -1080 -1430 -1060 -1430 {lab=vdda}
 N -1080 -1400 -1060 -1400 {lab=vdda}
@@ -87,18 +100,6 @@ N -680 -930 -660 -930 {lab=boost_feed}
 N -680 -850 -640 -850 {lab=boost_feed}
 N -680 -790 -640 -790 {lab=iref}
 N -700 -820 -720 -820 {lab=vssa}
-N -470 -960 -490 -960 {lab=pre_n}
-N -430 -990 -410 -990 {lab=vdda}
-N -430 -960 -410 -960 {lab=vdda}
-N -430 -930 -410 -930 {lab=boost}
-N -470 -820 -490 -820 {lab=vtn}
-N -430 -850 -410 -850 {lab=boost}
-N -430 -820 -410 -820 {lab=vssa}
-N -430 -790 -410 -790 {lab=vssa}
-N -470 -680 -490 -680 {lab=pre_n}
-N -430 -710 -410 -710 {lab=boost}
-N -430 -680 -410 -680 {lab=vssa}
-N -430 -650 -410 -650 {lab=vssa}
 N -220 -960 -240 -960 {lab=boost}
 N -180 -990 -160 -990 {lab=vdda}
 N -180 -960 -160 -960 {lab=vdda}
@@ -202,6 +203,96 @@ N 2710 -1240 2690 -1240 {lab=pre_n}
 N 2750 -1270 2770 -1270 {lab=replica}
 N 2750 -1240 2770 -1240 {lab=vdda}
 N 2750 -1210 2770 -1210 {lab=vcm}
+N -470 -960 -490 -960 {lab=pre_n}
+N -430 -990 -410 -990 {lab=vdda}
+N -430 -960 -410 -960 {lab=vdda}
+N -430 -930 -410 -930 {lab=set_ref}
+N -470 -820 -490 -820 {lab=set_ref}
+N -430 -850 -410 -850 {lab=set_ref}
+N -430 -820 -410 -820 {lab=vssa}
+N -430 -790 -410 -790 {lab=vssa}
+N -470 -680 -490 -680 {lab=set_ref}
+N -430 -710 -410 -710 {lab=settle}
+N -430 -680 -410 -680 {lab=vssa}
+N -430 -650 -410 -650 {lab=vssa}
+N -720 -400 -740 -400 {lab=vsp}
+N -680 -430 -660 -430 {lab=vdda}
+N -680 -400 -660 -400 {lab=vdda}
+N -680 -370 -660 -370 {lab=settle}
+N -720 -260 -740 -260 {lab=pd}
+N -680 -290 -660 -290 {lab=settle}
+N -680 -260 -660 -260 {lab=vssa}
+N -680 -230 -660 -230 {lab=vssa}
+N -470 -400 -490 -400 {lab=pre_n}
+N -430 -430 -410 -430 {lab=vdda}
+N -430 -400 -410 -400 {lab=vdda}
+N -430 -370 -410 -370 {lab=nor_mid}
+N -470 -260 -490 -260 {lab=settle}
+N -430 -290 -410 -290 {lab=nor_mid}
+N -430 -260 -410 -260 {lab=vdda}
+N -430 -230 -410 -230 {lab=boost}
+N -220 -400 -240 -400 {lab=pre_n}
+N -180 -430 -160 -430 {lab=boost}
+N -180 -400 -160 -400 {lab=vssa}
+N -180 -370 -160 -370 {lab=vssa}
+N -220 -260 -240 -260 {lab=settle}
+N -180 -290 -160 -290 {lab=boost}
+N -180 -260 -160 -260 {lab=vssa}
+N -180 -230 -160 -230 {lab=vssa}
+N 210 -400 190 -400 {lab=pre_n}
+N 250 -430 270 -430 {lab=vdda}
+N 250 -400 270 -400 {lab=vdda}
+N 250 -370 270 -370 {lab=lift_sn}
+N 210 -260 190 -260 {lab=vsn}
+N 250 -290 270 -290 {lab=lift_sn}
+N 250 -260 270 -260 {lab=vssa}
+N 250 -230 270 -230 {lab=vssa}
+N 430 -260 410 -260 {lab=pre_n}
+N 470 -290 490 -290 {lab=lift_sn}
+N 470 -260 490 -260 {lab=vssa}
+N 470 -230 490 -230 {lab=vssa}
+N 650 -400 630 -400 {lab=lift_sn}
+N 690 -430 710 -430 {lab=vdda}
+N 690 -400 710 -400 {lab=vdda}
+N 690 -370 710 -370 {lab=lift_sn_n}
+N 650 -260 630 -260 {lab=lift_sn}
+N 690 -290 710 -290 {lab=lift_sn_n}
+N 690 -260 710 -260 {lab=vssa}
+N 690 -230 710 -230 {lab=vssa}
+N 870 -400 850 -400 {lab=lift_sn_n}
+N 910 -430 930 -430 {lab=vdda}
+N 910 -400 930 -400 {lab=vdda}
+N 910 -370 930 -370 {lab=lift_sn_feed}
+N 910 -290 950 -290 {lab=vsn}
+N 910 -230 950 -230 {lab=lift_sn_feed}
+N 890 -260 870 -260 {lab=vssa}
+N 210 -70 190 -70 {lab=pre_n}
+N 250 -100 270 -100 {lab=vdda}
+N 250 -70 270 -70 {lab=vdda}
+N 250 -40 270 -40 {lab=lift_tn}
+N 210 70 190 70 {lab=vtn}
+N 250 40 270 40 {lab=lift_tn}
+N 250 70 270 70 {lab=vssa}
+N 250 100 270 100 {lab=vssa}
+N 430 70 410 70 {lab=pre_n}
+N 470 40 490 40 {lab=lift_tn}
+N 470 70 490 70 {lab=vssa}
+N 470 100 490 100 {lab=vssa}
+N 650 -70 630 -70 {lab=lift_tn}
+N 690 -100 710 -100 {lab=vdda}
+N 690 -70 710 -70 {lab=vdda}
+N 690 -40 710 -40 {lab=lift_tn_n}
+N 650 70 630 70 {lab=lift_tn}
+N 690 40 710 40 {lab=lift_tn_n}
+N 690 70 710 70 {lab=vssa}
+N 690 100 710 100 {lab=vssa}
+N 870 -70 850 -70 {lab=lift_tn_n}
+N 910 -100 930 -100 {lab=vdda}
+N 910 -70 930 -70 {lab=vdda}
+N 910 -40 930 -40 {lab=lift_tn_feed}
+N 910 40 950 40 {lab=vtn}
+N 910 100 950 100 {lab=lift_tn_feed}
+N 890 70 870 70 {lab=vssa}
 C {devices/ipin.sym} -1400 -1400 0 0 {name=p1 lab=pd}
 C {devices/ipin.sym} -1400 -1360 0 0 {name=p2 lab=pre}
 C {devices/ipin.sym} -1400 -1320 0 0 {name=p3 lab=rng}
@@ -401,68 +492,14 @@ C {devices/lab_pin.sym} -660 -990 0 1 {name=l38 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -660 -960 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -660 -930 0 1 {name=l40 sig_type=std_logic lab=boost_feed}
 C {sky130_fd_pr/res_high_po.sym} -680 -820 0 0 {name=Rboost
-W=0.35
-L=20.0
+W=1
+L=58
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -640 -850 0 1 {name=l41 sig_type=std_logic lab=boost_feed}
 C {devices/lab_pin.sym} -640 -790 0 1 {name=l42 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -720 -820 0 0 {name=l43 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -450 -960 0 0 {name=Mboost_pull
-W=0.42
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -490 -960 0 0 {name=l44 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} -410 -990 0 1 {name=l45 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} -410 -960 0 1 {name=l46 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} -410 -930 0 1 {name=l47 sig_type=std_logic lab=boost}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -820 0 0 {name=Mboost_sense
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -490 -820 0 0 {name=l48 sig_type=std_logic lab=vtn}
-C {devices/lab_pin.sym} -410 -850 0 1 {name=l49 sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} -410 -820 0 1 {name=l50 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} -410 -790 0 1 {name=l51 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -450 -680 0 0 {name=Mboost_hold
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -490 -680 0 0 {name=l52 sig_type=std_logic lab=pre_n}
-C {devices/lab_pin.sym} -410 -710 0 1 {name=l53 sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} -410 -680 0 1 {name=l54 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} -410 -650 0 1 {name=l55 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -960 0 0 {name=Mboost_up
 W=0.84
 L=0.35
@@ -680,9 +717,9 @@ C {devices/lab_pin.sym} 950 -810 0 1 {name=l113 sig_type=std_logic lab=nbn}
 C {devices/lab_pin.sym} 950 -780 0 1 {name=l114 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 950 -750 0 1 {name=l115 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -1400 0 0 {name=Mfeed
-W=160
+W=40
 L=0.5
-nf=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -698,8 +735,8 @@ C {devices/lab_pin.sym} 1340 -1430 0 1 {name=l117 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1340 -1400 0 1 {name=l118 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1340 -1370 0 1 {name=l119 sig_type=std_logic lab=feed}
 C {sky130_fd_pr/res_high_po.sym} 1320 -1260 0 0 {name=Rfeed
-W=2.85
-L=6.2
+W=4
+L=45
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -710,7 +747,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -1120 0 0 {name=Mreplica
 W=2
 L=8
 nf=1
-mult=128
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -922,3 +959,399 @@ C {devices/lab_pin.sym} 2690 -1240 0 0 {name=l170 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 2770 -1270 0 1 {name=l171 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 2770 -1240 0 1 {name=l172 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2770 -1210 0 1 {name=l173 sig_type=std_logic lab=vcm}
+C {sky130_fd_pr/pfet_01v8.sym} -450 -960 0 0 {name=Mset_ref
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -490 -960 0 0 {name=l201 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -410 -990 0 1 {name=l202 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -410 -960 0 1 {name=l203 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -410 -930 0 1 {name=l204 sig_type=std_logic lab=set_ref}
+C {sky130_fd_pr/nfet_01v8.sym} -450 -820 0 0 {name=Mset_diode
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -490 -820 0 0 {name=l205 sig_type=std_logic lab=set_ref}
+C {devices/lab_pin.sym} -410 -850 0 1 {name=l206 sig_type=std_logic lab=set_ref}
+C {devices/lab_pin.sym} -410 -820 0 1 {name=l207 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -410 -790 0 1 {name=l208 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} -450 -680 0 0 {name=Mset_pull
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -490 -680 0 0 {name=l209 sig_type=std_logic lab=set_ref}
+C {devices/lab_pin.sym} -410 -710 0 1 {name=l210 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} -410 -680 0 1 {name=l211 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -410 -650 0 1 {name=l212 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -400 0 0 {name=Mset_sense
+W=5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -740 -400 0 0 {name=l213 sig_type=std_logic lab=vsp}
+C {devices/lab_pin.sym} -660 -430 0 1 {name=l214 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -660 -400 0 1 {name=l215 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -660 -370 0 1 {name=l216 sig_type=std_logic lab=settle}
+C {sky130_fd_pr/nfet_01v8.sym} -700 -260 0 0 {name=Mset_hold
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -740 -260 0 0 {name=l217 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} -660 -290 0 1 {name=l218 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} -660 -260 0 1 {name=l219 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -660 -230 0 1 {name=l220 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} -450 -400 0 0 {name=Mnor_p1
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -490 -400 0 0 {name=l221 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -410 -430 0 1 {name=l222 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -410 -400 0 1 {name=l223 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -410 -370 0 1 {name=l224 sig_type=std_logic lab=nor_mid}
+C {sky130_fd_pr/pfet_01v8.sym} -450 -260 0 0 {name=Mnor_p2
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -490 -260 0 0 {name=l225 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} -410 -290 0 1 {name=l226 sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} -410 -260 0 1 {name=l227 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -410 -230 0 1 {name=l228 sig_type=std_logic lab=boost}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -400 0 0 {name=Mnor_n1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -240 -400 0 0 {name=l229 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -160 -430 0 1 {name=l230 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} -160 -400 0 1 {name=l231 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -160 -370 0 1 {name=l232 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -260 0 0 {name=Mnor_n2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -240 -260 0 0 {name=l233 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} -160 -290 0 1 {name=l234 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} -160 -260 0 1 {name=l235 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} -160 -230 0 1 {name=l236 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 230 -400 0 0 {name=Mlift_sn_pull
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 190 -400 0 0 {name=l237 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 270 -430 0 1 {name=l238 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 270 -400 0 1 {name=l239 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 270 -370 0 1 {name=l240 sig_type=std_logic lab=lift_sn}
+C {sky130_fd_pr/nfet_01v8.sym} 230 -260 0 0 {name=Mlift_sn_sense
+W=3
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 190 -260 0 0 {name=l241 sig_type=std_logic lab=vsn}
+C {devices/lab_pin.sym} 270 -290 0 1 {name=l242 sig_type=std_logic lab=lift_sn}
+C {devices/lab_pin.sym} 270 -260 0 1 {name=l243 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 270 -230 0 1 {name=l244 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -260 0 0 {name=Mlift_sn_hold
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 410 -260 0 0 {name=l245 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 490 -290 0 1 {name=l246 sig_type=std_logic lab=lift_sn}
+C {devices/lab_pin.sym} 490 -260 0 1 {name=l247 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 490 -230 0 1 {name=l248 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 670 -400 0 0 {name=Mlift_sn_up
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 630 -400 0 0 {name=l249 sig_type=std_logic lab=lift_sn}
+C {devices/lab_pin.sym} 710 -430 0 1 {name=l250 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 710 -400 0 1 {name=l251 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 710 -370 0 1 {name=l252 sig_type=std_logic lab=lift_sn_n}
+C {sky130_fd_pr/nfet_01v8.sym} 670 -260 0 0 {name=Mlift_sn_down
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 630 -260 0 0 {name=l253 sig_type=std_logic lab=lift_sn}
+C {devices/lab_pin.sym} 710 -290 0 1 {name=l254 sig_type=std_logic lab=lift_sn_n}
+C {devices/lab_pin.sym} 710 -260 0 1 {name=l255 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 710 -230 0 1 {name=l256 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 890 -400 0 0 {name=Mlift_sn
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 850 -400 0 0 {name=l257 sig_type=std_logic lab=lift_sn_n}
+C {devices/lab_pin.sym} 930 -430 0 1 {name=l258 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 930 -400 0 1 {name=l259 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 930 -370 0 1 {name=l260 sig_type=std_logic lab=lift_sn_feed}
+C {sky130_fd_pr/res_high_po.sym} 910 -260 0 0 {name=Rlift_sn
+W=1
+L=66
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 950 -290 0 1 {name=l261 sig_type=std_logic lab=vsn}
+C {devices/lab_pin.sym} 950 -230 0 1 {name=l262 sig_type=std_logic lab=lift_sn_feed}
+C {devices/lab_pin.sym} 870 -260 0 0 {name=l263 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 230 -70 0 0 {name=Mlift_tn_pull
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 190 -70 0 0 {name=l264 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 270 -100 0 1 {name=l265 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 270 -70 0 1 {name=l266 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 270 -40 0 1 {name=l267 sig_type=std_logic lab=lift_tn}
+C {sky130_fd_pr/nfet_01v8.sym} 230 70 0 0 {name=Mlift_tn_sense
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 190 70 0 0 {name=l268 sig_type=std_logic lab=vtn}
+C {devices/lab_pin.sym} 270 40 0 1 {name=l269 sig_type=std_logic lab=lift_tn}
+C {devices/lab_pin.sym} 270 70 0 1 {name=l270 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 270 100 0 1 {name=l271 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 450 70 0 0 {name=Mlift_tn_hold
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 410 70 0 0 {name=l272 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 490 40 0 1 {name=l273 sig_type=std_logic lab=lift_tn}
+C {devices/lab_pin.sym} 490 70 0 1 {name=l274 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 490 100 0 1 {name=l275 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 670 -70 0 0 {name=Mlift_tn_up
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 630 -70 0 0 {name=l276 sig_type=std_logic lab=lift_tn}
+C {devices/lab_pin.sym} 710 -100 0 1 {name=l277 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 710 -70 0 1 {name=l278 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 710 -40 0 1 {name=l279 sig_type=std_logic lab=lift_tn_n}
+C {sky130_fd_pr/nfet_01v8.sym} 670 70 0 0 {name=Mlift_tn_down
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 630 70 0 0 {name=l280 sig_type=std_logic lab=lift_tn}
+C {devices/lab_pin.sym} 710 40 0 1 {name=l281 sig_type=std_logic lab=lift_tn_n}
+C {devices/lab_pin.sym} 710 70 0 1 {name=l282 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 710 100 0 1 {name=l283 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 890 -70 0 0 {name=Mlift_tn
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 850 -70 0 0 {name=l284 sig_type=std_logic lab=lift_tn_n}
+C {devices/lab_pin.sym} 930 -100 0 1 {name=l285 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 930 -70 0 1 {name=l286 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 930 -40 0 1 {name=l287 sig_type=std_logic lab=lift_tn_feed}
+C {sky130_fd_pr/res_high_po.sym} 910 70 0 0 {name=Rlift_tn
+W=1
+L=66
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 950 40 0 1 {name=l288 sig_type=std_logic lab=vtn}
+C {devices/lab_pin.sym} 950 100 0 1 {name=l289 sig_type=std_logic lab=lift_tn_feed}
+C {devices/lab_pin.sym} 870 70 0 0 {name=l290 sig_type=std_logic lab=vssa}

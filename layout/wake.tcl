@@ -12,9 +12,13 @@ set clamp_p     {pfet_01v8 0.42 0.5}
 set ref_n       {nfet_01v8_lvt 2 0.5}
 set ref_p       {pfet_01v8 2 0.5}
 set boost       {pfet_01v8 4 0.5}
-set boost_pull  {pfet_01v8 0.42 8}
-set boost_sense {nfet_01v8_lvt 4 0.5}
-set feed        {pfet_01v8 160 0.5}
+set weak_p      {pfet_01v8 0.42 16}
+set mirror_n    {nfet_01v8 0.42 2}
+set sense_p     {pfet_01v8 5 2}
+set sense_sn    {nfet_01v8 3 16}
+set sense_tn    {nfet_01v8 4 4}
+set lift        {pfet_01v8 2 0.5}
+set feed        {pfet_01v8 40 0.5}
 set pass_n      {nfet_01v8_lvt 2 0.5}
 set pass_n_vcm  {nfet_01v8_lvt 0.42 0.5}
 set pass_p      {pfet_01v8_lvt 12 0.35}
@@ -34,9 +38,27 @@ array set device {
     Mref_p         {ref_p iref pd irefin}
     Mref_clamp     {clamp_n iref pd vssa}
     Mboost         {boost boost_feed boost_n vdda}
-    Mboost_pull    {boost_pull boost pre_n vdda}
-    Mboost_sense   {boost_sense boost vtn vssa}
-    Mboost_hold    {logic_n boost pre_n vssa}
+    Mset_ref       {weak_p set_ref pre_n vdda}
+    Mset_diode     {mirror_n set_ref set_ref vssa}
+    Mset_pull      {mirror_n settle set_ref vssa}
+    Mset_sense     {sense_p settle vsp vdda}
+    Mset_hold      {logic_n settle pd vssa}
+    Mnor_p1        {logic_p nor_mid pre_n vdda}
+    Mnor_p2        {logic_p boost settle nor_mid}
+    Mnor_n1        {logic_n boost pre_n vssa}
+    Mnor_n2        {logic_n boost settle vssa}
+    Mlift_sn_pull  {weak_p lift_sn pre_n vdda}
+    Mlift_sn_sense {sense_sn lift_sn vsn vssa}
+    Mlift_sn_hold  {logic_n lift_sn pre_n vssa}
+    Mlift_sn_up    {logic_p lift_sn_n lift_sn vdda}
+    Mlift_sn_down  {logic_n lift_sn_n lift_sn vssa}
+    Mlift_sn       {lift lift_sn_feed lift_sn_n vdda}
+    Mlift_tn_pull  {weak_p lift_tn pre_n vdda}
+    Mlift_tn_sense {sense_tn lift_tn vtn vssa}
+    Mlift_tn_hold  {logic_n lift_tn pre_n vssa}
+    Mlift_tn_up    {logic_p lift_tn_n lift_tn vdda}
+    Mlift_tn_down  {logic_n lift_tn_n lift_tn vssa}
+    Mlift_tn       {lift lift_tn_feed lift_tn_n vdda}
     Mboost_up      {logic_p boost_n boost vdda}
     Mboost_down    {logic_n boost_n boost vssa}
     Mclamp_vtn     {clamp_n vtn pd vssa}
@@ -66,13 +88,16 @@ array set device {
 
 # Rows from the bottom, each group {dummies order}
 # A device's unit width is its W over the number of times the row names it.
-# The replica's 128 units stand eight to a row in sixteen rows, one array with a
+# The replica's 32 units stand eight to a row in four rows, one array with a
 # dummy at each end of every row.
 set replica_row [list [list 1 [lrepeat 8 Mreplica]]]
-set rows [lrepeat 16 $replica_row]
+set rows [lrepeat 4 $replica_row]
 lappend rows {
-    {0 {Mpd_down Mpre_down Mrng_down Mboost_down Mboost_hold Mref_clamp Mreplica_clamp}}
-    {0 {Mref_n Mboost_sense Mboost_sense}}
+    {0 {Mpd_down Mpre_down Mrng_down Mboost_down Mref_clamp Mreplica_clamp}}
+    {0 {Mset_hold Mnor_n1 Mnor_n2 Mset_diode Mset_pull}}
+    {0 {Mlift_sn_hold Mlift_sn_down Mlift_tn_hold Mlift_tn_down}}
+    {0 {Mref_n Mlift_tn_sense}}
+    {0 {Mlift_sn_sense}}
     {0 {Mclamp_vtn Mclamp_vsn Mclamp_vcn}}
     {0 {Mclamp_nap Mclamp_nan}} {0 {Mpass_nap_n Mpass_nan_n}}
     {0 {Mclamp_nbp Mclamp_nbn}} {0 {Mpass_nbp_n Mpass_nbn_n}}
@@ -80,23 +105,27 @@ lappend rows {
 }
 lappend rows {
     {0 {Mpd_up Mpre_up Mrng_up Mboost_up Mref_p Mboost Mclamp_vcp Mclamp_vsp}}
-    {0 {Mboost_pull}}
+    {0 {Mnor_p1 Mnor_p2 Mlift_sn_up Mlift_tn_up Mlift_sn Mlift_tn}}
+    {0 {Mset_ref Mlift_sn_pull Mlift_tn_pull}}
+    {0 {Mset_sense}}
     {0 {Mpass_nap_p Mpass_nan_p Mpass_nan_p Mpass_nap_p}}
     {0 {Mpass_nbp_p Mpass_nbn_p Mpass_nbn_p Mpass_nbp_p}}
     {0 {Mpass_vcm_p}}
 }
-lappend rows [list [list 0 [lrepeat 32 Mfeed]]]
+lappend rows [list [list 0 [lrepeat 8 Mfeed]]]
 
 # Ports in schematic order
 set ports {pd pre rng rng_n irefin iref vcm vtn vsn vcn vcp vsp nap nan nbp nbn vdda vssa}
 
 # Tap rings {net {rows}}: the replica array, the logic row and the n-well rows
-set rings {{vssa {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}} {vssa {16}} {vdda {17 18}}}
+set rings {{vssa {0 1 2 3}} {vssa {4}} {vdda {5 6}}}
 
 # Resistors {name W L net net}, drawn on their sides in lanes under the bottom rail
 set resistors {
-    {Rfeed 2.85 6.2 replica feed}
-    {Rboost 0.35 20 iref boost_feed}
+    {Rfeed 5.73 64.5 replica feed}
+    {Rboost 1.41 82 iref boost_feed}
+    {Rlift_sn 1.41 93 vsn lift_sn_feed}
+    {Rlift_tn 1.41 93 vtn lift_tn_feed}
 }
 
 # Draw the resistors and take each end up to a track of its net on its own m3 column

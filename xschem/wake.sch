@@ -18,7 +18,7 @@ T {L=0.5 for ff leakage} -760 -1235 0 0 0.2 0.2 {}
 T {minimum, holds nA} -760 -1095 0 0 0.2 0.2 {}
 T {Reference boost during pre} -780 -1040 0 0 0.4 0.4 {}
 T {wide for ss -40 C} -760 -915 0 0 0.2 0.2 {}
-T {21 kOhm, about 40 uA into iref, under 80 uA/um} -740 -775 0 0 0.2 0.2 {}
+T {21 kOhm, about 40 uA into iref, under 60 uA/um} -740 -775 0 0 0.2 0.2 {}
 T {L=0.35 for ff leakage} -260 -915 0 0 0.2 0.2 {}
 T {minimum} -260 -775 0 0 0.2 0.2 {}
 T {The boost lets the bias mirrors slew about five times faster. It ends once vsp carries about} -780 -600 0 0 0.25 0.25 {}
@@ -31,7 +31,7 @@ T {Power-down clamps, integrator nodes} 170 -860 0 0 0.4 0.4 {}
 T {0.42/0.15, least capacitance on the nodes} 170 -830 0 0 0.25 0.25 {}
 T {Precharge vcm replica} 1220 -1460 0 0 0.4 0.4 {}
 T {40 mV drop at 250 uA} 1240 -1355 0 0 0.2 0.2 {}
-T {4.2 kOhm, 7 uA a unit at tt, 70 uA/um at ff} 1260 -1215 0 0 0.2 0.2 {}
+T {4.2 kOhm, 7 uA a unit at tt, 60 uA/um at ff} 1260 -1215 0 0 0.2 0.2 {}
 T {32 units, L 8 for a VGS near vcm} 1240 -1075 0 0 0.2 0.2 {}
 T {minimum} 1490 -1075 0 0 0.2 0.2 {}
 T {The units stand on vssa, and their length and current density set VGS near vcm. The lifts bring the sink} 1220 -890 0 0 0.25 0.25 {}
@@ -52,8 +52,8 @@ T {trip current. vsp then goes on to its level, past the trip, so the boost stay
 T {Lifts on the sink and tail lines} 170 -480 0 0 0.4 0.4 {}
 T {sink type, 2 uA at the line level} 170 -215 0 0 0.2 0.2 {}
 T {tail type, 2 uA at the line level} 170 115 0 0 0.2 0.2 {}
-T {25 kOhm, at most 90 uA/um at ff} 930 -215 0 0 0.2 0.2 {}
-T {25 kOhm, at most 90 uA/um at ff} 930 115 0 0 0.2 0.2 {}
+T {25 kOhm, at most 65 uA/um at ff} 930 -215 0 0 0.2 0.2 {}
+T {25 kOhm, at most 65 uA/um at ff} 930 115 0 0 0.2 0.2 {}
 T {Each lift feeds its line from vdda during pre until the sense device, of the same type as the} 170 180 0 0 0.25 0.25 {}
 T {line devices, outruns the 0.7 uA pull-up at about a third of the line current. The lift then holds} 170 205 0 0 0.25 0.25 {}
 T {the line there until the boost brings vsp down, so the sinks and tails lead the folding sources.} 170 230 0 0 0.25 0.25 {}
@@ -492,8 +492,8 @@ C {devices/lab_pin.sym} -660 -990 0 1 {name=l38 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -660 -960 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -660 -930 0 1 {name=l40 sig_type=std_logic lab=boost_feed}
 C {sky130_fd_pr/res_high_po.sym} -680 -820 0 0 {name=Rboost
-W=1
-L=58
+W=1.41
+L=82
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -735,8 +735,8 @@ C {devices/lab_pin.sym} 1340 -1430 0 1 {name=l117 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1340 -1400 0 1 {name=l118 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1340 -1370 0 1 {name=l119 sig_type=std_logic lab=feed}
 C {sky130_fd_pr/res_high_po.sym} 1320 -1260 0 0 {name=Rfeed
-W=4
-L=45
+W=5.73
+L=64.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -1230,8 +1230,8 @@ C {devices/lab_pin.sym} 930 -430 0 1 {name=l258 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 930 -400 0 1 {name=l259 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 930 -370 0 1 {name=l260 sig_type=std_logic lab=lift_sn_feed}
 C {sky130_fd_pr/res_high_po.sym} 910 -260 0 0 {name=Rlift_sn
-W=1
-L=66
+W=1.41
+L=93
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -1347,8 +1347,8 @@ C {devices/lab_pin.sym} 930 -100 0 1 {name=l285 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 930 -70 0 1 {name=l286 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 930 -40 0 1 {name=l287 sig_type=std_logic lab=lift_tn_feed}
 C {sky130_fd_pr/res_high_po.sym} 910 70 0 0 {name=Rlift_tn
-W=1
-L=66
+W=1.41
+L=93
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -31,7 +31,7 @@ T {Power-down clamps, integrator nodes} 170 -860 0 0 0.4 0.4 {}
 T {0.42/0.15, least capacitance on the nodes} 170 -830 0 0 0.25 0.25 {}
 T {Precharge vcm replica} 1220 -1460 0 0 0.4 0.4 {}
 T {40 mV drop at 250 uA} 1240 -1355 0 0 0.2 0.2 {}
-T {4.2 kOhm, 7 uA a unit at tt, 60 uA/um at ff} 1260 -1215 0 0 0.2 0.2 {}
+T {4.2 kOhm, 7 uA a unit at tt, under 95 uA/um at ff as the nodes charge} 1260 -1215 0 0 0.2 0.2 {}
 T {32 units, L 8 for a VGS near vcm} 1240 -1075 0 0 0.2 0.2 {}
 T {minimum} 1490 -1075 0 0 0.2 0.2 {}
 T {The units stand on vssa, and their length and current density set VGS near vcm. The lifts bring the sink} 1220 -890 0 0 0.25 0.25 {}

@@ -12,11 +12,12 @@ set clamp_p     {pfet_01v8 0.42 0.5}
 set ref_n       {nfet_01v8_lvt 2 0.5}
 set ref_p       {pfet_01v8 2 0.5}
 set boost       {pfet_01v8 4 0.5}
-set weak_p      {pfet_01v8 0.42 16}
+set weak_p      {pfet_01v8 0.42 8}
+set preset_p    {pfet_01v8 0.42 0.5}
 set mirror_n    {nfet_01v8 0.42 2}
-set sense_p     {pfet_01v8 5 2}
-set sense_sn    {nfet_01v8 3 16}
-set sense_tn    {nfet_01v8 4 4}
+set sense_p     {pfet_01v8 10 2}
+set sense_sn    {nfet_01v8 6 16}
+set sense_tn    {nfet_01v8 8 4}
 set lift        {pfet_01v8 2 0.5}
 set feed        {pfet_01v8 40 0.5}
 set pass_n      {nfet_01v8_lvt 2 0.5}
@@ -47,17 +48,21 @@ array set device {
     Mnor_p2        {logic_p boost settle nor_mid}
     Mnor_n1        {logic_n boost pre_n vssa}
     Mnor_n2        {logic_n boost settle vssa}
+    Mlift_sn_preset {preset_p lift_sn pd_n vdda}
     Mlift_sn_pull  {weak_p lift_sn pre_n vdda}
     Mlift_sn_sense {sense_sn lift_sn vsn vssa}
-    Mlift_sn_hold  {logic_n lift_sn pre_n vssa}
     Mlift_sn_up    {logic_p lift_sn_n lift_sn vdda}
-    Mlift_sn_down  {logic_n lift_sn_n lift_sn vssa}
+    Mlift_sn_up_pre {logic_p lift_sn_n pre vdda}
+    Mlift_sn_down  {logic_n lift_sn_n lift_sn lift_sn_mid}
+    Mlift_sn_down_pre {logic_n lift_sn_mid pre vssa}
     Mlift_sn       {lift lift_sn_feed lift_sn_n vdda}
+    Mlift_tn_preset {preset_p lift_tn pd_n vdda}
     Mlift_tn_pull  {weak_p lift_tn pre_n vdda}
     Mlift_tn_sense {sense_tn lift_tn vtn vssa}
-    Mlift_tn_hold  {logic_n lift_tn pre_n vssa}
     Mlift_tn_up    {logic_p lift_tn_n lift_tn vdda}
-    Mlift_tn_down  {logic_n lift_tn_n lift_tn vssa}
+    Mlift_tn_up_pre {logic_p lift_tn_n pre vdda}
+    Mlift_tn_down  {logic_n lift_tn_n lift_tn lift_tn_mid}
+    Mlift_tn_down_pre {logic_n lift_tn_mid pre vssa}
     Mlift_tn       {lift lift_tn_feed lift_tn_n vdda}
     Mboost_up      {logic_p boost_n boost vdda}
     Mboost_down    {logic_n boost_n boost vssa}
@@ -95,9 +100,9 @@ set rows [lrepeat 4 $replica_row]
 lappend rows {
     {0 {Mpd_down Mpre_down Mrng_down Mboost_down Mref_clamp Mreplica_clamp}}
     {0 {Mset_hold Mnor_n1 Mnor_n2 Mset_diode Mset_pull}}
-    {0 {Mlift_sn_hold Mlift_sn_down Mlift_tn_hold Mlift_tn_down}}
-    {0 {Mref_n Mlift_tn_sense}}
-    {0 {Mlift_sn_sense}}
+    {0 {Mlift_sn_down Mlift_sn_down_pre Mlift_tn_down Mlift_tn_down_pre}}
+    {0 {Mref_n Mlift_tn_sense Mlift_tn_sense}}
+    {0 {Mlift_sn_sense Mlift_sn_sense}}
     {0 {Mclamp_vtn Mclamp_vsn Mclamp_vcn}}
     {0 {Mclamp_nap Mclamp_nan}} {0 {Mpass_nap_n Mpass_nan_n}}
     {0 {Mclamp_nbp Mclamp_nbn}} {0 {Mpass_nbp_n Mpass_nbn_n}}
@@ -105,9 +110,10 @@ lappend rows {
 }
 lappend rows {
     {0 {Mpd_up Mpre_up Mrng_up Mboost_up Mref_p Mboost Mclamp_vcp Mclamp_vsp}}
-    {0 {Mnor_p1 Mnor_p2 Mlift_sn_up Mlift_tn_up Mlift_sn Mlift_tn}}
+    {0 {Mnor_p1 Mnor_p2 Mlift_sn_up Mlift_sn_up_pre Mlift_tn_up Mlift_tn_up_pre Mlift_sn Mlift_tn}}
+    {0 {Mlift_sn_preset Mlift_tn_preset}}
     {0 {Mset_ref Mlift_sn_pull Mlift_tn_pull}}
-    {0 {Mset_sense}}
+    {0 {Mset_sense Mset_sense}}
     {0 {Mpass_nap_p Mpass_nan_p Mpass_nan_p Mpass_nap_p}}
     {0 {Mpass_nbp_p Mpass_nbn_p Mpass_nbn_p Mpass_nbp_p}}
     {0 {Mpass_vcm_p}}

@@ -532,3 +532,73 @@ range_b2b 446 s, each run beside other simulations, and their figures matched th
 of the default solver in the sign-off run of 7680b94 to the digits that the README
 prints (function -0.015 dB, wake 1.10 us, wake_cm_rise 35.4 mV, range_ready_b2b
 1.92 mV).
+
+## Source line ahead of the sinks during pre
+The iref boost pulled vsp, the folding sources' line, to five times its current
+about 100 ns before vsn (about 10 pF of gates) and vtn had started to rise. The
+fixed folding sources then pushed up to a few hundred uA into the nodes, so the
+replica needed 1 mA in 128 units, and the output common mode still rose 121 mV
+above its final value at ff_hot in the 2 MHz range, with a 1.71 mA peak in the
+supply (wakeup bench on the schematic of 8cbdc22's wake cell). Each of vsn and vtn
+now has its own lift, a PMOS and a res_high_po from vdda that runs from the start
+of pre and stops once a sense device of the line's own type outruns a 1.4 uA
+pull-up, at about a third of the line's current. The boost now ends on a vsp
+sense. The replica is 32 units at about 250 uA, the worst rise is 38 mV
+(xf_cold_high, 2 MHz range) and the worst supply peak 0.75 mA (ff_hot), both from
+the wakeup bench with the extracted leaves.
+
+## Lifts started late at ss, -40 C
+In the first cut each lift's trip node was pulled up by a 0.42/16 PMOS only, so
+with the extracted wiring the lift began about 0.2 us after pre rose at
+xs_cold_low, and the 2 MHz rise was 72.6 mV against 0.4 mV on the schematic. The
+trip node is now set during power-down and the lift is gated with pre, which gives
+3.1 mV there.
+
+## Latch-up rule on wide sense devices
+The lifts' sense devices, W 8 and W 10 as single units, broke Magic's LU.2 and
+LU.3 tap-distance rules. Each is now two units.
+
+## Resistor density sets the wake cell's width
+A res_high_po that drops the whole supply at 100 uA/um or less must be about 53 um
+long or more. The old feed (W 2.85, up to 0.9 mA/um) and boost (W 0.35, about
+250 uA/um) resistors were past the preferred limit of the kit's documentation of
+its P+ poly resistors, and their replacements (feed W 5.73 L 64.5 at up to
+91 uA/um, boost W 1.41 L 82 at 63 uA/um, lifts W 1.41 L 93 at 79 uA/um, peaks
+at ff, 85 C from 0 V probes in a scratch copy of the wakeup deck on the schematic)
+set the cell's width. The wake cell shrank only from 15135 to 13637 um^2.
+
+## Offset held up by the lvt steered sources
+The offset sigma read 7.18 mV in the sign-off run of 7680b94 and 6.75 mV over 200
+samples on the schematic at tt. Runs with one group's area quadrupled at a time
+split the variance into about 4.7 mV from the lvt steered folding sources, 2.7 mV
+from the fixed sources and 4.1 mV from the pair and the sinks. The steered area
+could not simply grow, because the vst pole sets the CMFB's phase margin, and at
+four times the area it fell to 27.5 degrees at ff_hot. Moving part of each source's
+current from the steered to the fixed part (4.9 and 2.95 uA to 4.2 and 3.65 uA)
+lowers the loop gain, which freed room for a larger steered device (23/4.18,
+96 um^2, with the CMFB diode at 41/4.18). With the pairs at 72 um^2 the sign-off
+seed reads 4.15 mV, and seeds 2 and 3 read 5.07 and 4.60 mV (`signoff sim
+signoff/snogmc.toml offset --corner tt`, 30 samples, extracted leaves of 43ab355
+with the wake cell of 8cbdc22), at the same supply current. Over 200 extracted
+samples the sigma is 5.25 mV, so a 30-sample reading varies by about 13 %. The
+larger pairs lower fc by about 4 % at tt and cost 1.25 dB of HD3 at xs_cold_low
+(-35.75 dBc), and gm and gmq grew by 19 and 21 % in area.
+
+These attempts were not kept (schematic, 200 samples, phase margin at ff_hot): a
+steered share of 2.3 uA gave 5.92 mV but left the output common mode 42 mV under
+vcm, outside the ocm row; CMFB tails at 10 uA gave 5.15 mV at 52.0 degrees for
+16 uA more supply; steered sources at a higher overdrive gave 5.16 mV at 50.8
+degrees; pairs of 144 um^2 gave 5.24 mV but moved fc by 6 to 9 % and HD3 at
+xs_cold_low to -35.1 dBc.
+
+## Fixed folding sources limited by the vsp load
+A larger fixed part lowers the offset further, but every bias line is mirrored
+through vsp, so more gate area on vsp delays vsn and vtn at wake-up. In a scratch
+section deck at ss_cold, fixed sources of 21.6/3.5 gave 4.98 mV but a 2.68 us
+wake-up and a 229 mV common-mode rise, against 1.15 us before; 18.3/3 gave 1.55 us
+and 17.3/3.46 gave 1.73 us with a 56 mV rise. 15/3, 1.25 times the old area, gave
+1.02 us and is kept.
+
+## Pair width off the device grid
+A pair of W 6.93 drawn as two units came out at 3.47 um a unit, so the layout held
+W 6.94 and LVS failed on the width. The schematic now uses 6.94.

@@ -85,23 +85,27 @@ def plot_noise(spec, out, run):
 
 
 def plot_wake(spec, out, run):
-    # Output common mode and ready from power-down release, whole IP
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True,
-                                          gridspec_kw={"height_ratios": [3, 1]})
+    # Output common mode and vdda current of the section from power-down release, both ranges
+    figure, axes = plt.subplots(2, 2, figsize=(8.0, 4.8), sharex=True, sharey="row",
+                                gridspec_kw={"height_ratios": [3, 2]})
     for corner in CORNERS:
-        time, common, ready = read_table(os.path.join(spec, "system", corner, "system_wave.txt"),
-                                         ("time", "ocm", "v(ready)"))
-        upper.plot(time * 1e6, common, color=COLOURS[corner], label=corner)
-        lower.plot(time * 1e6, ready, color=COLOURS[corner])
-    upper.axvline(1, color="grey", linewidth=0.6)
-    upper.set_ylabel("Output common mode (V)")
-    upper.set_title("Wake-up from pd_req falling at 1 us, 1 MHz range, with a 250 kHz tone")
-    upper.grid(True, linewidth=0.3)
-    upper.legend(fontsize=8)
-    lower.set_ylabel("ready (V)")
-    lower.set_xlabel("Time (us)")
-    lower.set_xlim(0, 6)
-    lower.grid(True, linewidth=0.3)
+        time, common_1m, common_2m, supply_1m, supply_2m = read_table(
+            os.path.join(spec, "wakeup", corner, "wakeup_wave.txt"),
+            ("time", "ocm_1m", "ocm_2m", "supply_1m", "supply_2m"))
+        for column, common, supply in ((0, common_1m, supply_1m), (1, common_2m, supply_2m)):
+            axes[0, column].plot(time * 1e6, common, color=COLOURS[corner], label=corner)
+            axes[1, column].plot(time * 1e6, supply * 1e3, color=COLOURS[corner])
+    for column, name in enumerate(("1 MHz range", "2 MHz range")):
+        axes[0, column].set_title(f"Wake-up from release at 1 us, {name}", fontsize=9)
+        axes[1, column].set_xlabel("Time (us)")
+        axes[1, column].set_xlim(0.5, 4.5)
+        for row in (0, 1):
+            axes[row, column].axvline(1, color="grey", linewidth=0.6)
+            axes[row, column].axvline(3.625, color="grey", linewidth=0.6, linestyle=":")
+            axes[row, column].grid(True, linewidth=0.3)
+    axes[0, 0].set_ylabel("Output common mode (V)")
+    axes[1, 0].set_ylabel("vdda current (mA)")
+    axes[0, 0].legend(fontsize=8)
     finish(figure, os.path.join(out, "wake_transient.png"), run)
 
 

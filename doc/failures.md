@@ -600,5 +600,6 @@ and 17.3/3.46 gave 1.73 us with a 56 mV rise. 15/3, 1.25 times the old area, gav
 1.02 us and is kept.
 
 ## Pair width off the device grid
-A pair of W 6.93 drawn as two units came out at 3.47 um a unit, so the layout held
-W 6.94 and LVS failed on the width. The schematic now uses 6.94.
+A pair of W 6.93 drawn as two units came out at 3.47 um a unit, on the layout
+grid, so the layout held W 6.94 against 6.93 in the schematic. The schematic now
+uses 6.94.

@@ -166,10 +166,11 @@ model-records: netlists layout
 	exit $$status
 
 # Datasheet tables and curves from the last sign-off runs and records
-DATASHEET_RUNS := build/signoff/gm build/signoff/gmq build/signoff/bias build/signoff/wake \
+DATASHEET_RUNS ?= build/signoff/gm build/signoff/gmq build/signoff/bias build/signoff/wake \
 	build/crossings/xf_hot_lowv build/crossings/xf_cold_high \
 	build/crossings/xf_hot_high build/records/model
 
+DATASHEET_CORNERS ?= tt ss_cold ff_hot xs_cold_low xs_hot_high xf_hot_lowv xf_cold_high xf_hot_high
 PLOT_LABEL ?= $(RUN_LABEL)
 
 .PHONY: datasheet
@@ -177,7 +178,7 @@ datasheet:
 	@test -n "$(RUN_LABEL)" || { echo "datasheet: name the runs, as in make datasheet RUN_LABEL='...'"; exit 1; }
 	$(PYTHON) scripts/datasheet.py build/signoff/snogmc --more $(DATASHEET_RUNS) \
 		--configs signoff/snogmc.toml signoff/gm.toml signoff/gmq.toml signoff/bias.toml \
-		signoff/wake.toml --label "$(RUN_LABEL)"
+		signoff/wake.toml --corners $(DATASHEET_CORNERS) --label "$(RUN_LABEL)"
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/snogmc/spec --out doc --run "$(PLOT_LABEL)"
 	for cell in $(CELLS); do $(PYTHON) scripts/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 

@@ -84,11 +84,11 @@ def cell_text(numbers):
     return f"{min(numbers):.4g} to {max(numbers):.4g}"
 
 
-def figure_cells(row, values):
+def figure_cells(row, values, corners):
     """One cell a corner; sampled rows are folded into the tt column"""
     places = values.get(row["name"], {})
     cells = []
-    for corner in CORNERS:
+    for corner in corners:
         if corner not in row.get("corners", CORNERS):
             cells.append("")
             continue
@@ -105,13 +105,13 @@ def source_text(row):
     return SOURCES.get(bench, SECTION_SOURCE)
 
 
-def table(rows, values):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+def table(rows, values, corners):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Source |",
+             "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
-        cells = figure_cells(row, values)
+        cells = figure_cells(row, values, corners)
         if not any(cells):
-            cells = ["not run"] + [""] * (len(CORNERS) - 1)
+            cells = ["not run"] + [""] * (len(corners) - 1)
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {source_text(row)} |")
     return "\n".join(lines)
@@ -125,6 +125,8 @@ def main():
     parser.add_argument("--configs", nargs="+", default=["signoff/snogmc.toml"],
                         help="configurations whose rows are tabled")
     parser.add_argument("--label", required=True, help="words that name the runs")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS,
+                        help="columns of the table, in this order")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args()
 
@@ -142,7 +144,7 @@ def main():
         sys.exit(f"datasheet: {args.datasheet} needs the begin and end markers once each")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    body = f"Figures from {args.label}.\n\n{table(rows, values)}\n"
+    body = f"Figures from {args.label}.\n\n{table(rows, values, args.corners)}\n"
     with open(args.datasheet, "w") as handle:
         handle.write(f"{head}{BEGIN}\n\n{body}\n{END}{tail}")
     print(f"datasheet: wrote {args.datasheet}")

@@ -83,13 +83,18 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 	test -s $@
 
 # Sequencer testbench on the RTL and on the gate netlist
+# The RTL instantiates the kit's clock gate, so both runs read the cell models.
+# The RTL run takes the models at zero delay.
+HD_MODELS := $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+
 seq-bench: build/seq/snogmc_seq.v
 	@echo "seq-bench: RTL"
-	iverilog -g2012 -o build/seq/tb_rtl.vvp tb/snogmc_seq_tb.sv rtl/snogmc_seq.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o build/seq/tb_rtl.vvp tb/snogmc_seq_tb.sv \
+		rtl/snogmc_seq.sv $(HD_MODELS)
 	vvp -n build/seq/tb_rtl.vvp
 	@echo "seq-bench: gate netlist"
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_gate.vvp tb/snogmc_seq_tb.sv \
-		build/seq/snogmc_seq.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+		build/seq/snogmc_seq.v $(HD_MODELS)
 	vvp -n build/seq/tb_gate.vvp
 
 # Unit tests of the project's own scripts, then every sign-off configuration
@@ -199,7 +204,8 @@ burst-record:
 	date -u +%Y-%m-%d > build/records/date
 	$(PYTHON) scripts/burst_record.py stimulus --seed $(BURST_SEED) --cycles $(BURST_CYCLES) \
 		-o build/records/burst_stimulus.txt
-	iverilog -g2012 -o build/records/burst_tb.vvp tb/snogmc_seq_burst_tb.sv rtl/snogmc_seq.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o build/records/burst_tb.vvp \
+		tb/snogmc_seq_burst_tb.sv rtl/snogmc_seq.sv $(HD_MODELS)
 	vvp -n build/records/burst_tb.vvp +stimulus=build/records/burst_stimulus.txt \
 		+log=build/records/burst_log.txt
 	status=0; \

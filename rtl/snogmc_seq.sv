@@ -27,12 +27,34 @@ module snogmc_seq #(
     logic power_down;
     assign power_down = pd_req | ~rst_n;
 
+    // Gate the clock in power-down
+    // In power-down the gate stays open until a range request has reached
+    // rng, so rng moves on the same edges as with a free clock. The enable
+    // moves between clock edges only while every flop already holds its next
+    // value or is held by power-down, apart from the synchronisers' first
+    // stages and pre_done, which pd masks, so a short pulse from the gate's
+    // latch changes no state that the outputs show.
+    logic range_meta;
+    logic range_sync;
+    logic range_pending;
+    logic clock_enable;
+    logic gated_clock;
+
+    assign range_pending = rng_req != rng || range_meta != rng || range_sync != rng;
+    assign clock_enable = !power_down || (rst_n && range_pending);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(clock_enable),
+        .GCLK(gated_clock)
+    );
+
     // Synchronise the release of pd_req
     // The preset does the capture, so the first stage only shifts in zeros
     // and a pd_req pulse between clock edges is never lost.
     logic pd_meta;
 
-    always_ff @(posedge clk or posedge power_down)
+    always_ff @(posedge gated_clock or posedge power_down)
         if (power_down) begin
             pd_meta <= 1'b1;
             pd      <= 1'b1;
@@ -42,11 +64,9 @@ module snogmc_seq #(
         end
 
     // Synchronise and apply the range
-    logic range_meta;
-    logic range_sync;
     logic range_change;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clock or negedge rst_n)
         if (!rst_n) begin
             range_meta <= 1'b0;
             range_sync <= 1'b0;
@@ -63,7 +83,7 @@ module snogmc_seq #(
     logic [PRE_WIDTH-1:0] pre_count;
     logic pre_done;
 
-    always_ff @(posedge clk or posedge power_down)
+    always_ff @(posedge gated_clock or posedge power_down)
         if (power_down) begin
             pre_count <= '0;
             pre_done  <= 1'b1;
@@ -100,7 +120,7 @@ module snogmc_seq #(
             settle_next = settle_remaining;
 
     // Register ready so that counter loads cannot glitch it
-    always_ff @(posedge clk or posedge power_down)
+    always_ff @(posedge gated_clock or posedge power_down)
         if (power_down) begin
             settle_count <= WAKE_LOAD;
             ready        <= 1'b0;

@@ -21,6 +21,8 @@ module snogmc_seq_tb;
     localparam real SAMPLE_DELAY = 10.0;
     localparam real DRIVE_DELAY = 20.0;
     localparam real SETTLE_LIMIT = 5.0;
+    localparam real WIDTH_TOLERANCE = 0.1;
+    localparam real PULSE_WIDTH = 12.0;
     localparam int NEVER = 1 << 30;
 
     logic clk = 1'b0;
@@ -56,13 +58,20 @@ module snogmc_seq_tb;
         clk = clock_running ? ~clk : 1'b0;
     end
 
-    // Edge counter
+    // Edge counters
+    // The flops see only the edges that the clock gate passes, so the
+    // expectation below counts those.
     int edge_count = 0;
+    int gated_edges = 0;
+    bit gate_expected = 1'b0;
     realtime last_edge_time = -1000.0;
 
     always @(posedge clk) begin
         edge_count++;
         last_edge_time = $realtime;
+        gate_expected = expect_gate_open();
+        if (gate_expected)
+            gated_edges++;
     end
 
     // Expected behaviour
@@ -75,29 +84,42 @@ module snogmc_seq_tb;
     bit apply_values[$];
 
     function automatic bit expect_pd();
-        return power_down_asserted || edge_count < wake_edge;
+        return power_down_asserted || gated_edges < wake_edge;
     endfunction
 
     function automatic bit expect_pre();
-        return !expect_pd() && edge_count < wake_edge + PRE_CYCLES;
+        return !expect_pd() && gated_edges < wake_edge + PRE_CYCLES;
     endfunction
 
     function automatic bit expect_rng();
         bit value = 1'b0;
         foreach (apply_edges[i])
-            if (apply_edges[i] <= edge_count)
+            if (apply_edges[i] <= gated_edges)
                 value = apply_values[i];
         return value;
     endfunction
 
     function automatic bit expect_ready();
         bit value;
-        value = !expect_pd() && edge_count >= wake_edge + WAKE_CYCLES;
+        value = !expect_pd() && gated_edges >= wake_edge + WAKE_CYCLES;
         foreach (apply_edges[i])
-            if (apply_edges[i] > wake_edge && apply_edges[i] <= edge_count
-                && edge_count < apply_edges[i] + RANGE_CYCLES)
+            if (apply_edges[i] > wake_edge && apply_edges[i] <= gated_edges
+                && gated_edges < apply_edges[i] + RANGE_CYCLES)
                 value = 1'b0;
         return value;
+    endfunction
+
+    // The gate is open out of power-down, and in power-down while a range
+    // request is still passing the synchroniser
+    function automatic bit range_in_flight();
+        foreach (apply_edges[i])
+            if (apply_edges[i] > gated_edges)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic bit expect_gate_open();
+        return !power_down_asserted || (rst_n && range_in_flight());
     endfunction
 
     // Compare outputs
@@ -148,6 +170,87 @@ module snogmc_seq_tb;
                            pd, pre, rng, ready));
     end
 
+    // Count the gated clock's pulses in each cycle
+    wire gated_clock = dut.clock_gate.GCLK;
+    int gated_rises = 0;
+    int gated_pulses = 0;
+    int idle_edges = 0;
+
+    always @(posedge gated_clock) begin
+        gated_rises++;
+        gated_pulses++;
+    end
+
+    always @(posedge clk) begin
+        #(SAMPLE_DELAY);
+        if (checking) begin
+            if (gated_rises != (gate_expected ? 1 : 0))
+                fail($sformatf("%0d gated clock pulses in a cycle, expected %0d",
+                               gated_rises, gate_expected ? 1 : 0));
+            if (!gate_expected)
+                idle_edges++;
+        end
+        gated_rises = 0;
+    end
+
+    // Measure high and low times of clk and of the gated clock
+    // The gated clock's low time is measured only between pulses of adjacent
+    // cycles, since a closed gate stretches it.
+    realtime clock_rise_time = -1000.0;
+    realtime clock_fall_time = -1000.0;
+    realtime gated_rise_time = -1000.0;
+    realtime gated_fall_time = -1000.0;
+    realtime clock_high_min = 1.0e9, clock_high_max = 0.0, clock_low_min = 1.0e9;
+    realtime gated_high_min = 1.0e9, gated_high_max = 0.0, gated_low_min = 1.0e9;
+
+    always @(posedge clk) begin
+        if (checking && clock_fall_time > clock_rise_time
+            && $realtime - clock_fall_time < PERIOD)
+            clock_low_min = $realtime - clock_fall_time < clock_low_min
+                ? $realtime - clock_fall_time : clock_low_min;
+        clock_rise_time = $realtime;
+    end
+
+    always @(negedge clk) begin
+        if (checking) begin
+            if ($realtime - clock_rise_time < clock_high_min)
+                clock_high_min = $realtime - clock_rise_time;
+            if ($realtime - clock_rise_time > clock_high_max)
+                clock_high_max = $realtime - clock_rise_time;
+        end
+        clock_fall_time = $realtime;
+    end
+
+    always @(posedge gated_clock) begin
+        if (checking && gated_fall_time > gated_rise_time
+            && $realtime - gated_fall_time < PERIOD)
+            gated_low_min = $realtime - gated_fall_time < gated_low_min
+                ? $realtime - gated_fall_time : gated_low_min;
+        gated_rise_time = $realtime;
+    end
+
+    always @(negedge gated_clock) begin
+        if (checking) begin
+            if ($realtime - gated_rise_time < gated_high_min)
+                gated_high_min = $realtime - gated_rise_time;
+            if ($realtime - gated_rise_time > gated_high_max)
+                gated_high_max = $realtime - gated_rise_time;
+        end
+        gated_fall_time = $realtime;
+    end
+
+    task automatic check_pulse_widths();
+        $display("  clk high %0.3f to %0.3f ns, low at least %0.3f ns",
+                 clock_high_min, clock_high_max, clock_low_min);
+        $display("  gated clock high %0.3f to %0.3f ns, low at least %0.3f ns",
+                 gated_high_min, gated_high_max, gated_low_min);
+        if (gated_high_min < clock_high_min - WIDTH_TOLERANCE
+            || gated_high_max > clock_high_max + WIDTH_TOLERANCE)
+            fail("gated clock high time differs from clk's");
+        if (gated_low_min < clock_low_min - WIDTH_TOLERANCE)
+            fail("gated clock low time shorter than clk's");
+    endtask
+
     // Drive inputs and update the expectation
     task automatic update_power_down();
         bit asserted;
@@ -157,18 +260,19 @@ module snogmc_seq_tb;
             wake_edge = NEVER;
         end
         if (!asserted && power_down_asserted)
-            wake_edge = edge_count + RELEASE_EDGES;
+            wake_edge = gated_edges + RELEASE_EDGES;
         power_down_asserted = asserted;
     endtask
 
     task automatic request_range(input bit value);
-        apply_edges.push_back(edge_count + RANGE_EDGES);
+        apply_edges.push_back(gated_edges + RANGE_EDGES);
         apply_values.push_back(value);
     endtask
 
     task automatic set_rst_n(input bit value);
         rst_n = value;
         if (!value) begin
+            last_assert_time = $realtime;
             apply_edges.delete();
             apply_values.delete();
         end else if (rng_req) begin
@@ -258,7 +362,7 @@ module snogmc_seq_tb;
         // Wake-up
         $display("case wake-up");
         set_pd_req(1'b0);
-        edge_mark = edge_count;
+        edge_mark = gated_edges;
         measure_wake(pre_cycles, ready_cycles);
         $display("  pd fell at edge %0d after the release, pre high %0d cycles, ready %0d cycles after pd",
                  wake_edge - edge_mark, pre_cycles, ready_cycles);
@@ -349,7 +453,7 @@ module snogmc_seq_tb;
         set_rng_req(1'b0);
         wait_ready(RANGE_CYCLES + 10);
         $display("  range late in the wake count lengthens it to edge %0d after wake",
-                 edge_count - wake_edge);
+                 gated_edges - wake_edge);
         cycles(2);
 
         // pd_req and rng_req in the same cycle
@@ -419,8 +523,79 @@ module snogmc_seq_tb;
         $display("  clock stopped: rng=%b at wake, ready %0d cycles after pd", rng, ready_cycles);
         cycles(4);
 
+        // Power-down with the clock running
+        $display("case power-down with the clock running");
+        edge_mark = idle_edges;
+        set_pd_req(1'b1);
+        check_power_down_now("pd_req, clock running");
+        cycles(30);
+        $display("  %0d gated cycles in power-down", idle_edges - edge_mark);
+        if (idle_edges - edge_mark < 29)
+            fail("gate not closed through power-down");
+        set_pd_req(1'b0);
+        measure_wake(pre_cycles, ready_cycles);
+        $display("  release, clock running: pre %0d cycles, ready %0d cycles", pre_cycles, ready_cycles);
+        cycles(2);
+
+        // Release with the clock stopped
+        $display("case release with the clock stopped");
+        set_pd_req(1'b1);
+        cycles(4);
+        clock_running = 1'b0;
+        #(PERIOD * 6);
+        set_pd_req(1'b0);
+        #(PERIOD * 6);
+        clock_running = 1'b1;
+        measure_wake(pre_cycles, ready_cycles);
+        $display("  release, clock stopped: pre %0d cycles, ready %0d cycles", pre_cycles, ready_cycles);
+        cycles(2);
+
+        // pd_req pulses shorter than a clock period
+        $display("case pd_req pulses shorter than a clock period");
+        for (int phase = 0; phase < 3; phase++) begin
+            @(posedge clk);
+            #(DRIVE_DELAY + phase * PERIOD / 3);
+            set_pd_req(1'b1);
+            check_power_down_now($sformatf("pulse %0.1f ns after an edge",
+                                           DRIVE_DELAY + phase * PERIOD / 3));
+            #(PULSE_WIDTH - SETTLE_LIMIT);
+            set_pd_req(1'b0);
+            measure_wake(pre_cycles, ready_cycles);
+            $display("  %0.1f ns pulse: pre %0d cycles, ready %0d cycles",
+                     PULSE_WIDTH, pre_cycles, ready_cycles);
+            cycles(2);
+        end
+
+        // Reset during power-down
+        $display("case rst_n during power-down");
+        set_rng_req(1'b1);
+        wait_ready(RANGE_CYCLES + 10);
+        set_pd_req(1'b1);
+        cycles(4);
+        set_rst_n(1'b0);
+        #(SETTLE_LIMIT);
+        if (rng !== 1'b0)
+            fail("rng not cleared by rst_n in power-down");
+        cycles(6);
+        set_rst_n(1'b1);
+        cycles(8);
+        $display("  rng=%b before the release, rng_req=%b", rng, rng_req);
+        set_pd_req(1'b0);
+        measure_wake(pre_cycles, ready_cycles);
+        $display("  after reset in power-down: pre %0d cycles, ready %0d cycles", pre_cycles, ready_cycles);
+        cycles(2);
+        set_rng_req(1'b0);
+        wait_ready(RANGE_CYCLES + 10);
+        cycles(2);
+
+        // Gated clock pulse widths
+        $display("case gated clock pulse widths");
+        check_pulse_widths();
+
         // Report
         checking = 1'b0;
+        $display("gated_high_min_ns = %0.3f", gated_high_min);
+        $display("gated_low_min_ns = %0.3f", gated_low_min);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("unknowns = %0d", unknowns);

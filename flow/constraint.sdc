@@ -37,5 +37,6 @@ set_output_delay {*}$outside -min 0 [all_outputs]
 # flops load their power-down values again (pre_done clears, which pd masks).
 # A release that misses removal at a synchroniser stage moves the wake-up or
 # rng by a cycle at most, so removal is not checked. Recovery keeps the input
-# budget as a bound.
+# budget as a bound. The same holds for the clock gate's enable, which both
+# ports drive, so only its gating setup check is kept.
 set_false_path -hold -from [get_ports {rst_n pd_req}]

@@ -173,13 +173,10 @@ module snogmc_seq_tb;
     // Count the gated clock's pulses in each cycle
     wire gated_clock = dut.clock_gate.GCLK;
     int gated_rises = 0;
-    int gated_pulses = 0;
     int idle_edges = 0;
 
-    always @(posedge gated_clock) begin
+    always @(posedge gated_clock)
         gated_rises++;
-        gated_pulses++;
-    end
 
     always @(posedge clk) begin
         #(SAMPLE_DELAY);

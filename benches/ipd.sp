@@ -16,13 +16,14 @@ xiref_stopped iref_stopped bench_iref
 xiref_running iref_running bench_iref
 
 * Clocks, reset and requests
-* The last clock edge of the stopped case comes at 2.0 us. pd_req rises 10 ns
-* later, in the same cycle, and that clock stays low from then on. The other
-* clock runs to the end.
+* The section wakes at 0.3 us and is past its precharge when pd_req rises at
+* 1.01 us. The last clock edge of the stopped case comes at 1.0 us, 10 ns
+* before pd_req in the same cycle, and that clock stays low from then on. The
+* other clock runs to the end.
 vclk clk_running 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
-bclk clk_stopped 0 v = time < 2.045u ? v(clk_running) : 0
+bclk clk_stopped 0 v = time < 1.045u ? v(clk_running) : 0
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
-vpdr pd_req 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.01u 0 2.011u {vdd})
+vpdr pd_req 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0 1.01u 0 1.011u {vdd})
 vrng rng_req 0 0
 
 * Inputs at vcm through the source resistance
@@ -52,17 +53,19 @@ cvcm_running vcm_running 0 2p
 crdy_running ready_running 0 10f
 
 * Control
-* The running case averages over 32 whole clock periods.
+* Both averages span 32 whole clock periods, from 1 us after pd_req to keep
+* the run short. The section's vdda current is still falling slowly then, so
+* both figures sit a little above the settled current.
 .control
 set num_threads=1
 save i(vdda_stopped) i(vccd_stopped) i(vdda_running) i(vccd_running) v(xstopped.pd) v(xrunning.pd)
-tran 1n 8u 0 5n
-meas tran ia_stopped avg i(vdda_stopped) from=6u to=8u
-meas tran id_stopped avg i(vccd_stopped) from=6u to=8u
-meas tran ia_running avg i(vdda_running) from=6u to=8u
-meas tran id_running avg i(vccd_running) from=6u to=8u
-meas tran pd_stopped_at_end find v(xstopped.pd) at=8u
-meas tran pd_running_at_end find v(xrunning.pd) at=8u
+tran 1n 4.01u 0 5n
+meas tran ia_stopped avg i(vdda_stopped) from=2.01u to=4.01u
+meas tran id_stopped avg i(vccd_stopped) from=2.01u to=4.01u
+meas tran ia_running avg i(vdda_running) from=2.01u to=4.01u
+meas tran id_running avg i(vccd_running) from=2.01u to=4.01u
+meas tran pd_stopped_at_end find v(xstopped.pd) at=4.01u
+meas tran pd_running_at_end find v(xrunning.pd) at=4.01u
 let ipd_stopped_vdda_ua = -1e6*ia_stopped
 let ipd_stopped_vccd_ua = -1e6*id_stopped
 let ipd_running_vdda_ua = -1e6*ia_running

@@ -52,6 +52,11 @@ cln_running outn_running 0 0.2p
 cvcm_running vcm_running 0 2p
 crdy_running ready_running 0 10f
 
+* Solver
+* KLU takes about a third less time than the default solver over the sequencer's
+* clock edges. Only .noise needs the default solver.
+.options klu
+
 * Control
 * Both averages span 32 whole clock periods, from 1 us after pd_req to keep
 * the run short. The section's vdda current is still falling slowly then, so

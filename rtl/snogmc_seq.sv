@@ -27,21 +27,25 @@ module snogmc_seq #(
     logic power_down;
     assign power_down = pd_req | ~rst_n;
 
-    // Gate the clock in power-down
-    // In power-down the gate stays open until a range request has reached
-    // rng, so rng moves on the same edges as with a free clock. The enable
-    // moves between clock edges only while every flop already holds its next
-    // value or is held by power-down, apart from the synchronisers' first
-    // stages and pre_done, which pd masks, so a short pulse from the gate's
-    // latch changes no state that the outputs show.
+    // Gate the clock while no flop can change
+    // The gate is open while waking, counting or passing a range request, in
+    // power-down only for the range. The enable moves between clock edges only
+    // through power-down, which holds or masks every flop that the outputs
+    // show, or through rng_req while every flop but range_meta holds its next
+    // value, so a short pulse from the gate's latch changes no output.
     logic range_meta;
     logic range_sync;
     logic range_pending;
+    logic [PRE_WIDTH-1:0] pre_count;
+    logic pre_done;
+    logic [SETTLE_WIDTH-1:0] settle_count;
+    logic busy;
     logic clock_enable;
     logic gated_clock;
 
     assign range_pending = rng_req != rng || range_meta != rng || range_sync != rng;
-    assign clock_enable = !power_down || (rst_n && range_pending);
+    assign busy = pd || !pre_done || settle_count != '0 || !ready;
+    assign clock_enable = (!power_down && busy) || (rst_n && range_pending);
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK (clk),
@@ -80,8 +84,6 @@ module snogmc_seq #(
     assign range_change = range_sync != rng;
 
     // Count the precharge after wake-up
-    logic [PRE_WIDTH-1:0] pre_count;
-    logic pre_done;
 
     always_ff @(posedge gated_clock or posedge power_down)
         if (power_down) begin
@@ -105,7 +107,6 @@ module snogmc_seq #(
     // Settle counter
     // The count is held at the wake load through power-down and a range
     // change replaces it only when that lengthens what remains.
-    logic [SETTLE_WIDTH-1:0] settle_count;
     logic [SETTLE_WIDTH-1:0] settle_remaining;
     logic [SETTLE_WIDTH-1:0] settle_next;
 

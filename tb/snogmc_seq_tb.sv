@@ -109,8 +109,9 @@ module snogmc_seq_tb;
         return value;
     endfunction
 
-    // The gate is open out of power-down, and in power-down while a range
-    // request is still passing the synchroniser
+    // The gate is open while the sequencer wakes, counts or applies a range
+    // out of power-down, and in power-down only while a range request is still
+    // passing the synchroniser
     function automatic bit range_in_flight();
         foreach (apply_edges[i])
             if (apply_edges[i] > gated_edges)
@@ -118,8 +119,12 @@ module snogmc_seq_tb;
         return 1'b0;
     endfunction
 
+    function automatic bit expect_busy();
+        return expect_pd() || expect_pre() || !expect_ready();
+    endfunction
+
     function automatic bit expect_gate_open();
-        return !power_down_asserted || (rst_n && range_in_flight());
+        return (!power_down_asserted && expect_busy()) || (rst_n && range_in_flight());
     endfunction
 
     // Compare outputs
@@ -584,6 +589,57 @@ module snogmc_seq_tb;
         set_rng_req(1'b0);
         wait_ready(RANGE_CYCLES + 10);
         cycles(2);
+
+        // Idle while awake
+        $display("case idle while awake");
+        cycles(RANGE_EDGES + RANGE_CYCLES);
+        edge_mark = idle_edges;
+        cycles(20);
+        $display("  %0d of 20 cycles gated while idle", idle_edges - edge_mark);
+        if (idle_edges - edge_mark != 20)
+            fail("gate open while idle");
+
+        // Range change from idle opens the gate on the next edge
+        $display("case range change from idle");
+        for (int phase = 0; phase < 2; phase++) begin
+            @(posedge clk);
+            #(DRIVE_DELAY + phase * PERIOD / 2);
+            set_rng_req(!rng_req);
+            time_mark = $realtime;
+            edge_mark = edge_count;
+            @(posedge gated_clock);
+            if (edge_count != edge_mark + 1 || $realtime - last_edge_time > SETTLE_LIMIT)
+                fail($sformatf("first gated pulse %0d edges after rng_req", edge_count - edge_mark));
+            else
+                $display("  first gated pulse %0.1f ns after rng_req", $realtime - time_mark);
+            wait_ready(RANGE_EDGES + RANGE_CYCLES + 4);
+            cycles(3);
+        end
+
+        // Range changes back to back while awake
+        $display("case range changes back to back");
+        for (int gap = 1; gap <= 3; gap++) begin
+            set_rng_req(!rng_req);
+            cycles(gap);
+            set_rng_req(!rng_req);
+            wait_ready(RANGE_EDGES + gap + RANGE_CYCLES + 4);
+            $display("  %0d cycles apart: rng=%b, ready again", gap, rng);
+            cycles(3);
+        end
+
+        // pd_req from idle
+        $display("case pd_req from idle");
+        edge_mark = idle_edges;
+        cycles(3);
+        set_pd_req(1'b1);
+        check_power_down_now("pd_req from idle");
+        cycles(4);
+        set_pd_req(1'b0);
+        measure_wake(pre_cycles, ready_cycles);
+        $display("  wake from idle: pre %0d cycles, ready %0d cycles", pre_cycles, ready_cycles);
+        if (pre_cycles != PRE_CYCLES || ready_cycles != WAKE_CYCLES)
+            fail("wake from idle differs from the free clock's");
+        cycles(3);
 
         // Gated clock pulse widths
         $display("case gated clock pulse widths");

@@ -1,5 +1,6 @@
 """Burst record script tests."""
 
+import os
 import pathlib
 import shutil
 import subprocess
@@ -360,14 +361,22 @@ def test_stimulus_is_seeded_and_clear_of_clock_edges():
         assert 4.0 <= phase <= burst_record.PERIOD_NS - 4.0, (time_ns, name)
 
 
+# Compile the burst testbench with the kit's cell models, as the Makefile does
+def compile_burst_bench(program):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(program),
+                    str(ROOT / "tb" / "snogmc_seq_burst_tb.sv"), str(ROOT / "rtl" / "snogmc_seq.sv"),
+                    str(models / "primitives.v"), str(models / "sky130_fd_sc_hd.v")], check=True)
+
+
 def test_testbench_logs_the_sequencer(tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} missing"
     stimulus = tmp_path / "stimulus.txt"
     burst_record.write_stimulus(burst_record.make_stimulus(3, 20), stimulus)
     program = tmp_path / "burst.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "tb" / "snogmc_seq_burst_tb.sv"),
-                    str(ROOT / "rtl" / "snogmc_seq.sv")], check=True)
+    compile_burst_bench(program)
     log = tmp_path / "log.txt"
     result = subprocess.run(["vvp", "-n", str(program), f"+stimulus={stimulus}", f"+log={log}"],
                             capture_output=True, text=True)
@@ -384,8 +393,7 @@ def test_testbench_fails_on_a_garbled_stimulus(tmp_path):
     stimulus = tmp_path / "stimulus.txt"
     stimulus.write_text("100.000 rst_n 1\n200.000 pd_request 0\n")
     program = tmp_path / "burst.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "tb" / "snogmc_seq_burst_tb.sv"),
-                    str(ROOT / "rtl" / "snogmc_seq.sv")], check=True)
+    compile_burst_bench(program)
     result = subprocess.run(["vvp", "-n", str(program), f"+stimulus={stimulus}",
                              f"+log={tmp_path / 'log.txt'}"], capture_output=True, text=True)
     print(result.stdout)

@@ -28,11 +28,10 @@ module snogmc_seq #(
     assign power_down = pd_req | ~rst_n;
 
     // Gate the clock while no flop can change
-    // The gate is open while waking, counting or passing a range request, in
-    // power-down only for the range. The enable moves between clock edges only
-    // through power-down, which holds or masks every flop that the outputs
-    // show, or through rng_req while every flop but range_meta holds its next
-    // value, so a short pulse from the gate's latch changes no output.
+    // The enable moves between clock edges only with power_down or rng_req.
+    // Every flop that the outputs show then holds its next value or is masked
+    // by pd (pre_done), and only the synchronisers' first stages can take a
+    // new value, so a short pulse from the gate's latch changes no output.
     logic range_meta;
     logic range_sync;
     logic range_pending;

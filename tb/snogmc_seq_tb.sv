@@ -202,14 +202,20 @@ module snogmc_seq_tb;
     realtime clock_fall_time = -1000.0;
     realtime gated_rise_time = -1000.0;
     realtime gated_fall_time = -1000.0;
-    realtime clock_high_min = 1.0e9, clock_high_max = 0.0, clock_low_min = 1.0e9;
-    realtime gated_high_min = 1.0e9, gated_high_max = 0.0, gated_low_min = 1.0e9;
+    realtime clock_high_min = 1.0e9, clock_high_max = 0.0;
+    realtime clock_low_min = 1.0e9, clock_low_max = 0.0;
+    realtime gated_high_min = 1.0e9, gated_high_max = 0.0;
+    realtime gated_low_min = 1.0e9, gated_low_max = 0.0;
 
     always @(posedge clk) begin
         if (checking && clock_fall_time > clock_rise_time
             && $realtime - clock_fall_time < PERIOD)
-            clock_low_min = $realtime - clock_fall_time < clock_low_min
-                ? $realtime - clock_fall_time : clock_low_min;
+        begin
+            if ($realtime - clock_fall_time < clock_low_min)
+                clock_low_min = $realtime - clock_fall_time;
+            if ($realtime - clock_fall_time > clock_low_max)
+                clock_low_max = $realtime - clock_fall_time;
+        end
         clock_rise_time = $realtime;
     end
 
@@ -226,8 +232,12 @@ module snogmc_seq_tb;
     always @(posedge gated_clock) begin
         if (checking && gated_fall_time > gated_rise_time
             && $realtime - gated_fall_time < PERIOD)
-            gated_low_min = $realtime - gated_fall_time < gated_low_min
-                ? $realtime - gated_fall_time : gated_low_min;
+        begin
+            if ($realtime - gated_fall_time < gated_low_min)
+                gated_low_min = $realtime - gated_fall_time;
+            if ($realtime - gated_fall_time > gated_low_max)
+                gated_low_max = $realtime - gated_fall_time;
+        end
         gated_rise_time = $realtime;
     end
 
@@ -242,15 +252,16 @@ module snogmc_seq_tb;
     end
 
     task automatic check_pulse_widths();
-        $display("  clk high %0.3f to %0.3f ns, low at least %0.3f ns",
-                 clock_high_min, clock_high_max, clock_low_min);
-        $display("  gated clock high %0.3f to %0.3f ns, low at least %0.3f ns",
-                 gated_high_min, gated_high_max, gated_low_min);
+        $display("  clk high %0.3f to %0.3f ns, low %0.3f to %0.3f ns",
+                 clock_high_min, clock_high_max, clock_low_min, clock_low_max);
+        $display("  gated clock high %0.3f to %0.3f ns, low %0.3f to %0.3f ns",
+                 gated_high_min, gated_high_max, gated_low_min, gated_low_max);
         if (gated_high_min < clock_high_min - WIDTH_TOLERANCE
             || gated_high_max > clock_high_max + WIDTH_TOLERANCE)
             fail("gated clock high time differs from clk's");
-        if (gated_low_min < clock_low_min - WIDTH_TOLERANCE)
-            fail("gated clock low time shorter than clk's");
+        if (gated_low_min < clock_low_min - WIDTH_TOLERANCE
+            || gated_low_max > clock_low_max + WIDTH_TOLERANCE)
+            fail("gated clock low time differs from clk's");
     endtask
 
     // Drive inputs and update the expectation

@@ -623,7 +623,8 @@ module snogmc_seq_tb;
                 fail($sformatf("first gated pulse %0d edges after rng_req", edge_count - edge_mark));
             else
                 $display("  first gated pulse %0.1f ns after rng_req", $realtime - time_mark);
-            wait_ready(RANGE_EDGES + RANGE_CYCLES + 4);
+            cycles(RANGE_EDGES);
+            wait_ready(RANGE_CYCLES + 4);
             cycles(3);
         end
 
@@ -633,7 +634,8 @@ module snogmc_seq_tb;
             set_rng_req(!rng_req);
             cycles(gap);
             set_rng_req(!rng_req);
-            wait_ready(RANGE_EDGES + gap + RANGE_CYCLES + 4);
+            cycles(RANGE_EDGES);
+            wait_ready(RANGE_CYCLES + 4);
             $display("  %0d cycles apart: rng=%b, ready again", gap, rng);
             cycles(3);
         end
@@ -642,6 +644,8 @@ module snogmc_seq_tb;
         $display("case pd_req from idle");
         edge_mark = idle_edges;
         cycles(3);
+        if (idle_edges - edge_mark != 3)
+            fail("gate open before pd_req from idle");
         set_pd_req(1'b1);
         check_power_down_now("pd_req from idle");
         cycles(4);

@@ -58,19 +58,19 @@ crdy_running ready_running 0 10f
 .options klu
 
 * Control
-* Both averages span 32 whole clock periods, from 1 us after pd_req to keep
-* the run short. The section's vdda current is still falling slowly then, so
-* both figures sit a little above the settled current.
+* Both averages span 32 whole clock periods from 4 us after pd_req, when the
+* section's vdda current has settled. It falls slowly for the first few
+* microseconds.
 .control
 set num_threads=1
 save i(vdda_stopped) i(vccd_stopped) i(vdda_running) i(vccd_running) v(xstopped.pd) v(xrunning.pd)
-tran 1n 4.01u 0 5n
-meas tran ia_stopped avg i(vdda_stopped) from=2.01u to=4.01u
-meas tran id_stopped avg i(vccd_stopped) from=2.01u to=4.01u
-meas tran ia_running avg i(vdda_running) from=2.01u to=4.01u
-meas tran id_running avg i(vccd_running) from=2.01u to=4.01u
-meas tran pd_stopped_at_end find v(xstopped.pd) at=4.01u
-meas tran pd_running_at_end find v(xrunning.pd) at=4.01u
+tran 1n 7.01u 0 5n
+meas tran ia_stopped avg i(vdda_stopped) from=5.01u to=7.01u
+meas tran id_stopped avg i(vccd_stopped) from=5.01u to=7.01u
+meas tran ia_running avg i(vdda_running) from=5.01u to=7.01u
+meas tran id_running avg i(vccd_running) from=5.01u to=7.01u
+meas tran pd_stopped_at_end find v(xstopped.pd) at=7.01u
+meas tran pd_running_at_end find v(xrunning.pd) at=7.01u
 let ipd_stopped_vdda_ua = -1e6*ia_stopped
 let ipd_stopped_vccd_ua = -1e6*id_stopped
 let ipd_running_vdda_ua = -1e6*ia_running

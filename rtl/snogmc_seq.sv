@@ -27,12 +27,37 @@ module snogmc_seq #(
     logic power_down;
     assign power_down = pd_req | ~rst_n;
 
+    // Gate the clock while no flop can change
+    // The enable moves between clock edges only with power_down or rng_req.
+    // Every flop that the outputs show then holds its next value or is masked
+    // by pd (pre_done), and only the synchronisers' first stages can take a
+    // new value, so a short pulse from the gate's latch changes no output.
+    logic range_meta;
+    logic range_sync;
+    logic range_pending;
+    logic [PRE_WIDTH-1:0] pre_count;
+    logic pre_done;
+    logic [SETTLE_WIDTH-1:0] settle_count;
+    logic busy;
+    logic clock_enable;
+    logic gated_clock;
+
+    assign range_pending = rng_req != rng || range_meta != rng || range_sync != rng;
+    assign busy = pd || !pre_done || settle_count != '0 || !ready;
+    assign clock_enable = (!power_down && busy) || (rst_n && range_pending);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(clock_enable),
+        .GCLK(gated_clock)
+    );
+
     // Synchronise the release of pd_req
     // The preset does the capture, so the first stage only shifts in zeros
     // and a pd_req pulse between clock edges is never lost.
     logic pd_meta;
 
-    always_ff @(posedge clk or posedge power_down)
+    always_ff @(posedge gated_clock or posedge power_down)
         if (power_down) begin
             pd_meta <= 1'b1;
             pd      <= 1'b1;
@@ -42,11 +67,9 @@ module snogmc_seq #(
         end
 
     // Synchronise and apply the range
-    logic range_meta;
-    logic range_sync;
     logic range_change;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clock or negedge rst_n)
         if (!rst_n) begin
             range_meta <= 1'b0;
             range_sync <= 1'b0;
@@ -60,10 +83,8 @@ module snogmc_seq #(
     assign range_change = range_sync != rng;
 
     // Count the precharge after wake-up
-    logic [PRE_WIDTH-1:0] pre_count;
-    logic pre_done;
 
-    always_ff @(posedge clk or posedge power_down)
+    always_ff @(posedge gated_clock or posedge power_down)
         if (power_down) begin
             pre_count <= '0;
             pre_done  <= 1'b1;
@@ -85,7 +106,6 @@ module snogmc_seq #(
     // Settle counter
     // The count is held at the wake load through power-down and a range
     // change replaces it only when that lengthens what remains.
-    logic [SETTLE_WIDTH-1:0] settle_count;
     logic [SETTLE_WIDTH-1:0] settle_remaining;
     logic [SETTLE_WIDTH-1:0] settle_next;
 
@@ -100,7 +120,7 @@ module snogmc_seq #(
             settle_next = settle_remaining;
 
     // Register ready so that counter loads cannot glitch it
-    always_ff @(posedge clk or posedge power_down)
+    always_ff @(posedge gated_clock or posedge power_down)
         if (power_down) begin
             settle_count <= WAKE_LOAD;
             ready        <= 1'b0;

@@ -603,3 +603,34 @@ and 17.3/3.46 gave 1.73 us with a 56 mV rise. 15/3, 1.25 times the old area, gav
 A pair of W 6.93 drawn as two units came out at 3.47 um a unit, on the layout
 grid, so the layout held W 6.94 against 6.93 in the schematic. The schematic now
 uses 6.94.
+
+## Power-down current with the clock running
+With the 16 MHz clock running through power-down, the IP drew 13.9 uA at ff_hot,
+13.83 uA of it on vccd, because every flop of the sequencer was clocked straight
+from clk, and the ipd bench stopped the clock 35 ns after pd_req, so it never saw
+this. Every flop now takes its clock from the kit's gate cell
+(sky130_fd_sc_hd__dlclkp_1). The gate opens whenever a flop can change (pd, the
+precharge count, a settle count or ready still low, or a range request not yet in
+rng) and is shut otherwise, in power-down and while the section is awake and
+settled. The enable moves between clock edges only through power-down or rng_req,
+when every flop that the outputs show already holds its next value, so the outputs
+move on the same edges as with a free clock. The ipd bench now runs a copy of the IP
+with the clock stopped and a copy with it running, and takes the larger: 0.492 uA
+with the clock running and 0.084 uA stopped at ff_hot (ipd bench, extracted, run
+of e10fc90). Shutting the gate while the section is awake and settled also takes
+the sequencer's share of idd from 11.9 to 0.87 uA at tt (idd bench, extracted, run
+of e10fc90).
+
+## Two-copy ipd deck too slow
+With both clock cases on the old 8 us schedule, the ipd deck took 16 min 15 s at
+ff_hot, over half of its 20-minute time-out, because each step costs twice as much
+with two copies and the running clock holds about 50 steps a period. With KLU the
+7 us deck, which averages from 4 to 6 us after pd_req where the section's leakage
+has settled, took 468 s. A 4 us deck averaged too early: the section's vdda
+current is still falling 1 to 3 us after pd_req, and the stopped case read
+0.151 uA against 0.084 uA settled.
+
+## ngspice reads > as a redirection
+In a .control block, `let z = a > b ? a : b` treats `>` as output redirection: it
+wrote empty files named after the operands and returned the wrong value without an
+error. The ipd bench takes the larger of its two cases as (a + b + abs(a - b)) / 2.

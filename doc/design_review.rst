@@ -8,7 +8,8 @@ the fix. Findings C1 to C3 come from a second reading of the plan and were worke
 through with the first transistor-level section. Findings D1 to D6 come from a
 review of the built section, before its transconductor was drawn. Findings E1 to
 E4 come from a review of the section with its gm drawn, before the other leaves
-were drawn.
+were drawn, and F1 to F4 from a review of the section with every leaf and the
+routed sequencer extracted.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +246,62 @@ were drawn.
        xs_hot_high takes longer, because the nodes start under vcm there.
      - Row wake_cm_rise (at most 100 mV at every corner), bench system, and the
        precharge_level row of signoff/wake.toml
+   * - F1
+     - With the 16 MHz clock running through power-down, the IP drew 13.9 uA at
+       ff_hot, 13.83 uA of it on vccd. Every flop was clocked straight from clk,
+       and the ipd bench stopped the clock 35 ns after pd_req, so it did not see
+       this.
+     - Misses the power-down limit whenever the radio keeps its reference clock
+       running
+     - Every flop takes its clock from the kit's gate cell, open only while a flop
+       can change: from the release until ready, and while a range request is on
+       its way to rng. Entry stays asynchronous and every output moves on the same
+       edge as before. The ipd bench runs one copy of the IP with the clock
+       stopped and one with it running, and its figure is the larger: 0.492 uA with the clock running and 0.084 uA with it stopped at ff_hot
+       (ipd bench, extracted, run of e10fc90).
+       Because the gate also shuts once ready has risen, the sequencer's share of
+       idd fell from 11.4 to 0.87 uA at tt.
+     - Row ipd, bench ipd (both cases); seq_bench (release with the clock running
+       and stopped, short pd_req pulses, rst_n in power-down, idle gate, gated
+       clock high and low times); planted fault seq_gate_polarity
+   * - F2
+     - In the 2 MHz range the output common mode rose 120 mV above its final value
+       at wake-up at ff_hot (95 mV at xf_cold_high, 72 mV at tt), and row
+       wake_cm_rise read the 1 MHz range only. The boost brought the folding
+       sources' line up about 100 ns ahead of the sink and tail lines, and slice B
+       doubles those sources.
+     - Misses the intent of a project row in the other range
+     - During pre, vsn and vtn each get a self-limiting lift from the start of pre,
+       and the boost ends on a sense of vsp, so the sink and tail lines lead the
+       source line in both ranges. The worst rise is 38 mV, at xf_cold_high in the 2
+       MHz range, and 16 mV at ff_hot (wakeup bench, extracted, runs of ec8d561).
+     - Rows wake_cm_rise (bench system, 1 MHz range) and wake_cm_rise_2m (bench
+       range, 2 MHz range), at most 100 mV at every corner; bench wakeup
+   * - F3
+     - During the 500 ns precharge the section drew 1.55 mA on average and 2.55 mA
+       at peak at ff_hot in the 2 MHz range. The feed resistor carried up to
+       0.9 mA/um, past the model's limit in the kit's documentation, and the
+       128-unit replica made wake the largest leaf.
+     - Supply disturbance at every wake-up, and a row resting on a model outside
+       its range
+     - With F2 mended the replica is sized for what remains: 32 units at about 250 uA, and every
+       resistor at most 91 uA/um at ff, 85 C. The largest 50 ns average of the
+       section's vdda current is 0.75 mA at ff_hot (wakeup bench, extracted, runs
+       of ec8d561), and wake shrank from 15135 to 13637 um^2.
+     - Row wake_supply_peak (at most 1 mA at every corner), bench wakeup, and the
+       precharge_level row of signoff/wake.toml
+   * - F4
+     - The offset stretch row read 7.18 mV in the sign-off run (7.41 and 6.54 mV
+       with two other seeds) against 8 mV, up from 5.20 mV before E2's lvt steered
+       folding sources.
+     - Stretch row met by less than its sampling error
+     - Part of each source's current moved from the lvt steered device to the fixed
+       one (4.9 and 2.95 uA to 4.2 and 3.65 uA), which lowered the CMFB's loop gain
+       and made room for larger steered devices (96 um^2) and pairs (72 um^2).
+       The sign-off seed reads 4.15 mV, and seeds 2 and 3 read 5.07 and 4.60 mV
+       (offset bench, extracted, runs of 43ab355). The least saturation margin
+       stays 78 mV. fc falls about 4 %, HD3 at xs_cold_low is -35.75 dBc, and gm
+       and gmq grew by 19 and 21 % in area.
+     - Row offset (stretch), with seeds 2 and 3 recorded in doc/failures.md;
+       ``make opmargin-record`` (doc/opmargin.md); rows cmfb_pm, fc_1m, fc_2m
+       and hd3

@@ -19,13 +19,21 @@ set sense_p     {pfet_01v8 10 2}
 set sense_sn    {nfet_01v8 6 16}
 set sense_tn    {nfet_01v8 8 4}
 set lift        {pfet_01v8 2 0.5}
-set feed        {pfet_01v8 40 0.5}
 set pass_n      {nfet_01v8_lvt 2 0.5}
 set pass_n_vcm  {nfet_01v8_lvt 0.42 0.5}
 set pass_p      {pfet_01v8_lvt 12 0.35}
 set pass_p_vcm  {pfet_01v8_lvt 4 0.35}
-# One row's share of the replica, eight units of W=2
-set replica     {nfet_01v8_lvt 16 8}
+set switch_n    {nfet_01v8 2 0.15}
+set tail_switch {nfet_01v8 10 0.15}
+set delay_n     {nfet_01v8 0.42 2}
+set delay_cap   {nfet_01v8 6 6}
+set level_sink  {nfet_01v8 8 4}
+set level_n     {nfet_01v8 13.2 5}
+set level_p     {pfet_01v8_lvt 5 1}
+set level_rest  {pfet_01v8_lvt 60 1}
+set level_switch {pfet_01v8_lvt 8 0.35}
+set buffer_n    {nfet_01v8_lvt 40 0.5}
+set buffer_p    {pfet_01v8_lvt 40 1}
 
 # Devices {size drain gate source}
 array set device {
@@ -76,8 +84,25 @@ array set device {
     Mclamp_nan     {clamp_n nan pd vssa}
     Mclamp_nbp     {clamp_n nbp pd vssa}
     Mclamp_nbn     {clamp_n nbn pd vssa}
-    Mfeed          {feed feed pre_n vdda}
-    Mreplica       {replica replica replica vssa}
+    Mlevel_sink    {level_sink level_on iref vssa}
+    Mlevel_on      {switch_n flip pre level_on}
+    Mlevel_flip    {level_p flip flip vdda}
+    Mlevel_feed_sw {logic_pw level_feed level_gate_n vdda}
+    Mgate_up       {logic_p level_gate_n level_gate vdda}
+    Mgate_down     {logic_n level_gate_n level_gate vssa}
+    Mlevel_rest    {level_rest level_rest flip vdda}
+    Mlevel_sw      {level_switch level mirror_off level_rest}
+    Mmirror_up     {logic_p mirror_off level_gate_n vdda}
+    Mmirror_down   {logic_n mirror_off level_gate_n vssa}
+    Mlevel         {level_n level level vssa}
+    Mdelay_up      {logic_p level_gate boost_n vdda}
+    Mdelay_down    {delay_n level_gate boost_n vssa}
+    Mdelay_cap     {delay_cap vssa level_gate vssa}
+    Mbuf_in        {buffer_n mirror level tail}
+    Mbuf_fb        {buffer_n replica replica tail}
+    Mbuf_diode     {buffer_p mirror mirror vdda}
+    Mbuf_out       {buffer_p replica mirror vdda}
+    Mtail_sw       {tail_switch tail_sw pre vssa}
     Mreplica_clamp {clamp_n replica pre_n vssa}
     Mpass_nap_n    {pass_n replica pre nap}
     Mpass_nap_p    {pass_p nap pre_n replica}
@@ -93,10 +118,11 @@ array set device {
 
 # Rows from the bottom, each group {dummies order}
 # A device's unit width is its W over the number of times the row names it.
-# The replica's 32 units stand eight to a row in four rows, one array with a
-# dummy at each end of every row.
-set replica_row [list [list 1 [lrepeat 8 Mreplica]]]
-set rows [lrepeat 4 $replica_row]
+# The level diodes and the buffer pair are each one array with a dummy at each end.
+set rows {
+    {{1 {Mlevel Mlevel Mlevel Mlevel Mlevel Mlevel}} {0 {Mlevel_sink Mlevel_sink}}}
+    {{1 {Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in}} {0 {Mtail_sw Mtail_sw}}}
+}
 lappend rows {
     {0 {Mpd_down Mpre_down Mrng_down Mboost_down Mref_clamp Mreplica_clamp}}
     {0 {Mset_hold Mnor_n1 Mnor_n2 Mset_diode Mset_pull}}
@@ -107,6 +133,7 @@ lappend rows {
     {0 {Mclamp_nap Mclamp_nan}} {0 {Mpass_nap_n Mpass_nan_n}}
     {0 {Mclamp_nbp Mclamp_nbn}} {0 {Mpass_nbp_n Mpass_nbn_n}}
     {0 {Mclamp_vcm}} {0 {Mpass_vcm_n}}
+    {0 {Mlevel_on Mgate_down Mmirror_down Mdelay_down Mdelay_cap Mdelay_cap}}
 }
 lappend rows {
     {0 {Mpd_up Mpre_up Mrng_up Mboost_up Mref_p Mboost Mclamp_vcp Mclamp_vsp}}
@@ -118,17 +145,25 @@ lappend rows {
     {0 {Mpass_nbp_p Mpass_nbn_p Mpass_nbn_p Mpass_nbp_p}}
     {0 {Mpass_vcm_p}}
 }
-lappend rows [list [list 0 [lrepeat 8 Mfeed]]]
+lappend rows {
+    {1 {Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode}}
+}
+
+lappend rows {
+    {0 {Mdelay_up Mgate_up Mmirror_up Mlevel_sw Mlevel_sw Mlevel_feed_sw}}
+    {1 {Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_flip Mlevel_flip Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest Mlevel_rest}}
+}
 
 # Ports in schematic order
 set ports {pd pre rng rng_n irefin iref vcm vtn vsn vcn vcp vsp nap nan nbp nbn vdda vssa}
 
-# Tap rings {net {rows}}: the replica array, the logic row and the n-well rows
-set rings {{vssa {0 1 2 3}} {vssa {4}} {vdda {5 6}}}
+# Tap rings {net {rows}}: the matched n-channel arrays, the logic row and the n-well rows
+set rings {{vssa {0 1}} {vssa {2}} {vdda {3 4 5}}}
 
 # Resistors {name W L net net}, drawn on their sides in lanes under the bottom rail
 set resistors {
-    {Rfeed 5.73 64.5 replica feed}
+    {Rtail 5.73 28 tail_sw tail}
+    {Rlevel 1.41 93 level level_feed}
     {Rboost 1.41 82 iref boost_feed}
     {Rlift_sn 1.41 93 vsn lift_sn_feed}
     {Rlift_tn 1.41 93 vtn lift_tn_feed}

@@ -25,14 +25,17 @@ set pass_p      {pfet_01v8_lvt 12 0.35}
 set pass_p_vcm  {pfet_01v8_lvt 4 0.35}
 set switch_n    {nfet_01v8 2 0.15}
 set tail_switch {nfet_01v8 10 0.15}
-set delay_n     {nfet_01v8 0.42 2}
+set tail_source {nfet_01v8 20 2}
+set delay_n     {nfet_01v8 0.42 3}
 set delay_cap   {nfet_01v8 6 6}
 set level_sink  {nfet_01v8 8 4}
-set level_n     {nfet_01v8 13.2 5}
+set level_n     {nfet_01v8 13.5 5}
 set level_p     {pfet_01v8_lvt 5 1}
 set level_rest  {pfet_01v8_lvt 60 1}
 set level_switch {pfet_01v8_lvt 8 0.35}
+set buffer_in   {nfet_01v8_lvt 20 0.5}
 set buffer_n    {nfet_01v8_lvt 40 0.5}
+set buffer_diode {pfet_01v8_lvt 20 1}
 set buffer_p    {pfet_01v8_lvt 40 1}
 
 # Devices {size drain gate source}
@@ -98,11 +101,12 @@ array set device {
     Mdelay_up      {logic_p level_gate boost_n vdda}
     Mdelay_down    {delay_n level_gate boost_n vssa}
     Mdelay_cap     {delay_cap vssa level_gate vssa}
-    Mbuf_in        {buffer_n mirror level tail}
+    Mbuf_in        {buffer_in mirror level tail}
     Mbuf_fb        {buffer_n replica replica tail}
-    Mbuf_diode     {buffer_p mirror mirror vdda}
+    Mbuf_diode     {buffer_diode mirror mirror vdda}
     Mbuf_out       {buffer_p replica mirror vdda}
     Mtail_sw       {tail_switch tail_sw pre vssa}
+    Mtail          {tail_source tail level tail_sw}
     Mreplica_clamp {clamp_n replica pre_n vssa}
     Mpass_nap_n    {pass_n replica pre nap}
     Mpass_nap_p    {pass_p nap pre_n replica}
@@ -121,7 +125,7 @@ array set device {
 # The level diodes and the buffer pair are each one array with a dummy at each end.
 set rows {
     {{1 {Mlevel Mlevel Mlevel Mlevel Mlevel Mlevel}} {0 {Mlevel_sink Mlevel_sink}}}
-    {{1 {Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in}} {0 {Mtail_sw Mtail_sw}}}
+    {{1 {Mbuf_fb Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_fb Mbuf_fb Mbuf_in Mbuf_fb}} {0 {Mtail_sw Mtail_sw}} {0 {Mtail Mtail Mtail Mtail}}}
 }
 lappend rows {
     {0 {Mpd_down Mpre_down Mrng_down Mboost_down Mref_clamp Mreplica_clamp}}
@@ -146,7 +150,7 @@ lappend rows {
     {0 {Mpass_vcm_p}}
 }
 lappend rows {
-    {1 {Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode}}
+    {1 {Mbuf_out Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_out Mbuf_out Mbuf_diode Mbuf_out}}
 }
 
 lappend rows {
@@ -162,7 +166,6 @@ set rings {{vssa {0 1}} {vssa {2}} {vdda {3 4 5}}}
 
 # Resistors {name W L net net}, drawn on their sides in lanes under the bottom rail
 set resistors {
-    {Rtail 5.73 28 tail_sw tail}
     {Rlevel 1.41 93 level level_feed}
     {Rboost 1.41 82 iref boost_feed}
     {Rlift_sn 1.41 93 vsn lift_sn_feed}

@@ -67,6 +67,13 @@ let cm_dip_1m_mv = 1000*(final_1m - low_1m)
 let cm_dip_2m_mv = 1000*(final_2m - low_2m)
 print cm_rise_1m_mv cm_rise_2m_mv cm_dip_1m_mv cm_dip_2m_mv
 
+* Write the waveforms for the datasheet
+let supply_1m = -i(vdda_1m)
+let supply_2m = -i(vdda_2m)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt ocm_1m ocm_2m supply_1m supply_2m
+
 * Average each supply current over 50 ns on a uniform grid
 * linearize starts a new plot, so the common-mode figures are printed before it.
 echo "wakeup: 50 ns moving average of each supply current"

@@ -634,3 +634,51 @@ current is still falling 1 to 3 us after pd_req, and the stopped case read
 In a .control block, `let z = a > b ? a : b` treats `>` as output redirection: it
 wrote empty files named after the operands and returned the wrong value without an
 error. The ipd bench takes the larger of its two cases as (a + b + abs(a - b)) / 2.
+
+## Precharge level apart from vcm
+With the line lifts in place the replica was still an lvt diode fed through a
+resistor, so its level fell with supply and resistor spread while vcm rises about
+0.9 mV/K with the PTAT reference. When pre ended the nodes sat 23 mV under their
+final common mode at tt, 48 to 56 mV at ss_cold and 130 mV at xs_hot_high (wakeup
+bench, extracted, ec8d561), and the CMFB took about 0.3 us to pull them up, which
+lengthened the wake-up at ss_cold from 1.09 to 1.36 us. The level is now a
+regular-VT diode at the length of the vcm generator's input replica, fed with
+48 uA mirrored from iref, and an lvt five-transistor buffer drives the nodes from
+it. While the boost runs, iref carries the boost, so the mirror is held off and a
+res_high_po (W 1.41, L 93) feeds the level, and the feeds change over about 35 ns
+after the boost ends. The nodes now sit at most 31.6 mV under final when pre ends
+(ss_cold, 2 MHz range) and the wake-up takes 1.22 us at ss_cold and 0.70 us at
+xs_hot_high (wakeup and system benches, extracted, runs of 9abb08f). Two earlier
+tries were not kept: a level copied from the vsp line settled too slowly (56 mV
+under final at xs_hot_high, schematic), and an iref mirror held at one eighth
+during the boost left the level 128 mV low at ss_cold in the wake_level bench,
+where the boost ends late. The level generator and buffer make wake larger, 18525
+um^2 against 13637 um^2 with the resistor-fed replica.
+
+## Level switch in triode at 1.62 V
+A pfet_01v8 series switch (W 2, L 0.35) carrying the 48 uA level current pushed the
+mirror's outputs into triode at ss, 1.62 V, because of its threshold near 1 V, and
+the level sat 27 mV low at ss_cold. An lvt switch of W 8 mends it.
+
+## Feed overlap and kicks at the hand-over
+The delayed node drove the mirror's switch directly while the resistor's switch
+went through an inverter, so both fed the level for a while, which gave a 110 mV
+spike on the level and a 95 mV rise of the output common mode at tt (extracted).
+A second inverter now switches both on one sharp edge. Mirror units of L 2 put
+2.3 pF of gate on the switching node, and their drains kicked the level about
+80 mV over for 30 ns, so they are L 1. A 15 ns delay handed over before iref had
+settled at ff, with a 46 mV rise at ff_hot on the schematic, so the delay device
+is L 3, about 22 ns at ff and 35 ns at tt.
+
+## Buffer tail from a resistor
+A res_high_po tail starved the buffer at ss_cold (45 mV under final in the 2 MHz
+range) and overfed it at ff (0.86 mA supply peak). The tail is now an nfet whose
+gate sits on the level, with the buffer sourcing up to twice its tail.
+
+## Wake layout rules
+A res_high_po of W 0.35 connected to none of its nets and broke the metal1 spacing
+in the resistor lanes, and W 1.41, as the lifts use, routes cleanly. The latch-up
+rules failed twice, on P diffusion too far from an N tap in the PMOS row that
+carries the most tracks, and on N diffusion at the far end of the logic row once
+it became the longest. The level mirror has its own PMOS row, and the buffer's
+tail switch moved into the buffer row.

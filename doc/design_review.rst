@@ -273,8 +273,11 @@ routed sequencer extracted.
      - Misses the intent of a project row in the other range
      - During pre, vsn and vtn each get a self-limiting lift from the start of pre,
        and the boost ends on a sense of vsp, so the sink and tail lines lead the
-       source line in both ranges. The worst rise is 38 mV, at xf_cold_high in the 2
-       MHz range, and 16 mV at ff_hot (wakeup bench, extracted, runs of ec8d561).
+       source line in both ranges. The nodes are precharged from a level that follows
+       vcm, so the hand-over at the end of pre leaves them within 32 mV of final.
+       The worst rise is 17.2 mV at the five sign-off corners (ff_hot, 2 MHz
+       range) and 27.7 mV at xf_cold_high (wakeup bench, extracted, runs of
+       0529105 and 9abb08f).
      - Rows wake_cm_rise (bench system, 1 MHz range) and wake_cm_rise_2m (bench
        range, 2 MHz range), at most 100 mV at every corner; bench wakeup
    * - F3
@@ -284,10 +287,14 @@ routed sequencer extracted.
        128-unit replica made wake the largest leaf.
      - Supply disturbance at every wake-up, and a row resting on a model outside
        its range
-     - With F2 mended the replica is sized for what remains: 32 units at about 250 uA, and every
-       resistor at most 91 uA/um at ff, 85 C. The largest 50 ns average of the
-       section's vdda current is 0.75 mA at ff_hot (wakeup bench, extracted, runs
-       of ec8d561), and wake shrank from 15135 to 13637 um^2.
+     - With F2 mended, the nodes need only what remains of the imbalance. An lvt
+       buffer that sinks up to its tail current and sources up to twice it now
+       drives them from the level, in place of the 1 mA replica, and every
+       resistor carries at most 91 uA/um at ff, 85 C. The largest 50 ns average
+       of the section's vdda current is 0.80 mA at ff_hot (wakeup bench,
+       extracted, run of 0529105). The cost is area: the level generator, its
+       mirror and the buffer make wake 18525 um^2 against 15135 um^2 before,
+       because each resistor within the preferred density is about 90 um long.
      - Row wake_supply_peak (at most 1 mA at every corner), bench wakeup, and the
        precharge_level row of signoff/wake.toml
    * - F4

@@ -294,7 +294,7 @@ routed sequencer extracted.
        of the section's vdda current is 0.80 mA at ff_hot (wakeup bench,
        extracted, run of 0529105). The cost is area: the level generator, its
        mirror and the buffer make wake 18525 um^2 against 15135 um^2 before,
-       because each resistor within the preferred density is about 90 um long.
+       and the resistors within the preferred density are 82 to 93 um long.
      - Row wake_supply_peak (at most 1 mA at every corner), bench wakeup, and the
        precharge_level row of signoff/wake.toml
    * - F4

@@ -28,10 +28,20 @@ on the slice-A bias lines, and small series switches in its tail, sink and sourc
 paths turn it on and off, so no bias line is switched when the range changes. The common-mode
 feedback senses each output with a differential-difference pair, so it puts no
 load on the integrator nodes. Its diode steers the larger, lvt part of each
-folding source, and the fixed part carries the rest at less transconductance than
-the pair, so the sources add little offset. The lvt diode keeps the sense devices
-in saturation at the slow, low-supply corners, where a regular-VT one left them in
-triode and let supply ripple into the output common mode.
+folding source (about 4.2 of 7.8 uA), and the fixed regular-VT part carries the rest at
+less transconductance than the pair, so the sources add little offset. The lvt
+diode keeps the sense devices in saturation at the slow, low-supply corners, where
+a regular-VT one left them in triode and let supply ripple into the output common
+mode.
+
+The wake cell clamps every bias line and node in power-down. When pd falls, pre
+is high for 500 ns. During pre a boost adds reference current until the
+folding sources' line (vsp) has come up, and a self-limiting lift on each of the
+sink and tail lines (vsn, vtn) brings them up from the start, so the sinks and
+tails lead the sources in both ranges and the nodes are not pushed up. An lvt
+buffer holds both integrator nodes at a level that follows vcm, a diode fed from
+the reference, so the hand-over at the end of pre leaves the nodes near their
+final common mode.
 
 The bias cell mirrors the 10 uA reference into every line. vcm is the VGS of an
 input-device replica standing on the VGS difference of a diode at a fifth of the
@@ -48,9 +58,9 @@ are interdigitated by function, in units no narrower than the bias devices they
 copy. A substrate-tap ring encloses the two matched NMOS rows and a well-tap ring
 the PMOS row. In the bias cell each mirror family is one interdigitated row with
 dummies, and the vcm and folding-source drop generators sit beside the devices
-they track. The wake cell holds its 128 precharge replica units in one array with
-dummies, and both cells draw their res_high_po resistors with the kit's own
-device. Every section bench simulates the four capacitance-extracted leaves and
+they track. In the wake cell the level diodes, the buffer's pair and its mirror
+are each one array with dummies, and both cells draw their res_high_po resistors
+with the kit's own device. Every section bench simulates the four capacitance-extracted leaves and
 the extracted routed sequencer.
 
 | gm | gmq |
@@ -167,25 +177,34 @@ at tt, 28.8 and 40.8 dB in the 1 MHz range (5 and 10 MHz) and 29.2 and 41.3 dB i
 the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the sequencer RTL
 through 1200 cycles of power-down, wake-up and range changes at seeded random
 times, with the clock stopped in some power-downs, and takes the output's error at
-every rise of ready from settling fitted to the transistor system and range
-benches at each of the five corners. In its run on 2026-12-26, with every leaf
-extracted, the simulations came from the working tree that was then committed as
-e189703 and the record's step was rerun on them with the script of 7680b94. Every
-one of the 1734 ready rises is within 10 mV at all five corners. The worst error is
-3.27 mV at tt and 5.59 mV at xs_hot_high (cycle 648). A ready rise after range
-changes back to back is judged by the bound, the magnitudes of every fitted part
-added, because the responses of changes that follow one another while the bias
-lines still settle do not add with their signs. The range bench runs the record's
-worst pattern of such changes (down, up 2 cycles later and down 4 cycles after
-that) in transistors, and gives 1.52 to 2.65 mV over the five corners, under the
-record's bound of 2.52 to 4.90 mV at every corner.
+every rise of ready from settling fitted to the transistor system, range and range_b2b
+benches at each of the five corners. Its last run, on the design of e189703
+before the wake cell, folding sources and sequencer clock were changed, found every
+one of the 1734 ready rises within 10 mV at all five corners, the worst 5.59 mV at
+xs_hot_high (cycle 648). It has not been rerun on this design, and signoff/pending
+says so. A ready rise after range changes back to back is judged by the bound, the
+magnitudes of every fitted part added, because the responses of changes that
+follow one another while the bias lines still settle do not add with their signs.
+The range_b2b bench runs the record's worst pattern of such changes (down, up 2
+cycles later and down 4 cycles after that) in transistors at every corner, under
+row range_ready_b2b.
 
 ## Sequencer
+
+Every flop of the sequencer takes its clock through the kit's clock-gating cell
+(sky130_fd_sc_hd__dlclkp_1). The gate is open only while a flop can change: from
+the release of power-down until ready rises, and while a range request is on its
+way to rng. It is shut in power-down and once the section has settled, so the
+sequencer draws only leakage then, whether the radio's clock runs or stops, and
+its clock edges do not reach the section while it filters. The enable moves between
+clock edges only through power-down or rng_req, when every flop that the outputs
+show already holds its next value, so pd, pre, rng and ready move on the same clock
+edges as with a free clock.
 
 The sequencer goes through the kit's stock OpenROAD flow for sky130hd (flow/),
 with the slow and fast Liberty corners, a 5 % derate, a 0.1 ns hold margin, a
 16 MHz clock and port budgets of 40 % of the period. In the sign-off run named
-under Results, the routed block is 60 um by 60 um with 74 cells. flow/netlist.tcl writes its routed netlist as SPICE over
+under Results, the routed block is 60 um by 60 um with 76 cells. flow/netlist.tcl writes its routed netlist as SPICE over
 the kit's cells with their supply pins (OpenROAD's write_cdl), and the Icarus
 gate-level bench simulates that netlist. flow/supply_labels.py copies the routed
 GDS with the section's supply names and its pin shapes on drawn metal, so that
@@ -202,7 +221,7 @@ of the routed GDS, and reads the worst slacks from OpenSTA at each corner.
 | outp, outn | out | Differential output (node B), for a next stage of up to 0.2 pF a side |
 | vcm | out | Common-mode reference, 0.85 to 1.05 V over corners. It drives gates only: at most 2 pF and 10 nA. |
 | iref | in | 10 uA reference at 27 C, proportional to absolute temperature, sunk by the IP |
-| clk | in | 16 MHz reference clock, which may stop during power-down |
+| clk | in | 16 MHz reference clock, which may run or stop during power-down |
 | rst_n | in | Asynchronous reset, low active. Reset is power-down. |
 | pd_req | in | 1 requests power-down, asynchronous |
 | rng_req | in | 0 selects 1 MHz, 1 selects 2 MHz, asynchronous |
@@ -211,7 +230,8 @@ of the routed GDS, and reads the worst slacks from OpenSTA at each corner.
 | vccd, vssd | supply | Sequencer supply, at the same voltage as vdda |
 
 Power-down is entered without a clock: pd_req or rst_n turns the section off at
-once, even when the clock stops in the same cycle. Release is synchronous. After
+once, even when the clock stops in the same cycle. The clock may run or stop
+during power-down. Release is synchronous. After
 pd_req falls and passes a two-flop synchroniser, the section's nodes are
 precharged to vcm for 8 cycles (500 ns), and ready rises 40 cycles (2.5 us) after release.
 A range change reloads the settle counter with 16 cycles (1 us), and a load never

@@ -23,7 +23,7 @@ constant overdrive.
 | outp, outn | out | Differential output, for a next stage of up to 0.2 pF a side |
 | vcm | out | Common-mode reference for the mixer. It drives gates only: at most 2 pF and 10 nA. |
 | iref | in | 10 uA reference at 27 C, proportional to absolute temperature, sunk by the IP |
-| clk | in | 16 MHz reference clock, which may stop during power-down |
+| clk | in | 16 MHz reference clock, which may run or stop during power-down |
 | rst_n | in | Asynchronous reset, active low. Reset is power-down. |
 | pd_req | in | 1 requests power-down, asynchronous |
 | rng_req | in | 0 selects 1 MHz, 1 selects 2 MHz, asynchronous |
@@ -46,8 +46,9 @@ constant overdrive.
 ## Operation
 
 Power-down is entered without a clock. Raising pd_req, or pulling rst_n low, turns
-the section off at once, even when the clock stops in the same cycle. Release is
-synchronous. After pd_req falls and passes a two-flop synchroniser, the section's
+the section off at once, even when the clock stops in the same cycle. The
+sequencer's clock is gated in power-down and once ready has risen, so the clock may
+run or stop while the section sleeps. Release is synchronous. After pd_req falls and passes a two-flop synchroniser, the section's
 nodes are precharged to vcm for 8 cycles (500 ns), and ready rises 40 cycles
 (2.5 us) after release. A range change reloads the settle counter with 16 cycles
 (1 us), and a load never shortens the time left. ready is not valid until 4 clock
@@ -60,13 +61,13 @@ Each row below is a row of the specification or of the project, judged by
 (ss, 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low
 resistors and capacitors) and two slow crossings kept as project corners,
 xs_cold_low (ss, 1.62 V, -40 C, low) and xs_hot_high (ss, 1.62 V, 85 C, high). The
-three columns on the right are the other crossings of the specification's ranges,
-xf_hot_lowv (ff, 1.62 V, 85 C, low), xf_cold_high (ff, 1.98 V, -40 C, high) and
-xf_hot_high (ff, 1.98 V, 85 C, high), run outside CI by `make crossings` and
-`make model-records`. An empty cell is a corner that the row does not name, or
-that its configuration does not run (gm_ratio, gmq_ratio, bias_vcm and
-precharge_level belong to the leaves' own configurations, with tt, ss_cold and
-ff_hot). The source column says where the figure comes from. "Transistors" is the
+other crossings of the specification's ranges, xf_hot_lowv, xf_cold_high and
+xf_hot_high, are run outside CI by `make crossings`, and doc/crossings.md holds
+their last run, which was made on the design before its wake cell, folding sources
+and sequencer clock were changed, so its figures are not tabled here. An empty cell
+is a corner that the row does not name, or that its configuration does not run
+(gm_ratio, gmq_ratio, bias_vcm and precharge_level belong to the leaves' own
+configurations, with tt, ss_cold and ff_hot). The source column says where the figure comes from. "Transistors" is the
 whole section or IP in ngspice with gm, gmq, the bias and wake cells and the
 routed sequencer all as their capacitance-extracted layouts.
 
@@ -137,11 +138,11 @@ it is a model figure, except the transistor cutoffs beside them.
 The burst record (doc/burst_record.md, `make burst-record`) runs the sequencer RTL
 through 1200 cycles of power-down, wake-up and range changes at seeded random
 times, with the clock stopped in some power-downs, and takes the output's error at
-every rise of ready from settling fitted to the transistor system and range
-benches at the five sign-off corners. In its run on 2026-12-26, from the working
-tree that was then committed as e189703 (the record's step rerun with the script
-of 7680b94), every one of the 1734 ready rises is
-within 10 mV at all five corners, the worst 5.59 mV at xs_hot_high. The range
+every rise of ready from settling fitted to the transistor system, range and
+range_b2b benches at the five sign-off corners. Its last run, on the design of
+e189703 before the wake cell, folding sources and sequencer clock were changed,
+found every one of the 1734 ready rises within 10 mV at all five corners, the
+worst 5.59 mV at xs_hot_high. It has not been rerun on this design. The range_b2b
 bench runs the record's worst pattern of range changes back to back in
 transistors, and row range_ready_b2b above holds it.
 

@@ -305,10 +305,11 @@ routed sequencer extracted.
      - Part of each source's current moved from the lvt steered device to the fixed
        one (4.9 and 2.95 uA to 4.2 and 3.65 uA), which lowered the CMFB's loop gain
        and made room for larger steered devices (96 um^2) and pairs (72 um^2).
-       The sign-off seed reads 4.15 mV, and seeds 2 and 3 read 5.07 and 4.60 mV
-       (offset bench, extracted, runs of 43ab355). The least saturation margin
-       stays 78 mV. fc falls about 4 %, HD3 at xs_cold_low is -35.75 dBc, and gm
-       and gmq grew by 19 and 21 % in area.
+       The offset row reads 5.26 mV in the sign-off run of 0529105, and 4.79 and
+       4.56 mV with seeds 2 and 3 (offset bench, extracted). The least saturation margin
+       stays 78 mV. fc falls about 4 %, HD3 at xs_cold_low is -35.75 dBc, Q rises
+       to 0.80 at tt in the 2 MHz range (model, 0.735 before), and gm and gmq
+       grew by 19 and 21 % in area.
      - Row offset (stretch), with seeds 2 and 3 recorded in doc/failures.md;
        ``make opmargin-record`` (doc/opmargin.md); rows cmfb_pm, fc_1m, fc_2m
        and hd3

@@ -36,8 +36,8 @@ at 5 and 10 MHz in the 1 MHz range, and at 10 and 20 MHz in the 2 MHz range.
 
 Every figure in the first two tables comes from the Python model of the section
 (model/snogmc_model.py). At each corner the model bench fits the model to block
-simulations of the capacitance-extracted layout of gm, of the schematics of
-gmq, the bias cell and the wake cell, and of the kit's MIM capacitor, and then
+simulations of the capacitance-extracted layouts of gm, gmq, the bias cell and
+the wake cell, and of the kit's MIM capacitor, and then
 simulates the transistor section's .ac in the same run. The transistor columns
 come from that .ac, and fc_err_pct is the worse range's difference between the
 model's -3 dB frequency and the transistors', which the specification holds to

@@ -135,12 +135,12 @@ ff_hot on the extracted layout.
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot | Size (um) | Area (um^2) |
 |---|---|---|---|---|---|---|---|
-| gm | gm_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.982 | 1.975 | 1.984 | 120.8 x 66.3 | 8012 |
-| gmq | gmq_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.982 | 1.976 | 1.985 | 120.8 x 77.9 | 9411 |
+| gm | gm_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.984 | 1.977 | 1.986 | 134.9 x 70.8 | 9550 |
+| gmq | gmq_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.984 | 1.978 | 1.986 | 134.9 x 84.3 | 11361 |
 | bias | bias_vcm, vcm under the section's gate loads | 0.85 to 1.05 V | 0.948 | 0.918 | 0.978 | 120.1 x 68.1 | 8173 |
 | wake | precharge_level, precharged node minus vcm when pre falls | -80 to 80 mV | -0.3 | -34.1 | 41.5 | 113.2 x 133.7 | 15135 |
 
-The section's top level is not drawn. Its area is estimated at about 0.071 mm^2:
+The section's top level is not drawn. Its area is estimated at about 0.081 mm^2:
 three gm, gmq, the bias and wake cells at their drawn areas, the routed
 sequencer's 60 um by 60 um block, and the four MIM capacitors (9566 um^2 of
 plate) with 10 % for spacing, without the wiring between them.

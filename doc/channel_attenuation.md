@@ -7,8 +7,8 @@ at 5 and 10 MHz in the 1 MHz range, and at 10 and 20 MHz in the 2 MHz range.
 
 Every figure in the first two tables comes from the Python model of the section
 (model/snogmc_model.py). At each corner the model bench fits the model to block
-simulations of the capacitance-extracted layout of gm, of the schematics of
-gmq, the bias cell and the wake cell, and of the kit's MIM capacitor, and then
+simulations of the capacitance-extracted layouts of gm, gmq, the bias cell and
+the wake cell, and of the kit's MIM capacitor, and then
 simulates the transistor section's .ac in the same run. The transistor columns
 come from that .ac, and fc_err_pct is the worse range's difference between the
 model's -3 dB frequency and the transistors', which the specification holds to
@@ -26,29 +26,29 @@ this file.
 
 | Corner | 1 MHz range, 5 MHz (dB) | 1 MHz range, 10 MHz (dB) | 2 MHz range, 10 MHz (dB) | 2 MHz range, 20 MHz (dB) |
 |---|---|---|---|---|
-| tt | 28.8 | 40.8 | 29.2 | 41.3 |
-| ss_cold | 30.4 | 42.4 | 30.8 | 42.9 |
-| ff_hot | 27.2 | 39.2 | 27.6 | 39.6 |
-| xs_cold_low | 26.8 | 38.9 | 27.4 | 39.4 |
-| xs_hot_high | 31.5 | 43.6 | 31.9 | 44.0 |
-| xf_hot_lowv | 27.4 | 39.4 | 27.8 | 39.9 |
-| xf_cold_high | 29.5 | 41.5 | 29.9 | 41.9 |
-| xf_hot_high | 30.7 | 42.7 | 31.0 | 43.1 |
+| tt | 30.2 | 42.3 | 31.3 | 43.5 |
+| ss_cold | 31.4 | 43.4 | 32.5 | 44.6 |
+| ff_hot | 29.0 | 41.1 | 30.1 | 42.3 |
+| xs_cold_low | 28.2 | 40.3 | 29.4 | 41.6 |
+| xs_hot_high | 32.8 | 44.8 | 33.8 | 45.9 |
+| xf_hot_lowv | 29.2 | 41.3 | 30.3 | 42.5 |
+| xf_cold_high | 30.7 | 42.7 | 31.7 | 43.8 |
+| xf_hot_high | 32.2 | 44.3 | 33.2 | 45.3 |
 
-The transistor section's .ac of the same runs gives each of these within 0.21 dB of the model.
+The transistor section's .ac of the same runs gives each of these within 1.82 dB of the model.
 
 ## Cutoff, Q, noise and distortion
 
 | Corner | fc 1 MHz range, model (MHz) | fc 1 MHz range, transistors (MHz) | fc 2 MHz range, model (MHz) | fc 2 MHz range, transistors (MHz) | fc_err_pct (%) | Q, 1 MHz range | Q, 2 MHz range | Noise (uVrms) | HD3 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.967 | 0.966 | 1.928 | 1.925 | 0.20 | 0.718 | 0.735 | 166 | -43.6 |
-| ss_cold | 0.872 | 0.869 | 1.733 | 1.721 | 0.71 | 0.708 | 0.723 | 136 | -36.8 |
-| ff_hot | 1.077 | 1.078 | 2.153 | 2.154 | 0.04 | 0.729 | 0.748 | 195 | -48.4 |
-| xs_cold_low | 1.079 | 1.075 | 2.146 | 2.131 | 0.70 | 0.716 | 0.735 | 150 | -37.3 |
-| xs_hot_high | 0.819 | 0.819 | 1.630 | 1.629 | 0.06 | 0.711 | 0.725 | 178 | -48.6 |
-| xf_hot_lowv | 1.064 | 1.064 | 2.121 | 2.122 | 0.04 | 0.728 | 0.747 | 195 | -48.2 |
-| xf_cold_high | 0.929 | 0.926 | 1.853 | 1.844 | 0.51 | 0.717 | 0.733 | 135 | -36.4 |
-| xf_hot_high | 0.871 | 0.871 | 1.739 | 1.739 | 0.01 | 0.721 | 0.736 | 176 | -48.0 |
+| tt | 0.941 | 0.944 | 1.841 | 1.847 | 0.35 | 0.763 | 0.803 | 164 | -42.5 |
+| ss_cold | 0.860 | 0.860 | 1.683 | 1.681 | 0.11 | 0.743 | 0.778 | 133 | -35.7 |
+| ff_hot | 1.030 | 1.035 | 2.013 | 2.026 | 0.62 | 0.783 | 0.827 | 193 | -47.2 |
+| xs_cold_low | 1.051 | 1.052 | 2.047 | 2.046 | 0.09 | 0.758 | 0.801 | 147 | -35.7 |
+| xs_hot_high | 0.809 | 0.812 | 1.582 | 1.590 | 0.50 | 0.759 | 0.794 | 175 | -47.8 |
+| xf_hot_lowv | 1.018 | 1.022 | 1.984 | 1.996 | 0.61 | 0.782 | 0.825 | 193 | -47.1 |
+| xf_cold_high | 0.903 | 0.903 | 1.773 | 1.773 | 0.04 | 0.750 | 0.787 | 132 | -35.4 |
+| xf_hot_high | 0.844 | 0.847 | 1.656 | 1.665 | 0.50 | 0.767 | 0.803 | 175 | -47.3 |
 
 ## Corners
 

@@ -121,19 +121,19 @@ noise analysis.
 The Python model (model/snogmc_model.py) is fitted at each corner to simulations
 of the extracted gm, gmq, bias and wake cells and of the kit's MIM capacitor, by
 the model bench. The table below is a summary of doc/channel_attenuation.md,
-written by `make model-records` on 2026-12-26 on commit e189703. Every figure in
-it is a model figure, except the transistor cutoffs beside them.
+written by `make model-records` on 2026-12-26 on the netlists of 0529105. Every
+figure in it is a model figure, except the transistor cutoffs beside them.
 
 | Corner | fc 1 MHz range, model / transistors (MHz) | fc 2 MHz range, model / transistors (MHz) | Q, 1 MHz / 2 MHz range | Adjacent, 1 MHz range, 5 MHz (dB) | Alternate, 1 MHz range, 10 MHz (dB) | Adjacent, 2 MHz range, 10 MHz (dB) | Alternate, 2 MHz range, 20 MHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.967 / 0.966 | 1.928 / 1.925 | 0.718 / 0.735 | 28.8 | 40.8 | 29.2 | 41.3 |
-| ss_cold | 0.872 / 0.869 | 1.733 / 1.721 | 0.708 / 0.723 | 30.4 | 42.4 | 30.8 | 42.9 |
-| ff_hot | 1.077 / 1.078 | 2.153 / 2.154 | 0.729 / 0.748 | 27.2 | 39.2 | 27.6 | 39.6 |
-| xs_cold_low | 1.079 / 1.075 | 2.146 / 2.131 | 0.716 / 0.735 | 26.8 | 38.9 | 27.4 | 39.4 |
-| xs_hot_high | 0.819 / 0.819 | 1.630 / 1.629 | 0.711 / 0.725 | 31.5 | 43.6 | 31.9 | 44.0 |
-| xf_hot_lowv | 1.064 / 1.064 | 2.121 / 2.122 | 0.728 / 0.747 | 27.4 | 39.4 | 27.8 | 39.9 |
-| xf_cold_high | 0.929 / 0.926 | 1.853 / 1.844 | 0.717 / 0.733 | 29.5 | 41.5 | 29.9 | 41.9 |
-| xf_hot_high | 0.871 / 0.871 | 1.739 / 1.739 | 0.721 / 0.736 | 30.7 | 42.7 | 31.0 | 43.1 |
+| tt | 0.941 / 0.944 | 1.841 / 1.847 | 0.763 / 0.803 | 30.2 | 42.3 | 31.3 | 43.5 |
+| ss_cold | 0.860 / 0.860 | 1.683 / 1.681 | 0.743 / 0.778 | 31.4 | 43.4 | 32.5 | 44.6 |
+| ff_hot | 1.030 / 1.035 | 2.013 / 2.026 | 0.783 / 0.827 | 29.0 | 41.1 | 30.1 | 42.3 |
+| xs_cold_low | 1.051 / 1.052 | 2.047 / 2.046 | 0.758 / 0.801 | 28.2 | 40.3 | 29.4 | 41.6 |
+| xs_hot_high | 0.809 / 0.812 | 1.582 / 1.590 | 0.759 / 0.794 | 32.8 | 44.8 | 33.8 | 45.9 |
+| xf_hot_lowv | 1.018 / 1.022 | 1.984 / 1.996 | 0.782 / 0.825 | 29.2 | 41.3 | 30.3 | 42.5 |
+| xf_cold_high | 0.903 / 0.903 | 1.773 / 1.773 | 0.750 / 0.787 | 30.7 | 42.7 | 31.7 | 43.8 |
+| xf_hot_high | 0.844 / 0.847 | 1.656 / 1.665 | 0.767 / 0.803 | 32.2 | 44.3 | 33.2 | 45.3 |
 
 The burst record (doc/burst_record.md, `make burst-record`) runs the sequencer RTL
 through 1200 cycles of power-down, wake-up and range changes at seeded random
@@ -163,12 +163,12 @@ above.
 
 | Block | Area | Source |
 |---|---|---|
-| gm, drawn | 120.8 um x 66.3 um, 8012 um^2 | layout |
-| gmq, drawn | 120.8 um x 77.9 um, 9411 um^2 | layout |
+| gm, drawn | 134.9 um x 70.8 um, 9550 um^2 | layout |
+| gmq, drawn | 134.9 um x 84.3 um, 11361 um^2 | layout |
 | bias, drawn | 120.1 um x 68.1 um, 8173 um^2 | layout |
-| wake, drawn | 113.2 um x 133.7 um, 15135 um^2 | layout |
+| wake, drawn | 154.1 um x 120.2 um, 18525 um^2 | layout |
 | Sequencer, routed | 60 um x 60 um, 3600 um^2 | OpenROAD flow |
-| Whole section | about 0.071 mm^2 | estimate |
+| Whole section | about 0.081 mm^2 | estimate |
 
 The section's top level is not drawn. Its estimate adds three gm, gmq, the bias
 and wake cells at their drawn areas, the routed sequencer, and the four MIM

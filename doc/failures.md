@@ -576,13 +576,22 @@ could not simply grow, because the vst pole sets the CMFB's phase margin, and at
 four times the area it fell to 27.5 degrees at ff_hot. Moving part of each source's
 current from the steered to the fixed part (4.9 and 2.95 uA to 4.2 and 3.65 uA)
 lowers the loop gain, which freed room for a larger steered device (23/4.18,
-96 um^2, with the CMFB diode at 41/4.18). With the pairs at 72 um^2 the sign-off
-seed reads 4.15 mV, and seeds 2 and 3 read 5.07 and 4.60 mV (`signoff sim
+96 um^2, with the CMFB diode at 41/4.18). With the pairs at 72 um^2 the default
+seed read 4.15 mV, and seeds 2 and 3 read 5.07 and 4.60 mV (`signoff sim
 signoff/snogmc.toml offset --corner tt`, 30 samples, extracted leaves of 43ab355
 with the wake cell of 8cbdc22), at the same supply current. Over 200 extracted
-samples the sigma is 5.25 mV, so a 30-sample reading varies by about 13 %. The
+samples the sigma is 5.25 mV, so a 30-sample reading varies by about 13 %. With
+the final wake cell the sign-off run of 0529105 reads 5.26 mV, and seeds 2 and 3
+read 4.79 and 4.56 mV (`signoff sim`, the same netlists). The
 larger pairs lower fc by about 4 % at tt and cost 1.25 dB of HD3 at xs_cold_low
-(-35.75 dBc), and gm and gmq grew by 19 and 21 % in area.
+(-35.75 dBc), and gm and gmq grew by 19 and 21 % in area. They also raise the
+section's Q: the model puts it at 0.763 and 0.803 at tt in the 1 and 2 MHz ranges,
+against 0.718 and 0.735 before, and at 0.827 at ff_hot in the 2 MHz range, about
+0.33 dB of passband peaking (`make model-records` on the netlists of 0529105 and
+of e189703). The transistor section's .ac now lies up to 1.8 dB under the model's
+attenuation at the alternate channels, against 0.2 dB before, while the cutoffs
+still agree within 0.62 %. Neither is a row of the section, and the cascade's Q
+row will have to mend the first.
 
 These attempts were not kept (schematic, 200 samples, phase margin at ff_hot): a
 steered share of 2.3 uA gave 5.92 mV but left the output common mode 42 mV under

@@ -74,60 +74,74 @@ the extracted routed sequencer.
 ## Results
 
 Figures from one `signoff run` of each configuration by `.ci/run` in a clean clone
-of the commit "Judge ready rises after back-to-back range changes by the bound and
-check it against the range bench, install scipy for make test, and record the
-burst, model and crossings runs" (7680b94), where every configuration ends SIGNOFF
-PASS.
+of the commit "Write the wakeup bench's waveforms for the datasheet" (0529105), with
+an empty HOME, where every configuration ends SIGNOFF PASS.
 Every section figure comes from the whole section with gm, gmq, the bias and wake
 cells as their capacitance-extracted layouts, and every whole-IP figure with the
 routed sequencer extracted too. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low) and
 two crossings kept as project corners, xs_cold_low (ss, 1.62 V, -40 C, low) and
 xs_hot_high (ss, 1.62 V, 85 C, high). A dash marks a row that is set at one corner
-only. doc/datasheet.md holds every row at these corners and at the three fast
-crossings.
+only. doc/datasheet.md holds every row at these corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | Bench |
 |---|---|---|---|---|---|---|---|
-| function, in-band tone gain after wake-up | -1 to 1 dB | -0.015 | -0.061 | 0.005 | -0.021 | -0.055 | system |
-| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 0.966 | 0.869 | 1.078 | 1.075 | 0.819 | ac |
-| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 1.925 | 1.721 | 2.154 | 2.131 | 1.629 | ac |
-| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -43.3 | -36.8 | -48.1 | -37.0 | -48.4 | hd3 |
-| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 166 | 135 | 195 | 150 | 177 | noise |
-| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 1.10 | 1.09 | 0.80 | 0.88 | 1.68 | system |
-| cmfb_pm, worst node and range | at least 50 deg | 60.1 | 65.7 | 56.0 | 62.4 | 64.0 | cmfb |
-| idd, 2 MHz range | at most 300 uA | 264 | - | - | - | - | idd |
-| ipd, clock stopped | at most 1 uA | - | - | 0.083 | - | - | ipd |
-| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 7.18 | - | - | - | - | offset |
-| model_fc, model against transistors, worse range | at most 5 % | 0.20 | 0.71 | 0.04 | 0.70 | 0.06 | model |
+| function, in-band tone gain after wake-up | -1 to 1 dB | 0.072 | 0.025 | 0.093 | 0.053 | 0.062 | system |
+| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 0.944 | 0.860 | 1.035 | 1.052 | 0.812 | ac |
+| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 1.847 | 1.681 | 2.026 | 2.046 | 1.590 | ac |
+| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -42.4 | -35.9 | -47.2 | -35.7 | -47.7 | hd3 |
+| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 164 | 134 | 193 | 148 | 175 | noise |
+| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.45 | 1.22 | 0.83 | 1.13 | 0.70 | system |
+| cmfb_pm, worst node and range | at least 50 deg | 58.7 | 64.5 | 54.7 | 61.2 | 62.6 | cmfb |
+| idd, 2 MHz range | at most 300 uA | 253.5 | - | - | - | - | idd |
+| ipd, larger of the clock stopped and running | at most 1 uA | - | - | 0.724 | - | - | ipd |
+| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 5.26 | - | - | - | - | offset |
+| model_fc, model against transistors, worse range | at most 5 % | 0.35 | 0.11 | 0.62 | 0.09 | 0.50 | model |
 | seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | - | - | seq_bench |
 | seq_route, violations of the routed sequencer | 0 | 0 | - | - | - | - | seq_flow |
-| seq_setup, worst setup slack, slow and fast | at least 0 ns | 34.91 | - | - | - | - | seq_flow |
-| seq_hold, worst hold slack, slow and fast | at least 0 ns | 0.157 | - | - | - | - | seq_flow |
-| wake_2m, wake-up in the 2 MHz range | at most 5 us | 1.00 | 0.90 | 0.70 | 0.90 | 1.28 | range |
-| range_ready, output error when ready rises | at most 10 mV | 2.32 | 2.37 | 2.24 | 1.84 | 3.35 | range |
-| range_ready_b2b, the same after changes down, up and down back to back | at most 10 mV | 1.92 | 1.87 | 1.90 | 1.52 | 2.65 | range |
-| range_ready_low, cycles until ready falls | at most 4 | 3.02 | 3.03 | 3.02 | 3.03 | 3.03 | range |
-| cascode_current, least over the hd3 tone | at least 1 uA | 4.62 | 2.49 | 6.49 | 2.49 | 6.47 | ota |
+| seq_setup, worst setup slack, slow and fast | at least 0 ns | 32.84 | - | - | - | - | seq_flow |
+| seq_hold, worst hold slack, slow and fast | at least 0 ns | 0.168 | - | - | - | - | seq_flow |
+| wake_2m, wake-up in the 2 MHz range | at most 5 us | 0.53 | 1.14 | 0.75 | 1.07 | 0.77 | range |
+| range_ready, output error when ready rises | at most 10 mV | 3.12 | 3.07 | 3.10 | 2.52 | 4.31 | range |
+| range_ready_b2b, the same after changes down, up and down back to back | at most 10 mV | 2.47 | 2.32 | 2.53 | 2.02 | 3.26 | range_b2b |
+| range_ready_low, cycles until ready falls | at most 4 | 3.03 | 3.04 | 3.02 | 3.04 | 3.04 | range |
+| cascode_current, least over the hd3 tone | at least 1 uA | 4.72 | 2.56 | 6.62 | 2.56 | 6.66 | ota |
 | vcm | 0.85 to 1.05 V | 0.948 | 0.918 | 0.978 | 0.918 | 1.019 | bias |
-| ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -14.7 to 8.0 | - | - | - | - | offset |
-| cm_supply_rejection, 100 kHz supply ripple against output common mode, worse range | at least 30 dB | 35.5 | 33.8 | 36.1 | 33.8 | 32.3 | cmpsr |
-| wake_cm_rise, largest rise of the output common mode over its final value at wake-up | at most 100 mV | 35.4 | 11.4 | 79.8 | 51.4 | 0.2 | system |
+| ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -4.8 to 8.5 | - | - | - | - | offset |
+| cm_supply_rejection, 100 kHz supply ripple against output common mode, worse range | at least 30 dB | 35.5 | 33.7 | 36.1 | 33.7 | 32.2 | cmpsr |
+| wake_cm_rise, largest rise of the output common mode over its final value at wake-up, 1 MHz range | at most 100 mV | 1.3 | 0.3 | 16.5 | 0.3 | 0.2 | system |
+| wake_cm_rise_2m, the same in the 2 MHz range | at most 100 mV | 0.1 | 0.0 | 16.7 | 0.0 | 0.0 | range |
+| wake_supply_peak, largest 50 ns average of the vdda current from release to ready, worse range | at most 1 mA | 0.62 | 0.46 | 0.80 | 0.50 | 0.62 | wakeup |
 
 Two figures of merit are computed in every run, with no bound: the power per pole
-in the 2 MHz range, idd times 1.8 V over two poles, is 237 uW at tt, and the
+in the 2 MHz range, idd times 1.8 V over two poles, is 228 uW at tt, and the
 dynamic range, 200 mVpp differential (70.7 mVrms) over the worst output noise
-(195 uVrms at ff_hot), is 363, or 51.2 dB.
+(193 uVrms at ff_hot), is 366, or 51.3 dB.
 
-The idd row counts the IP's own supply pins, 252 uA on vdda and 11.4 uA on vccd.
+The idd row counts the IP's own supply pins, 252.6 uA on vdda and 0.87 uA on vccd.
 With the 10 uA reference that the bench's supply delivers into iref, the IP draws
-274 uA at tt. The sequencer's share is 5.2 uA with its gate netlist, which has no
-wiring (a `signoff sim` of idd at tt on the schematics), and 11.4 uA extracted,
-because its wiring capacitance switches at 16 MHz. The offset stretch row rose from 5.20 mV to 7.18 mV with the
-lvt CMFB diode and steered sources of design-review finding E2 (doc/failures.md).
-The planted faults are all caught: the section's sense-node slip and the drawn
-GmQ's crossed range gates by fc_1m, the sequencer's settle-load slip by
-seq_bench, and the crossed gates of the drawn gm by its LVS.
+263.5 uA at tt. The sequencer's clock is gated once ready has risen, so its share
+is leakage and the gate's own clock input, against 11.4 uA when every flop was
+clocked. The ipd row is the larger of two copies of the IP in one deck, one with
+the clock stopped in the cycle of pd_req and one with it running: 0.327 uA stopped
+(0.316 uA on vdda) and 0.724 uA running (0.408 uA of it on vccd, where the clock
+still reaches the gate cell). The vdda part was 0.073 uA before the precharge
+level generator and its buffer were added, and the difference has not been traced
+to a device.
+
+The wake_supply_peak row comes from the wakeup bench, two sections without the
+sequencer, one in each range, whose pd, pre and rng follow the sequencer's timing
+from a release at 1 us (pd falls at 1.125 us, pre ends at 1.625 us, ready would
+rise at 3.625 us), each on its own vdda source. The wake-up curve in the datasheet
+comes from the same bench.
+
+The offset stretch row reads 5.26 mV in this run and 4.79 and 4.56 mV with seeds 2
+and 3 (`signoff sim signoff/snogmc.toml offset --seed N` on the same netlists),
+against 7.18 mV before the folding sources' split and the input pairs were resized
+(doc/failures.md). The planted faults are all caught: the section's sense-node
+slip and the drawn GmQ's crossed range gates by fc_1m, the sequencer's settle-load
+slip and the clock gate's enable of the wrong polarity by seq_bench, and the
+crossed gates of the drawn gm by its LVS.
 
 Each drawn leaf is judged alone in its own configuration, which passes DRC (the
 kit's KLayout deck and Magic's full rules), LVS and its row at tt, ss_cold and
@@ -138,7 +152,7 @@ ff_hot on the extracted layout.
 | gm | gm_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.984 | 1.977 | 1.986 | 134.9 x 70.8 | 9550 |
 | gmq | gmq_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.984 | 1.978 | 1.986 | 134.9 x 84.3 | 11361 |
 | bias | bias_vcm, vcm under the section's gate loads | 0.85 to 1.05 V | 0.948 | 0.918 | 0.978 | 120.1 x 68.1 | 8173 |
-| wake | precharge_level, precharged node minus vcm when pre falls | -80 to 80 mV | -0.3 | -34.1 | 41.5 | 113.2 x 133.7 | 15135 |
+| wake | precharge_level, precharged node minus vcm when pre falls | -80 to 80 mV | -12.2 | -35.2 | 10.3 | 154.1 x 120.2 | 18525 |
 
 The section's top level is not drawn. Its area is estimated at about 0.081 mm^2:
 three gm, gmq, the bias and wake cells at their drawn areas, the routed
@@ -167,13 +181,17 @@ The model bench (benches/model_bench.py) fits these parameters at each corner
 from simulations of the extracted gm, gmq, bias and wake cells and of the kit's
 MIM capacitor, and simulates the transistor section's .ac in the same run. Row
 model_fc holds the model's -3 dB frequency to the transistors' within 5 % in the
-worse range. It reads 0.01 to 0.71 % at the eight corners and crossings of
-`make model-records` on 2026-12-26, on commit e189703 with every leaf extracted.
+worse range. It reads 0.04 to 0.62 % at the eight corners and crossings of
+`make model-records` on 2026-12-26, on the netlists of 0529105 with every leaf
+extracted. The same run puts Q at 0.76 and 0.80 at tt in the 1 and 2 MHz ranges,
+up from 0.72 and 0.74 before the input pairs grew for offset, and the transistor
+section's .ac lies up to 1.8 dB under the model's attenuation at the alternate
+channels.
 
 The model carries the long records, and every figure below is a model figure
 from the run named in its file. doc/channel_attenuation.md gives the adjacent-
 and alternate-channel attenuation at 5 MHz spacing at every corner and crossing:
-at tt, 28.8 and 40.8 dB in the 1 MHz range (5 and 10 MHz) and 29.2 and 41.3 dB in
+at tt, 30.2 and 42.3 dB in the 1 MHz range (5 and 10 MHz) and 31.3 and 43.5 dB in
 the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the sequencer RTL
 through 1200 cycles of power-down, wake-up and range changes at seeded random
 times, with the clock stopped in some power-downs, and takes the output's error at
@@ -204,7 +222,7 @@ edges as with a free clock.
 The sequencer goes through the kit's stock OpenROAD flow for sky130hd (flow/),
 with the slow and fast Liberty corners, a 5 % derate, a 0.1 ns hold margin, a
 16 MHz clock and port budgets of 40 % of the period. In the sign-off run named
-under Results, the routed block is 60 um by 60 um with 76 cells. flow/netlist.tcl writes its routed netlist as SPICE over
+under Results, the routed block is 60 um by 60 um with 77 cells. flow/netlist.tcl writes its routed netlist as SPICE over
 the kit's cells with their supply pins (OpenROAD's write_cdl), and the Icarus
 gate-level bench simulates that netlist. flow/supply_labels.py copies the routed
 GDS with the section's supply names and its pin shapes on drawn metal, so that

@@ -114,7 +114,7 @@ signoff: views
 # even when a row is missed, and the target then fails. The slow crossings are corners of
 # the sign-off run itself.
 CROSSINGS := xf_hot_lowv xf_cold_high xf_hot_high
-CROSSING_BENCHES := ota bias wake cmfb cmpsr ac hd3 noise system range range_b2b
+CROSSING_BENCHES := ota bias wake cmfb cmpsr ac hd3 noise system range range_b2b wakeup
 CROSSING_CONFIG := crossings/snogmc_crossings.toml
 
 crossings: views

@@ -126,8 +126,11 @@ clocked. The ipd row is the larger of two copies of the IP in one deck, one with
 the clock stopped in the cycle of pd_req and one with it running: 0.327 uA stopped
 (0.316 uA on vdda) and 0.724 uA running (0.408 uA of it on vccd, where the clock
 still reaches the gate cell). The vdda part was 0.073 uA before the precharge
-level generator and its buffer were added, and the difference has not been traced
-to a device.
+level generator and its buffer were added. The wake bench puts 0.22 uA in the
+wake cell alone at ff_hot in power-down, against 0.26 nA with the resistor-fed
+replica (`signoff sim signoff/snogmc.toml wake --corner ff_hot`, extracted), most
+likely the leakage of the level generator's and buffer's lvt devices, which was
+not traced further. The ipd row keeps 28 % of its limit as margin.
 
 The wake_supply_peak row comes from the wakeup bench, two sections without the
 sequencer, one in each range, whose pd, pre and rng follow the sequencer's timing

@@ -662,7 +662,11 @@ tries were not kept: a level copied from the vsp line settled too slowly (56 mV
 under final at xs_hot_high, schematic), and an iref mirror held at one eighth
 during the boost left the level 128 mV low at ss_cold in the wake_level bench,
 where the boost ends late. The level generator and buffer make wake larger, 18525
-um^2 against 13637 um^2 with the resistor-fed replica.
+um^2 against 13637 um^2 with the resistor-fed replica, and they cost power-down
+current: the wake cell alone draws 0.22 uA at ff_hot in power-down against 0.26 nA
+before (wake bench, extracted), which raises the ipd row from 0.492 to 0.724 uA
+(sign-off run of 0529105). The source is most likely the leakage of the lvt
+devices of the level generator and buffer, and was not traced further.
 
 ## Level switch in triode at 1.62 V
 A pfet_01v8 series switch (W 2, L 0.35) carrying the 48 uA level current pushed the

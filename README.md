@@ -82,7 +82,8 @@ routed sequencer extracted too. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, high resistors and capacitors), ff_hot (ff, 1.98 V, 85 C, low) and
 two crossings kept as project corners, xs_cold_low (ss, 1.62 V, -40 C, low) and
 xs_hot_high (ss, 1.62 V, 85 C, high). A dash marks a row that is set at one corner
-only. doc/datasheet.md holds every row at these corners.
+only. doc/datasheet.md holds every row at these corners and at the three fast
+crossings.
 
 | Row | Limit | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | Bench |
 |---|---|---|---|---|---|---|---|
@@ -164,10 +165,11 @@ plate) with 10 % for spacing, without the wiring between them.
 
 doc/opmargin.md records the least saturation margin of every group of
 signal-path transistors at the three corners and five crossings, 78 mV at
-worst (`make opmargin-record` on 2026-12-26, on the schematics of the working
-tree that was then committed as 13043c8). The block benches ran at the three fast
-crossings as well, outside CI, with the same rows. doc/crossings.md holds that
-record.
+worst (`make opmargin-record` on 2026-12-26, on the schematics of 0529105). The
+block and section benches ran at the three fast crossings as well, outside CI,
+with the same rows, and met every one (`make crossings` on 2026-12-26, on the
+netlists of 0529105, doc/crossings.md). The worst figures there are HD3 -35.7 dBc
+and a wake-up rise of 27.3 mV at xf_cold_high.
 
 ## Model
 
@@ -301,7 +303,7 @@ included:
 
 | Target | Record | Time |
 |---|---|---|
-| `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 65 minutes on three cores, beside CI |
+| `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 30 minutes on three cores, beside the burst record |
 | `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 2 minutes |
 | `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 92 minutes beside other simulations |
 | `make opmargin-record` | Saturation margin of every signal-path group at every corner and crossing, doc/opmargin.md | about 30 seconds |

@@ -9,7 +9,7 @@ combinations of the specification's ranges (1.62 to 1.98 V, -40 to 85 C, ss and
 ff, resistors and capacitors low or high), where the passives can work against
 the transistors. Each table is signoff's own, left by
 
-    signoff sim crossings/snogmc_crossings.toml ota bias wake cmfb cmpsr ac hd3 noise system range --corner CROSSING
+    signoff sim crossings/snogmc_crossings.toml ota bias wake cmfb cmpsr ac hd3 noise system range range_b2b wakeup --corner CROSSING
 
 in the run of 2026-12-26. Every analog leaf and the routed sequencer are simulated
 from their capacitance-extracted layouts. With `--corner`, signoff holds every row
@@ -30,64 +30,70 @@ itself, so a run of the fast crossings alone covers the rest.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.0070357 | dB | xf_hot_lowv | -0.0070357 | -0.0070357 | met |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.0070357 | dB | xf_hot_lowv | -0.0070357 | -0.0070357 | met |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0643 | MHz | xf_hot_lowv | 1.0643 | 1.0643 | met |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.1216 | MHz | xf_hot_lowv | 2.1216 | 2.1216 | met |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.885 | dBc | xf_hot_lowv | -47.885 | -47.885 | met |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 193.75 | uVrms | xf_hot_lowv | 193.75 | 193.75 | met |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.3575 | us | xf_hot_lowv | 1.3575 | 1.3575 | met |
-| Wake-up, stretch target | at most 2 | 1.3575 | us | xf_hot_lowv | 1.3575 | 1.3575 | met (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 56.605 | deg | xf_hot_lowv | 56.605 | 56.605 | met |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.1048 | us | xf_hot_lowv | 1.1048 | 1.1048 | met |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.2252 | mV | xf_hot_lowv | 2.2252 | 2.2252 | met |
-| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 1.8766 | mV | xf_hot_lowv | 1.8766 | 1.8766 | met |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0223 | cycles | xf_hot_lowv | 3.0223 | 3.0223 | met |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.35 | uA | xf_hot_lowv | 6.35 | 6.35 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.083378 | dB | xf_hot_lowv | 0.083378 | 0.083378 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.083378 | dB | xf_hot_lowv | 0.083378 | 0.083378 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0221 | MHz | xf_hot_lowv | 1.0221 | 1.0221 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.9961 | MHz | xf_hot_lowv | 1.9961 | 1.9961 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -46.952 | dBc | xf_hot_lowv | -46.952 | -46.952 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 192.27 | uVrms | xf_hot_lowv | 192.27 | 192.27 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.42124 | us | xf_hot_lowv | 0.42124 | 0.42124 | met |
+| Wake-up, stretch target | at most 2 | 0.42124 | us | xf_hot_lowv | 0.42124 | 0.42124 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 55.237 | deg | xf_hot_lowv | 55.237 | 55.237 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.47189 | us | xf_hot_lowv | 0.47189 | 0.47189 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 3.0512 | mV | xf_hot_lowv | 3.0512 | 3.0512 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.4757 | mV | xf_hot_lowv | 2.4757 | 2.4757 | met |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0253 | cycles | xf_hot_lowv | 3.0253 | 3.0253 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.4815 | uA | xf_hot_lowv | 6.4815 | 6.4815 | met |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97297 | V | xf_hot_lowv | 0.97297 | 0.97297 | met |
-| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 33.294 | dB | xf_hot_lowv | 33.294 | 33.294 | met |
-| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 0.1814 | mV | xf_hot_lowv | 0.1814 | 0.1814 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 33.217 | dB | xf_hot_lowv | 33.217 | 33.217 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 8.0087 | mV | xf_hot_lowv | 8.0087 | 8.0087 | met |
+| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 7.5885 | mV | xf_hot_lowv | 7.5885 | 7.5885 | met |
+| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.65366 | mA | xf_hot_lowv | 0.65366 | 0.65366 | met |
 
 ## xf_cold_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.036889 | dB | xf_cold_high | -0.036889 | -0.036889 | met |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.036889 | dB | xf_cold_high | -0.036889 | -0.036889 | met |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.92594 | MHz | xf_cold_high | 0.92594 | 0.92594 | met |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.8441 | MHz | xf_cold_high | 1.8441 | 1.8441 | met |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -36.432 | dBc | xf_cold_high | -36.432 | -36.432 | met |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 134.48 | uVrms | xf_cold_high | 134.48 | 134.48 | met |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 0.91951 | us | xf_cold_high | 0.91951 | 0.91951 | met |
-| Wake-up, stretch target | at most 2 | 0.91951 | us | xf_cold_high | 0.91951 | 0.91951 | met (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 60.703 | deg | xf_cold_high | 60.703 | 60.703 | met |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.66583 | us | xf_cold_high | 0.66583 | 0.66583 | met |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.081 | mV | xf_cold_high | 2.081 | 2.081 | met |
-| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 1.6989 | mV | xf_cold_high | 1.6989 | 1.6989 | met |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0179 | cycles | xf_cold_high | 3.0179 | 3.0179 | met |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.536 | uA | xf_cold_high | 2.536 | 2.536 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.039344 | dB | xf_cold_high | 0.039344 | 0.039344 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.039344 | dB | xf_cold_high | 0.039344 | 0.039344 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.90323 | MHz | xf_cold_high | 0.90323 | 0.90323 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.7726 | MHz | xf_cold_high | 1.7726 | 1.7726 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -35.677 | dBc | xf_cold_high | -35.677 | -35.677 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 132.77 | uVrms | xf_cold_high | 132.77 | 132.77 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.6351 | us | xf_cold_high | 0.6351 | 0.6351 | met |
+| Wake-up, stretch target | at most 2 | 0.6351 | us | xf_cold_high | 0.6351 | 0.6351 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 59.347 | deg | xf_cold_high | 59.347 | 59.347 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.62797 | us | xf_cold_high | 0.62797 | 0.62797 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.7526 | mV | xf_cold_high | 2.7526 | 2.7526 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.1441 | mV | xf_cold_high | 2.1441 | 2.1441 | met |
+| Clock cycles from a range request until ready falls | at most 4 | 3.02 | cycles | xf_cold_high | 3.02 | 3.02 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.5577 | uA | xf_cold_high | 2.5577 | 2.5577 | met |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.88193 | V | xf_cold_high | 0.88193 | 0.88193 | met |
-| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.603 | dB | xf_cold_high | 36.603 | 36.603 | met |
-| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 66.557 | mV | xf_cold_high | 66.557 | 66.557 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.547 | dB | xf_cold_high | 36.547 | 36.547 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 27.228 | mV | xf_cold_high | 27.228 | 27.228 | met |
+| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 27.288 | mV | xf_cold_high | 27.288 | 27.288 | met |
+| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.66621 | mA | xf_cold_high | 0.66621 | 0.66621 | met |
 
 ## xf_hot_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.016196 | dB | xf_hot_high | -0.016196 | -0.016196 | met |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.016196 | dB | xf_hot_high | -0.016196 | -0.016196 | met |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.87093 | MHz | xf_hot_high | 0.87093 | 0.87093 | met |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.7393 | MHz | xf_hot_high | 1.7393 | 1.7393 | met |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.777 | dBc | xf_hot_high | -47.777 | -47.777 | met |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 176.19 | uVrms | xf_hot_high | 176.19 | 176.19 | met |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 1.3588 | us | xf_hot_high | 1.3588 | 1.3588 | met |
-| Wake-up, stretch target | at most 2 | 1.3588 | us | xf_hot_high | 1.3588 | 1.3588 | met (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 59.803 | deg | xf_hot_high | 59.803 | 59.803 | met |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 1.1221 | us | xf_hot_high | 1.1221 | 1.1221 | met |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.9276 | mV | xf_hot_high | 2.9276 | 2.9276 | met |
-| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.3779 | mV | xf_hot_high | 2.3779 | 2.3779 | met |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0186 | cycles | xf_hot_high | 3.0186 | 3.0186 | met |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.4931 | uA | xf_hot_high | 6.4931 | 6.4931 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.088719 | dB | xf_hot_high | 0.088719 | 0.088719 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.088719 | dB | xf_hot_high | 0.088719 | 0.088719 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.84697 | MHz | xf_hot_high | 0.84697 | 0.84697 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.6647 | MHz | xf_hot_high | 1.6647 | 1.6647 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.355 | dBc | xf_hot_high | -47.355 | -47.355 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 174.45 | uVrms | xf_hot_high | 174.45 | 174.45 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.86991 | us | xf_hot_high | 0.86991 | 0.86991 | met |
+| Wake-up, stretch target | at most 2 | 0.86991 | us | xf_hot_high | 0.86991 | 0.86991 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 58.35 | deg | xf_hot_high | 58.35 | 58.35 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.76689 | us | xf_hot_high | 0.76689 | 0.76689 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 3.8127 | mV | xf_hot_high | 3.8127 | 3.8127 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.9464 | mV | xf_hot_high | 2.9464 | 2.9464 | met |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0206 | cycles | xf_hot_high | 3.0206 | 3.0206 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.6239 | uA | xf_hot_high | 6.6239 | 6.6239 | met |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97818 | V | xf_hot_high | 0.97818 | 0.97818 | met |
-| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.152 | dB | xf_hot_high | 36.152 | 36.152 | met |
-| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 12 | mV | xf_hot_high | 12 | 12 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.072 | dB | xf_hot_high | 36.072 | 36.072 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 15.519 | mV | xf_hot_high | 15.519 | 15.519 | met |
+| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 15.876 | mV | xf_hot_high | 15.876 | 15.876 | met |
+| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.78748 | mA | xf_hot_high | 0.78748 | 0.78748 | met |

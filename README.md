@@ -304,7 +304,7 @@ included:
 | Target | Record | Time |
 |---|---|---|
 | `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 30 minutes on three cores, beside the burst record |
-| `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 2 minutes |
+| `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 1 minute |
 | `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 92 minutes beside other simulations |
 | `make opmargin-record` | Saturation margin of every signal-path group at every corner and crossing, doc/opmargin.md | about 30 seconds |
 

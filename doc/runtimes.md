@@ -38,7 +38,7 @@ The records outside CI took:
 
 | Target | Time |
 |---|---|
-| `make crossings` (ten benches at the three fast crossings, three at a time) | about 65 minutes on the design of 7680b94, beside a run of `.ci/run` and the burst record |
-| `make model-records` (eight corners, two at a time) | 56 s on the design of 7680b94 |
+| `make crossings` (twelve benches at the three fast crossings, three at a time) | 26 minutes on the netlists of 0529105, beside the burst record |
+| `make model-records` (eight corners, two at a time) | 61 s on the netlists of 0529105, beside other simulations |
 | `make burst-record` (system and range at five corners, two at a time) | 92 minutes on the design of e189703, beside other simulations |
 | `make opmargin-record` (eight corners) | about 30 s |

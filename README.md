@@ -201,11 +201,9 @@ the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the sequencer RTL
 through 1200 cycles of power-down, wake-up and range changes at seeded random
 times, with the clock stopped in some power-downs, and takes the output's error at
 every rise of ready from settling fitted to the transistor system, range and range_b2b
-benches at each of the five corners. Its last run, on the design of e189703
-before the wake cell, folding sources and sequencer clock were changed, found every
-one of the 1734 ready rises within 10 mV at all five corners, the worst 5.59 mV at
-xs_hot_high (cycle 648). It has not been rerun on this design, and signoff/pending
-says so. A ready rise after range changes back to back is judged by the bound, the
+benches at each of the five corners. In its run on 2026-12-26 on the netlists of
+0529105, every one of the 1734 ready rises is within 10 mV at all five corners. The
+worst error is 4.66 mV at tt and 7.10 mV at xs_hot_high (cycle 648). A ready rise after range changes back to back is judged by the bound, the
 magnitudes of every fitted part added, because the responses of changes that
 follow one another while the bias lines still settle do not add with their signs.
 The range_b2b bench runs the record's worst pattern of such changes (down, up 2
@@ -305,7 +303,7 @@ included:
 |---|---|---|
 | `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 30 minutes on three cores, beside the burst record |
 | `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 1 minute |
-| `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 92 minutes beside other simulations |
+| `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 45 minutes on three cores, beside the crossings |
 | `make opmargin-record` | Saturation margin of every signal-path group at every corner and crossing, doc/opmargin.md | about 30 seconds |
 
 After a `signoff run` of every configuration, and the records above, rewrite the

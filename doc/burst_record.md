@@ -16,13 +16,13 @@ The times come from the sequencer RTL. The burst testbench (tb/snogmc_seq_burst_
 runs rtl/snogmc_seq.sv in Icarus under the seeded stimulus and logs every edge of pd_req,
 rng_req, pd, pre, rng and ready, so no count is taken from anywhere else.
 
-The settling comes from the transistor benches system (wake-up in the 1 MHz range) and
-range (wake-up in the 2 MHz range, a range change each way, then three changes back to
-back), run at every corner by
+The settling comes from the transistor benches system (wake-up in the 1 MHz range),
+range (wake-up in the 2 MHz range and a range change each way) and range_b2b (wake-up in
+the 2 MHz range, then three changes back to back), run at every corner by
 
-    signoff sim signoff/snogmc.toml system range --corner CORNER --out build/records/burst_CORNER
+    signoff sim signoff/snogmc.toml system range range_b2b --corner CORNER --out build/records/burst_CORNER
 
-Both simulate the whole IP from the capacitance-extracted layouts of gm, GmQ, the bias and
+All three simulate the whole IP from the capacitance-extracted layouts of gm, GmQ, the bias and
 wake cells and the routed sequencer, without mismatch.
 The system bench carries an in-band tone, so its steady response (the tone and its second
 and third harmonics) is taken out of both outputs first. Each event's error against its
@@ -43,7 +43,7 @@ the error is the larger of the common-mode and differential parts, and it must b
 10 mV. A fit whose residual is over 1 mV leaves the record undecided, and the
 target then fails.
 
-The range bench checks the bound at every corner. Its last three changes (down, up two
+The range_b2b bench checks the bound at every corner. Its three changes (down, up two
 cycles later and down four cycles after that, as in the burst's worst cycles) are
 simulated in transistors, and the error when ready rises must not exceed the record's
 figure for the same changes by more than the residuals of their fits. Otherwise the
@@ -67,66 +67,66 @@ is smaller than the figure that the system bench prints.
 
 | Event | Output | Delay (ns) | Fit | Residual (mV) | Bench at ready (mV) | Fit at ready (mV) |
 |---|---|---|---|---|---|---|
-| wake-up, 1 MHz range | common mode | 1250 | -5.25 mV / 312 ns | 0.042 | 0.068 | 0.096 |
-| wake-up, 1 MHz range | differential | 1250 | 13.7 mV / 318 ns, -9.81 mV / 389 ns | 0.081 | 0.050 | 0.124 |
-| wake-up, 2 MHz range | common mode | 1250 | -2.18 mV / 213 ns | 0.008 | 0.003 | 0.006 |
-| wake-up, 2 MHz range | differential | 1250 | -0.000592 mV / 436 ns | 0.000 | 0.000 | 0.000 |
-| range change 2 to 1 MHz | common mode | 500 | -23.6 mV / 205 ns, 32.2 mV / 251 ns | 0.016 | 2.323 | 2.312 |
-| range change 2 to 1 MHz | differential | 500 | -0.063 mV / 118 ns | 0.007 | 0.006 | 0.001 |
-| range change 1 to 2 MHz | common mode | 500 | -4.66 mV / 253 ns | 0.075 | 0.603 | 0.644 |
-| range change 1 to 2 MHz | differential | 500 | -0.00878 mV / 142 ns | 0.000 | 0.000 | 0.000 |
+| wake-up, 1 MHz range | common mode | 1250 | -2.24 mV / 307 ns | 0.028 | 0.011 | 0.038 |
+| wake-up, 1 MHz range | differential | 1250 | 27.9 mV / 363 ns, -20.4 mV / 443 ns | 0.182 | 0.145 | 0.327 |
+| wake-up, 2 MHz range | common mode | 1250 | -1.29 mV / 171 ns | 0.010 | 0.007 | 0.001 |
+| wake-up, 2 MHz range | differential | 1250 | -0.00592 mV / 193 ns | 0.000 | 0.000 | 0.000 |
+| range change 2 to 1 MHz | common mode | 500 | -27.2 mV / 234 ns, 36.3 mV / 286 ns | 0.024 | 3.124 | 3.103 |
+| range change 2 to 1 MHz | differential | 500 | -0.118 mV / 164 ns | 0.016 | 0.009 | 0.006 |
+| range change 1 to 2 MHz | common mode | 500 | -5.65 mV / 276 ns | 0.097 | 0.883 | 0.922 |
+| range change 1 to 2 MHz | differential | 500 | -0.0323 mV / 186 ns | 0.003 | 0.000 | 0.002 |
 
 ### ss_cold
 
 | Event | Output | Delay (ns) | Fit | Residual (mV) | Bench at ready (mV) | Fit at ready (mV) |
 |---|---|---|---|---|---|---|
-| wake-up, 1 MHz range | common mode | 1250 | -3.83 mV / 401 ns | 0.066 | 0.113 | 0.170 |
-| wake-up, 1 MHz range | differential | 1250 | -26.2 mV / 126 ns, 28 mV / 154 ns | 0.135 | 0.088 | 0.007 |
-| wake-up, 2 MHz range | common mode | 1250 | -0.78 mV / 572 ns | 0.094 | 0.012 | 0.088 |
-| wake-up, 2 MHz range | differential | 1250 | -0.00862 mV / 76 ns | 0.000 | 0.000 | 0.000 |
-| range change 2 to 1 MHz | common mode | 500 | -20.1 mV / 230 ns, 27.6 mV / 281 ns | 0.007 | 2.366 | 2.362 |
-| range change 2 to 1 MHz | differential | 500 | -0.06 mV / 151 ns | 0.006 | 0.003 | 0.002 |
-| range change 1 to 2 MHz | common mode | 500 | -4.69 mV / 262 ns | 0.050 | 0.684 | 0.697 |
-| range change 1 to 2 MHz | differential | 500 | -0.00656 mV / 232 ns | 0.001 | 0.000 | 0.001 |
+| wake-up, 1 MHz range | common mode | 1250 | -7.02 mV / 356 ns | 0.058 | 0.160 | 0.209 |
+| wake-up, 1 MHz range | differential | 1250 | 29.5 mV / 490 ns, -22.3 mV / 599 ns | 0.189 | 0.365 | 0.466 |
+| wake-up, 2 MHz range | common mode | 1250 | -3.56 mV / 205 ns | 0.011 | 0.001 | 0.008 |
+| wake-up, 2 MHz range | differential | 1250 | -0.0126 mV / 181 ns | 0.000 | 0.000 | 0.000 |
+| range change 2 to 1 MHz | common mode | 500 | -23.9 mV / 259 ns, 31.7 mV / 316 ns | 0.010 | 3.066 | 3.057 |
+| range change 2 to 1 MHz | differential | 500 | -0.0917 mV / 211 ns | 0.013 | 0.001 | 0.009 |
+| range change 1 to 2 MHz | common mode | 500 | -5.88 mV / 284 ns | 0.064 | 1.001 | 1.014 |
+| range change 1 to 2 MHz | differential | 500 | -0.0173 mV / 319 ns | 0.003 | 0.001 | 0.004 |
 
 ### ff_hot
 
 | Event | Output | Delay (ns) | Fit | Residual (mV) | Bench at ready (mV) | Fit at ready (mV) |
 |---|---|---|---|---|---|---|
-| wake-up, 1 MHz range | common mode | 1250 | -2.02 mV / 318 ns | 0.035 | 0.020 | 0.040 |
-| wake-up, 1 MHz range | differential | 1250 | 3.63 mV / 126 ns | 0.041 | 0.034 | 0.000 |
-| wake-up, 2 MHz range | common mode | 1250 | -1.28 mV / 189 ns | 0.002 | 0.001 | 0.002 |
-| wake-up, 2 MHz range | differential | 1250 | -0.000659 mV / 276 ns | 0.000 | 0.000 | 0.000 |
-| range change 2 to 1 MHz | common mode | 500 | -27.5 mV / 186 ns, 36.8 mV / 228 ns | 0.028 | 2.238 | 2.220 |
-| range change 2 to 1 MHz | differential | 500 | -0.0605 mV / 91 ns | 0.009 | 0.008 | 0.000 |
-| range change 1 to 2 MHz | common mode | 500 | -4.83 mV / 246 ns | 0.097 | 0.567 | 0.634 |
-| range change 1 to 2 MHz | differential | 500 | -0.00877 mV / 82 ns | 0.000 | 0.000 | 0.000 |
+| wake-up, 1 MHz range | common mode | 1250 | 0.621 mV / 324 ns | 0.025 | 0.036 | 0.013 |
+| wake-up, 1 MHz range | differential | 1250 | 28 mV / 284 ns, -20.8 mV / 347 ns | 0.167 | 0.092 | 0.223 |
+| wake-up, 2 MHz range | common mode | 1250 | -0.431 mV / 133 ns | 0.009 | 0.008 | 0.000 |
+| wake-up, 2 MHz range | differential | 1250 | -0.0031 mV / 250 ns | 0.000 | 0.000 | 0.000 |
+| range change 2 to 1 MHz | common mode | 500 | -30.7 mV / 214 ns, 40.9 mV / 261 ns | 0.044 | 3.100 | 3.063 |
+| range change 2 to 1 MHz | differential | 500 | -0.141 mV / 128 ns | 0.021 | 0.018 | 0.003 |
+| range change 1 to 2 MHz | common mode | 500 | 13.6 mV / 159 ns, -18.8 mV / 194 ns | 0.038 | 0.834 | 0.841 |
+| range change 1 to 2 MHz | differential | 500 | -0.0478 mV / 123 ns | 0.003 | 0.000 | 0.001 |
 
 ### xs_cold_low
 
 | Event | Output | Delay (ns) | Fit | Residual (mV) | Bench at ready (mV) | Fit at ready (mV) |
 |---|---|---|---|---|---|---|
-| wake-up, 1 MHz range | common mode | 1250 | -0.864 mV / 595 ns | 0.086 | 0.030 | 0.106 |
-| wake-up, 1 MHz range | differential | 1250 | 2.13 mV / 145 ns | 0.079 | 0.063 | 0.000 |
-| wake-up, 2 MHz range | common mode | 1250 | -1.36 mV / 343 ns | 0.051 | 0.006 | 0.035 |
-| wake-up, 2 MHz range | differential | 1250 | 0.00426 mV / 84 ns | 0.000 | 0.000 | 0.000 |
-| range change 2 to 1 MHz | common mode | 500 | -20.1 mV / 196 ns, 27.3 mV / 240 ns | 0.016 | 1.838 | 1.825 |
-| range change 2 to 1 MHz | differential | 500 | -0.0489 mV / 99 ns | 0.006 | 0.006 | 0.000 |
-| range change 1 to 2 MHz | common mode | 500 | -3.6 mV / 265 ns | 0.058 | 0.523 | 0.546 |
-| range change 1 to 2 MHz | differential | 500 | -0.00617 mV / 85 ns | 0.000 | 0.000 | 0.000 |
+| wake-up, 1 MHz range | common mode | 1250 | -5.15 mV / 283 ns | 0.071 | 0.014 | 0.062 |
+| wake-up, 1 MHz range | differential | 1250 | 25.5 mV / 307 ns, -19.7 mV / 375 ns | 0.137 | 0.229 | 0.269 |
+| wake-up, 2 MHz range | common mode | 1250 | -2.22 mV / 186 ns | 0.008 | 0.004 | 0.003 |
+| wake-up, 2 MHz range | differential | 1250 | -0.00576 mV / 231 ns | 0.000 | 0.000 | 0.000 |
+| range change 2 to 1 MHz | common mode | 500 | -23.8 mV / 223 ns, 31.5 mV / 272 ns | 0.022 | 2.522 | 2.502 |
+| range change 2 to 1 MHz | differential | 500 | -0.0942 mV / 136 ns | 0.014 | 0.011 | 0.002 |
+| range change 1 to 2 MHz | common mode | 500 | -4.39 mV / 284 ns | 0.065 | 0.739 | 0.753 |
+| range change 1 to 2 MHz | differential | 500 | -0.0282 mV / 125 ns | 0.001 | 0.000 | 0.001 |
 
 ### xs_hot_high
 
 | Event | Output | Delay (ns) | Fit | Residual (mV) | Bench at ready (mV) | Fit at ready (mV) |
 |---|---|---|---|---|---|---|
-| wake-up, 1 MHz range | common mode | 1250 | -24.8 mV / 339 ns | 0.031 | 0.595 | 0.621 |
-| wake-up, 1 MHz range | differential | 1250 | -36.4 mV / 125 ns, 39.3 mV / 153 ns | 0.253 | 0.131 | 0.010 |
-| wake-up, 2 MHz range | common mode | 1250 | -6.31 mV / 203 ns | 0.008 | 0.010 | 0.013 |
-| wake-up, 2 MHz range | differential | 1250 | -0.00937 mV / 123 ns | 0.000 | 0.000 | 0.000 |
-| range change 2 to 1 MHz | common mode | 500 | -28.4 mV / 237 ns, 38.2 mV / 290 ns | 0.009 | 3.353 | 3.351 |
-| range change 2 to 1 MHz | differential | 500 | -0.069 mV / 168 ns | 0.007 | 0.002 | 0.004 |
-| range change 1 to 2 MHz | common mode | 500 | -7.28 mV / 258 ns | 0.089 | 1.013 | 1.048 |
-| range change 1 to 2 MHz | differential | 500 | -0.00515 mV / 394 ns | 0.001 | 0.001 | 0.001 |
+| wake-up, 1 MHz range | common mode | 1250 | -1.43 mV / 313 ns | 0.023 | 0.003 | 0.027 |
+| wake-up, 1 MHz range | differential | 1250 | -64.8 mV / 129 ns, 69.1 mV / 157 ns | 0.595 | 0.371 | 0.021 |
+| wake-up, 2 MHz range | common mode | 1250 | -1.35 mV / 184 ns | 0.012 | 0.008 | 0.002 |
+| wake-up, 2 MHz range | differential | 1250 | -0.00557 mV / 278 ns | 0.000 | 0.000 | 0.000 |
+| range change 2 to 1 MHz | common mode | 500 | -33.4 mV / 268 ns, 43.6 mV / 327 ns | 0.014 | 4.307 | 4.294 |
+| range change 2 to 1 MHz | differential | 500 | -0.116 mV / 250 ns | 0.017 | 0.006 | 0.016 |
+| range change 1 to 2 MHz | common mode | 500 | 16.5 mV / 178 ns, -25.1 mV / 217 ns | 0.034 | 1.531 | 1.524 |
+| range change 1 to 2 MHz | differential | 500 | -0.0145 mV / 602 ns | 0.005 | 0.003 | 0.006 |
 
 ## Results
 
@@ -147,9 +147,9 @@ A miss is a ready rise whose error is over the limit.
 | Wake-ups cut short by a power-down | 161 |
 | Power-downs with the clock stopped | 399 |
 | Ready rises | 1734 |
-| Worst error at ready (mV) | 3.27 |
-| Its cycle and event | 161, range change 2 to 1 MHz at 1914.781 us |
-| Worst bound, magnitudes added (mV) | 3.27 (cycle 161) |
+| Worst error at ready (mV) | 4.66 |
+| Its cycle and event | 648, range change 1 to 2 MHz at 7866.969 us |
+| Worst bound, magnitudes added (mV) | 4.66 (cycle 648) |
 | Misses over 10 mV | 0 |
 | Misses after back-to-back range changes | 0 |
 
@@ -167,9 +167,9 @@ A miss is a ready rise whose error is over the limit.
 | Wake-ups cut short by a power-down | 161 |
 | Power-downs with the clock stopped | 399 |
 | Ready rises | 1734 |
-| Worst error at ready (mV) | 3.61 |
+| Worst error at ready (mV) | 5.08 |
 | Its cycle and event | 648, range change 1 to 2 MHz at 7866.969 us |
-| Worst bound, magnitudes added (mV) | 3.61 (cycle 648) |
+| Worst bound, magnitudes added (mV) | 5.08 (cycle 648) |
 | Misses over 10 mV | 0 |
 | Misses after back-to-back range changes | 0 |
 
@@ -187,9 +187,9 @@ A miss is a ready rise whose error is over the limit.
 | Wake-ups cut short by a power-down | 161 |
 | Power-downs with the clock stopped | 399 |
 | Ready rises | 1734 |
-| Worst error at ready (mV) | 3.06 |
+| Worst error at ready (mV) | 4.35 |
 | Its cycle and event | 161, range change 2 to 1 MHz at 1914.781 us |
-| Worst bound, magnitudes added (mV) | 3.06 (cycle 161) |
+| Worst bound, magnitudes added (mV) | 4.35 (cycle 161) |
 | Misses over 10 mV | 0 |
 | Misses after back-to-back range changes | 0 |
 
@@ -207,9 +207,9 @@ A miss is a ready rise whose error is over the limit.
 | Wake-ups cut short by a power-down | 161 |
 | Power-downs with the clock stopped | 399 |
 | Ready rises | 1734 |
-| Worst error at ready (mV) | 2.64 |
+| Worst error at ready (mV) | 3.74 |
 | Its cycle and event | 648, range change 1 to 2 MHz at 7866.969 us |
-| Worst bound, magnitudes added (mV) | 2.64 (cycle 648) |
+| Worst bound, magnitudes added (mV) | 3.74 (cycle 648) |
 | Misses over 10 mV | 0 |
 | Misses after back-to-back range changes | 0 |
 
@@ -227,25 +227,25 @@ A miss is a ready rise whose error is over the limit.
 | Wake-ups cut short by a power-down | 161 |
 | Power-downs with the clock stopped | 399 |
 | Ready rises | 1734 |
-| Worst error at ready (mV) | 5.59 |
+| Worst error at ready (mV) | 7.10 |
 | Its cycle and event | 648, range change 1 to 2 MHz at 7866.969 us |
-| Worst bound, magnitudes added (mV) | 5.59 (cycle 648) |
+| Worst bound, magnitudes added (mV) | 7.10 (cycle 648) |
 | Misses over 10 mV | 0 |
 | Misses after back-to-back range changes | 0 |
 
 ## Back-to-back changes in transistors
 
-The range bench's error when ready rises after its three changes back to back, against
+The range_b2b bench's error when ready rises after its three changes back to back, against
 the record's figure for the same changes (the bound) and the signed sum. The allowance is
 the sum of the residuals of the three changes' fits.
 
 | Corner | Bench (mV) | Record (mV) | Signed sum (mV) | Allowance (mV) | Check |
 |---|---|---|---|---|---|
-| tt | 1.92 | 3.20 | 2.72 | 0.107 | holds |
-| ss_cold | 1.87 | 3.40 | 2.87 | 0.063 | holds |
-| ff_hot | 1.90 | 2.99 | 2.53 | 0.153 | holds |
-| xs_cold_low | 1.52 | 2.52 | 2.09 | 0.090 | holds |
-| xs_hot_high | 2.65 | 4.90 | 4.11 | 0.106 | holds |
+| tt | 2.47 | 4.53 | 3.78 | 0.144 | holds |
+| ss_cold | 2.32 | 4.66 | 3.81 | 0.089 | holds |
+| ff_hot | 2.53 | 4.26 | 3.71 | 0.125 | holds |
+| xs_cold_low | 2.02 | 3.61 | 2.99 | 0.109 | holds |
+| xs_hot_high | 3.26 | 6.58 | 5.48 | 0.068 | holds |
 
 ## Limits of the record
 
@@ -264,8 +264,8 @@ of that cycle.
 
 The benches run without mismatch, so the differential output moves by microvolts only,
 except for the wake-up in the 1 MHz range, whose fit carries the transient of the system
-bench's tone. The input is otherwise taken at vcm, as in the range bench. Both benches
-start from a power-down that lasts through reset, so the clearing of the history by a
+bench's tone. The input is otherwise taken at vcm, as in the range benches. Every bench
+starts from a power-down that lasts through reset, so the clearing of the history by a
 short power-down is taken from the clamps' strength, not simulated.
 
 ## Runs

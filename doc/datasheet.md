@@ -145,10 +145,9 @@ The burst record (doc/burst_record.md, `make burst-record`) runs the sequencer R
 through 1200 cycles of power-down, wake-up and range changes at seeded random
 times, with the clock stopped in some power-downs, and takes the output's error at
 every rise of ready from settling fitted to the transistor system, range and
-range_b2b benches at the five sign-off corners. Its last run, on the design of
-e189703 before the wake cell, folding sources and sequencer clock were changed,
-found every one of the 1734 ready rises within 10 mV at all five corners, the
-worst 5.59 mV at xs_hot_high. It has not been rerun on this design. The range_b2b
+range_b2b benches at the five sign-off corners. In its run on 2026-12-26 on the
+netlists of 0529105, every one of the 1734 ready rises is within 10 mV at all five
+corners, the worst 7.10 mV at xs_hot_high. The range_b2b
 bench runs the record's worst pattern of range changes back to back in
 transistors, and row range_ready_b2b above holds it.
 

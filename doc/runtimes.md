@@ -40,5 +40,5 @@ The records outside CI took:
 |---|---|
 | `make crossings` (twelve benches at the three fast crossings, three at a time) | 26 minutes on the netlists of 0529105, beside the burst record |
 | `make model-records` (eight corners, two at a time) | 61 s on the netlists of 0529105, beside other simulations |
-| `make burst-record` (system and range at five corners, two at a time) | 92 minutes on the design of e189703, beside other simulations |
+| `make burst-record` (system, range and range_b2b at five corners, three at a time) | 45 minutes on the netlists of 0529105, beside the crossings |
 | `make opmargin-record` (eight corners) | about 30 s |

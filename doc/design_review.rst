@@ -257,8 +257,10 @@ routed sequencer extracted.
        can change: from the release until ready, and while a range request is on
        its way to rng. Entry stays asynchronous and every output moves on the same
        edge as before. The ipd bench runs one copy of the IP with the clock
-       stopped and one with it running, and its figure is the larger: 0.492 uA with the clock running and 0.084 uA with it stopped at ff_hot
-       (ipd bench, extracted, run of e10fc90).
+       stopped and one with it running, and its figure is the larger: 0.724 uA with
+       the clock running and 0.327 uA with it stopped at ff_hot in the sign-off
+       run of 0529105 (0.492 and 0.084 uA before the precharge level of F2 added
+       0.24 uA of vdda leakage).
        Because the gate also shuts once ready has risen, the sequencer's share of
        idd fell from 11.4 to 0.87 uA at tt.
      - Row ipd, bench ipd (both cases); seq_bench (release with the clock running

@@ -695,3 +695,18 @@ rules failed twice, on P diffusion too far from an N tap in the PMOS row that
 carries the most tracks, and on N diffusion at the far end of the logic row once
 it became the longest. The level mirror has its own PMOS row, and the buffer's
 tail switch moved into the buffer row.
+
+## False glitches in a scratch sequencer run
+A scratch run of the routed sequencer alone at ff with ngspice's default
+integration showed a false dip on pd and a 2 V spike on ready at clock edges. Both
+went away with `method=gear trtol=1`, which the seq_spice bench already uses, so
+the scratch figures of the clock gate were taken with those settings. The
+whole-IP benches, where the section loads the sequencer's outputs, showed no such
+spike.
+
+## Idle gate case started too early
+The testbench's first idle case counted 3 of 20 cycles with the gate shut in
+place of 20, because it began while a range request was still on its way and
+wait_ready returned before ready fell. The case, and the range loops, now wait for
+the range change to finish first. The clock-gate patches of the planted faults
+stopped applying after the RTL moved and were regenerated from edited copies.

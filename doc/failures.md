@@ -701,8 +701,9 @@ A scratch run of the routed sequencer alone at ff with ngspice's default
 integration showed a false dip on pd and a 2 V spike on ready at clock edges. Both
 went away with `method=gear trtol=1`, which the seq_spice bench already uses, so
 the scratch figures of the clock gate were taken with those settings. The
-whole-IP benches, where the section loads the sequencer's outputs, showed no such
-spike.
+whole-IP benches were not inspected for such spikes; their ready edges fall where
+the RTL puts them (range_ready_low 3.02 to 3.04 cycles in the sign-off run of
+0529105).
 
 ## Idle gate case started too early
 The testbench's first idle case counted 3 of 20 cycles with the gate shut in

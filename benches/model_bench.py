@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import snogmc_model as model  # noqa: E402
 
 CORE = ROOT / "spice" / "snogmc_core.spice"
+BIQUAD = ROOT / "spice" / "snogmc_biquad.spice"
 SECTION = ROOT / "spice" / "snogmc_section.spice"
 IREF = ROOT / "benches" / "bench_iref.spice"
 
@@ -109,8 +110,8 @@ def table(path, columns):
 
 
 def core_passives():
-    """Read the node capacitors and wire loads of the section core."""
-    text = CORE.read_text()
+    """Read the node capacitors and wire loads of the section core and its biquad."""
+    text = CORE.read_text() + BIQUAD.read_text()
     found = {
         "capacitor": re.findall(r"^x\w+\s+(nap|nan|outp|outn)\s+vssa\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$",
                                 text, re.M),
@@ -119,7 +120,7 @@ def core_passives():
     for kind, pairs in found.items():
         nodes = sorted(node for node, _ in pairs)
         if nodes != ["nan", "nap", "outn", "outp"]:
-            raise BenchError(f"{CORE.name} has a {kind} on {nodes}, not one on each node")
+            raise BenchError(f"{CORE.name} and {BIQUAD.name} have a {kind} on {nodes}, not one on each node")
     capacitors, wires = dict(found["capacitor"]), dict(found["wire load"])
     if capacitors["nap"] != capacitors["nan"] or capacitors["outp"] != capacitors["outn"]:
         raise BenchError("node capacitors differ between the sides")

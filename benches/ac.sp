@@ -68,5 +68,16 @@ let fc_2m_mhz = fchi/1e6
 let peak_1m_db = vecmax(hlo) - gain_1m_db
 let peak_2m_db = vecmax(hhi) - gain_2m_db
 print fc_1m_mhz fc_2m_mhz peak_1m_db peak_2m_db
+
+* Read Q as the magnitude at the -90 degree point over the DC gain
+let phlo = 180/pi*cph(v(olp)-v(oln))
+let phhi = 180/pi*cph(v(ohp)-v(ohn))
+meas ac f90lo when phlo=-90 fall=1
+meas ac f90hi when phhi=-90 fall=1
+meas ac h90lo find hlo at=f90lo
+meas ac h90hi find hhi at=f90hi
+let q_1m = 10^((h90lo - gain_1m_db)/20)
+let q_2m = 10^((h90hi - gain_2m_db)/20)
+print q_1m q_2m
 .endc
 .end

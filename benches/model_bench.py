@@ -110,18 +110,20 @@ def table(path, columns):
 
 
 def core_passives():
-    """Read the node capacitors and wire loads of the section core and its biquad."""
+    """Read the integrating capacitors, their series resistors and the wire loads."""
     text = CORE.read_text() + BIQUAD.read_text()
-    found = {
-        "capacitor": re.findall(r"^x\w+\s+(nap|nan|outp|outn)\s+vssa\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$",
-                                text, re.M),
-        "wire load": re.findall(r"^cw_\w+\s+(nap|nan|outp|outn)\s+vssa\s+(\S+)\s*$", text, re.M),
-    }
-    for kind, pairs in found.items():
-        nodes = sorted(node for node, _ in pairs)
-        if nodes != ["nan", "nap", "outn", "outp"]:
-            raise BenchError(f"{CORE.name} and {BIQUAD.name} have a {kind} on {nodes}, not one on each node")
-    capacitors, wires = dict(found["capacitor"]), dict(found["wire load"])
+    resistors = dict((node, (inner, spec)) for node, inner, spec in re.findall(
+        r"^x\w+\s+(nap|nan|outp|outn)\s+(\w+)\s+vssa\s+(sky130_fd_pr__res_high_po\s.*)$", text, re.M))
+    plates = dict(re.findall(r"^x\w+\s+(\w+)\s+vssa\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$", text, re.M))
+    wires = dict(re.findall(r"^cw_\w+\s+(nap|nan|outp|outn)\s+vssa\s+(\S+)\s*$", text, re.M))
+    capacitors = {}
+    for node in ("nap", "nan", "outp", "outn"):
+        inner, resistor = resistors.get(node, (node, None))
+        if inner not in plates:
+            raise BenchError(f"{CORE.name} and {BIQUAD.name} have no capacitor on {node}")
+        capacitors[node] = (resistor, plates[inner])
+    if sorted(wires) != ["nan", "nap", "outn", "outp"]:
+        raise BenchError(f"{CORE.name} and {BIQUAD.name} have wire loads on {sorted(wires)}, not one on each node")
     if capacitors["nap"] != capacitors["nan"] or capacitors["outp"] != capacitors["outn"]:
         raise BenchError("node capacitors differ between the sides")
     if wires["nap"] != wires["nan"] or wires["outp"] != wires["outn"]:
@@ -213,12 +215,20 @@ def transconductor_deck(cell, header, netlist):
     return "\n".join(lines) + "\n\n" + "\n".join(control) + "\n"
 
 
+def series_lines(node, parts):
+    """Lines of one integrating capacitor from c{node} to ground, with its resistor if any."""
+    resistor, capacitor = parts
+    if resistor is None:
+        return [f"xc{node} c{node} 0 {capacitor}"]
+    return [f"xr{node} c{node} c{node}_plate 0 {resistor}", f"xc{node} c{node}_plate 0 {capacitor}"]
+
+
 def passives_deck(capacitors, header, netlist):
     """Deck of the node capacitors and of the wake cell's load on the nodes."""
     lines = ["model: node capacitors and wake cell loads", includes(header, netlist),
-             "* Node capacitors as the section core places them",
-             "vca ca 0 dc 0 ac 1", f"xca ca 0 {capacitors['nap']}",
-             "vcb cb 0 dc 0 ac 1", f"xcb cb 0 {capacitors['outp']}",
+             "* Node capacitors and their series resistors as the section core places them",
+             "vca ca 0 dc 0 ac 1", *series_lines("a", capacitors["nap"]),
+             "vcb cb 0 dc 0 ac 1", *series_lines("b", capacitors["outp"]),
              "\n* Wake cell awake, nodes held at vcm and driven differentially",
              "vdda vdda 0 {vdd}", "vsig sig 0 dc 0 ac 1"]
     for name, level in RANGES.items():
@@ -327,12 +337,18 @@ def passive_parameters(work, wires):
     def conductance(admittance):
         return float(np.mean(admittance[inside].real))
 
-    capacitor_a, capacitor_b = capacitance(values[0]), capacitance(values[1])
+    # Split each integrating capacitor's impedance R + 1 / (s C) into its parts
+    def series_parts(admittance):
+        impedance = 1 / admittance[inside]
+        return float(np.mean(-1 / (omega * impedance.imag))), float(np.mean(impedance.real))
+
+    (capacitor_a, series_a), (capacitor_b, series_b) = series_parts(values[0]), series_parts(values[1])
     loads = {}
     for index, name in enumerate(RANGES):
         wake_a, wake_b = values[2 + 2 * index], values[3 + 2 * index]
         loads[name] = {
             "capacitor_a": capacitor_a, "capacitor_b": capacitor_b,
+            "series_a": series_a, "series_b": series_b,
             "wake_c_a": capacitance(wake_a), "wake_c_b": capacitance(wake_b),
             "wake_g_a": conductance(wake_a), "wake_g_b": conductance(wake_b),
         }
@@ -400,7 +416,9 @@ def run():
         gm, gmq = transconductors["gm"][name], transconductors["gmq"][name]
         passives = model.Passives(c_a=loads[name]["c_a"], c_b=loads[name]["c_b"],
                                   g_a=loads[name]["wake_g_a"], g_b=loads[name]["wake_g_b"],
-                                  source_resistance=SOURCE_RESISTANCE, temperature=temperature)
+                                  source_resistance=SOURCE_RESISTANCE, temperature=temperature,
+                                  capacitor_a=loads[name]["capacitor_a"], capacitor_b=loads[name]["capacitor_b"],
+                                  series_a=loads[name]["series_a"], series_b=loads[name]["series_b"])
         sections[name] = model.Section({"gm1": gm, "gm3": gm, "gm4": gm, "gmq": gmq}, passives)
 
     # Compute the model's figures

@@ -82,6 +82,13 @@ class Passives:
     outside the transconductors (capacitor, wire, wake cell and, on node B,
     the next stage). g_a and g_b are the conductances that the wake cell
     leaves on them. The input is driven through source_resistance a side.
+    Of c_a, the part capacitor_a sits behind the series resistor series_a,
+    and likewise on node B, so that a node's admittance is
+
+        Y = s (c - capacitor) + s capacitor / (1 + s series capacitor)
+
+    whose phase lead of about w series capacitor^2 / c cancels the
+    transconductors' excess delay.
     """
 
     c_a: float
@@ -90,6 +97,10 @@ class Passives:
     g_b: float
     source_resistance: float
     temperature: float
+    capacitor_a: float = 0.0
+    capacitor_b: float = 0.0
+    series_a: float = 0.0
+    series_b: float = 0.0
 
     def __post_init__(self):
         _checked(self)
@@ -97,6 +108,20 @@ class Passives:
             raise ValueError("node capacitances must be positive")
         if self.source_resistance < 0 or self.temperature <= 0:
             raise ValueError("source resistance and temperature out of range")
+        if not (0 <= self.capacitor_a <= self.c_a and 0 <= self.capacitor_b <= self.c_b):
+            raise ValueError("series capacitors must lie within the node capacitances")
+        if self.series_a < 0 or self.series_b < 0:
+            raise ValueError("series resistances must not be negative")
+
+    def node_admittance(self, s):
+        """Return the admittances of node A and node B at the complex frequencies s."""
+        s = np.asarray(s, dtype=complex)
+        nodes = []
+        for total, capacitor, series, conductance in (
+                (self.c_a, self.capacitor_a, self.series_a, self.g_a),
+                (self.c_b, self.capacitor_b, self.series_b, self.g_b)):
+            nodes.append(conductance + s * (total - capacitor) + s * capacitor / (1 + s * series * capacitor))
+        return nodes
 
 
 # Nodes of the half circuit: the input gate G, node A and node B (the output)
@@ -146,8 +171,9 @@ class Section:
         matrix = np.zeros(s.shape + (3, 3), dtype=complex)
 
         # Add the node loads
-        matrix[..., NODE_A, NODE_A] += passives.g_a + s * passives.c_a
-        matrix[..., NODE_B, NODE_B] += passives.g_b + s * passives.c_b
+        load_a, load_b = passives.node_admittance(s)
+        matrix[..., NODE_A, NODE_A] += load_a
+        matrix[..., NODE_B, NODE_B] += load_b
 
         # Add the transconductors
         for name, (node_in, sign_in, node_out, sign_out) in CONNECTIONS.items():

@@ -16,7 +16,10 @@ xgmq nap nan nan nap san sap vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gmq
 
 * Node A integrating capacitors
-* 5.38 pF a side, of which 0.61 pF are gates and wire
-xcap nap vssa sky130_fd_pr__cap_mim_m3_1 w=48.4 l=48.4 mult=1
-xcan nan vssa sky130_fd_pr__cap_mim_m3_1 w=48.4 l=48.4 mult=1
+* The series resistor's phase lead cancels the transconductors' excess delay, which
+* would raise Q. The capacitor is smaller than node B's by the gates that GmQ adds.
+xrap nap cap_p vssa sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1
+xran nan cap_n vssa sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1
+xcap cap_p vssa sky130_fd_pr__cap_mim_m3_1 w=45.75 l=45.75 mult=1
+xcan cap_n vssa sky130_fd_pr__cap_mim_m3_1 w=45.75 l=45.75 mult=1
 .ends snogmc_core

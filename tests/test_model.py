@@ -54,6 +54,28 @@ def test_passband_sign_and_phase():
     assert math.degrees(np.angle(biquad.response(1e6)[0])) == pytest.approx(-90, abs=1e-3)
 
 
+def test_series_resistor_cancels_excess_delay():
+    print("model: a series resistor of tau C / C_plate^2 on both nodes restores Q 0.707")
+    tau = 20e-9
+    delayed = {name: model.Transconductor(gm=gm, tau=tau, g_out=0, c_in=0, c_out=0, c_fb=0, a3=0,
+                                          noise_white=0, noise_corner=0)
+               for name, gm in (("gm1", GM), ("gm3", GM), ("gm4", GM), ("gmq", math.sqrt(2) * GM))}
+    plain = model.Passives(c_a=CAPACITANCE, c_b=CAPACITANCE, g_a=0, g_b=0, source_resistance=0, temperature=300)
+    assert model.Section(delayed, plain).poles()[1] > 0.77
+    resistor = tau / CAPACITANCE
+    passives = model.Passives(c_a=CAPACITANCE, c_b=CAPACITANCE, g_a=0, g_b=0, source_resistance=0,
+                              temperature=300, capacitor_a=CAPACITANCE, capacitor_b=CAPACITANCE,
+                              series_a=resistor, series_b=resistor)
+    assert model.Section(delayed, passives).poles()[1] == pytest.approx(1 / math.sqrt(2), rel=0.01)
+
+
+def test_series_capacitor_outside_node_fails():
+    print("model: a series capacitor larger than its node is refused")
+    with pytest.raises(ValueError):
+        model.Passives(c_a=CAPACITANCE, c_b=CAPACITANCE, g_a=0, g_b=0, source_resistance=0, temperature=300,
+                       capacitor_a=2 * CAPACITANCE)
+
+
 def test_attenuation_of_second_order():
     print("model: 40 dB a decade above the cutoff")
     assert section().attenuation_db(100e6) == pytest.approx(80, abs=0.01)

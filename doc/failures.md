@@ -711,3 +711,26 @@ place of 20, because it began while a range request was still on its way and
 wait_ready returned before ready fell. The case, and the range loops, now wait for
 the range change to finish first. The clock-gate patches of the planted faults
 stopped applying after the RTL moved and were regenerated from edited copies.
+
+## Q above 0.707 from the transconductors' delay
+With the F4 input pairs (6.94/10.4) the extracted gm has an excess delay of 6.2 ns,
+against 3.3 ns before. Most of it is the pair's own transcapacitance, about
+(4/15) W L Cox = 0.16 pF over the device's 34 uS, because the drain charge follows
+the gate through the long channel. A scratch copy of the schematic gm with 0.16 pF
+more from each gate to its own drain raised the fitted delay by 4.7 ns, as that
+estimate predicts. The ac bench's Q (the magnitude at the -90 degree point over
+the DC gain) read 0.74 to 0.83 over the sign-off corners, and the delay lifts the
+2 MHz range most.
+
+A first repair put a 2 kOhm res_high_po in series with every integrating
+capacitor and took 0.5 pF off node A's capacitor. Q then read 0.675 to 0.741 in
+the 1 MHz range and 0.677 to 0.768 in the 2 MHz range (ac bench, extracted
+leaves, five corners), so the 2 MHz range still missed 0.7425 at ff_hot and
+xs_cold_low. The model, fitted at each corner, shows why: with the resistors and
+capacitors held at their typical values the spread over the corners is 0.708 to
+0.724, so nearly all of it is the kit's resistor and MIM corners, which move the
+resistor's phase lead by about 25 % each way, paired against Q at ff_hot and
+xs_cold_low. The resistor's zero near 16 MHz also costs 7 dB of attenuation at
+20 MHz in the 2 MHz range. The gmq/gm ratio of the extracted cells adds 1.5 %
+each way (1.404 at ff_hot to 1.447 at ss_cold, against 1.413 to 1.419 on the
+schematics), from the narrow-width effect on gmq's wider units.

@@ -136,7 +136,58 @@ CONNECTIONS = {
 }
 
 
-class Section:
+class Filter:
+    """Figures read off a filter's response and output noise density."""
+
+    def response(self, frequency):
+        raise NotImplementedError
+
+    def noise_density(self, frequency):
+        raise NotImplementedError
+
+    def gain_db(self):
+        """Return the DC gain in dB, finite OTA gain included."""
+        return float(20 * np.log10(abs(self.response(0.0)[0])))
+
+    def cutoff(self, reference=10e3, low=1e4, high=1e9):
+        """Return the frequency where |H| falls 3 dB below |H(reference)|."""
+        level = abs(self.response(reference)[0]) / math.sqrt(2)
+        grid = np.logspace(math.log10(low), math.log10(high), 2001)
+        magnitude = abs(self.response(grid))
+        below = np.nonzero(magnitude < level)[0]
+        if below.size == 0 or below[0] == 0:
+            raise ValueError("no -3 dB crossing in the searched band")
+
+        # Bisect in log frequency between the last grid point above and the first below
+        lower, upper = math.log10(grid[below[0] - 1]), math.log10(grid[below[0]])
+        for _ in range(60):
+            middle = (lower + upper) / 2
+            if abs(self.response(10 ** middle)[0]) >= level:
+                lower = middle
+            else:
+                upper = middle
+        return 10 ** ((lower + upper) / 2)
+
+    def peaking_db(self, reference=10e3, low=1e4, high=1e8):
+        """Return the largest gain above |H(reference)| in dB, zero for none."""
+        grid = np.logspace(math.log10(low), math.log10(high), 4001)
+        peak = float(np.max(abs(self.response(grid))))
+        return max(0.0, 20 * math.log10(peak / abs(self.response(reference)[0])))
+
+    def noise_rms(self, low, high, points=400):
+        """Return the output noise integrated from low to high, in Vrms."""
+        if not 0 < low < high:
+            raise ValueError("noise band must be increasing and positive")
+        frequency = np.logspace(math.log10(low), math.log10(high), points)
+        density = self.noise_density(frequency)
+        return math.sqrt(float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequency))))
+
+    def attenuation_db(self, frequency, reference=10e3):
+        """Return the loss at frequency below the in-band gain at reference, in dB."""
+        return float(20 * np.log10(abs(self.response(reference)[0]) / abs(self.response(frequency)[0])))
+
+
+class Section(Filter):
     """The four-transconductor biquad with its node loads.
 
     The nodal equations of the half circuit are Y(s) V = J, with V the
@@ -209,29 +260,6 @@ class Section:
         """Return H(j 2 pi f), differential output over differential source."""
         return self.node_voltages(frequency)[..., NODE_B]
 
-    def gain_db(self):
-        """Return the DC gain in dB, finite OTA gain included."""
-        return float(20 * np.log10(abs(self.response(0.0)[0])))
-
-    def cutoff(self, reference=10e3, low=1e4, high=1e9):
-        """Return the frequency where |H| falls 3 dB below |H(reference)|."""
-        level = abs(self.response(reference)[0]) / math.sqrt(2)
-        grid = np.logspace(math.log10(low), math.log10(high), 2001)
-        magnitude = abs(self.response(grid))
-        below = np.nonzero(magnitude < level)[0]
-        if below.size == 0 or below[0] == 0:
-            raise ValueError("no -3 dB crossing in the searched band")
-
-        # Bisect in log frequency between the last grid point above and the first below
-        lower, upper = math.log10(grid[below[0] - 1]), math.log10(grid[below[0]])
-        for _ in range(60):
-            middle = (lower + upper) / 2
-            if abs(self.response(10 ** middle)[0]) >= level:
-                lower = middle
-            else:
-                upper = middle
-        return 10 ** ((lower + upper) / 2)
-
     def poles(self):
         """Return w0 and Q of the dominant pole pair.
 
@@ -303,33 +331,84 @@ class Section:
         total += abs(self.response(frequency)) ** 2 * source
         return total
 
-    def noise_rms(self, low, high, points=400):
-        """Return the output noise integrated from low to high, in Vrms."""
-        if not 0 < low < high:
-            raise ValueError("noise band must be increasing and positive")
-        frequency = np.logspace(math.log10(low), math.log10(high), points)
-        density = self.noise_density(frequency)
-        return math.sqrt(float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequency))))
-
-    def hd3_dbc(self, frequency, amplitude):
-        """Return HD3 in dBc for a differential source of the given peak amplitude.
+    def third_harmonic(self, frequency, source):
+        """Return the output phasors of the fundamental and of the third harmonic.
 
         A half-circuit input v1 = V cos(w t) on a transconductor gives a third
         harmonic current of a3 V^3 / 4 at 3 w with the phase of V^3. These
         currents are injected where each output sits and carried to node B.
+        source is the half-circuit source phasor, complex where a stage before
+        this one sets its phase.
         """
-        fundamental = self.node_voltages(frequency, source=amplitude / 2)[0]
+        fundamental = self.node_voltages(frequency, source=source)[0]
         s3 = 2j * np.pi * 3 * frequency
         currents = np.zeros((1, 3), dtype=complex)
         for name, (node_in, sign_in, node_out, sign_out) in CONNECTIONS.items():
             drive = sign_in * fundamental[node_in]
             currents[0, node_out] += sign_out * self.transconductors[name].a3 * drive ** 3 / 4
         third = self._solve(np.array([s3]), currents)[0, NODE_B]
-        return float(20 * np.log10(abs(third) / abs(fundamental[NODE_B])))
+        return fundamental[NODE_B], third
 
-    def attenuation_db(self, frequency, reference=10e3):
-        """Return the loss at frequency below the in-band gain at reference, in dB."""
-        return float(20 * np.log10(abs(self.response(reference)[0]) / abs(self.response(frequency)[0])))
+    def hd3_dbc(self, frequency, amplitude):
+        """Return HD3 in dBc for a differential source of the given peak amplitude."""
+        fundamental, third = self.third_harmonic(frequency, amplitude / 2)
+        return float(20 * np.log10(abs(third) / abs(fundamental)))
+
+
+class Cascade(Filter):
+    """Sections in series, each driving the next one's input gates.
+
+    Each section's passives already carry the load of the next one on its node
+    B, and every section after the first is driven from the node B voltage
+    before it, so it takes no source resistance. Then
+
+        H(s) = H_1(s) H_2(s) ...
+
+    the noise of each section passes through the sections after it, and the
+    third harmonic that a section makes at 3 w is carried to the output by the
+    later sections and summed, in phase, with theirs.
+    """
+
+    def __init__(self, sections):
+        if len(sections) < 2 or not all(isinstance(section, Section) for section in sections):
+            raise ValueError("a cascade takes two or more sections")
+        if any(section.passives.source_resistance for section in sections[1:]):
+            raise ValueError("only the first section takes a source resistance")
+        self.sections = list(sections)
+
+    def response(self, frequency):
+        """Return H(j 2 pi f), differential output over differential source."""
+        total = np.ones(np.atleast_1d(np.asarray(frequency, dtype=float)).shape, dtype=complex)
+        for section in self.sections:
+            total = total * section.response(frequency)
+        return total
+
+    def stage_response(self, index, frequency):
+        """Return the response from the source to the output of section index."""
+        total = np.ones(np.atleast_1d(np.asarray(frequency, dtype=float)).shape, dtype=complex)
+        for section in self.sections[:index + 1]:
+            total = total * section.response(frequency)
+        return total
+
+    def noise_density(self, frequency):
+        """Return the differential output noise density in V^2/Hz."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        total = np.zeros(frequency.shape)
+        for index, section in enumerate(self.sections):
+            after = np.ones(frequency.shape)
+            for later in self.sections[index + 1:]:
+                after = after * abs(later.response(frequency)) ** 2
+            total += section.noise_density(frequency) * after
+        return total
+
+    def hd3_dbc(self, frequency, amplitude):
+        """Return HD3 in dBc at the output for a differential source of the given peak amplitude."""
+        source, third = amplitude / 2, 0j
+        for section in self.sections:
+            carried = section.response(3 * frequency)[0] * third
+            source, made = section.third_harmonic(frequency, source)
+            third = carried + made
+        return float(20 * np.log10(abs(third) / abs(source)))
 
 
 # Fits of block simulations

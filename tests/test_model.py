@@ -113,6 +113,64 @@ def test_hd3_of_gm1_at_low_frequency():
     assert biquad.hd3_dbc(1e2, 0.2) - biquad.hd3_dbc(1e2, 0.1) == pytest.approx(12.04, abs=0.01)
 
 
+# Known answers of the fourth-order cascade
+
+def cascade_section(q, source_resistance=0.0, **changes):
+    transconductors = {"gm1": ideal(GM), "gm3": ideal(GM), "gm4": ideal(GM), "gmq": ideal(GM / q)}
+    transconductors.update(changes)
+    passives = model.Passives(c_a=CAPACITANCE, c_b=CAPACITANCE, g_a=0, g_b=0,
+                              source_resistance=source_resistance, temperature=300)
+    return model.Section(transconductors, passives)
+
+
+def test_butterworth_cascade_is_flat_to_its_cutoff():
+    print("model: Q 1.307 then Q 0.541 is fourth-order Butterworth, fc = w0, 80 dB a decade")
+    cascade = model.Cascade([cascade_section(1.3066), cascade_section(0.5412)])
+    assert cascade.cutoff() == pytest.approx(1e6, rel=1e-3)
+    assert cascade.peaking_db() < 0.01
+    assert cascade.attenuation_db(10e6) == pytest.approx(80, abs=0.05)
+    alone = cascade_section(1 / math.sqrt(2))
+    assert alone.peaking_db() < 0.01
+    assert cascade_section(1.3066).peaking_db() == pytest.approx(20 * math.log10(1.3066 / math.sqrt(1 - 1 / (4 * 1.3066 ** 2))), abs=0.01)
+
+
+def test_cascade_order_keeps_the_response():
+    print("model: either order of linear sections gives one response")
+    forward = model.Cascade([cascade_section(1.3066), cascade_section(0.5412)])
+    backward = model.Cascade([cascade_section(0.5412), cascade_section(1.3066)])
+    frequency = np.array([1e5, 1e6, 3e6])
+    assert forward.response(frequency) == pytest.approx(backward.response(frequency), rel=1e-9)
+
+
+def test_cascade_third_harmonic_of_the_first_section_is_filtered_by_the_second():
+    print("model: the first section's third harmonic reaches the output through the second at 3 f")
+    first = cascade_section(1.3066, gm1=ideal(GM, a3=-1e-4))
+    second = cascade_section(0.5412)
+    frequency, amplitude = 250e3, 0.2
+    alone = first.hd3_dbc(frequency, amplitude)
+    through = 20 * math.log10(abs(second.response(3 * frequency)[0]) / abs(second.response(frequency)[0]))
+    cascade = model.Cascade([first, second]).hd3_dbc(frequency, amplitude)
+    assert cascade == pytest.approx(alone + through, abs=1e-6)
+    swapped = model.Cascade([cascade_section(0.5412), cascade_section(1.3066, gm1=ideal(GM, a3=-1e-4))])
+    assert swapped.hd3_dbc(frequency, amplitude) != pytest.approx(cascade, abs=1.0)
+
+
+def test_cascade_noise_of_the_last_section_alone():
+    print("model: noise made in the second section reaches the output unfiltered by the first")
+    quiet = cascade_section(1.3066)
+    noisy = cascade_section(0.5412, gm1=ideal(GM, noise_white=1e-16))
+    frequency = np.array([1e4, 1e5, 1e6])
+    assert model.Cascade([quiet, noisy]).noise_density(frequency) == pytest.approx(noisy.noise_density(frequency))
+
+
+def test_cascade_refuses_bad_sections():
+    print("model: a cascade of one section, or a later section with a source resistance, fails")
+    with pytest.raises(ValueError):
+        model.Cascade([cascade_section(1.3066)])
+    with pytest.raises(ValueError):
+        model.Cascade([cascade_section(1.3066), cascade_section(0.5412, source_resistance=1e3)])
+
+
 # Fits of block simulations
 
 def test_admittance_fit_recovers_parameters():

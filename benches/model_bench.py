@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench of the snogmc section"""
+"""Model bench of the snogmc section and of the snogmc4 cascade"""
 
 import math
 import os
@@ -15,9 +15,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import snogmc_model as model  # noqa: E402
 
-CORE = ROOT / "spice" / "snogmc_core.spice"
-BIQUAD = ROOT / "spice" / "snogmc_biquad.spice"
-SECTION = ROOT / "spice" / "snogmc_section.spice"
+SPICE = ROOT / "spice"
+BIQUAD = SPICE / "snogmc_biquad.spice"
+
+# Each product's core, its section subcircuit, and each stage's GmQ cell and node A pair
+PRODUCTS = {
+    "snogmc": {"core": SPICE / "snogmc_core.spice", "section": SPICE / "snogmc_section.spice",
+               "subckt": "snogmc_section", "stages": [("gmq", ("nap", "nan"))]},
+    "snogmc4": {"core": SPICE / "snogmc4_core.spice", "section": SPICE / "snogmc4_section.spice",
+                "subckt": "snogmc4_section",
+                "stages": [("gmq1307", ("nap1", "nan1")), ("gmq541", ("nap2", "nan2"))]},
+}
 IREF = ROOT / "benches" / "bench_iref.spice"
 
 # Bench conditions, as the section benches set them
@@ -109,23 +117,33 @@ def table(path, columns):
     return data
 
 
-def core_passives():
-    """Read the integrating capacitors, their series resistors and the wire loads."""
-    text = CORE.read_text() + BIQUAD.read_text()
+def core_passives(product):
+    """Read the integrating capacitors, their series resistors and the wire loads.
+
+    Returns the capacitors by group (a0, a1, ... for each stage's node A, b for
+    node B, which every stage's biquad places alike) and the wire loads.
+    """
+    core = product["core"]
+    text = core.read_text() + BIQUAD.read_text()
     resistors = dict((node, (inner, spec)) for node, inner, spec in re.findall(
-        r"^x\w+\s+(nap|nan|outp|outn)\s+(\w+)\s+vssa\s+(sky130_fd_pr__res_high_po\s.*)$", text, re.M))
+        r"^x\w+\s+(\w+)\s+(\w+)\s+vssa\s+(sky130_fd_pr__res_high_po\s.*)$", text, re.M))
     plates = dict(re.findall(r"^x\w+\s+(\w+)\s+vssa\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$", text, re.M))
     wires = dict(re.findall(r"^cw_\w+\s+(nap|nan|outp|outn)\s+vssa\s+(\S+)\s*$", text, re.M))
+    groups = {f"a{index}": pair for index, (_, pair) in enumerate(product["stages"])}
+    groups["b"] = ("outp", "outn")
     capacitors = {}
-    for node in ("nap", "nan", "outp", "outn"):
-        inner, resistor = resistors.get(node, (node, None))
-        if inner not in plates:
-            raise BenchError(f"{CORE.name} and {BIQUAD.name} have no capacitor on {node}")
-        capacitors[node] = (resistor, plates[inner])
+    for group, pair in groups.items():
+        sides = []
+        for node in pair:
+            inner, resistor = resistors.get(node, (node, None))
+            if inner not in plates:
+                raise BenchError(f"{core.name} and {BIQUAD.name} have no capacitor on {node}")
+            sides.append((resistor, plates[inner]))
+        if sides[0] != sides[1]:
+            raise BenchError(f"the capacitors of {pair[0]} and {pair[1]} differ")
+        capacitors[group] = sides[0]
     if sorted(wires) != ["nan", "nap", "outn", "outp"]:
-        raise BenchError(f"{CORE.name} and {BIQUAD.name} have wire loads on {sorted(wires)}, not one on each node")
-    if capacitors["nap"] != capacitors["nan"] or capacitors["outp"] != capacitors["outn"]:
-        raise BenchError("node capacitors differ between the sides")
+        raise BenchError(f"{BIQUAD.name} has wire loads on {sorted(wires)}, not one on each node")
     if wires["nap"] != wires["nan"] or wires["outp"] != wires["outn"]:
         raise BenchError("wire loads differ between the sides")
     return capacitors, {node: spice_number(value) for node, value in wires.items()}
@@ -226,9 +244,10 @@ def series_lines(node, parts):
 def passives_deck(capacitors, header, netlist):
     """Deck of the node capacitors and of the wake cell's load on the nodes."""
     lines = ["model: node capacitors and wake cell loads", includes(header, netlist),
-             "* Node capacitors and their series resistors as the section core places them",
-             "vca ca 0 dc 0 ac 1", *series_lines("a", capacitors["nap"]),
-             "vcb cb 0 dc 0 ac 1", *series_lines("b", capacitors["outp"]),
+             "* Node capacitors and their series resistors as the core places them"]
+    for group, parts in capacitors.items():
+        lines += [f"vc{group} c{group} 0 dc 0 ac 1", *series_lines(group, parts)]
+    lines += [
              "\n* Wake cell awake, nodes held at vcm and driven differentially",
              "vdda vdda 0 {vdd}", "vsig sig 0 dc 0 ac 1"]
     for name, level in RANGES.items():
@@ -246,9 +265,9 @@ def passives_deck(capacitors, header, netlist):
             lines += [f"b{node}_{name} s{node}_{name} 0 v = v(vcm_{name}) {sign} v(sig)/2",
                       f"v{node}_{name} s{node}_{name} {node}_{name} 0"]
 
-    columns = ["ica", "icb"] + [f"y{node}_{name}" for name in RANGES for node in ("a", "b")]
+    columns = [f"ic{group}" for group in capacitors] + [f"y{node}_{name}" for name in RANGES for node in ("a", "b")]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "ac dec 20 10k 100meg", "let ica = -i(vca)", "let icb = -i(vcb)"]
+               "ac dec 20 10k 100meg"] + [f"let ic{group} = -i(vc{group})" for group in capacitors]
     for name in RANGES:
         control += [f"let ya_{name} = i(vnap_{name}) - i(vnan_{name})",
                     f"let yb_{name} = i(vnbp_{name}) - i(vnbn_{name})"]
@@ -256,10 +275,10 @@ def passives_deck(capacitors, header, netlist):
     return "\n".join(lines) + "\n\n" + "\n".join(control) + "\n"
 
 
-def section_deck(header, netlist):
-    """Deck of the transistor section in both ranges, as the ac bench runs it."""
-    lines = ["model: transistor section in both ranges", includes(header, netlist),
-             f".include {SECTION}", "vdda vdda 0 {vdd}", "vpd pd 0 0", "vpre pre 0 0"]
+def section_deck(product, header, netlist):
+    """Deck of the transistor section or cascade in both ranges, as the ac bench runs it."""
+    lines = [f"model: transistor {product['subckt']} in both ranges", includes(header, netlist),
+             f".include {product['section']}", "vdda vdda 0 {vdd}", "vpd pd 0 0", "vpre pre 0 0"]
     for name, level in RANGES.items():
         lines += [
             f"\n* Section, {name} range",
@@ -271,7 +290,7 @@ def section_deck(header, netlist):
             f"rsp_{name} sp_{name} inp_{name} {SOURCE_RESISTANCE:g}",
             f"rsn_{name} sn_{name} inn_{name} {SOURCE_RESISTANCE:g}",
             f"xsec_{name} inp_{name} inn_{name} outp_{name} outn_{name} vcm_{name} iref_{name} pd pre "
-            f"rng_{name} vdda 0 snogmc_section",
+            f"rng_{name} vdda 0 {product['subckt']}",
             f"clp_{name} outp_{name} 0 {LOAD}",
             f"cln_{name} outn_{name} 0 {LOAD}",
             f"cvcm_{name} vcm_{name} 0 {VCM_LOAD}",
@@ -322,12 +341,12 @@ def transconductor_parameters(work, cell):
     return parameters
 
 
-def passive_parameters(work, wires):
-    """Return the node loads a side in each range."""
-    columns = ["ica", "icb"] + [f"y{node}_{name}" for name in RANGES for node in ("a", "b")]
+def passive_parameters(work, groups, wires):
+    """Return each stage's node loads a side in each range, without the load after node B."""
+    columns = [f"ic{group}" for group in groups] + [f"y{node}_{name}" for name in RANGES for node in ("a", "b")]
     data = table(work / "passives_ac.txt", [c for column in columns for c in (column, column)])
     frequency = data[:, 0]
-    values = complex_columns(data, len(columns))
+    values = dict(zip(columns, complex_columns(data, len(columns))))
     inside = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     omega = 2 * np.pi * frequency[inside]
 
@@ -342,19 +361,23 @@ def passive_parameters(work, wires):
         impedance = 1 / admittance[inside]
         return float(np.mean(-1 / (omega * impedance.imag))), float(np.mean(impedance.real))
 
-    (capacitor_a, series_a), (capacitor_b, series_b) = series_parts(values[0]), series_parts(values[1])
-    loads = {}
-    for index, name in enumerate(RANGES):
-        wake_a, wake_b = values[2 + 2 * index], values[3 + 2 * index]
-        loads[name] = {
-            "capacitor_a": capacitor_a, "capacitor_b": capacitor_b,
-            "series_a": series_a, "series_b": series_b,
-            "wake_c_a": capacitance(wake_a), "wake_c_b": capacitance(wake_b),
-            "wake_g_a": conductance(wake_a), "wake_g_b": conductance(wake_b),
-        }
-        loads[name]["c_a"] = capacitor_a + wires["nap"] + loads[name]["wake_c_a"]
-        loads[name]["c_b"] = capacitor_b + wires["outp"] + loads[name]["wake_c_b"] + LOAD
-    return loads
+    capacitor_b, series_b = series_parts(values["icb"])
+    stages = []
+    for group in (group for group in groups if group != "b"):
+        capacitor_a, series_a = series_parts(values[f"ic{group}"])
+        loads = {}
+        for name in RANGES:
+            wake_a, wake_b = values[f"ya_{name}"], values[f"yb_{name}"]
+            loads[name] = {
+                "capacitor_a": capacitor_a, "capacitor_b": capacitor_b,
+                "series_a": series_a, "series_b": series_b,
+                "wake_c_a": capacitance(wake_a), "wake_c_b": capacitance(wake_b),
+                "wake_g_a": conductance(wake_a), "wake_g_b": conductance(wake_b),
+            }
+            loads[name]["c_a"] = capacitor_a + wires["nap"] + loads[name]["wake_c_a"]
+            loads[name]["c_b"] = capacitor_b + wires["outp"] + loads[name]["wake_c_b"]
+        stages.append(loads)
+    return stages
 
 
 def gm_is_extracted(netlist):
@@ -378,19 +401,42 @@ def write_response(path, frequency, model_response, transistor_response, corner)
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_parameters(path, corner, transconductors, loads):
+def write_parameters(path, corner, transconductors, stages):
     lines = [f"# snogmc model parameters at {corner}, half circuit, SI units, "
              f"generated by benches/model_bench.py"]
     for cell, ranges in transconductors.items():
         for name, parameters in ranges.items():
             text = " ".join(f"{key}={value:.5e}" for key, value in vars(parameters).items())
             lines.append(f"{cell} {name} {text}")
-    for name, values in loads.items():
-        lines.append(f"loads {name} " + " ".join(f"{key}={value:.5e}" for key, value in values.items()))
+    for index, loads in enumerate(stages):
+        label = "loads" if len(stages) == 1 else f"loads{index + 1}"
+        for name, values in loads.items():
+            lines.append(f"{label} {name} " + " ".join(f"{key}={value:.5e}" for key, value in values.items()))
     path.write_text("\n".join(lines) + "\n")
 
 
-def run():
+def build(product, transconductors, stages, temperature):
+    """Return each range's filter: a Section, or a Cascade of the product's stages."""
+    filters = {}
+    for name in RANGES:
+        gm = transconductors["gm"][name]
+        sections = []
+        for index, ((cell, _), loads) in enumerate(zip(product["stages"], stages)):
+            loads = loads[name]
+            last = index == len(stages) - 1
+            passives = model.Passives(
+                c_a=loads["c_a"], c_b=loads["c_b"] + (LOAD if last else gm.c_in),
+                g_a=loads["wake_g_a"], g_b=loads["wake_g_b"],
+                source_resistance=SOURCE_RESISTANCE if index == 0 else 0.0, temperature=temperature,
+                capacitor_a=loads["capacitor_a"], capacitor_b=loads["capacitor_b"],
+                series_a=loads["series_a"], series_b=loads["series_b"])
+            sections.append(model.Section({"gm1": gm, "gm3": gm, "gm4": gm,
+                                           "gmq": transconductors[cell][name]}, passives))
+        filters[name] = sections[0] if len(sections) == 1 else model.Cascade(sections)
+    return filters
+
+
+def run(product):
     work = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -402,28 +448,21 @@ def run():
     print(f"model: gm is the {'extracted layout' if extracted else 'schematic'}", flush=True)
 
     # Simulate the blocks and the section
-    capacitors, wires = core_passives()
-    logs = {cell: simulate(work, cell, transconductor_deck(cell, header, netlist)) for cell in ("gm", "gmq")}
+    cells = ["gm"] + [cell for cell, _ in product["stages"]]
+    capacitors, wires = core_passives(product)
+    logs = {cell: simulate(work, cell, transconductor_deck(cell, header, netlist)) for cell in cells}
     simulate(work, "passives", passives_deck(capacitors, header, netlist))
-    section_log = simulate(work, "section", section_deck(header, netlist))
+    section_log = simulate(work, "section", section_deck(product, header, netlist))
 
     # Fit the model
-    transconductors = {cell: transconductor_parameters(work, cell) for cell in ("gm", "gmq")}
-    loads = passive_parameters(work, wires)
-    write_parameters(work / "model_parameters.txt", corner, transconductors, loads)
-    sections = {}
-    for name in RANGES:
-        gm, gmq = transconductors["gm"][name], transconductors["gmq"][name]
-        passives = model.Passives(c_a=loads[name]["c_a"], c_b=loads[name]["c_b"],
-                                  g_a=loads[name]["wake_g_a"], g_b=loads[name]["wake_g_b"],
-                                  source_resistance=SOURCE_RESISTANCE, temperature=temperature,
-                                  capacitor_a=loads[name]["capacitor_a"], capacitor_b=loads[name]["capacitor_b"],
-                                  series_a=loads[name]["series_a"], series_b=loads[name]["series_b"])
-        sections[name] = model.Section({"gm1": gm, "gm3": gm, "gm4": gm, "gmq": gmq}, passives)
+    transconductors = {cell: transconductor_parameters(work, cell) for cell in cells}
+    stages = passive_parameters(work, list(capacitors), wires)
+    write_parameters(work / "model_parameters.txt", corner, transconductors, stages)
+    filters = build(product, transconductors, stages, temperature)
 
     # Compute the model's figures
     figures = {}
-    for cell in ("gm", "gmq"):
+    for cell in cells:
         operating = printed(logs[cell], [f"idd_{name}_in_ua" for name in RANGES])
         for name in RANGES:
             figures[f"{cell}_{name}_us"] = transconductors[cell][name].gm * 1e6
@@ -432,17 +471,21 @@ def run():
     figures["bias_idd_ua"] = bias["ibias_1m_in_ua"]
     figures["bias_vcm_v"] = bias["vcm_1m_in_v"]
     fc_model = {}
-    for name, section in sections.items():
-        fc_model[name] = section.cutoff(reference=REFERENCE)
-        w0, q = section.poles()
+    for name, response in filters.items():
+        fc_model[name] = response.cutoff(reference=REFERENCE)
         figures[f"fc_{name}_mhz"] = fc_model[name] / 1e6
-        figures[f"f0_{name}_mhz"] = w0 / (2 * math.pi * 1e6)
-        figures[f"q_{name}"] = q
-        figures[f"gain_{name}_db"] = section.gain_db()
-    figures["noise_uvrms"] = sections["1m"].noise_rms(REFERENCE, fc_model["1m"]) * 1e6
-    figures["hd3_dbc"] = sections["2m"].hd3_dbc(HD3_TONE, HD3_AMPLITUDE)
+        figures[f"peak_{name}_db"] = response.peaking_db(reference=REFERENCE)
+        figures[f"gain_{name}_db"] = response.gain_db()
+        sections = [response] if isinstance(response, model.Section) else response.sections
+        for index, section in enumerate(sections):
+            w0, q = section.poles()
+            suffix = "" if len(sections) == 1 else str(index + 1)
+            figures[f"f0{suffix}_{name}_mhz"] = w0 / (2 * math.pi * 1e6)
+            figures[f"q{suffix}_{name}"] = q
+    figures["noise_uvrms"] = filters["1m"].noise_rms(REFERENCE, fc_model["1m"]) * 1e6
+    figures["hd3_dbc"] = filters["2m"].hd3_dbc(HD3_TONE, HD3_AMPLITUDE)
     for figure, (name, frequency) in CHANNELS.items():
-        figures[figure] = sections[name].attenuation_db(frequency, reference=REFERENCE)
+        figures[figure] = filters[name].attenuation_db(frequency, reference=REFERENCE)
 
     # Compare with the transistors
     transistor = printed(section_log, [f"transistor_fc_{name}_mhz" for name in RANGES]
@@ -454,7 +497,7 @@ def run():
     # Write the responses for the datasheet
     data = table(work / "section_ac.txt", [f"h_{name}" for name in RANGES for _ in (0, 1)])
     transistor_response = dict(zip(RANGES, complex_columns(data, len(RANGES))))
-    model_response = {name: section.response(data[:, 0]) for name, section in sections.items()}
+    model_response = {name: response.response(data[:, 0]) for name, response in filters.items()}
     write_response(work / "model_response.txt", data[:, 0], model_response, transistor_response, corner)
 
     for name, value in figures.items():
@@ -464,8 +507,12 @@ def run():
 
 
 def main():
+    name = sys.argv[1] if len(sys.argv) > 1 else "snogmc"
+    if len(sys.argv) > 2 or name not in PRODUCTS:
+        print(f"model: FAILED: usage: model_bench.py [{' | '.join(PRODUCTS)}]", file=sys.stderr)
+        return 1
     try:
-        run()
+        run(PRODUCTS[name])
     except (BenchError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr)
         return 1

@@ -6,9 +6,10 @@ HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/snogmc.toml
 PYTHON ?= python3
 
-CELLS := gm gmq bias wake
+CELLS := gm gmq gmq1307 gmq541 bias wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
+SCALED := $(foreach cell,ota_q ota_q1307 ota_q541 gmq1307 gmq541,xschem/$(cell).sch xschem/$(cell).sym)
+XSCHEM_SOURCES := $(sort $(wildcard xschem/*.sch xschem/*.sym) $(SCALED))
 
 .PHONY: all views netlists seq seq-flow seq-bench layout test signoff crossings clean
 .NOTPARALLEL:
@@ -20,6 +21,11 @@ all: views
 views: netlists seq layout
 
 netlists: $(NETLISTS) build/xschem/bias_cell.spice
+
+# Width-scaled OTA variants and their wrappers, typed out from ota.sch and gmq.sch
+$(SCALED) &: scripts/scale_ota.py xschem/ota.sch xschem/ota.sym xschem/gmq.sch xschem/gmq.sym \
+		xschem/bias.sch xschem/cmfb.sch
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) scripts/scale_ota.py xschem
 
 # xschem needs its folder in HOME, and runs one at a time
 build/xschem/%.spice: xschem/%.sch $(XSCHEM_SOURCES)
@@ -185,7 +191,7 @@ datasheet:
 		--configs signoff/snogmc.toml signoff/gm.toml signoff/gmq.toml signoff/bias.toml \
 		signoff/wake.toml --corners $(DATASHEET_CORNERS) --label "$(RUN_LABEL)"
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/snogmc/spec --out doc --run "$(PLOT_LABEL)"
-	for cell in $(CELLS); do $(PYTHON) scripts/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	for cell in $(LAYOUTS:build/layout/%.gds=%); do $(PYTHON) scripts/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build spec

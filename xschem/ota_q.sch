@@ -18,7 +18,8 @@ C {ipin.sym} -1700 -300 0 0 {name=p11 lab=rng}
 C {ipin.sym} -1700 -260 0 0 {name=p12 lab=rng_n}
 C {iopin.sym} -1700 -220 0 0 {name=p13 lab=vdda}
 C {iopin.sym} -1700 -180 0 0 {name=p14 lab=vssa}
-T {folded-cascode OTA, every width 1.414 x that of ota} -1500 -1000 0 0 0.5 0.5 {}
+T {generated from ota.sch by scripts/scale_ota.py, every width x 1.414} -1500 -1060 0 0 0.3 0.3 {}
+T {folded-cascode OTA} -1500 -1000 0 0 0.5 0.5 {}
 T {slice A} -1300 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=Mfpa
 L=3
@@ -36,7 +37,7 @@ C {lab_pin.sym} -1180 -730 0 1 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1220 -700 0 0 {name=l18 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -1180 -670 0 1 {name=l19 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -1180 -700 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {fixed part, 3.7 uA x 1.414, larger slows vsp and the wake-up} -1240 -658 0 0 0.22 0.22 {}
+T {fixed part, 3.7 uA x 1.414, 45 um^2 x 1.414, larger slows vsp and the wake-up} -1240 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -700 0 0 {name=Mspa
 L=4.18
 W=32.52
@@ -53,7 +54,7 @@ C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {steered part, 4.2 uA x 1.414, lvt for vst headroom} -940 -658 0 0 0.22 0.22 {}
+T {steered part, 4.2 uA x 1.414, 96 um^2 x 1.414, lvt for vst headroom, area held by the vst pole} -940 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
 L=3
 W=21.21
@@ -90,7 +91,7 @@ C {lab_pin.sym} -280 -700 0 1 {name=l32 sig_type=std_logic lab=vdda}
 T {as Mspa} -340 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1050 -380 0 0 {name=Mipa
 L=10.4
-W=9.8
+W=9.81
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -104,10 +105,10 @@ C {lab_pin.sym} -1030 -410 0 1 {name=l33 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -1070 -380 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -1030 -350 0 1 {name=l35 sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} -1030 -380 0 1 {name=l36 sig_type=std_logic lab=vssa}
-T {4 uA x 1.414, 102 um^2 for offset, gm/Id 8.8 for HD3} -1090 -338 0 0 0.22 0.22 {}
+T {4 uA x 1.414, 72 um^2 x 1.414 for offset, gm/Id 8.8 for HD3} -1090 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -380 0 0 {name=Mina
 L=10.4
-W=9.8
+W=9.81
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +125,7 @@ C {lab_pin.sym} -430 -380 0 1 {name=l40 sig_type=std_logic lab=vssa}
 T {as Mipa} -490 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -750 -180 0 0 {name=Mta
 L=4
-W=22.624
+W=22.62
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,7 +142,7 @@ C {lab_pin.sym} -730 -180 0 1 {name=l44 sig_type=std_logic lab=vssa}
 T {8 uA x 1.414, VDSsat 0.12 V, L 4 for mirror accuracy} -790 -138 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1050 300 0 0 {name=Mkpa
 L=16
-W=8.484
+W=8.485
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -155,10 +156,10 @@ C {lab_pin.sym} -1030 270 0 1 {name=l45 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} -1070 300 0 0 {name=l46 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} -1030 330 0 1 {name=l47 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1030 300 0 1 {name=l48 sig_type=std_logic lab=vssa}
-T {4 uA x 1.414, gm/Id 6.3, 96 um^2 for 1/f noise and width matching} -1090 342 0 0 0.22 0.22 {}
+T {4 uA x 1.414, gm/Id 6.3, 96 um^2 x 1.414 for 1/f noise and width matching} -1090 342 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -450 300 0 0 {name=Mkna
 L=16
-W=8.484
+W=8.485
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -190,7 +191,7 @@ C {lab_pin.sym} 120 -730 0 1 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {fixed part, 3.7 uA x 1.414, larger slows vsp and the wake-up} 60 -658 0 0 0.22 0.22 {}
+T {fixed part, 3.7 uA x 1.414, 45 um^2 x 1.414, larger slows vsp and the wake-up} 60 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
 L=4.18
 W=32.52
@@ -207,7 +208,7 @@ C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {steered part, 4.2 uA x 1.414, lvt for vst headroom} 360 -658 0 0 0.22 0.22 {}
+T {steered part, 4.2 uA x 1.414, 96 um^2 x 1.414, lvt for vst headroom, area held by the vst pole} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
 L=3
 W=21.21
@@ -244,7 +245,7 @@ C {lab_pin.sym} 1020 -700 0 1 {name=l68 sig_type=std_logic lab=vdda}
 T {as Mspb} 960 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -380 0 0 {name=Mipb
 L=10.4
-W=9.8
+W=9.81
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,10 +259,10 @@ C {lab_pin.sym} 270 -410 0 1 {name=l69 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 230 -380 0 0 {name=l70 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 270 -350 0 1 {name=l71 sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 270 -380 0 1 {name=l72 sig_type=std_logic lab=vssa}
-T {4 uA x 1.414, 102 um^2 for offset, gm/Id 8.8 for HD3} 210 -338 0 0 0.22 0.22 {}
+T {4 uA x 1.414, 72 um^2 x 1.414 for offset, gm/Id 8.8 for HD3} 210 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 -380 0 0 {name=Minb
 L=10.4
-W=9.8
+W=9.81
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -278,7 +279,7 @@ C {lab_pin.sym} 870 -380 0 1 {name=l76 sig_type=std_logic lab=vssa}
 T {as Mipb} 810 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -180 0 0 {name=Mtb
 L=4
-W=22.624
+W=22.62
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -295,7 +296,7 @@ C {lab_pin.sym} 570 -180 0 1 {name=l80 sig_type=std_logic lab=vssa}
 T {8 uA x 1.414, VDSsat 0.12 V, L 4 for mirror accuracy} 510 -138 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 300 0 0 {name=Mkpb
 L=16
-W=8.484
+W=8.485
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -309,10 +310,10 @@ C {lab_pin.sym} 270 270 0 1 {name=l81 sig_type=std_logic lab=sink_pb}
 C {lab_pin.sym} 230 300 0 0 {name=l82 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 270 330 0 1 {name=l83 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 270 300 0 1 {name=l84 sig_type=std_logic lab=vssa}
-T {4 uA x 1.414, gm/Id 6.3, 96 um^2 for 1/f noise and width matching} 210 342 0 0 0.22 0.22 {}
+T {4 uA x 1.414, gm/Id 6.3, 96 um^2 x 1.414 for 1/f noise and width matching} 210 342 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 300 0 0 {name=Mknb
 L=16
-W=8.484
+W=8.485
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -330,7 +331,7 @@ T {as Mkpb} 810 342 0 0 0.22 0.22 {}
 T {cascodes} -150 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=Mcpp
 L=1
-W=22.624
+W=22.62
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -347,7 +348,7 @@ C {lab_pin.sym} 20 -450 0 1 {name=l92 sig_type=std_logic lab=vdda}
 T {8 uA x 1.414 in the 2 MHz range, lvt for vcp headroom} -40 -408 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=Mcpn
 L=1
-W=22.624
+W=22.62
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -364,7 +365,7 @@ C {lab_pin.sym} 20 -250 0 1 {name=l96 sig_type=std_logic lab=vdda}
 T {as Mcpp} -40 -208 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=Mcnp
 L=1
-W=11.312
+W=11.31
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -381,7 +382,7 @@ C {lab_pin.sym} 20 50 0 1 {name=l100 sig_type=std_logic lab=vssa}
 T {8 uA x 1.414 in the 2 MHz range, gm/Id 17} -40 92 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mcnn
 L=1
-W=11.312
+W=11.31
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -482,3 +483,17 @@ C {lab_pin.sym} 1680 300 0 0 {name=l142 sig_type=std_logic lab=rng}
 C {lab_pin.sym} 1720 330 0 1 {name=l143 sig_type=std_logic lab=sink_nb}
 C {lab_pin.sym} 1720 300 0 1 {name=l144 sig_type=std_logic lab=vssa}
 T {as Mswkp} 1660 342 0 0 0.22 0.22 {}
+T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} -1240 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} -940 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} -640 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} -340 -638 0 0 0.2 0.2 {}
+T {mirrors Mtn of bias.sch: at most 2 units, none under 8 um} -790 -118 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: one unit, none under 6 um} -1090 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: one unit, none under 6 um} -490 362 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} 60 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} 360 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} 660 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} 960 -638 0 0 0.2 0.2 {}
+T {mirrors Mtn of bias.sch: at most 2 units, none under 8 um} 510 -118 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: one unit, none under 6 um} 210 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: one unit, none under 6 um} 810 362 0 0 0.2 0.2 {}

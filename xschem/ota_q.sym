@@ -1,4 +1,6 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* generated from ota.sym by scripts/scale_ota.py, never edit
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"

@@ -1,0 +1,499 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -1700 -700 0 0 {name=p1 lab=inp}
+C {ipin.sym} -1700 -660 0 0 {name=p2 lab=inn}
+C {opin.sym} -1700 -620 0 0 {name=p3 lab=outp}
+C {opin.sym} -1700 -580 0 0 {name=p4 lab=outn}
+C {ipin.sym} -1700 -540 0 0 {name=p5 lab=vst}
+C {ipin.sym} -1700 -500 0 0 {name=p6 lab=vtn}
+C {ipin.sym} -1700 -460 0 0 {name=p7 lab=vsn}
+C {ipin.sym} -1700 -420 0 0 {name=p8 lab=vcn}
+C {ipin.sym} -1700 -380 0 0 {name=p9 lab=vcp}
+C {ipin.sym} -1700 -340 0 0 {name=p10 lab=vsp}
+C {ipin.sym} -1700 -300 0 0 {name=p11 lab=rng}
+C {ipin.sym} -1700 -260 0 0 {name=p12 lab=rng_n}
+C {iopin.sym} -1700 -220 0 0 {name=p13 lab=vdda}
+C {iopin.sym} -1700 -180 0 0 {name=p14 lab=vssa}
+T {generated from ota.sch by scripts/scale_ota.py, every width x 0.765} -1500 -1060 0 0 0.3 0.3 {}
+T {folded-cascode OTA} -1500 -1000 0 0 0.5 0.5 {}
+T {slice A} -1300 -880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=Mfpa
+L=3
+W=11.475
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} -1180 -730 0 1 {name=l17 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1220 -700 0 0 {name=l18 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -1180 -670 0 1 {name=l19 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} -1180 -700 0 1 {name=l20 sig_type=std_logic lab=vdda}
+T {fixed part, 3.7 uA x 0.765, 45 um^2 x 0.765, larger slows vsp and the wake-up} -1240 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -700 0 0 {name=Mspa
+L=4.18
+W=17.595
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
+C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
+T {steered part, 4.2 uA x 0.765, 96 um^2 x 0.765, lvt for vst headroom, area held by the vst pole} -940 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
+L=3
+W=11.475
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} -580 -730 0 1 {name=l25 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -620 -700 0 0 {name=l26 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} -580 -670 0 1 {name=l27 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} -580 -700 0 1 {name=l28 sig_type=std_logic lab=vdda}
+T {as Mfpa} -640 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=Msna
+L=4.18
+W=17.595
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} -280 -730 0 1 {name=l29 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -320 -700 0 0 {name=l30 sig_type=std_logic lab=vst}
+C {lab_pin.sym} -280 -670 0 1 {name=l31 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} -280 -700 0 1 {name=l32 sig_type=std_logic lab=vdda}
+T {as Mspa} -340 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1050 -380 0 0 {name=Mipa
+L=10.4
+W=5.31
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8_lvt}
+C {lab_pin.sym} -1030 -410 0 1 {name=l33 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} -1070 -380 0 0 {name=l34 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -1030 -350 0 1 {name=l35 sig_type=std_logic lab=tail_a}
+C {lab_pin.sym} -1030 -380 0 1 {name=l36 sig_type=std_logic lab=vssa}
+T {4 uA x 0.765, 72 um^2 x 0.765 for offset, gm/Id 8.8 for HD3} -1090 -338 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -380 0 0 {name=Mina
+L=10.4
+W=5.31
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8_lvt}
+C {lab_pin.sym} -430 -410 0 1 {name=l37 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} -470 -380 0 0 {name=l38 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -430 -350 0 1 {name=l39 sig_type=std_logic lab=tail_a}
+C {lab_pin.sym} -430 -380 0 1 {name=l40 sig_type=std_logic lab=vssa}
+T {as Mipa} -490 -338 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -750 -180 0 0 {name=Mta
+L=4
+W=12.24
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -730 -210 0 1 {name=l41 sig_type=std_logic lab=tail_a}
+C {lab_pin.sym} -770 -180 0 0 {name=l42 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} -730 -150 0 1 {name=l43 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -730 -180 0 1 {name=l44 sig_type=std_logic lab=vssa}
+T {8 uA x 0.765, VDSsat 0.12 V, L 4 for mirror accuracy} -790 -138 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1050 300 0 0 {name=Mkpa
+L=20.915
+W=6
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -1030 270 0 1 {name=l45 sig_type=std_logic lab=sink_p}
+C {lab_pin.sym} -1070 300 0 0 {name=l46 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} -1030 330 0 1 {name=l47 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -1030 300 0 1 {name=l48 sig_type=std_logic lab=vssa}
+T {4 uA x 0.765, gm/Id 6.3, 125 um^2 for 1/f noise and width matching} -1090 342 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -450 300 0 0 {name=Mkna
+L=20.915
+W=6
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} -430 270 0 1 {name=l49 sig_type=std_logic lab=sink_n}
+C {lab_pin.sym} -470 300 0 0 {name=l50 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} -430 330 0 1 {name=l51 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -430 300 0 1 {name=l52 sig_type=std_logic lab=vssa}
+T {as Mkpa} -490 342 0 0 0.22 0.22 {}
+T {slice B} 0 -880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 0 {name=Mfpb
+L=3
+W=11.475
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 120 -730 0 1 {name=l53 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
+C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
+T {fixed part, 3.7 uA x 0.765, 45 um^2 x 0.765, larger slows vsp and the wake-up} 60 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
+L=4.18
+W=17.595
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
+C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
+C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
+T {steered part, 4.2 uA x 0.765, 96 um^2 x 0.765, lvt for vst headroom, area held by the vst pole} 360 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
+L=3
+W=11.475
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 720 -730 0 1 {name=l61 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 680 -700 0 0 {name=l62 sig_type=std_logic lab=vsp}
+C {lab_pin.sym} 720 -670 0 1 {name=l63 sig_type=std_logic lab=fold_nb}
+C {lab_pin.sym} 720 -700 0 1 {name=l64 sig_type=std_logic lab=vdda}
+T {as Mfpb} 660 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=Msnb
+L=4.18
+W=17.595
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 1020 -730 0 1 {name=l65 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 980 -700 0 0 {name=l66 sig_type=std_logic lab=vst}
+C {lab_pin.sym} 1020 -670 0 1 {name=l67 sig_type=std_logic lab=fold_nb}
+C {lab_pin.sym} 1020 -700 0 1 {name=l68 sig_type=std_logic lab=vdda}
+T {as Mspb} 960 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -380 0 0 {name=Mipb
+L=10.4
+W=5.31
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8_lvt}
+C {lab_pin.sym} 270 -410 0 1 {name=l69 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 230 -380 0 0 {name=l70 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 270 -350 0 1 {name=l71 sig_type=std_logic lab=tail_b}
+C {lab_pin.sym} 270 -380 0 1 {name=l72 sig_type=std_logic lab=vssa}
+T {4 uA x 0.765, 72 um^2 x 0.765 for offset, gm/Id 8.8 for HD3} 210 -338 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 -380 0 0 {name=Minb
+L=10.4
+W=5.31
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8_lvt}
+C {lab_pin.sym} 870 -410 0 1 {name=l73 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 830 -380 0 0 {name=l74 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 870 -350 0 1 {name=l75 sig_type=std_logic lab=tail_b}
+C {lab_pin.sym} 870 -380 0 1 {name=l76 sig_type=std_logic lab=vssa}
+T {as Mipb} 810 -338 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -180 0 0 {name=Mtb
+L=4
+W=12.24
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 570 -210 0 1 {name=l77 sig_type=std_logic lab=tail_bs}
+C {lab_pin.sym} 530 -180 0 0 {name=l78 sig_type=std_logic lab=vtn}
+C {lab_pin.sym} 570 -150 0 1 {name=l79 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 570 -180 0 1 {name=l80 sig_type=std_logic lab=vssa}
+T {8 uA x 0.765, VDSsat 0.12 V, L 4 for mirror accuracy} 510 -138 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 300 0 0 {name=Mkpb
+L=20.915
+W=6
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 270 270 0 1 {name=l81 sig_type=std_logic lab=sink_pb}
+C {lab_pin.sym} 230 300 0 0 {name=l82 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} 270 330 0 1 {name=l83 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 270 300 0 1 {name=l84 sig_type=std_logic lab=vssa}
+T {4 uA x 0.765, gm/Id 6.3, 125 um^2 for 1/f noise and width matching} 210 342 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 300 0 0 {name=Mknb
+L=20.915
+W=6
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 870 270 0 1 {name=l85 sig_type=std_logic lab=sink_nb}
+C {lab_pin.sym} 830 300 0 0 {name=l86 sig_type=std_logic lab=vsn}
+C {lab_pin.sym} 870 330 0 1 {name=l87 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 870 300 0 1 {name=l88 sig_type=std_logic lab=vssa}
+T {as Mkpb} 810 342 0 0 0.22 0.22 {}
+T {cascodes} -150 -560 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=Mcpp
+L=1
+W=12.24
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 20 -480 0 1 {name=l89 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} -20 -450 0 0 {name=l90 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 20 -420 0 1 {name=l91 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 20 -450 0 1 {name=l92 sig_type=std_logic lab=vdda}
+T {8 uA x 0.765 in the 2 MHz range, lvt for vcp headroom} -40 -408 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=Mcpn
+L=1
+W=12.24
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8_lvt}
+C {lab_pin.sym} 20 -280 0 1 {name=l93 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} -20 -250 0 0 {name=l94 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 20 -220 0 1 {name=l95 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 20 -250 0 1 {name=l96 sig_type=std_logic lab=vdda}
+T {as Mcpp} -40 -208 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=Mcnp
+L=1
+W=6.12
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 20 20 0 1 {name=l97 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 50 0 0 {name=l98 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 20 80 0 1 {name=l99 sig_type=std_logic lab=sink_p}
+C {lab_pin.sym} 20 50 0 1 {name=l100 sig_type=std_logic lab=vssa}
+T {8 uA x 0.765 in the 2 MHz range, gm/Id 17} -40 92 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mcnn
+L=1
+W=6.12
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 20 170 0 1 {name=l101 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -20 200 0 0 {name=l102 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 20 230 0 1 {name=l103 sig_type=std_logic lab=sink_n}
+C {lab_pin.sym} 20 200 0 1 {name=l104 sig_type=std_logic lab=vssa}
+T {as Mcnp} -40 242 0 0 0.22 0.22 {}
+T {slice B switches} 1300 -880 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=Mswfp
+L=0.35
+W=7.65
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 1420 -730 0 1 {name=l125 sig_type=std_logic lab=fold_pb}
+C {lab_pin.sym} 1380 -700 0 0 {name=l126 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} 1420 -670 0 1 {name=l127 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 1420 -700 0 1 {name=l128 sig_type=std_logic lab=vdda}
+T {8 uA x 0.765 at 10 mV drop, L 0.35 for leakage at ff 85 C} 1360 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -700 0 0 {name=Mswfn
+L=0.35
+W=7.65
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=pfet_01v8}
+C {lab_pin.sym} 1720 -730 0 1 {name=l129 sig_type=std_logic lab=fold_nb}
+C {lab_pin.sym} 1680 -700 0 0 {name=l130 sig_type=std_logic lab=rng_n}
+C {lab_pin.sym} 1720 -670 0 1 {name=l131 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 1720 -700 0 1 {name=l132 sig_type=std_logic lab=vdda}
+T {as Mswfp} 1660 -658 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -180 0 0 {name=Mswt
+L=0.15
+W=0.77
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 1420 -210 0 1 {name=l133 sig_type=std_logic lab=tail_b}
+C {lab_pin.sym} 1380 -180 0 0 {name=l134 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1420 -150 0 1 {name=l135 sig_type=std_logic lab=tail_bs}
+C {lab_pin.sym} 1420 -180 0 1 {name=l136 sig_type=std_logic lab=vssa}
+T {8 uA x 0.765 at 8 mV drop} 1360 -138 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=Mswkp
+L=0.15
+W=0.77
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 1420 270 0 1 {name=l137 sig_type=std_logic lab=sink_p}
+C {lab_pin.sym} 1380 300 0 0 {name=l138 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1420 330 0 1 {name=l139 sig_type=std_logic lab=sink_pb}
+C {lab_pin.sym} 1420 300 0 1 {name=l140 sig_type=std_logic lab=vssa}
+T {4 uA x 0.765 at 5 mV drop} 1360 342 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=Mswkn
+L=0.15
+W=0.77
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+spiceprefix=X
+model=nfet_01v8}
+C {lab_pin.sym} 1720 270 0 1 {name=l141 sig_type=std_logic lab=sink_n}
+C {lab_pin.sym} 1680 300 0 0 {name=l142 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1720 330 0 1 {name=l143 sig_type=std_logic lab=sink_nb}
+C {lab_pin.sym} 1720 300 0 1 {name=l144 sig_type=std_logic lab=vssa}
+T {as Mswkp} 1660 342 0 0 0.22 0.22 {}
+T {mirrors Msp of bias.sch: one unit, none under 10 um} -1240 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: one unit, none under 10.25 um} -940 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: one unit, none under 10 um} -640 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: one unit, none under 10.25 um} -340 -638 0 0 0.2 0.2 {}
+T {mirrors Mtn of bias.sch: one unit, none under 8 um} -790 -118 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: 4.59 um is under its 6 um unit, so W is held and L 20.915 keeps W/L x 0.765} -1090 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: 4.59 um is under its 6 um unit, so W is held and L 20.915 keeps W/L x 0.765} -490 362 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: one unit, none under 10 um} 60 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: one unit, none under 10.25 um} 360 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: one unit, none under 10 um} 660 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: one unit, none under 10.25 um} 960 -638 0 0 0.2 0.2 {}
+T {mirrors Mtn of bias.sch: one unit, none under 8 um} 510 -118 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: 4.59 um is under its 6 um unit, so W is held and L 20.915 keeps W/L x 0.765} 210 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: 4.59 um is under its 6 um unit, so W is held and L 20.915 keeps W/L x 0.765} 810 362 0 0 0.2 0.2 {}

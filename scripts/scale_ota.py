@@ -78,7 +78,10 @@ def set_prop(props, key, value):
 
 
 def number(value):
-    return Decimal(value).normalize()
+    try:
+        return Decimal(value).normalize()
+    except ArithmeticError:
+        raise SchematicError(f"size {value!r} is not a number") from None
 
 
 def text_of(value):
@@ -129,7 +132,6 @@ class Device:
         self.props = props
         self.name = prop(props, "name")
         self.width = number(prop(props, "W"))
-        self.length = number(prop(props, "L"))
         self.fingers = int(prop(props, "nf") or 1)
 
     @property
@@ -190,70 +192,45 @@ def reference_units(folder):
     return units
 
 
-def comment_owner(schematic, text_index):
-    """Device whose size comment a text is: just below and left of its origin."""
-    match = TEXT.match(schematic.elements[text_index])
-    tx, ty = float(match.group(2)), float(match.group(3))
-    best = None
-    for device in schematic.devices:
-        dx, dy = tx - device.x, ty - device.y
-        if -100 <= dx <= 20 and 0 < dy <= 80:
-            distance = abs(dx + 40) + abs(dy - 42)
-            if best is None or distance < best[0]:
-                best = (distance, device)
-    return best[1] if best else None
-
-
-def carry_factor(body, factor, area=None):
+def carry_factor(body, factor):
     """Mark each current and area figure of a comment with the factor."""
     body = re.sub(r"(\d+(?:\.\d+)?) uA\b", lambda m: f"{m.group(1)} uA x {factor}", body)
-    if area is None:
-        return re.sub(r"(\d+(?:\.\d+)?) um\^2", lambda m: f"{m.group(1)} um^2 x {factor}", body)
-    return re.sub(r"(\d+(?:\.\d+)?) um\^2", f"{area} um^2", body)
+    return re.sub(r"(\d+(?:\.\d+)?) um\^2", lambda m: f"{m.group(1)} um^2 x {factor}", body)
 
 
 def scale(source, folder, factor_text):
-    """Text of ota.sch with every width times the factor, and what was held."""
+    """Text of ota.sch with every width times the factor, and the mirror devices under their unit."""
     factor = Decimal(factor_text)
     schematic = Schematic(source)
     units = reference_units(folder)
     elements = list(schematic.elements)
-    notes, held, areas = [], [], {}
+    notes, narrow = [], []
 
     # Scale each device
     for device in schematic.devices:
         width = device.width * factor
-        length = device.length
         line = schematic.gate_net(device) if device.is_mos else None
         if line in units:
             unit, reference, file = units[line]
             count = device.fingers if device.fingers > 1 else max(1, int(width / unit))
+            width = on_grid(width, GRID * (count if device.fingers > 1 else splits(count)))
             if width / count < unit:
-                # Hold the unit width and stretch L, so W/L still scales.
-                scaled = width
-                length = on_grid(length * count * unit / scaled, GRID)
-                width = count * unit
-                held.append(device.name)
-                areas[device.name] = text_of(on_grid(width * length, Decimal(1)))
-                text = (f"mirrors {reference} of {file}: {text_of(scaled)} um is under its {text_of(unit)} um "
-                        f"unit, so W is held and L {text_of(length)} keeps W/L x {factor}")
+                narrow.append(device.name)
+                text = (f"mirrors {reference} of {file}: {text_of(width)} um is narrower than its "
+                        f"{text_of(unit)} um unit, which the narrow-width rule forbids")
             else:
-                width = on_grid(width, GRID * (count if device.fingers > 1 else splits(count)))
                 split = "one unit" if count == 1 else f"at most {count} units"
                 text = f"mirrors {reference} of {file}: {split}, none under {text_of(unit)} um"
             notes.append((device, text))
         else:
             width = on_grid(width, GRID * (device.fingers if device.fingers > 1 else splits(2)))
         props = set_prop(device.props, "W", text_of(width))
-        props = set_prop(props, "L", text_of(length))
         elements[device.index] = elements[device.index].replace(device.props, props, 1)
 
     # Carry the factor into the comments
     for index in schematic.texts:
         match = TEXT.match(elements[index])
-        owner = comment_owner(schematic, index)
-        area = areas.get(owner.name) if owner else None
-        body = carry_factor(match.group(1), factor_text, area)
+        body = carry_factor(match.group(1), factor_text)
         elements[index] = elements[index].replace("T {" + match.group(1) + "}", "T {" + body + "}", 1)
 
     # Add the unit notes below the size comments
@@ -268,7 +245,7 @@ def scale(source, folder, factor_text):
     origin = (f"T {{generated from {source.name} by {SCRIPT}, every width x {factor_text}}} "
               f"{x:g} {y:g} 0 0 0.3 0.3 {{}}\n")
     elements = elements[:first] + [origin] + elements[first:] + added
-    return "".join(elements), held
+    return "".join(elements), narrow
 
 
 def mark_symbol(text, origin):
@@ -299,8 +276,8 @@ def outputs(folder):
     folder = pathlib.Path(folder)
     files = {}
     for variant, factor_text, cell in VARIANTS:
-        text, held = scale(folder / "ota.sch", folder, factor_text)
-        files[f"{variant}.sch"] = (text, held)
+        text, narrow = scale(folder / "ota.sch", folder, factor_text)
+        files[f"{variant}.sch"] = (text, narrow)
         files[f"{variant}.sym"] = (mark_symbol((folder / "ota.sym").read_text(), "ota.sym"), [])
         if cell:
             files[f"{cell}.sch"] = (wrapper((folder / "gmq.sch").read_text(), variant, factor_text), [])
@@ -323,15 +300,17 @@ def main():
         return 1
 
     stale = []
-    for name, (text, held) in files.items():
+    for name, (text, narrow) in files.items():
         path = out / name
-        if held:
-            print(f"scale_ota: {name}: W held at the reference unit, L stretched: {' '.join(held)}")
+        if narrow:
+            print(f"scale_ota: {name}: narrower than the unit they mirror: {' '.join(narrow)}")
         if args.check:
             if not path.exists() or path.read_text() != text:
                 stale.append(name)
             continue
         if path.exists() and path.read_text() == text:
+            # Touch the file, so that make sees it newer than ota.sch.
+            path.touch()
             print(f"scale_ota: {name} unchanged")
             continue
         path.write_text(text)

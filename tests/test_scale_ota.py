@@ -57,9 +57,9 @@ def sizes(text):
 
 def test_widths_on_the_grid_at_the_same_length(folder):
     print("scale_ota: widths times 1.414, two units a device on the 0.005 um grid")
-    text, held = scale_ota.scale(folder / "ota.sch", folder, "1.414")
+    text, narrow = scale_ota.scale(folder / "ota.sch", folder, "1.414")
     found = sizes(text)
-    assert held == []
+    assert narrow == []
     assert found["Mipa"] == (Decimal("9.81"), Decimal("10.4"))
     assert found["Mta"] == (Decimal("22.62"), Decimal("4"))
     assert found["Mkpa"] == (Decimal("8.485"), Decimal("16"))
@@ -67,16 +67,14 @@ def test_widths_on_the_grid_at_the_same_length(folder):
         assert (found[name][0] / 2) % scale_ota.GRID == 0
 
 
-def test_mirror_unit_held_below_its_reference(folder):
-    print("scale_ota: a sink under the 6 um unit of Msn keeps its W and stretches L")
-    text, held = scale_ota.scale(folder / "ota.sch", folder, "0.765")
+def test_mirror_under_its_reference_unit_flagged(folder):
+    print("scale_ota: a sink under the 6 um unit of Msn is scaled, flagged and named")
+    text, narrow = scale_ota.scale(folder / "ota.sch", folder, "0.765")
     found = sizes(text)
-    assert held == ["Mkpa"]
-    width, length = found["Mkpa"]
-    assert width == 6
-    assert float(width / length) == pytest.approx(0.765 * 6 / 16, rel=2e-4)
+    assert narrow == ["Mkpa"]
+    assert found["Mkpa"] == (Decimal("4.59"), Decimal("16"))
     assert found["Mta"] == (Decimal("12.24"), Decimal("4"))
-    assert "4.59 um is under its 6 um unit" in text
+    assert "4.59 um is narrower than its 6 um unit" in text
     assert "mirrors Mtn of bias.sch: one unit, none under 8 um" in text
 
 
@@ -94,7 +92,7 @@ def test_comments_carry_the_factor(folder):
     print("scale_ota: currents and areas marked with the factor, origin named first")
     text, _ = scale_ota.scale(folder / "ota.sch", folder, "0.765")
     assert "8 uA x 0.765, 64 um^2 x 0.765, L 4" in text
-    assert "4 uA x 0.765, 125 um^2" in text
+    assert "4 uA x 0.765, 96 um^2 x 0.765" in text
     assert "gm/Id 8.8}" in text
     first = [line for line in text.splitlines() if line.startswith("T ")][0]
     assert first.startswith("T {generated from ota.sch by scripts/scale_ota.py, every width x 0.765}")

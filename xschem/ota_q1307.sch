@@ -141,8 +141,8 @@ C {lab_pin.sym} -730 -150 0 1 {name=l43 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -730 -180 0 1 {name=l44 sig_type=std_logic lab=vssa}
 T {8 uA x 0.765, VDSsat 0.12 V, L 4 for mirror accuracy} -790 -138 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1050 300 0 0 {name=Mkpa
-L=20.915
-W=6
+L=16
+W=4.59
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -156,10 +156,10 @@ C {lab_pin.sym} -1030 270 0 1 {name=l45 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} -1070 300 0 0 {name=l46 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} -1030 330 0 1 {name=l47 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -1030 300 0 1 {name=l48 sig_type=std_logic lab=vssa}
-T {4 uA x 0.765, gm/Id 6.3, 125 um^2 for 1/f noise and width matching} -1090 342 0 0 0.22 0.22 {}
+T {4 uA x 0.765, gm/Id 6.3, 96 um^2 x 0.765 for 1/f noise and width matching} -1090 342 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -450 300 0 0 {name=Mkna
-L=20.915
-W=6
+L=16
+W=4.59
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -295,8 +295,8 @@ C {lab_pin.sym} 570 -150 0 1 {name=l79 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 570 -180 0 1 {name=l80 sig_type=std_logic lab=vssa}
 T {8 uA x 0.765, VDSsat 0.12 V, L 4 for mirror accuracy} 510 -138 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 300 0 0 {name=Mkpb
-L=20.915
-W=6
+L=16
+W=4.59
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -310,10 +310,10 @@ C {lab_pin.sym} 270 270 0 1 {name=l81 sig_type=std_logic lab=sink_pb}
 C {lab_pin.sym} 230 300 0 0 {name=l82 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 270 330 0 1 {name=l83 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 270 300 0 1 {name=l84 sig_type=std_logic lab=vssa}
-T {4 uA x 0.765, gm/Id 6.3, 125 um^2 for 1/f noise and width matching} 210 342 0 0 0.22 0.22 {}
+T {4 uA x 0.765, gm/Id 6.3, 96 um^2 x 0.765 for 1/f noise and width matching} 210 342 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 300 0 0 {name=Mknb
-L=20.915
-W=6
+L=16
+W=4.59
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -488,12 +488,12 @@ T {mirrors Md of cmfb.sch: one unit, none under 10.25 um} -940 -638 0 0 0.2 0.2 
 T {mirrors Msp of bias.sch: one unit, none under 10 um} -640 -638 0 0 0.2 0.2 {}
 T {mirrors Md of cmfb.sch: one unit, none under 10.25 um} -340 -638 0 0 0.2 0.2 {}
 T {mirrors Mtn of bias.sch: one unit, none under 8 um} -790 -118 0 0 0.2 0.2 {}
-T {mirrors Msn of bias.sch: 4.59 um is under its 6 um unit, so W is held and L 20.915 keeps W/L x 0.765} -1090 362 0 0 0.2 0.2 {}
-T {mirrors Msn of bias.sch: 4.59 um is under its 6 um unit, so W is held and L 20.915 keeps W/L x 0.765} -490 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: 4.59 um is narrower than its 6 um unit, which the narrow-width rule forbids} -1090 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: 4.59 um is narrower than its 6 um unit, which the narrow-width rule forbids} -490 362 0 0 0.2 0.2 {}
 T {mirrors Msp of bias.sch: one unit, none under 10 um} 60 -638 0 0 0.2 0.2 {}
 T {mirrors Md of cmfb.sch: one unit, none under 10.25 um} 360 -638 0 0 0.2 0.2 {}
 T {mirrors Msp of bias.sch: one unit, none under 10 um} 660 -638 0 0 0.2 0.2 {}
 T {mirrors Md of cmfb.sch: one unit, none under 10.25 um} 960 -638 0 0 0.2 0.2 {}
 T {mirrors Mtn of bias.sch: one unit, none under 8 um} 510 -118 0 0 0.2 0.2 {}
-T {mirrors Msn of bias.sch: 4.59 um is under its 6 um unit, so W is held and L 20.915 keeps W/L x 0.765} 210 362 0 0 0.2 0.2 {}
-T {mirrors Msn of bias.sch: 4.59 um is under its 6 um unit, so W is held and L 20.915 keeps W/L x 0.765} 810 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: 4.59 um is narrower than its 6 um unit, which the narrow-width rule forbids} 210 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: 4.59 um is narrower than its 6 um unit, which the narrow-width rule forbids} 810 362 0 0 0.2 0.2 {}

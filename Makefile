@@ -6,7 +6,7 @@ HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/snogmc.toml
 PYTHON ?= python3
 
-CELLS := gm gmq gmq1307 gmq541 bias wake
+CELLS := gm gmq gmq1307 gmq541 refsplit bias wake
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCALED := $(foreach cell,ota_q ota_q1307 ota_q541 gmq1307 gmq541,xschem/$(cell).sch xschem/$(cell).sym)
 XSCHEM_SOURCES := $(sort $(wildcard xschem/*.sch xschem/*.sym) $(SCALED))

@@ -711,3 +711,80 @@ place of 20, because it began while a range request was still on its way and
 wait_ready returned before ready fell. The case, and the range loops, now wait for
 the range change to finish first. The clock-gate patches of the planted faults
 stopped applying after the RTL moved and were regenerated from edited copies.
+
+## Hand-typed ota_q widths off the grid
+ota_q.sch is now typed out from ota.sch by scripts/scale_ota.py. The hand copy held
+22.624 (tails and PMOS cascodes) and 11.312 (NMOS cascodes), which are off the
+0.005 um grid, 8.484 for the sinks and 9.8 for the pair (9.813 by the factor). The
+script rounds each width so that every unit that the layout may draw lands on the
+grid, and gives 22.62, 11.31, 8.485 and 9.81. The gmq netlist changed in these
+widths only, by at most 0.1 %, and gm_2m_us moved from 94.793 to 94.830 at tt
+(gmq bench, schematic, before and after). `signoff extract signoff/gmq.toml gmq`
+still matches the drawn gmq, whose layout/gmq.tcl keeps the old widths within the
+1 % that LVS allows. The table in layout/gmq.tcl should take the new widths when
+gmq is next drawn.
+
+## GmQ sinks of the Q 1.307 section narrower than their unit
+At 0.765 times the widths, the cascode sinks of ota_q1307 (Mkpa, Mkna, Mkpb, Mknb)
+come out at W 4.59, L 16, against the 6 um unit of Msn in the bias cell that they
+mirror, so they break the narrow-width rule. The script types them out as scaled
+and says so beside each sink. Against 0.765 times the current of a 6/16 unit at the
+bias cell's vsn and the sinks' VDS of 0.43 V (plain ngspice deck, corner models),
+4.59/16 carries 2.6 % less at tt, 3.8 % less at ss, -40 C and 1.9 % less at ff, 85 C.
+In the gmq1307 bench (schematic, build/scratch configuration) the output
+common-mode current with the sense at vcm, icm_2m_na, reads +208, -24 and +416 nA
+at tt, ss_cold and ff_hot. gm reads -41, -351 and +239 nA in a scratch copy of its
+bench with the same measure.
+
+Holding W at 6 um and stretching L to 20.915 keeps W/L, but the kit's models end
+at L = 20.2 um and ngspice finds no model for it. The other candidates, each run
+the same way:
+
+| Sinks | Unit rule | Current against 0.765 x 6/16 (tt, ss_cold, ff_hot) | icm_2m_na (tt, ss_cold, ff_hot) |
+|---|---|---|---|
+| 4.59/16, as typed out | broken | -2.6, -3.8, -1.9 % | +208, -24, +416 |
+| 6/20 | kept | +4.8, +4.9, +4.8 % | not run |
+| 5.74/20 | 4 % narrower than the unit | -0.2, -0.3, -0.1 % | +60, -183, +280 |
+| two 6/10.46 in series | kept | -5.5, -4.8, -6.0 % | not run |
+| 6/16 at 4 uA, folding sources and their switches at 0.8825, cascodes and sink switches unscaled | kept | one unit | -1, -272, +241 |
+
+The last is the smallest change that keeps the rule: the sinks stay one Msn unit at
+their 4 uA, and the folding sources carry the pair's 3.06 uA on top, so only the
+pair and the tails scale by 0.765. gm_2m_us is 51.34 against 51.21 uS at tt. It
+costs about 4 uA of supply in the 2 MHz range (from the branch currents, not
+simulated) and about 30 % more noise power from the sinks. It is not applied, because it
+changes what gmq1307 is (no longer the section's OTA at scaled widths), and the
+variants stay a plain width scaling until that is chosen.
+
+## Reference splitter copies low at ss, -40 C
+The first cut of refsplit copied the input with an nfet_01v8 10/8 pair into a
+pfet_01v8 20/4 mirror. Over the pin sweep of 0.55 to 0.85 V the worse copy error
+was 0.81 % at tt and 0.09 % at ff_hot but 2.33 % at ss_cold (refsplit bench on
+scratch netlists, schematic). The PMOS diode needed 1.34 V of VSG at ss, -40 C and
+1.62 V, which left the NMOS copy 0.28 V of VDS against 0.78 V on its diode, and the
+NMOS copy alone was 1.95 % low. The attempts, each run the same way:
+
+| Attempt | Worse copy error (tt, ss_cold, ff_hot) | Power-down at ff_hot | Why it was not kept |
+|---|---|---|---|
+| pfet_01v8 40/4 mirror | 0.58, 1.90, 0.29 % | 0.07 nA | VSG still 1.28 V at ss_cold |
+| pfet_01v8_lvt 40/8 mirror | 1.07, 0.37, 1.67 % | 4.8 nA | Copies at 1.35 V of VSD against 0.66 V on the diode at ff_hot, and the off lvt outputs leak with their pins at 0 V |
+| and NMOS self-cascode (10/8 under 20/2) | 0.83, 0.35, 1.29 % | 4.8 nA | Leakage as above |
+| and pfet_01v8 4/0.5 output switches | 0.09, 1.63, 0.66 % | 0.03 nA | The switches ran saturated, as cascodes with their gates at 0 V, and left the copies less VSD than their diode at ss_cold |
+| kept: 8/0.5 switches, lvt 80/1 cascodes biased by 23 kOhm of res_high_po, self-cascode top 20/4 | 0.06, 0.67, 0.22 % | 0.05 nA | |
+
+Each copy now runs at the VSD of the diode whatever its pin voltage, and the
+self-cascode holds the two NMOS at one VDS while the cascode bias node moves from
+0.53 V at ss_cold to 1.07 V at ff_hot. At the pin level of the precharge boost
+(1.2 V) the copy is 0.74 % low at ss_cold. Over 30 mismatch samples at tt the
+worse copy error is at most 1.47 %. The cost is wake-up: about 8 pF of gate on the
+mirror line (three 40/8 devices, estimated) give 0.56 to 0.67 us from pd falling until both copies are within 2 %,
+which the cascade's wake-up must absorb.
+
+## Point-to-point ringing in the refsplit transient
+In one of 30 mismatch samples at tt, the input current of the refsplit bench
+alternated between 4.9 and 14.8 uA from one time step to the next until the end of
+the transient, so its settling time read 3 us. The small-signal transfer from the
+input to a copy is flat up to its -3 dB point of 1.8 to 2.1 MHz at tt, ss_cold and
+ff_hot (scratch .ac deck, schematic), and gear integration gives a steady 9.89 uA
+in the same sample, so the ringing came from trapezoidal integration. The bench
+runs with method=gear, and all 30 samples settle in 585 to 597 ns.

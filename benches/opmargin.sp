@@ -68,13 +68,13 @@ print margin_pair_mv
 * Tails
 let least = 10
 foreach cell $cells
-  foreach device x1.xmta
+  foreach device x1.xmtpa x1.xmtna
     let margin = abs(@m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
     let least = (margin lt least) * margin + (margin ge least) * least
   end
 end
 foreach cell $cells_b
-  foreach device x1.xmtb
+  foreach device x1.xmtpb x1.xmtnb
     let margin = abs(@m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$cell}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
     let least = (margin lt least) * margin + (margin ge least) * least
   end

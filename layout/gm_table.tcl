@@ -2,19 +2,22 @@
 
 # Devices {size drain gate source}, the sizes from the cell's own table
 array set device {
-    Mipa  {pair fold_n inp tail_a}
-    Mina  {pair fold_p inn tail_a}
-    Mipb  {pair fold_n inp tail_b}
-    Minb  {pair fold_p inn tail_b}
-    Mta   {tail tail_a vtn vssa}
-    Mtb   {tail tail_bs vtn vssa}
+    Mipa  {pair fold_n inp src_pa}
+    Mina  {pair fold_p inn src_na}
+    Mipb  {pair fold_n inp src_pb}
+    Minb  {pair fold_p inn src_nb}
+    Mtpa  {tail src_pa vtn vssa}
+    Mtna  {tail src_na vtn vssa}
+    Mtpb  {tail tail_pbs vtn vssa}
+    Mtnb  {tail tail_nbs vtn vssa}
     Mkpa  {sink sink_p vsn vssa}
     Mkna  {sink sink_n vsn vssa}
     Mkpb  {sink sink_pb vsn vssa}
     Mknb  {sink sink_nb vsn vssa}
     Mcnp  {ncascode outp vcn sink_p}
     Mcnn  {ncascode outn vcn sink_n}
-    Mswt  {nswitch tail_b rng tail_bs}
+    Mswtp {nswitch src_pb rng tail_pbs}
+    Mswtn {nswitch src_nb rng tail_nbs}
     Mswkp {nswitch sink_p rng sink_pb}
     Mswkn {nswitch sink_n rng sink_nb}
     Mfpa  {fold fold_p vsp vdda}
@@ -38,14 +41,107 @@ array set device {
     Mtn   {dda_tail tail_n vtn vssa}
 }
 
+# Degeneration resistors {slice left right}, each a block of parallel stripes
+set resistors {{a src_pa src_na} {b src_pb src_nb}}
+
 # Rows from the bottom, each group {dummies order}
 # A device's unit width is its W over the number of times the row names it.
 # Keep tail and source units at least as wide as the bias device or diode unit
 # that they mirror, because a narrower unit carries less current per um.
 set rows {
     {{0 {Mkpa Mkpb Mknb Mkna}} {0 {Mswkp Mswkn}}}
-    {{1 {Mta Mtb Mtp Mtn Mtn Mtp Mtb Mta}} {1 {Mcnp Mcnn Mcnn Mcnp}} {0 {Mswt}}}
+    {{1 {Mtpa Mtpb Mtp Mtn Mtn Mtp Mtnb Mtna}} {1 {Mcnp Mcnn Mcnn Mcnp}} {0 {Mswtp Mswtn}}}
     {{1 {Msp Mrp Mrn Msn Msn Mrn Mrp Msp}}}
     {{1 {Mipa Mina Mipb Minb Minb Mipb Mina Mipa}}}
     {{1 {Mfpa Mfpb Mfnb Mfna}} {0 {Mswfp Mswfn}} {1 {Mspa Mspb Md Msnb Msna Md Md Msna Msnb Md Mspb Mspa}} {1 {Mcpp Mcpn Mcpn Mcpp}}}
+}
+
+# Draw the degeneration resistors below the bottom rail and route their ends
+proc extras {} {
+    global resistor stripes resistors track reach device_left
+    lassign $resistor width length
+    set variant [string map {. p} [format %.2f $width]]
+    set used {}
+    set x $device_left
+    foreach item $resistors {
+        lassign $item slice left_net right_net
+        set name R$slice
+
+        # Generate the stripes on their side
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__res_high_po_$variant $name w $width l $length \
+            nx $stripes guard 1
+        select cell $name
+        clockwise 90
+        move to 0 0
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+
+        # Find the end pads of every stripe from the cell corner
+        edit
+        set ends {}
+        foreach window [list [list $x1 [expr {$x1 + [u 5]}]] [list [expr {$x2 - [u 5]}] $x2]] {
+            box values [lindex $window 0] $y1 [lindex $window 1] $y2
+            select area m1
+            lappend ends [lmap value [select bbox] {expr {$value}}]
+        }
+        select clear
+        select top cell
+        edit
+
+        # Slide right until both third-metal columns clear the ones already used
+        set clear 0
+        while {!$clear} {
+            set clear 1
+            foreach end $ends {
+                lassign $end px1 - px2
+                set column [expr {$x + ($px1 + $px2) / 2 - $x1}]
+                foreach other $used {
+                    if {abs($column - $other) < [u 1.2]} {set clear 0}
+                }
+            }
+            if {!$clear} {incr x [u 0.5]}
+        }
+        set y [expr {-[u 0.8] - ($y2 - $y1)}]
+        select cell $name
+        move to $x $y
+        set right [expr {$x + $x2 - $x1}]
+
+        # Tie the guard ring to the bottom rail
+        # The kit draws the guard's li 0.18 um inside the cell edge and 0.17 um wide.
+        set guard_top [expr {$y + $y2 - $y1 - [u 0.18]}]
+        foreach tie_x [list [expr {$x + [u 1.5]}] [expr {($x + $right) / 2}] [expr {$right - [u 1.5]}]] {
+            rect li [expr {$tie_x - 40}] [expr {$guard_top - 34}] [expr {$tie_x + 40}] 0
+        }
+
+        # Join the stripe ends and take each side to the lowest track of its net
+        # A track is the only second metal at its height, so it can run on to the column.
+        foreach end $ends net [list $left_net $right_net] {
+            lassign $end px1 py1 px2 py2
+            set px1 [expr {$x + $px1 - $x1}]
+            set px2 [expr {$x + $px2 - $x1}]
+            set py1 [expr {$y + $py1 - $y1}]
+            set py2 [expr {$y + $py2 - $y1}]
+            rect m1 $px1 $py1 $px2 $py2
+            set px [expr {($px1 + $px2) / 2}]
+            set py [expr {($py1 + $py2) / 2}]
+            lappend used $px
+            set ty {}
+            foreach key [array names track "*,$net"] {
+                if {$ty eq {} || $track($key) < $ty} {
+                    set ty $track($key)
+                    set reach_x $reach($key)
+                }
+            }
+            via1 $px $py
+            rect m2 [expr {$px - 40}] [expr {$py - 40}] [expr {$px + 40}] [expr {$py + 40}]
+            via2 $px $py
+            rect m3 [expr {$px - 40}] [expr {$py - 40}] [expr {$px + 40}] [expr {$ty + 40}]
+            via2 $px $ty
+            set xs [concat $reach_x $px]
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {$ty - 40}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$ty + 40}]
+        }
+        set x [expr {$right + [u 1.0]}]
+    }
 }

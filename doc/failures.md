@@ -711,3 +711,94 @@ place of 20, because it began while a range request was still on its way and
 wait_ready returned before ready fell. The case, and the range loops, now wait for
 the range change to finish first. The clock-gate patches of the planted faults
 stopped applying after the RTL moved and were regenerated from edited copies.
+
+## Section HD3 short of the cascade's budget
+The fourth-order cascade needs each section at -39 dBc or better at fc/4 (2 MHz
+range, 200 mVpp), with margin at the cold crossing xf_cold_high. The section read
+-35.9 dBc at ss_cold and -35.7 dBc at xs_cold_low (hd3 bench, extracted leaves).
+A scratch bench of one gm and one gmq with their outputs held at vcm gave the
+same third harmonic in the output current as the section gave at its output,
+within 0.3 dB at tt, ss_cold and ff_hot, so the attempts below were screened on
+it (schematic gm and gmq, `signoff sim` of a scratch configuration) and checked
+on the hd3 bench. The cause is the pair's overdrive at -40 C. The PTAT reference
+gives 22 % less current there while the mobility rises, so the pair ran at
+gm/Id 12.1 at xs_cold_low against 8.8 at tt, close to weak inversion. Every
+attempt held the transconductance at tt within 3 %, and attempts 1 to 4 ran on
+the schematic gm and gmq.
+
+| Attempt | Change | Scratch bench, xs_cold_low / xf_cold_high | Why it was not kept |
+|---|---|---|---|
+| 1, degeneration alone | split tails and a res_high_po between the sources, pair W/L 2.7 and 10 at 72 um^2 and 4 uA | -36.1 and -37.1 / -40.1 dBc | At equal current the resistor helps least where the budget is tightest, at low resistance and -40 C. The -39.2 dBc at ss_cold came mostly from 9 % less transconductance at high resistance. |
+| 2, cascode current to the pair | 0.9 uA of each sink moved to the pair, no added supply | -39.4 / not run | The least cascode current over the tone fell to 0.93 uA at ss_cold, under the 1 uA row. |
+| 3, triode degeneration | nfet_01v8 in triode between the sources, gate on vdda, pair at 5 uA | -40.1 / -38.8 dBc | The device's resistance falls with vdda and at -40 C, so the output current spread from 5.76 to 7.64 uA over xs_hot_high to xf_cold_high (6.75 uA at tt). |
+| 4, current alone | pair at 5 uA and W/L 0.49, fixed folding sources 4.5 uA, sinks 3.7 uA | -41.5 / -41.4 dBc | The pair's VGS rose by 64 to 82 mV, and vcm still copies the old density, so the least tail margin fell from 117 to 34 mV at xs_hot_high (opmargin bench, schematic). |
+| 5, kept | attempt 4 with the pair at W/L 0.79 and 9.6 kOhm between split tails, about a quarter of the pair's gm fed back, pair area 48 um^2 | -41.5 / -43.3 dBc, extracted | |
+
+The kept design runs the pair at 5 uA and gm/Id 8.5 at tt (6.16/7.79), each
+source on its own tail (10.4/4), with five res_high_po stripes (0.35/47.5) from
+source to source in gm and seven in gmq. The sinks give 0.3 uA to the pair
+(6/17.3, the replica's width), and the fixed folding sources give the rest
+(18.65/3). The degeneration keeps the pair's VGS near its old value, so the tail
+margin stays at 111 to 122 mV over the eight corners and crossings (opmargin
+bench, schematic). The figures below come from the section with the extracted gm
+and gmq (`signoff sim signoff/snogmc.toml hd3 ac noise cmfb ota --corner X`, and
+crossings/snogmc_crossings.toml for xf_cold_high). The earlier figures come from
+the sign-off run and `make crossings` of 0529105, whose leaves are those of
+3fd37be.
+
+| Corner | hd3 (dBc) | before | fc_1m / fc_2m (MHz) | noise (uVrms) | cmfb_pm (deg) | cascode_current (uA) |
+|---|---|---|---|---|---|---|
+| tt | -49.0 | -42.4 | 0.979 / 1.953 | 169.9 | 60.4 | 4.04 |
+| ss_cold | -42.7 | -35.9 | 0.887 / 1.761 | 139.4 | 66.1 | 1.98 |
+| ff_hot | -53.4 | -47.2 | 1.087 / 2.176 | 196.9 | 56.3 | 5.82 |
+| xs_cold_low | -41.7 | -35.7 | 1.150 / 2.283 | 151.1 | 62.9 | 1.81 |
+| xs_hot_high | -54.5 | -47.7 | 0.822 / 1.637 | 182.2 | 64.4 | 5.96 |
+| xf_cold_high | -43.0 | -35.7 | 0.905 / 1.806 | 140.1 | 60.8 | 2.05 |
+
+The repair buys linearity with current and area. The idd row reads 269.0 uA at
+tt against 253.5 uA (idd bench, extracted). gm and gmq grow from 9550 and 11361
+um^2 to 11641 and 14312 um^2, for the resistor blocks, the wider folding sources
+and, in gmq, the folding sources split in two. The offset row reads 5.60 mV
+against 5.26 mV (30 fixed seeds, extracted). Over 200 schematic samples the sigma
+rose from 5.63 to 6.34 mV, of which a pair area of 72 um^2 would have saved
+0.23 mV. The smaller pair was kept because it lowers the model's excess delay at
+tt from 5.5 to 4.0 ns on the schematic. On the extracted cells the delay falls
+from 5.7 to 6.4 ns to 4.7 to 5.2 ns over tt, ss_cold and ff_hot in both ranges,
+and the model's Q from 0.743 to 0.827 to 0.745 to 0.788 (model bench, extracted
+leaves of this design and of 3fd37be).
+
+gm now follows the resistor corner. Over tt, ss_cold and ff_hot it stays within
+0.7 % against 4.7 % before (model bench, extracted), but at low resistance and
+-40 C it rises 4 % over tt (scratch bench, extracted). With the lighter gate load
+of the pair, fc_2m runs from 1.637 to 2.283 MHz against 1.59 to 2.05 MHz, and
+reads 1.953 MHz at tt against 1.847 MHz.
+
+The 2 MHz wake-up at tt doubles in a scratch section deck of the wakeup bench
+(1.05 us against 0.52 us, extracted gm of both designs). About 175 ns after pre
+ends, the output common mode dips 17.6 mV below final against 9.4 mV before
+(schematic gm), and so leaves the 10 mV band once more. vtn settles from above,
+and the wider tails both load it more and turn its error into more current. The
+slowest wake-up is still at ss_cold, 1.33 us in the 1 MHz range and 1.25 us in
+the 2 MHz range, and the system bench at tt reads 0.456 us against 0.448 us.
+
+## Multiplier of the degeneration stripes lost in a transient
+A first scratch netlist gave each degeneration resistor as one instance of
+res_high_po_0p35 with m=5. ngspice applied the multiplier in one operating-point
+test and ignored it in a transient, where a 500 kHz sine across the instance drew
+the current of one stripe. The stripes are separate instances in ota and ota_q
+now, as the tool notes ask for mismatch, and the netlist matches the drawn
+stripes in LVS by parallel merging.
+
+## Resistor guard and folding-source units in the drawn gm and gmq
+The degeneration stripes sit below the bottom rail, each slice's block in its own
+guard ring. With 0.5 um between the rail and the ring, the ring's first metal came
+0.2 um from the rail's, under the 0.28 um spacing of wide metal (m1.3ab, met1.3b),
+so the blocks sit 0.8 um down. In gmq one folding-source unit of 26.4 um left the
+middle of its diffusion more than 15 um from the n-well taps (LU.3), so gmq draws
+each folding source as two units of 13.2 um, still wider than the 10 um bias
+replica. gmq also draws the pair and both cascodes in three units a device, each
+about as wide as the two units of gm, and the pair order keeps each pair's two
+centroids equal. The extracted gmq/gm ratio is now 1.4134 to 1.4144 in both
+ranges over tt, ss_cold and ff_hot, against 1.404 at ff_hot to 1.447 at ss_cold
+before (transconductances of the model bench, extracted leaves of this design and
+of 3fd37be).

@@ -50,8 +50,10 @@ CHANNELS = {
 FIT_BAND = (0.2e6, 20e6)
 
 # Differential input span of the transfer sweep, and the half-circuit span of its fit
+# The degenerated pair compresses hard past about 70 mV a side at -40 C, where a
+# fifth-order fit over a wider span no longer gives the cubic of the hd3 tone's swing.
 SWEEP = 0.4
-DC_SPAN = 0.1
+DC_SPAN = 0.07
 
 # Copies of a transconductor in its deck: each range, driven at the input or at the output
 COPIES = [(name, drive) for name in RANGES for drive in ("in", "out")]

@@ -902,3 +902,12 @@ centroids equal. The extracted gmq/gm ratio is now 1.4134 to 1.4144 in both
 ranges over tt, ss_cold and ff_hot, against 1.404 at ff_hot to 1.447 at ss_cold
 before (transconductances of the model bench, extracted leaves of this design and
 of 3fd37be).
+
+## Model HD3 off after the degeneration
+With the degenerated pairs the model's HD3 read -46.9 dBc at ss_cold and -47.7 at
+xs_cold_low against -44.0 and -42.5 from the transistor hd3 bench (extracted
+leaves of df82b12). The model takes a3 from a fit of a1 v + a3 v^3 + a5 v^5 to the
+transfer over 100 mV a side, and at -40 C the degenerated pair compresses hard
+past about 70 mV, so the fit traded a3 against a large a5. Over 70 mV a side the
+model reads -50.4, -44.7 and -43.5 dBc at tt, ss_cold and xs_cold_low against
+-50.1, -44.0 and -42.5 from the transistors.

@@ -18,7 +18,8 @@ C {ipin.sym} -1700 -300 0 0 {name=p11 lab=rng}
 C {ipin.sym} -1700 -260 0 0 {name=p12 lab=rng_n}
 C {iopin.sym} -1700 -220 0 0 {name=p13 lab=vdda}
 C {iopin.sym} -1700 -180 0 0 {name=p14 lab=vssa}
-T {folded-cascode OTA, every width 1.414 x that of ota} -1500 -1000 0 0 0.5 0.5 {}
+T {generated from ota.sch by scripts/scale_ota.py, every width x 1.414 unless a note below the device says otherwise} -1500 -1060 0 0 0.3 0.3 {}
+T {folded-cascode OTA} -1500 -1000 0 0 0.5 0.5 {}
 T {slice A} -1300 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=Mfpa
 L=3
@@ -36,7 +37,7 @@ C {lab_pin.sym} -1180 -730 0 1 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1220 -700 0 0 {name=l18 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -1180 -670 0 1 {name=l19 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -1180 -700 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {fixed part, 4.5 uA x 1.414, larger slows vsp and the wake-up} -1240 -658 0 0 0.22 0.22 {}
+T {fixed part, 4.5 uA x 1.414, 56 um^2 x 1.414, larger slows vsp and the wake-up} -1240 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -700 0 0 {name=Mspa
 L=4.18
 W=32.52
@@ -53,7 +54,7 @@ C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {steered part, 4.2 uA x 1.414, lvt for vst headroom} -940 -658 0 0 0.22 0.22 {}
+T {steered part, 4.2 uA x 1.414, 96 um^2 x 1.414, lvt for vst headroom, area held by the vst pole} -940 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
 L=3
 W=26.37
@@ -90,7 +91,7 @@ C {lab_pin.sym} -280 -700 0 1 {name=l32 sig_type=std_logic lab=vdda}
 T {as Mspa} -340 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1050 -380 0 0 {name=Mipa
 L=7.79
-W=8.715
+W=8.71
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -104,10 +105,10 @@ C {lab_pin.sym} -1030 -410 0 1 {name=l33 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -1070 -380 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -1030 -350 0 1 {name=l35 sig_type=std_logic lab=src_pa}
 C {lab_pin.sym} -1030 -380 0 1 {name=l36 sig_type=std_logic lab=vssa}
-T {5 uA x 1.414, gm/Id 8.5, 68 um^2 sets offset and excess phase} -1090 -338 0 0 0.22 0.22 {}
+T {5 uA x 1.414, gm/Id 8.5, 48 um^2 x 1.414 sets offset and excess phase} -1090 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -450 -380 0 0 {name=Mina
 L=7.79
-W=8.715
+W=8.71
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,7 +159,7 @@ C {lab_pin.sym} -430 -60 0 1 {name=l152 sig_type=std_logic lab=vssa}
 T {as Mtpa} -490 -18 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1050 300 0 0 {name=Mkpa
 L=17.3
-W=8.484
+W=8.485
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -175,7 +176,7 @@ C {lab_pin.sym} -1030 300 0 1 {name=l48 sig_type=std_logic lab=vssa}
 T {3.7 uA x 1.414, the replica's W with L 17.3, keeps the cascode on over the hd3 swing} -1090 342 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -450 300 0 0 {name=Mkna
 L=17.3
-W=8.484
+W=8.485
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -199,7 +200,7 @@ mult=1}
 C {lab_pin.sym} -900 -260 0 1 {name=l169 sig_type=std_logic lab=src_pa}
 C {lab_pin.sym} -900 -200 0 1 {name=l170 sig_type=std_logic lab=src_na}
 C {lab_pin.sym} -920 -230 0 0 {name=l171 sig_type=std_logic lab=vssa}
-T {6.9 kOhm in 7 parallel stripes, about a quarter of the pair's gm fed back. The stripe count is the width.} -940 -188 0 0 0.22 0.22 {}
+T {6.86 kOhm in 7 parallel stripes, about a quarter of the pair's gm fed back. The stripe count is the width.} -940 -188 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_high_po.sym} -840 -230 0 0 {name=Rda2
 W=0.35
 L=47.5
@@ -242,27 +243,27 @@ L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -600 -260 0 1 {name=l184 sig_type=std_logic lab=src_pa}
-C {lab_pin.sym} -600 -200 0 1 {name=l185 sig_type=std_logic lab=src_na}
-C {lab_pin.sym} -620 -230 0 0 {name=l186 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -600 -260 0 1 {name=l199 sig_type=std_logic lab=src_pa}
+C {lab_pin.sym} -600 -200 0 1 {name=l200 sig_type=std_logic lab=src_na}
+C {lab_pin.sym} -620 -230 0 0 {name=l201 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} -540 -230 0 0 {name=Rda7
 W=0.35
 L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -540 -260 0 1 {name=l187 sig_type=std_logic lab=src_pa}
-C {lab_pin.sym} -540 -200 0 1 {name=l188 sig_type=std_logic lab=src_na}
-C {lab_pin.sym} -560 -230 0 0 {name=l189 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -540 -260 0 1 {name=l202 sig_type=std_logic lab=src_pa}
+C {lab_pin.sym} -540 -200 0 1 {name=l203 sig_type=std_logic lab=src_na}
+C {lab_pin.sym} -560 -230 0 0 {name=l204 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 400 -230 0 0 {name=Rdb1
 W=0.35
 L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 400 -260 0 1 {name=l190 sig_type=std_logic lab=src_pb}
-C {lab_pin.sym} 400 -200 0 1 {name=l191 sig_type=std_logic lab=src_nb}
-C {lab_pin.sym} 380 -230 0 0 {name=l192 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 400 -260 0 1 {name=l184 sig_type=std_logic lab=src_pb}
+C {lab_pin.sym} 400 -200 0 1 {name=l185 sig_type=std_logic lab=src_nb}
+C {lab_pin.sym} 380 -230 0 0 {name=l186 sig_type=std_logic lab=vssa}
 T {as Rda1} 360 -188 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_high_po.sym} 460 -230 0 0 {name=Rdb2
 W=0.35
@@ -270,36 +271,36 @@ L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 460 -260 0 1 {name=l193 sig_type=std_logic lab=src_pb}
-C {lab_pin.sym} 460 -200 0 1 {name=l194 sig_type=std_logic lab=src_nb}
-C {lab_pin.sym} 440 -230 0 0 {name=l195 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 460 -260 0 1 {name=l187 sig_type=std_logic lab=src_pb}
+C {lab_pin.sym} 460 -200 0 1 {name=l188 sig_type=std_logic lab=src_nb}
+C {lab_pin.sym} 440 -230 0 0 {name=l189 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 520 -230 0 0 {name=Rdb3
 W=0.35
 L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 520 -260 0 1 {name=l196 sig_type=std_logic lab=src_pb}
-C {lab_pin.sym} 520 -200 0 1 {name=l197 sig_type=std_logic lab=src_nb}
-C {lab_pin.sym} 500 -230 0 0 {name=l198 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 520 -260 0 1 {name=l190 sig_type=std_logic lab=src_pb}
+C {lab_pin.sym} 520 -200 0 1 {name=l191 sig_type=std_logic lab=src_nb}
+C {lab_pin.sym} 500 -230 0 0 {name=l192 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 580 -230 0 0 {name=Rdb4
 W=0.35
 L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 580 -260 0 1 {name=l199 sig_type=std_logic lab=src_pb}
-C {lab_pin.sym} 580 -200 0 1 {name=l200 sig_type=std_logic lab=src_nb}
-C {lab_pin.sym} 560 -230 0 0 {name=l201 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 580 -260 0 1 {name=l193 sig_type=std_logic lab=src_pb}
+C {lab_pin.sym} 580 -200 0 1 {name=l194 sig_type=std_logic lab=src_nb}
+C {lab_pin.sym} 560 -230 0 0 {name=l195 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 640 -230 0 0 {name=Rdb5
 W=0.35
 L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 640 -260 0 1 {name=l202 sig_type=std_logic lab=src_pb}
-C {lab_pin.sym} 640 -200 0 1 {name=l203 sig_type=std_logic lab=src_nb}
-C {lab_pin.sym} 620 -230 0 0 {name=l204 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 640 -260 0 1 {name=l196 sig_type=std_logic lab=src_pb}
+C {lab_pin.sym} 640 -200 0 1 {name=l197 sig_type=std_logic lab=src_nb}
+C {lab_pin.sym} 620 -230 0 0 {name=l198 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 700 -230 0 0 {name=Rdb6
 W=0.35
 L=47.5
@@ -335,7 +336,7 @@ C {lab_pin.sym} 120 -730 0 1 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {fixed part, 4.5 uA x 1.414, larger slows vsp and the wake-up} 60 -658 0 0 0.22 0.22 {}
+T {fixed part, 4.5 uA x 1.414, 56 um^2 x 1.414, larger slows vsp and the wake-up} 60 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
 L=4.18
 W=32.52
@@ -352,7 +353,7 @@ C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {steered part, 4.2 uA x 1.414, lvt for vst headroom} 360 -658 0 0 0.22 0.22 {}
+T {steered part, 4.2 uA x 1.414, 96 um^2 x 1.414, lvt for vst headroom, area held by the vst pole} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
 L=3
 W=26.37
@@ -389,7 +390,7 @@ C {lab_pin.sym} 1020 -700 0 1 {name=l68 sig_type=std_logic lab=vdda}
 T {as Mspb} 960 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -380 0 0 {name=Mipb
 L=7.79
-W=8.715
+W=8.71
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -403,10 +404,10 @@ C {lab_pin.sym} 270 -410 0 1 {name=l69 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 230 -380 0 0 {name=l70 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 270 -350 0 1 {name=l71 sig_type=std_logic lab=src_pb}
 C {lab_pin.sym} 270 -380 0 1 {name=l72 sig_type=std_logic lab=vssa}
-T {5 uA x 1.414, gm/Id 8.5, 68 um^2 sets offset and excess phase} 210 -338 0 0 0.22 0.22 {}
+T {5 uA x 1.414, gm/Id 8.5, 48 um^2 x 1.414 sets offset and excess phase} 210 -338 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 -380 0 0 {name=Minb
 L=7.79
-W=8.715
+W=8.71
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -457,7 +458,7 @@ C {lab_pin.sym} 870 -60 0 1 {name=l160 sig_type=std_logic lab=vssa}
 T {as Mtpb} 810 -18 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 300 0 0 {name=Mkpb
 L=17.3
-W=8.484
+W=8.485
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -474,7 +475,7 @@ C {lab_pin.sym} 270 300 0 1 {name=l84 sig_type=std_logic lab=vssa}
 T {3.7 uA x 1.414, the replica's W with L 17.3, keeps the cascode on over the hd3 swing} 210 342 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 300 0 0 {name=Mknb
 L=17.3
-W=8.484
+W=8.485
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -492,7 +493,7 @@ T {as Mkpb} 810 342 0 0 0.22 0.22 {}
 T {cascodes} -150 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=Mcpp
 L=1
-W=22.624
+W=22.62
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -509,7 +510,7 @@ C {lab_pin.sym} 20 -450 0 1 {name=l92 sig_type=std_logic lab=vdda}
 T {7.4 uA x 1.414 in the 2 MHz range, lvt for vcp headroom} -40 -408 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=Mcpn
 L=1
-W=22.624
+W=22.62
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -526,7 +527,7 @@ C {lab_pin.sym} 20 -250 0 1 {name=l96 sig_type=std_logic lab=vdda}
 T {as Mcpp} -40 -208 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=Mcnp
 L=1
-W=11.312
+W=11.31
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -543,7 +544,7 @@ C {lab_pin.sym} 20 50 0 1 {name=l100 sig_type=std_logic lab=vssa}
 T {7.4 uA x 1.414 in the 2 MHz range, gm/Id 18} -40 92 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mcnn
 L=1
-W=11.312
+W=11.31
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -661,3 +662,21 @@ C {lab_pin.sym} 1680 300 0 0 {name=l142 sig_type=std_logic lab=rng}
 C {lab_pin.sym} 1720 330 0 1 {name=l143 sig_type=std_logic lab=sink_nb}
 C {lab_pin.sym} 1720 300 0 1 {name=l144 sig_type=std_logic lab=vssa}
 T {as Mswkp} 1660 342 0 0 0.22 0.22 {}
+T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} -1240 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} -940 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} -640 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} -340 -638 0 0 0.2 0.2 {}
+T {mirrors Mtn of bias.sch: one unit, none under 8 um} -1090 2 0 0 0.2 0.2 {}
+T {mirrors Mtn of bias.sch: one unit, none under 8 um} -490 2 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: one unit, none under 6 um} -1090 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: one unit, none under 6 um} -490 362 0 0 0.2 0.2 {}
+T {7 stripes for 5 x 1.414 = 7.07 give 1.4 of ota's conductance, -1.0 % against the factor} -940 -168 0 0 0.2 0.2 {}
+T {7 stripes for 5 x 1.414 = 7.07 give 1.4 of ota's conductance, -1.0 % against the factor} 360 -168 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} 60 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} 360 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} 660 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} 960 -638 0 0 0.2 0.2 {}
+T {mirrors Mtn of bias.sch: one unit, none under 8 um} 210 2 0 0 0.2 0.2 {}
+T {mirrors Mtn of bias.sch: one unit, none under 8 um} 810 2 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: one unit, none under 6 um} 210 362 0 0 0.2 0.2 {}
+T {mirrors Msn of bias.sch: one unit, none under 6 um} 810 362 0 0 0.2 0.2 {}

@@ -902,3 +902,90 @@ centroids equal. The extracted gmq/gm ratio is now 1.4134 to 1.4144 in both
 ranges over tt, ss_cold and ff_hot, against 1.404 at ff_hot to 1.447 at ss_cold
 before (transconductances of the model bench, extracted leaves of this design and
 of 3fd37be).
+
+## Scaled degeneration stripes under the kit's minimum width
+Once ota.sch carried five 0.35/47.5 stripes a slice, scripts/scale_ota.py scaled
+their width like a transistor's and typed out stripes of W 0.27 in ota_q1307, under
+the 0.35 um minimum of res_high_po. The tails came out at 7.955 um against their
+8 um Mtn unit and the sinks at 4.59 um against their 6 um Msn unit. The script now
+scales the stripes by count (round(5 x factor), at least one, each a copy of the
+first with its own name and place), widens a mirror device that falls at most 2 %
+under its unit to the unit, and holds the sink branch of ota_q1307 at ota's size
+(next note). The counts are 7, 4 and 9 stripes for 1.414, 0.765 and 1.848, and
+each output says what the count gives against the factor. The regenerated ota_q
+matches the hand-typed one in its fourteen stripes and in every width within
+0.06 % (netlists compared device by device), and `signoff run signoff/gmq.toml`
+still passes on the drawn gmq.
+
+## Stripe count off the factor in gmq1307
+With four stripes for 3.825 (+4.6 % of conductance) and the tails widened by
+0.6 %, gmq1307 ran 1.0 to 1.6 % over 0.765 times gm. Scratch copies of the
+gmq1307 netlist split the cause (gmq1307 and gm benches, schematic, 2 MHz range):
+
+| gmq1307 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 4 stripes of L 47.5, tails 8 um | +1.27 % | +1.58 % | +0.96 % |
+| 4 stripes of L 47.5, tails 7.955 um | +1.03 % | +1.32 % | +0.73 % |
+| 4 stripes of L 49.675, tails 8 um (kept) | +0.44 % | +0.67 % | +0.20 % |
+
+The stripes' conductance enters gm at about a fifth, so the count's +4.6 % cost
+0.8 to 0.9 %. With exact stripes and 7.955 um tails, gmq1307 still reads 0.0 to
+0.4 % over its factor, from the pair itself. The script
+now lengthens every stripe for the factor's conductance where the count misses it
+by more than 3 % (L 49.675 in ota_q1307). ota_q (-1.0 %) and ota_q541 (-2.6 %)
+keep L 47.5, so the drawn gmq still matches. Over tt, ss_cold and ff_hot every
+variant's transconductance over gm's stays within 1 % of its factor in both
+ranges (gm, gmq, gmq1307 and gmq541 benches, schematic):
+
+| Cell | Factor | tt (2 MHz / 1 MHz) | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gmq | 1.414 | -0.07 / -0.09 % | -0.14 / -0.16 % | -0.08 / -0.09 % |
+| gmq1307 | 0.765 | +0.44 / +0.33 % | +0.67 / +0.53 % | +0.20 / +0.12 % |
+| gmq541 | 1.848 | -0.27 / -0.29 % | -0.21 / -0.25 % | -0.38 / -0.39 % |
+
+## Held sink branch of ota_q1307
+The candidate of the note on the GmQ sinks of the Q 1.307 section is now applied,
+in the form of a rule of the script. Where a sink falls more than 2 % under its
+unit, the sinks, the cascodes that carry their current (Mcpp, Mcpn, Mcnp, Mcnn)
+and the sink switches keep ota's widths, and the folding sources (fixed and
+steered) and their slice-B switches scale by (0.765 x 5 + 3.7) / (5 + 3.7) =
+0.8649, read from the currents written beside the pair and the sinks in ota.sch.
+The pair and the tails still scale by 0.765, and every mirror unit stays at least
+as wide as the device it copies. The cost is supply current, 3.41 uA in the 2 MHz
+range and 1.71 uA in the 1 MHz range at tt (scratch deck of one gmq1307 against a
+copy with its sink branch and folding sources at 0.765, schematic), and sink noise power about 1/0.765 of
+a plain scaling's (estimated, not simulated).
+
+The output common-mode current with the sense at vcm stays within the CMFB's
+range. That range was read from a scratch copy of each bench that holds the
+outputs at vcm and sweeps the sense inputs 0.3 V about it (schematic, 2 MHz range):
+
+| Cell | icm at vcm (tt, ss_cold, ff_hot) | CMFB range at ss_cold | Sense offset that nulls it |
+|---|---|---|---|
+| gm | -13, -329, +263 nA | -5.48 to +5.10 uA | -10.7 to +8.7 mV |
+| gmq | -326, -808, +103 nA | -7.93 to +6.90 uA | -18.5 to +2.4 mV |
+| gmq1307 | +32, -233, +257 nA | -5.32 to +4.50 uA | -8.7 to +9.8 mV |
+| gmq541 | -589, -1238, 0 nA | -10.42 to +8.85 uA | -21.7 to 0.0 mV |
+
+In the 1 MHz range icm is at most 559 nA (gmq541 at ss_cold), against a range of
+-5.22 to +4.79 uA there.
+
+## LU.3 in the refsplit cascode row
+A first refsplit floorplan of five rows was 144.7 by 83.5 um, with the output
+mirror in four units of 10 um a device. Two units of 20 um and the small devices
+moved into the mirror rows brought it to 117.4 by 77.6 um, but Magic then reported 28 LU.3
+errors along the middle of the 80/1 cascodes' 20 um units. The switch and inverter
+devices beside them added five drain tracks, which put the middle of each unit
+15.0 um from the n-taps of both rails. The cascodes now take units of 10 um, eight
+a device, and the cell is 117.4 by 67.6 um (7937 um^2). `signoff run
+signoff/refsplit.toml` passes. On the extracted cell, against the schematic, the
+refsplit bench reads:
+
+| Corner | Worse copy error, extracted / schematic | Wake-up, extracted / schematic |
+|---|---|---|
+| tt | 0.063 / 0.060 % | 617 / 593 ns |
+| ss_cold | 0.658 / 0.670 % | 703 / 669 ns |
+| ff_hot | 0.211 / 0.216 % | 580 / 560 ns |
+
+The extracted wiring adds about 1 pF over the cell, which slows the mirror line's
+wake-up by 20 to 34 ns.

@@ -85,7 +85,7 @@ xb22 rhi vdda break_b2
 * in the 1 MHz range.
 .control
 set num_threads=1
-ac dec 40 1k 1g
+ac dec 40 10k 100meg
 
 let ta11 = -(v(xa11.nap1) + v(xa11.nan1))/(v(xa11.sap1) + v(xa11.san1))
 let tb11 = -(v(xb11.mp) + v(xb11.mn))/(v(xb11.sbp1) + v(xb11.sbn1))
@@ -113,14 +113,14 @@ let pb12 = 180/pi*cph(tb12)
 let pa22 = 180/pi*cph(ta22)
 let pb22 = 180/pi*cph(tb22)
 
-meas ac dc_a1_1m_db find ma11 at=1k
-meas ac dc_b1_1m_db find mb11 at=1k
-meas ac dc_a2_1m_db find ma21 at=1k
-meas ac dc_b2_1m_db find mb21 at=1k
-meas ac dc_a1_2m_db find ma12 at=1k
-meas ac dc_b1_2m_db find mb12 at=1k
-meas ac dc_a2_2m_db find ma22 at=1k
-meas ac dc_b2_2m_db find mb22 at=1k
+meas ac dc_a1_1m_db find ma11 at=10k
+meas ac dc_b1_1m_db find mb11 at=10k
+meas ac dc_a2_1m_db find ma21 at=10k
+meas ac dc_b2_1m_db find mb21 at=10k
+meas ac dc_a1_2m_db find ma12 at=10k
+meas ac dc_b1_2m_db find mb12 at=10k
+meas ac dc_a2_2m_db find ma22 at=10k
+meas ac dc_b2_2m_db find mb22 at=10k
 meas ac fua11 when ma11=0 fall=1
 meas ac fub11 when mb11=0 fall=1
 meas ac fua21 when ma21=0 fall=1

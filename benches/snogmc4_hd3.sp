@@ -45,19 +45,19 @@ bc3 c3 0 v = v(od)*cos(6*pi*ftone*time)
 bs3 s3 0 v = v(od)*sin(6*pi*ftone*time)
 
 * Control
-* Four periods settle, the next four are analysed.
+* Two periods settle, the next four are analysed.
 .control
 set num_threads=1
 save v(md) v(od) v(mc1) v(ms1) v(mc3) v(ms3) v(c1) v(s1) v(c3) v(s3)
-tran 2n 16u 8u 2n
-meas tran a1 integ v(c1) from=8u to=16u
-meas tran b1 integ v(s1) from=8u to=16u
-meas tran a3 integ v(c3) from=8u to=16u
-meas tran b3 integ v(s3) from=8u to=16u
-meas tran ma1 integ v(mc1) from=8u to=16u
-meas tran mb1 integ v(ms1) from=8u to=16u
-meas tran ma3 integ v(mc3) from=8u to=16u
-meas tran mb3 integ v(ms3) from=8u to=16u
+tran 2n 12u 4u 2n
+meas tran a1 integ v(c1) from=4u to=12u
+meas tran b1 integ v(s1) from=4u to=12u
+meas tran a3 integ v(c3) from=4u to=12u
+meas tran b3 integ v(s3) from=4u to=12u
+meas tran ma1 integ v(mc1) from=4u to=12u
+meas tran mb1 integ v(ms1) from=4u to=12u
+meas tran ma3 integ v(mc3) from=4u to=12u
+meas tran mb3 integ v(ms3) from=4u to=12u
 let h1 = sqrt(a1^2 + b1^2)
 let h3 = sqrt(a3^2 + b3^2)
 let m1 = sqrt(ma1^2 + mb1^2)

@@ -788,3 +788,66 @@ input to a copy is flat up to its -3 dB point of 1.8 to 2.1 MHz at tt, ss_cold a
 ff_hot (scratch .ac deck, schematic), and gear integration gives a steady 9.89 uA
 in the same sample, so the ringing came from trapezoidal integration. The bench
 runs with method=gear, and all 30 samples settle in 585 to 597 ns.
+
+## Cascade whole-IP deck too long for CI
+The first whole-IP deck of snogmc4 ran the 1 MHz wake-up, the tone, a range change
+each way and the idd interval in one 15.5 us transient. It took 1092 s at tt
+(scratch stand-ins for the GmQ variants and refsplit, two runs side by side), while
+the whole configuration has about 20 minutes in CI. A time point of the cascade
+costs about 63 ms, twice the section's, and the clock edges set about 700 points a
+microsecond while ready is high and 1750 while the sequencer counts. The rows now
+come from two decks: system (1 MHz wake-up, tone, range change up, 9.8 us) and
+wake2m (2 MHz wake-up, idd, range change down, power-down, 12.51 us). Both release
+at 0.3 us, and the clock of the power-down interval is stopped by a pulse count, so
+that its breakpoints end there. At tt they took 718 and 628 s on the schematic GmQ
+variants and refsplit, two runs side by side beside other work. The 2 MHz wake-up
+needs a deck of its own, because the common-mode rise is a row in both ranges.
+
+## First section's w0 below the section's
+Each node A MIM of the cascade was sized so that node A's whole capacitance equals
+the section's, from the half-circuit capacitances that the model bench's fit gives
+at tt (gmq extracted, the variants schematic):
+
+| GmQ | c_in + c_out, 1 MHz range | 2 MHz range | Node A MIM a side |
+|---|---|---|---|
+| gmq | 0.902 pF | 1.296 pF | 4.71 pF (48.4 um) |
+| gmq1307 | 0.453 pF | 0.665 pF | 5.25 pF (51.09 um) |
+| gmq541 | 1.028 pF | 1.544 pF | 4.53 pF (47.41 um) |
+
+The -90 degree frequency of section 2 is then 0.7 % (1 MHz range) and 2.1 % (2 MHz
+range) below the section's 0.8406 and 1.5353 MHz, but section 1's is 2.5 and 2.6 %
+below (snogmc4 ac bench and a scratch copy of it on snogmc_section, tt). Section 1's
+node B drives section 2's Gm1, whose input is 0.54 and 0.81 pF a side, where the
+section's node B allows for a 0.2 pF next stage. The two sections lie within 1.8 %
+of each other at tt, 2.1 % at ss_cold and 1.3 % at ff_hot. Nothing is changed yet.
+A node B MIM 0.34 to 0.61 pF smaller in section 1 would mend it at its cause, and
+needs node B's capacitors outside snogmc_biquad as node A's are. A smaller node A
+MIM in section 1 would move w0 back too, but lowers Q1 by the same ratio.
+
+## First section's Q and the cascade's peaking
+Read at the -90 degree point, Q1 is 1.482 and 1.588 at tt (1 MHz and 2 MHz ranges),
+1.444 and 1.532 at ss_cold and 1.521 and 1.631 at ff_hot, against 1.307 within 10 %.
+The cascade's peaking is 0.88 and 1.54 dB at tt, 0.61 and 1.17 dB at ss_cold and
+1.14 and 1.87 dB at ff_hot, against 0.5 dB. The section itself reads 0.798 and 0.860
+against 0.707 by the same measure at tt, so the excess phase of the transconductors
+(tau of 5 to 6 ns) raises every Q by about 13 % in the 1 MHz range and 22 % in the
+2 MHz range. The series resistor of about tau / C with each integrating capacitor,
+planned for the tuning loop, is the fix. Until it is in, the q_first row fails
+without the planted GmQ swap too, so the fault check cannot pass.
+
+## CMFB phase margin of node A in the second section
+The common-mode loop of node A in section 2 has 49.1 deg of phase margin at tt,
+55.5 at ss_cold and 44.8 at ff_hot in the 2 MHz range, against 50 (snogmc4 cmfb
+bench). It crosses unity at 2.58 MHz at tt, where node A of section 1 crosses at
+1.97 MHz with 65.8 deg. gmq541 carries its CMFB at 1.848 times the widths, so its
+share of the loop gain on node A grows while node A's capacitance stays the
+section's. Every other loop of the cascade keeps 58.7 deg or more at these corners.
+The fix belongs in gmq541, for example its common-mode correction held at gmq's
+strength, and is not made yet.
+
+## Cascade HD3 at ss_cold
+The cascade's HD3 at 200 mVpp and 500 kHz in the 2 MHz range is -37.0 dBc at tt,
+-30.9 at ss_cold and -41.7 at ff_hot, against -34 (snogmc4 hd3 bench). At the
+middle node, section 1 alone gives -40.5, -33.9 and -45.6 dBc. This is the miss
+that design review item T2 foresaw with today's sections, and it waits for their
+more linear Gm1 and Gm4.

@@ -800,8 +800,9 @@ come from two decks: system (1 MHz wake-up, tone, range change up, 9.8 us) and
 wake2m (2 MHz wake-up, idd, range change down, power-down, 12.51 us). Both release
 at 0.3 us, and the clock of the power-down interval is stopped by a pulse count, so
 that its breakpoints end there. At tt they took 718 and 628 s on the schematic GmQ
-variants and refsplit, two runs side by side beside other work. The 2 MHz wake-up
-needs a deck of its own, because the common-mode rise is a row in both ranges.
+variants and refsplit, two runs side by side beside other work, and 646 to 726 s
+and 553 to 671 s over the five corners. The 2 MHz wake-up needs a deck of its own,
+because the common-mode rise is a row in both ranges.
 
 ## First section's w0 below the section's
 Each node A MIM of the cascade was sized so that node A's whole capacitance equals
@@ -819,16 +820,17 @@ range) below the section's 0.8406 and 1.5353 MHz, but section 1's is 2.5 and 2.6
 below (snogmc4 ac bench and a scratch copy of it on snogmc_section, tt). Section 1's
 node B drives section 2's Gm1, whose input is 0.54 and 0.81 pF a side, where the
 section's node B allows for a 0.2 pF next stage. The two sections lie within 1.8 %
-of each other at tt, 2.1 % at ss_cold and 1.3 % at ff_hot. Nothing is changed yet.
+of each other at tt, 2.1 % at ss_cold, 1.3 % at ff_hot, 1.3 % at xs_cold_low and
+2.2 % at xs_hot_high. Nothing is changed yet.
 A node B MIM 0.34 to 0.61 pF smaller in section 1 would mend it at its cause, and
 needs node B's capacitors outside snogmc_biquad as node A's are. A smaller node A
 MIM in section 1 would move w0 back too, but lowers Q1 by the same ratio.
 
 ## First section's Q and the cascade's peaking
 Read at the -90 degree point, Q1 is 1.482 and 1.588 at tt (1 MHz and 2 MHz ranges),
-1.444 and 1.532 at ss_cold and 1.521 and 1.631 at ff_hot, against 1.307 within 10 %.
-The cascade's peaking is 0.88 and 1.54 dB at tt, 0.61 and 1.17 dB at ss_cold and
-1.14 and 1.87 dB at ff_hot, against 0.5 dB. The section itself reads 0.798 and 0.860
+1.444 and 1.532 at ss_cold and 1.521 and 1.631 at ff_hot, against 1.307 within 10 %,
+and 1.44 to 1.63 over all five corners. The cascade's peaking is 0.88 and 1.54 dB
+at tt, 0.61 and 1.17 dB at ss_cold and 1.14 and 1.87 dB at ff_hot, against 0.5 dB. The section itself reads 0.798 and 0.860
 against 0.707 by the same measure at tt, so the excess phase of the transconductors
 (tau of 5 to 6 ns) raises every Q by about 13 % in the 1 MHz range and 22 % in the
 2 MHz range. The series resistor of about tau / C with each integrating capacitor,
@@ -837,8 +839,8 @@ without the planted GmQ swap too, so the fault check cannot pass.
 
 ## CMFB phase margin of node A in the second section
 The common-mode loop of node A in section 2 has 49.1 deg of phase margin at tt,
-55.5 at ss_cold and 44.8 at ff_hot in the 2 MHz range, against 50 (snogmc4 cmfb
-bench). It crosses unity at 2.58 MHz at tt, where node A of section 1 crosses at
+55.5 at ss_cold, 44.8 at ff_hot, 51.6 at xs_cold_low and 53.3 at xs_hot_high in
+the 2 MHz range, against 50 (snogmc4 cmfb bench). It crosses unity at 2.58 MHz at tt, where node A of section 1 crosses at
 1.97 MHz with 65.8 deg. gmq541 carries its CMFB at 1.848 times the widths, so its
 share of the loop gain on node A grows while node A's capacitance stays the
 section's. Every other loop of the cascade keeps 58.7 deg or more at these corners.
@@ -847,7 +849,8 @@ strength, and is not made yet.
 
 ## Cascade HD3 at ss_cold
 The cascade's HD3 at 200 mVpp and 500 kHz in the 2 MHz range is -37.0 dBc at tt,
--30.9 at ss_cold and -41.7 at ff_hot, against -34 (snogmc4 hd3 bench). At the
-middle node, section 1 alone gives -40.5, -33.9 and -45.6 dBc. This is the miss
+-30.9 at ss_cold, -41.7 at ff_hot, -30.2 at xs_cold_low and -42.8 at xs_hot_high,
+against -34 (snogmc4 hd3 bench). At the middle node, section 1 alone gives -40.5,
+-33.9, -45.6, -33.8 and -45.9 dBc. This is the miss
 that design review item T2 foresaw with today's sections, and it waits for their
 more linear Gm1 and Gm4.

@@ -44,6 +44,15 @@ array set device {
 # Degeneration resistors {slice left right}, each a block of parallel stripes
 set resistors {{a src_pa src_na} {b src_pb src_nb}}
 
+# Cross capacitors {name size top bottom} in placement order, over the p-channel row
+# Each slice's two sides sit mirror-symmetric about the middle of the group.
+set capacitors {
+    {Cxnb cross_b fold_nb inn}
+    {Cxpa cross_a fold_p inp}
+    {Cxna cross_a fold_n inn}
+    {Cxpb cross_b fold_pb inp}
+}
+
 # Rows from the bottom, each group {dummies order}
 # A device's unit width is its W over the number of times the row names it.
 # Keep tail and source units at least as wide as the bias device or diode unit
@@ -58,7 +67,12 @@ set rows {
 
 # Draw the degeneration resistors below the bottom rail and route their ends
 proc extras {} {
-    global resistor stripes resistors track reach device_left
+    resistor_blocks
+    cross_capacitors
+}
+
+proc resistor_blocks {} {
+    global resistor stripes resistors track reach device_left used_columns
     lassign $resistor width length
     set variant [string map {. p} [format %.2f $width]]
     set used {}
@@ -143,5 +157,108 @@ proc extras {} {
                 [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$ty + 40}]
         }
         set x [expr {$right + [u 1.0]}]
+    }
+    set used_columns $used
+}
+
+proc via3 {x y} {rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]}
+
+# Drop a fourth-metal column from y_from to a track, and run the track on to it
+proc drop {x y_from key half} {
+    global track reach
+    set ty $track($key)
+    rect m4 [expr {$x - $half}] [expr {min($y_from, $ty - 48)}] [expr {$x + $half}] [expr {max($y_from, $ty + 48)}]
+    via3 $x $ty
+    rect m3 [expr {$x - 60}] [expr {$ty - 60}] [expr {$x + 60}] [expr {$ty + 60}]
+    via2 $x $ty
+    set xs [concat $reach($key) $x]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {$ty - 40}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$ty + 40}]
+}
+
+# Topmost track of a net on one side of its rows
+proc top_track {side net} {
+    global track
+    set best {}
+    foreach key [array names track "*,$side,$net"] {
+        if {$best eq {} || $track($key) > $track($best)} {set best $key}
+    }
+    if {$best eq {}} {error "no $side track for $net"}
+    return $best
+}
+
+# Draw the cross capacitors over the p-channel row, between its gate and drain tracks
+# Each top plate drops to its folding node's track in that row, and each bottom
+# plate's strip to its input's gate track in the pair row below.
+proc cross_capacitors {} {
+    global capacitors track device_left used_columns row_count
+    upvar #0 cross_a cross_a cross_b cross_b
+    set row [expr {$row_count - 1}]
+    set floor 0
+    set ceiling {}
+    foreach key [array names track "$row,*"] {
+        if {[lindex [split $key ,] 1] eq "gate"} {
+            set floor [expr {max($floor, $track($key))}]
+        } elseif {$ceiling eq {} || $track($key) < $ceiling} {
+            set ceiling $track($key)
+        }
+    }
+    set y [expr {$floor + [u 0.8]}]
+
+    # Generate each capacitor left of the cell and read its plates
+    # Magic refuses a copy on top of an identical cell, so each starts in its own place.
+    set shapes {}
+    set start 0
+    foreach item $capacitors {
+        lassign $item name size top bottom
+        lassign [set $size] width length
+        set start [expr {$start - [u 40]}]
+        box values $start $y $start $y
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l $length
+        select cell $name
+        move to $start $y
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        if {$y2 > $ceiling - [u 1.0]} {error "$name reaches the drain tracks of row [expr {$row + 1}]"}
+        edit
+        box values [expr {$x2 - [u 0.8]}] $y1 $x2 $y2
+        select area m4
+        set strip [lmap value [select bbox] offset [list $x1 0 $x1 0] {expr {$value - $offset}}]
+        box values [expr {$x1 + [u 1.0]}] $y1 [expr {$x2 - [u 2.0]}] $y2
+        select area m4
+        set plate [lmap value [select bbox] offset [list $x1 0 $x1 0] {expr {$value - $offset}}]
+        select clear
+        select top cell
+        edit
+        lappend shapes [list $name [expr {$x2 - $x1}] $strip $plate $top $bottom]
+    }
+
+    # Slide the group right until no bottom-plate drop meets a resistor column
+    set x $device_left
+    while 1 {
+        set clear 1
+        set left $x
+        foreach shape $shapes {
+            lassign $shape - width strip
+            set column [expr {$left + ([lindex $strip 0] + [lindex $strip 2]) / 2}]
+            foreach other $used_columns {
+                if {abs($column - $other) < [u 1.2]} {set clear 0}
+            }
+            set left [expr {$left + $width + [u 1.5]}]
+        }
+        if {$clear} break
+        incr x [u 0.5]
+    }
+
+    # Place and connect
+    foreach shape $shapes {
+        lassign $shape name width strip plate top bottom
+        select cell $name
+        move to $x $y
+        lassign $strip sx1 sy1 sx2 sy2
+        lassign $plate px1 py1 px2 py2
+        drop [expr {$x + ($px1 + $px2) / 2}] [expr {$py2 - [u 0.5]}] [top_track drain $top] 60
+        drop [expr {$x + ($sx1 + $sx2) / 2}] [expr {$sy1 + [u 0.5]}] [top_track gate $bottom] 48
+        set x [expr {$x + $width + [u 1.5]}]
     }
 }

@@ -25,12 +25,10 @@ xgm3 nap nan outp outn sbp sbn vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gm
 
 * Node B integrating capacitors
-* 5.38 pF a side sets 1.0 MHz with 33.8 uS a slice, with 0.24 pF of gates and wire
-* and the 0.2 pF next stage.
-xrbp outp cbp vssa sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1
-xrbn outn cbn vssa sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1
-xcbp cbp vssa sky130_fd_pr__cap_mim_m3_1 w=49.4 l=49.4 mult=1
-xcbn cbn vssa sky130_fd_pr__cap_mim_m3_1 w=49.4 l=49.4 mult=1
+* 4.10 pF a side sets 1.0 MHz with 33.8 uS a slice, with about 1.2 pF of Gm4's inputs
+* and cross capacitors, Gm3's outputs and wire, and the 0.2 pF next stage.
+xcbp outp vssa sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1 mult=1
+xcbn outn vssa sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1 mult=1
 
 * Estimated wire loads
 * Node A runs past five transconductors and its capacitor

@@ -16,10 +16,10 @@ xgmq nap nan nan nap san sap vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gmq
 
 * Node A integrating capacitors
-* The series resistor's phase lead cancels the transconductors' excess delay, which
-* would raise Q. The capacitor is smaller than node B's by the gates that GmQ adds.
-xrap nap cap_p vssa sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1
-xran nan cap_n vssa sky130_fd_pr__res_high_po w=1.41 l=7.5 mult=1
-xcap cap_p vssa sky130_fd_pr__cap_mim_m3_1 w=45.75 l=45.75 mult=1
-xcan cap_n vssa sky130_fd_pr__cap_mim_m3_1 w=45.75 l=45.75 mult=1
+* 2.51 pF a side. With about 2.8 pF of transconductor inputs, outputs and wire this sets
+* Q in the middle of its spread over the corners in the 2 MHz range, where it spreads most.
+* The cross capacitors inside the transconductors cancel their excess delay, so the
+* capacitors need no series resistor.
+xcap nap vssa sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3 mult=1
+xcan nan vssa sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3 mult=1
 .ends snogmc_core

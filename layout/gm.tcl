@@ -17,8 +17,8 @@ set pcascode  {pfet_01v8_lvt 16 1}
 set pswitch   {pfet_01v8 10 0.35}
 
 # Cross capacitors {W L}, slice A and slice B
-set cross_a {12.5 12.5}
-set cross_b {13.6 13.6}
+set cross_a {9.3 9.3}
+set cross_b {9.3 9.3}
 
 # Degeneration stripes {W L}, and stripes a slice
 set resistor {0.35 47.5}

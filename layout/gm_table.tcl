@@ -47,10 +47,10 @@ set resistors {{a src_pa src_na} {b src_pb src_nb}}
 # Cross capacitors {name size top bottom} in placement order, over the p-channel row
 # Each slice's two sides sit mirror-symmetric about the middle of the group.
 set capacitors {
-    {Cxnb cross_b fold_nb inn}
-    {Cxpa cross_a fold_p inp}
-    {Cxna cross_a fold_n inn}
-    {Cxpb cross_b fold_pb inp}
+    {Cxnb cross_b sink_nb inn}
+    {Cxpa cross_a sink_p inp}
+    {Cxna cross_a sink_n inn}
+    {Cxpb cross_b sink_pb inp}
 }
 
 # Rows from the bottom, each group {dummies order}
@@ -65,12 +65,13 @@ set rows {
     {{1 {Mfpa Mfpb Mfnb Mfna}} {0 {Mswfp Mswfn}} {1 {Mspa Mspb Md Msnb Msna Md Md Msna Msnb Md Mspb Mspa}} {1 {Mcpp Mcpn Mcpn Mcpp}}}
 }
 
-# Draw the degeneration resistors below the bottom rail and route their ends
+# Draw what the rows do not hold
 proc extras {} {
     resistor_blocks
     cross_capacitors
 }
 
+# Draw the degeneration resistors below the bottom rail and route their ends
 proc resistor_blocks {} {
     global resistor stripes resistors track reach device_left used_columns
     lassign $resistor width length
@@ -188,8 +189,8 @@ proc top_track {side net} {
 }
 
 # Draw the cross capacitors over the p-channel row, between its gate and drain tracks
-# Each top plate drops to its folding node's track in that row, and each bottom
-# plate's strip to its input's gate track in the pair row below.
+# Each top plate drops to the highest track of its sink node, and each bottom plate's
+# strip to its input's gate track in the pair row.
 proc cross_capacitors {} {
     global capacitors track device_left used_columns row_count
     upvar #0 cross_a cross_a cross_b cross_b
@@ -233,16 +234,18 @@ proc cross_capacitors {} {
         lappend shapes [list $name [expr {$x2 - $x1}] $strip $plate $top $bottom]
     }
 
-    # Slide the group right until no bottom-plate drop meets a resistor column
+    # Slide the group right until no drop meets a resistor column
     set x $device_left
     while 1 {
         set clear 1
         set left $x
         foreach shape $shapes {
-            lassign $shape - width strip
-            set column [expr {$left + ([lindex $strip 0] + [lindex $strip 2]) / 2}]
-            foreach other $used_columns {
-                if {abs($column - $other) < [u 1.2]} {set clear 0}
+            lassign $shape - width strip plate
+            foreach box [list $strip $plate] {
+                set column [expr {$left + ([lindex $box 0] + [lindex $box 2]) / 2}]
+                foreach other $used_columns {
+                    if {abs($column - $other) < [u 1.2]} {set clear 0}
+                }
             }
             set left [expr {$left + $width + [u 1.5]}]
         }
@@ -257,7 +260,9 @@ proc cross_capacitors {} {
         move to $x $y
         lassign $strip sx1 sy1 sx2 sy2
         lassign $plate px1 py1 px2 py2
-        drop [expr {$x + ($px1 + $px2) / 2}] [expr {$py2 - [u 0.5]}] [top_track drain $top] 60
+        set key [top_track drain $top]
+        set edge [expr {$track($key) < $y ? $py1 + [u 0.5] : $py2 - [u 0.5]}]
+        drop [expr {$x + ($px1 + $px2) / 2}] $edge $key 60
         drop [expr {$x + ($sx1 + $sx2) / 2}] [expr {$sy1 + [u 0.5]}] [top_track gate $bottom] 48
         set x [expr {$x + $width + [u 1.5]}]
     }

@@ -17,8 +17,8 @@ set pcascode  {pfet_01v8_lvt 22.624 1}
 set pswitch   {pfet_01v8 14.14 0.35}
 
 # Cross capacitors {W L}, slice A and slice B
-set cross_a {17.68 12.5}
-set cross_b {19.23 13.6}
+set cross_a {13.15 9.3}
+set cross_b {13.15 9.3}
 
 # Degeneration stripes {W L}, and stripes a slice
 set resistor {0.35 47.5}

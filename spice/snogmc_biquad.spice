@@ -25,10 +25,10 @@ xgm3 nap nan outp outn sbp sbn vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gm
 
 * Node B integrating capacitors
-* 4.10 pF a side sets 1.0 MHz with 33.8 uS a slice, with about 1.2 pF of Gm4's inputs
-* and cross capacitors, Gm3's outputs and wire, and the 0.2 pF next stage.
-xcbp outp vssa sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1 mult=1
-xcbn outn vssa sky130_fd_pr__cap_mim_m3_1 w=45.1 l=45.1 mult=1
+* 4.24 pF a side sets 1.0 MHz with 33.8 uS a slice, with about 1.0 pF of Gm4's inputs,
+* Gm3's outputs and wire, and the 0.2 pF next stage.
+xcbp outp vssa sky130_fd_pr__cap_mim_m3_1 w=45.9 l=45.9 mult=1
+xcbn outn vssa sky130_fd_pr__cap_mim_m3_1 w=45.9 l=45.9 mult=1
 
 * Estimated wire loads
 * Node A runs past five transconductors and its capacitor

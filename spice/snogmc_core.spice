@@ -16,10 +16,10 @@ xgmq nap nan nan nap san sap vcm vtn vsn vcn vcp vsp rng rng_n
 + vdda vssa gmq
 
 * Node A integrating capacitors
-* 2.51 pF a side. With about 2.8 pF of transconductor inputs, outputs and wire this sets
+* 3.08 pF a side. With about 2.3 pF of transconductor inputs, outputs and wire this puts
 * Q in the middle of its spread over the corners in the 2 MHz range, where it spreads most.
 * The cross capacitors inside the transconductors cancel their excess delay, so the
 * capacitors need no series resistor.
-xcap nap vssa sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3 mult=1
-xcan nan vssa sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3 mult=1
+xcap nap vssa sky130_fd_pr__cap_mim_m3_1 w=39.1 l=39.1 mult=1
+xcan nan vssa sky130_fd_pr__cap_mim_m3_1 w=39.1 l=39.1 mult=1
 .ends snogmc_core

@@ -662,19 +662,20 @@ C {lab_pin.sym} 1720 330 0 1 {name=l143 sig_type=std_logic lab=sink_nb}
 C {lab_pin.sym} 1720 300 0 1 {name=l144 sig_type=std_logic lab=vssa}
 T {as Mswkp} 1660 342 0 0 0.22 0.22 {}
 T {transcapacitance cancellation} -1300 500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1050 640 0 0 {name=Cxna model=cap_mim_m3_1 W=17.68 L=12.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} -1050 610 0 1 {name=l211 sig_type=std_logic lab=fold_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1050 640 0 0 {name=Cxna model=cap_mim_m3_1 W=13.15 L=9.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1050 610 0 1 {name=l211 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} -1050 670 0 1 {name=l212 sig_type=std_logic lab=inn}
-T {0.32 pF x 1.414, cancels the drain-charge lag of Mipa, twice the bare estimate because it also loads fold_n} -1090 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -450 640 0 0 {name=Cxpa model=cap_mim_m3_1 W=17.68 L=12.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} -450 610 0 1 {name=l213 sig_type=std_logic lab=fold_p}
+T {0.18 pF x 1.414, cancels the drain-charge lag of Mipa, centred over the MIM corners} -1090 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -450 640 0 0 {name=Cxpa model=cap_mim_m3_1 W=13.15 L=9.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} -450 610 0 1 {name=l213 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} -450 670 0 1 {name=l214 sig_type=std_logic lab=inp}
 T {as Cxna} -490 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 640 0 0 {name=Cxnb model=cap_mim_m3_1 W=19.23 L=13.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 250 610 0 1 {name=l215 sig_type=std_logic lab=fold_nb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 640 0 0 {name=Cxnb model=cap_mim_m3_1 W=13.15 L=9.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 250 610 0 1 {name=l215 sig_type=std_logic lab=sink_nb}
 C {lab_pin.sym} 250 670 0 1 {name=l216 sig_type=std_logic lab=inn}
-T {0.38 pF x 1.414, on fold_nb so that it reaches fold_n only with slice B} 210 692 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 640 0 0 {name=Cxpb model=cap_mim_m3_1 W=19.23 L=13.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 850 610 0 1 {name=l217 sig_type=std_logic lab=fold_pb}
+T {0.18 pF x 1.414, on sink_nb so that it reaches sink_n only with slice B} 210 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 640 0 0 {name=Cxpb model=cap_mim_m3_1 W=13.15 L=9.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 850 610 0 1 {name=l217 sig_type=std_logic lab=sink_pb}
 C {lab_pin.sym} 850 670 0 1 {name=l218 sig_type=std_logic lab=inp}
 T {as Cxnb} 810 692 0 0 0.22 0.22 {}
+T {The capacitors join the sink nodes, which carry the pair's current to the same outputs. On the fold nodes they slowed the CMFB loop, and slice B's fold nodes sit at vdda in the 1 MHz range, which coupled supply ripple into the inputs.} -1300 780 0 0 0.3 0.3 {}

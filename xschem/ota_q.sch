@@ -243,18 +243,18 @@ L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -600 -260 0 1 {name=l199 sig_type=std_logic lab=src_pa}
-C {lab_pin.sym} -600 -200 0 1 {name=l200 sig_type=std_logic lab=src_na}
-C {lab_pin.sym} -620 -230 0 0 {name=l201 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -600 -260 0 1 {name=l207 sig_type=std_logic lab=src_pa}
+C {lab_pin.sym} -600 -200 0 1 {name=l208 sig_type=std_logic lab=src_na}
+C {lab_pin.sym} -620 -230 0 0 {name=l209 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} -540 -230 0 0 {name=Rda7
 W=0.35
 L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -540 -260 0 1 {name=l202 sig_type=std_logic lab=src_pa}
-C {lab_pin.sym} -540 -200 0 1 {name=l203 sig_type=std_logic lab=src_na}
-C {lab_pin.sym} -560 -230 0 0 {name=l204 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} -540 -260 0 1 {name=l210 sig_type=std_logic lab=src_pa}
+C {lab_pin.sym} -540 -200 0 1 {name=l211 sig_type=std_logic lab=src_na}
+C {lab_pin.sym} -560 -230 0 0 {name=l212 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 400 -230 0 0 {name=Rdb1
 W=0.35
 L=47.5
@@ -307,18 +307,18 @@ L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 700 -260 0 1 {name=l205 sig_type=std_logic lab=src_pb}
-C {lab_pin.sym} 700 -200 0 1 {name=l206 sig_type=std_logic lab=src_nb}
-C {lab_pin.sym} 680 -230 0 0 {name=l207 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 700 -260 0 1 {name=l213 sig_type=std_logic lab=src_pb}
+C {lab_pin.sym} 700 -200 0 1 {name=l214 sig_type=std_logic lab=src_nb}
+C {lab_pin.sym} 680 -230 0 0 {name=l215 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/res_high_po.sym} 760 -230 0 0 {name=Rdb7
 W=0.35
 L=47.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 760 -260 0 1 {name=l208 sig_type=std_logic lab=src_pb}
-C {lab_pin.sym} 760 -200 0 1 {name=l209 sig_type=std_logic lab=src_nb}
-C {lab_pin.sym} 740 -230 0 0 {name=l210 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 760 -260 0 1 {name=l216 sig_type=std_logic lab=src_pb}
+C {lab_pin.sym} 760 -200 0 1 {name=l217 sig_type=std_logic lab=src_nb}
+C {lab_pin.sym} 740 -230 0 0 {name=l218 sig_type=std_logic lab=vssa}
 T {slice B} 0 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 0 {name=Mfpb
 L=3
@@ -662,6 +662,24 @@ C {lab_pin.sym} 1680 300 0 0 {name=l142 sig_type=std_logic lab=rng}
 C {lab_pin.sym} 1720 330 0 1 {name=l143 sig_type=std_logic lab=sink_nb}
 C {lab_pin.sym} 1720 300 0 1 {name=l144 sig_type=std_logic lab=vssa}
 T {as Mswkp} 1660 342 0 0 0.22 0.22 {}
+T {transcapacitance cancellation} -1300 500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1050 640 0 0 {name=Cxna model=cap_mim_m3_1 W=13.15 L=9.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1050 610 0 1 {name=l199 sig_type=std_logic lab=sink_n}
+C {lab_pin.sym} -1050 670 0 1 {name=l200 sig_type=std_logic lab=inn}
+T {0.18 pF x 1.414, cancels the drain-charge lag of Mipa, centred over the MIM corners} -1090 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -450 640 0 0 {name=Cxpa model=cap_mim_m3_1 W=13.15 L=9.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} -450 610 0 1 {name=l201 sig_type=std_logic lab=sink_p}
+C {lab_pin.sym} -450 670 0 1 {name=l202 sig_type=std_logic lab=inp}
+T {as Cxna} -490 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 640 0 0 {name=Cxnb model=cap_mim_m3_1 W=13.15 L=9.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 250 610 0 1 {name=l203 sig_type=std_logic lab=sink_nb}
+C {lab_pin.sym} 250 670 0 1 {name=l204 sig_type=std_logic lab=inn}
+T {0.18 pF x 1.414, on sink_nb so that it reaches sink_n only with slice B} 210 692 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 850 640 0 0 {name=Cxpb model=cap_mim_m3_1 W=13.15 L=9.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 850 610 0 1 {name=l205 sig_type=std_logic lab=sink_pb}
+C {lab_pin.sym} 850 670 0 1 {name=l206 sig_type=std_logic lab=inp}
+T {as Cxnb} 810 692 0 0 0.22 0.22 {}
+T {The capacitors join the sink nodes, which carry the pair's current to the same outputs. On the fold nodes they slowed the CMFB loop, and slice B's fold nodes sit at vdda in the 1 MHz range, which coupled supply ripple into the inputs.} -1300 780 0 0 0.3 0.3 {}
 T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} -1240 -638 0 0 0.2 0.2 {}
 T {mirrors Md of cmfb.sch: at most 3 units, none under 10.25 um} -940 -638 0 0 0.2 0.2 {}
 T {mirrors Msp of bias.sch: at most 2 units, none under 10 um} -640 -638 0 0 0.2 0.2 {}

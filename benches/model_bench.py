@@ -18,13 +18,14 @@ import snogmc_model as model  # noqa: E402
 SPICE = ROOT / "spice"
 BIQUAD = SPICE / "snogmc_biquad.spice"
 
-# Each product's core, its section subcircuit, and each stage's GmQ cell and node A pair
+# Each product's core, its section subcircuit, and each stage's GmQ cell and node A and B pairs
 PRODUCTS = {
     "snogmc": {"core": SPICE / "snogmc_core.spice", "section": SPICE / "snogmc_section.spice",
-               "subckt": "snogmc_section", "stages": [("gmq", ("nap", "nan"))]},
+               "subckt": "snogmc_section", "stages": [("gmq", ("nap", "nan"), ("outp", "outn"))]},
     "snogmc4": {"core": SPICE / "snogmc4_core.spice", "section": SPICE / "snogmc4_section.spice",
                 "subckt": "snogmc4_section",
-                "stages": [("gmq1307", ("nap1", "nan1")), ("gmq541", ("nap2", "nan2"))]},
+                "stages": [("gmq1307", ("nap1", "nan1"), ("midp", "midn")),
+                           ("gmq541", ("nap2", "nan2"), ("outp", "outn"))]},
 }
 IREF = ROOT / "benches" / "bench_iref.spice"
 
@@ -122,8 +123,8 @@ def table(path, columns):
 def core_passives(product):
     """Read the integrating capacitors, their series resistors and the wire loads.
 
-    Returns the capacitors by group (a0, a1, ... for each stage's node A, b for
-    node B, which every stage's biquad places alike) and the wire loads.
+    Returns the capacitors by group (a0, b0, a1, b1, ... for each stage's node A
+    and node B) and the wire loads, which every stage's biquad places alike.
     """
     core = product["core"]
     text = core.read_text() + BIQUAD.read_text()
@@ -131,8 +132,9 @@ def core_passives(product):
         r"^x\w+\s+(\w+)\s+(\w+)\s+vssa\s+(sky130_fd_pr__res_high_po\s.*)$", text, re.M))
     plates = dict(re.findall(r"^x\w+\s+(\w+)\s+vssa\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$", text, re.M))
     wires = dict(re.findall(r"^cw_\w+\s+(nap|nan|outp|outn)\s+vssa\s+(\S+)\s*$", text, re.M))
-    groups = {f"a{index}": pair for index, (_, pair) in enumerate(product["stages"])}
-    groups["b"] = ("outp", "outn")
+    groups = {}
+    for index, (_, node_a, node_b) in enumerate(product["stages"]):
+        groups[f"a{index}"], groups[f"b{index}"] = node_a, node_b
     capacitors = {}
     for group, pair in groups.items():
         sides = []
@@ -363,10 +365,10 @@ def passive_parameters(work, groups, wires):
         impedance = 1 / admittance[inside]
         return float(np.mean(-1 / (omega * impedance.imag))), float(np.mean(impedance.real))
 
-    capacitor_b, series_b = series_parts(values["icb"])
     stages = []
-    for group in (group for group in groups if group != "b"):
-        capacitor_a, series_a = series_parts(values[f"ic{group}"])
+    for index in range(len(groups) // 2):
+        capacitor_a, series_a = series_parts(values[f"ica{index}"])
+        capacitor_b, series_b = series_parts(values[f"icb{index}"])
         loads = {}
         for name in RANGES:
             wake_a, wake_b = values[f"ya_{name}"], values[f"yb_{name}"]
@@ -423,7 +425,7 @@ def build(product, transconductors, stages, temperature):
     for name in RANGES:
         gm = transconductors["gm"][name]
         sections = []
-        for index, ((cell, _), loads) in enumerate(zip(product["stages"], stages)):
+        for index, ((cell, _, _), loads) in enumerate(zip(product["stages"], stages)):
             loads = loads[name]
             last = index == len(stages) - 1
             passives = model.Passives(
@@ -450,7 +452,7 @@ def run(product):
     print(f"model: gm is the {'extracted layout' if extracted else 'schematic'}", flush=True)
 
     # Simulate the blocks and the section
-    cells = ["gm"] + [cell for cell, _ in product["stages"]]
+    cells = ["gm"] + [cell for cell, _, _ in product["stages"]]
     capacitors, wires = core_passives(product)
     logs = {cell: simulate(work, cell, transconductor_deck(cell, header, netlist)) for cell in cells}
     simulate(work, "passives", passives_deck(capacitors, header, netlist))

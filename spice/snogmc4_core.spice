@@ -16,11 +16,16 @@ xgmq1 nap1 nan1 nan1 nap1 san1 sap1 vcm vtn1 vsn1 vcn1 vcp1 vsp1 rng rng_n1
 + vdda vssa gmq1307
 
 * Node A capacitors of section 1
-* 5.25 pF a side, 0.54 pF above the section's, since gmq1307 loads node A with
-* 0.45 and 0.67 pF (1 and 2 MHz ranges) where the drawn gmq loads it with 0.90 and
-* 1.30 pF. Resize once gmq1307 is drawn, since these are schematic figures at tt.
-xcap1p nap1 vssa sky130_fd_pr__cap_mim_m3_1 w=51.09 l=51.09 mult=1
-xcap1n nan1 vssa sky130_fd_pr__cap_mim_m3_1 w=51.09 l=51.09 mult=1
+* 3.74 pF a side brings node A to the section's 5.4 to 5.8 pF with gmq1307's smaller
+* inputs and outputs (model bench, tt).
+xcap1p nap1 vssa sky130_fd_pr__cap_mim_m3_1 w=43.1 l=43.1 mult=1
+xcap1n nan1 vssa sky130_fd_pr__cap_mim_m3_1 w=43.1 l=43.1 mult=1
+
+* Node B capacitors of section 1
+* 3.66 pF a side, 0.59 pF below the section's, since section 2's Gm1 loads node B
+* with 0.71 and 0.86 pF (1 and 2 MHz ranges) in place of the 0.2 pF next stage.
+xcb1p midp vssa sky130_fd_pr__cap_mim_m3_1 w=42.6 l=42.6 mult=1
+xcb1n midn vssa sky130_fd_pr__cap_mim_m3_1 w=42.6 l=42.6 mult=1
 
 * Section 2, Q 0.541
 * Its vcm stays inside, and its input common mode is section 1's output.
@@ -30,8 +35,11 @@ xgmq2 nap2 nan2 nan2 nap2 san2 sap2 vcm2 vtn2 vsn2 vcn2 vcp2 vsp2 rng rng_n2
 + vdda vssa gmq541
 
 * Node A capacitors of section 2
-* 4.53 pF a side, 0.19 pF below the section's, since gmq541 loads node A with 1.03
-* and 1.54 pF (schematic, tt)
-xcap2p nap2 vssa sky130_fd_pr__cap_mim_m3_1 w=47.41 l=47.41 mult=1
-xcap2n nan2 vssa sky130_fd_pr__cap_mim_m3_1 w=47.41 l=47.41 mult=1
+* 2.95 pF a side brings node A to the section's total with gmq541's larger inputs
+xcap2p nap2 vssa sky130_fd_pr__cap_mim_m3_1 w=38.25 l=38.25 mult=1
+xcap2n nan2 vssa sky130_fd_pr__cap_mim_m3_1 w=38.25 l=38.25 mult=1
+
+* Node B capacitors of section 2, as the section's
+xcb2p outp vssa sky130_fd_pr__cap_mim_m3_1 w=45.9 l=45.9 mult=1
+xcb2n outn vssa sky130_fd_pr__cap_mim_m3_1 w=45.9 l=45.9 mult=1
 .ends snogmc4_core

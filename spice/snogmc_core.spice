@@ -22,4 +22,10 @@ xgmq nap nan nan nap san sap vcm vtn vsn vcn vcp vsp rng rng_n
 * capacitors need no series resistor.
 xcap nap vssa sky130_fd_pr__cap_mim_m3_1 w=39.1 l=39.1 mult=1
 xcan nan vssa sky130_fd_pr__cap_mim_m3_1 w=39.1 l=39.1 mult=1
+
+* Node B integrating capacitors
+* 4.24 pF a side sets 1.0 MHz with 33.8 uS a slice, with about 1.0 pF of Gm4's inputs,
+* Gm3's outputs and wire, and the 0.2 pF next stage.
+xcbp outp vssa sky130_fd_pr__cap_mim_m3_1 w=45.9 l=45.9 mult=1
+xcbn outn vssa sky130_fd_pr__cap_mim_m3_1 w=45.9 l=45.9 mult=1
 .ends snogmc_core

@@ -162,10 +162,12 @@ opmargin-record: netlists
 # The record is written even when a corner fails, and the target then fails.
 MODEL_CORNERS := tt,ss_cold,ff_hot,xs_cold_low,xs_hot_high,xf_hot_lowv,xf_cold_high,xf_hot_high
 MODEL_CONFIG := crossings/snogmc_crossings.toml
+MODEL4_CONFIG := crossings/snogmc4_crossings.toml
 
 .PHONY: model-records
 model-records: netlists layout
-	rm -rf build/records/model build/records/model.log build/records/model.date
+	rm -rf build/records/model build/records/model.log build/records/model.date \
+		build/records/model4 build/records/model4.log
 	mkdir -p build/records
 	date -u +%Y-%m-%d > build/records/model.date
 	status=0; \
@@ -174,6 +176,12 @@ model-records: netlists layout
 	cat build/records/model.log; \
 	$(PYTHON) scripts/model_record.py build/records/model --config $(MODEL_CONFIG) \
 		--corners $(MODEL_CORNERS) --date build/records/model.date -o doc/channel_attenuation.md || status=1; \
+	signoff sim $(MODEL4_CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out build/records/model4 \
+		> build/records/model4.log 2>&1 || status=1; \
+	cat build/records/model4.log; \
+	$(PYTHON) scripts/model_record.py build/records/model4 --config $(MODEL4_CONFIG) --product snogmc4 \
+		--corners $(MODEL_CORNERS) --date build/records/model.date \
+		-o doc/channel_attenuation_snogmc4.md || status=1; \
 	exit $$status
 
 # Datasheet tables and curves from the last sign-off runs and records

@@ -26,19 +26,54 @@ SECTION = [
     ("noise_uvrms", "Noise (uVrms)", 0),
     ("hd3_dbc", "HD3 (dBc)", 1),
 ]
+CASCADE = [
+    ("fc_1m_mhz", "fc 1 MHz range, model (MHz)", 3),
+    ("transistor_fc_1m_mhz", "fc 1 MHz range, transistors (MHz)", 3),
+    ("fc_2m_mhz", "fc 2 MHz range, model (MHz)", 3),
+    ("transistor_fc_2m_mhz", "fc 2 MHz range, transistors (MHz)", 3),
+    ("fc_err_pct", "fc_err_pct (%)", 2),
+    ("peak_1m_db", "Peaking, 1 MHz range (dB)", 2),
+    ("peak_2m_db", "Peaking, 2 MHz range (dB)", 2),
+    ("q1_1m", "Q1, 1 MHz range", 3),
+    ("q2_1m", "Q2, 1 MHz range", 3),
+    ("q1_2m", "Q1, 2 MHz range", 3),
+    ("q2_2m", "Q2, 2 MHz range", 3),
+    ("noise_uvrms", "Noise (uVrms)", 0),
+    ("hd3_dbc", "HD3 (dBc)", 1),
+]
 
-HEADER = """# Channel attenuation
+# What each product's record covers
+PRODUCTS = {
+    "snogmc": {
+        "title": "Channel attenuation",
+        "filter": "The section selects",
+        "model": "the Python model of the section",
+        "cells": "gm, gmq, the bias cell and\nthe wake cell",
+        "transistors": "the transistor section's .ac",
+        "figures": SECTION,
+    },
+    "snogmc4": {
+        "title": "Channel attenuation of the cascade",
+        "filter": "The fourth-order cascade snogmc4 selects",
+        "model": "the Python model of the cascade,\ntwo of the model's sections in series,",
+        "cells": "gm, gmq1307, gmq541, the bias cell,\nthe wake cell and refsplit",
+        "transistors": "the transistor cascade's .ac",
+        "figures": CASCADE,
+    },
+}
 
-The section selects one channel of a 2.4 GHz IEEE 802.15.4 receiver, whose
+HEADER = """# {title}
+
+{filter} one channel of a 2.4 GHz IEEE 802.15.4 receiver, whose
 channels lie 5 MHz apart. The tables below give its attenuation of the adjacent
 and alternate channels at every corner, relative to the in-band gain at 10 kHz:
 at 5 and 10 MHz in the 1 MHz range, and at 10 and 20 MHz in the 2 MHz range.
 
-Every figure in the first two tables comes from the Python model of the section
+Every figure in the first two tables comes from {model}
 (model/snogmc_model.py). At each corner the model bench fits the model to block
-simulations of the capacitance-extracted layouts of gm, gmq, the bias cell and
-the wake cell, and of the kit's MIM capacitor, and then
-simulates the transistor section's .ac in the same run. The transistor columns
+simulations of the leaves ({cells}) and of the kit's MIM capacitor, as the
+configuration lists them (capacitance-extracted layouts where drawn), and then
+simulates {transistors} in the same run. The transistor columns
 come from that .ac, and fc_err_pct is the worse range's difference between the
 model's -3 dB frequency and the transistors', which the specification holds to
 5 %. Noise is integrated from 10 kHz to the model's fc in the 1 MHz range, and
@@ -79,7 +114,10 @@ def main():
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--date", required=True, help="file holding the date of the run")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--product", choices=sorted(PRODUCTS), default="snogmc")
     args = parser.parse_args()
+    product = PRODUCTS[args.product]
+    section = product["figures"]
 
     run = pathlib.Path(args.run)
     names = args.corners.split(",")
@@ -103,14 +141,15 @@ def main():
         results[name] = figures
         if failure:
             failures.append(f"{name}: {failure}")
-        wanted = [figure for figure, _ in ATTENUATION] + [figure for figure, _, _ in SECTION]
+        wanted = [figure for figure, _ in ATTENUATION] + [figure for figure, _, _ in section]
         missed = [figure for figure in wanted if figure not in figures]
         if missed:
             failures.append(f"{name}: missed {', '.join(missed)}")
         if figures.get("fc_err_pct", math.inf) > 5:
             failures.append(f"{name}: fc_err_pct above 5 %")
 
-    text = HEADER.format(config=args.config, corners=args.corners, date=date)
+    text = HEADER.format(config=args.config, corners=args.corners, date=date,
+                         **{key: value for key, value in product.items() if key != "figures"})
 
     # Attenuation
     text += "\n## Attenuation\n\n| Corner | " + " | ".join(f"{title} (dB)" for _, title in ATTENUATION)
@@ -121,15 +160,15 @@ def main():
                    for name in names for figure, _ in ATTENUATION
                    if figure in results[name] and "transistor_" + figure in results[name]]
     if differences:
-        text += (f"\nThe transistor section's .ac of the same runs gives each of these within "
+        text += (f"\nThe transistors' .ac of the same runs gives each of these within "
                  f"{max(differences):.2f} dB of the model.\n")
 
     # Section figures
     text += "\n## Cutoff, Q, noise and distortion\n\n| Corner | "
-    text += " | ".join(title for _, title, _ in SECTION) + " |\n|---|" + "---|" * len(SECTION) + "\n"
+    text += " | ".join(title for _, title, _ in section) + " |\n|---|" + "---|" * len(section) + "\n"
     for name in names:
         text += f"| {name} | " + " | ".join(cell(results[name], figure, digits)
-                                           for figure, _, digits in SECTION) + " |\n"
+                                           for figure, _, digits in section) + " |\n"
 
     # Corners
     text += "\n## Corners\n\n| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |\n"

@@ -48,7 +48,8 @@ def finish(figure, path, run):
     print(f"plot_datasheet: wrote {path}")
 
 
-def plot_magnitude(spec, out, run):
+def plot_magnitude(spec, out, run, name="magnitude_response.png",
+                   title="Magnitude response, extracted leaves in the section", bottom=-80):
     # Both ranges at three corners, relative to each curve's own gain at 10 kHz
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     for corner in CORNERS:
@@ -59,13 +60,13 @@ def plot_magnitude(spec, out, run):
                       label=f"2 MHz range, {corner}")
     axes.axhline(-3, color="grey", linewidth=0.6)
     axes.set_xlim(1e4, 1e8)
-    axes.set_ylim(-80, 5)
+    axes.set_ylim(bottom, 5)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Differential gain (dB)")
-    axes.set_title("Magnitude response, extracted leaves in the section")
+    axes.set_title(title)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
-    finish(figure, os.path.join(out, "magnitude_response.png"), run)
+    finish(figure, os.path.join(out, name), run)
 
 
 def plot_noise(spec, out, run):
@@ -138,11 +139,17 @@ def main():
     parser.add_argument("spec", help="spec folder of a sign-off run, such as build/signoff/snogmc/spec")
     parser.add_argument("--out", default="doc", help="folder for the pictures")
     parser.add_argument("--run", required=True, help="words that name the run, printed on each plot")
+    parser.add_argument("--cascade", action="store_true",
+                        help="the run is snogmc4's: plot its magnitude response alone")
     args = parser.parse_args()
 
     if not os.path.isdir(args.spec):
         sys.exit(f"plot_datasheet: no run at {args.spec}")
     os.makedirs(args.out, exist_ok=True)
+    if args.cascade:
+        plot_magnitude(args.spec, args.out, args.run, name="magnitude_response_snogmc4.png",
+                       title="Magnitude response of the cascade snogmc4", bottom=-120)
+        return
     plot_magnitude(args.spec, args.out, args.run)
     plot_noise(args.spec, args.out, args.run)
     plot_wake(args.spec, args.out, args.run)

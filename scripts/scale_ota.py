@@ -42,6 +42,10 @@ SUPPLIES = ("vdda", "vssa")
 # A mirror device up to this far under its unit is widened to it.
 WIDEN_LIMIT = Decimal("0.02")
 
+# Above this factor the steered sources keep ota's widths and the fixed sources take the rest.
+# Steered sources scaled with the factor raise every CMFB loop's gain by the factor.
+STEER_HOLD = Decimal("1.5")
+
 # Stripe count error that the stripes' length is left to carry
 # The stripes' conductance enters gm at about a fifth, so 3 % costs about 0.6 %.
 STRIPE_LIMIT = Decimal("0.03")
@@ -424,7 +428,7 @@ def scale(source, folder, factor_text):
             f"{' '.join(others)} fall more than {share(WIDEN_LIMIT)} under their unit at "
             f"x {factor_text}, and only the sink branch can be held at ota's size")
     factors = {device.name: factor for device in schematic.devices}
-    ratio_text = None
+    marks = {}
     if held:
         pair = [d for d in schematic.devices if role.get(d.name) == "pair"]
         sinks = [d for d in schematic.devices if role.get(d.name) == "sink"]
@@ -455,6 +459,7 @@ def scale(source, folder, factor_text):
                 notes[device.name] = [rule if device.name == held[0] else along]
             elif kind in ("source", "source switch"):
                 factors[device.name] = ratio
+                marks[device.name] = ratio_text
                 notes.setdefault(device.name, []).insert(0, carried)
         report.append(f"sink branch held at ota's widths, folding sources x {ratio_text} "
                       f"({text_of(extra * 2 * slices)} uA more in the 2 MHz range)")
@@ -469,6 +474,44 @@ def scale(source, folder, factor_text):
                                          f"under its unit")
                 widths[device.name] = width
                 notes[device.name] = [carried, note]
+
+    # Hold the steered sources at ota's size and let the fixed sources carry the rest
+    if factor > STEER_HOLD:
+        steered = [d for d in schematic.devices if role.get(d.name) == "source" and gates[d.name] == "vst"]
+        fixed = [d for d in schematic.devices if role.get(d.name) == "source" and gates[d.name] == "vsp"]
+        if not steered or not fixed:
+            raise SchematicError(f"x {factor_text} is over {text_of(STEER_HOLD)}, and ota has no "
+                                 f"steered (vst) and fixed (vsp) folding sources to split")
+        steered_current = stated_current(schematic, steered, "steered sources")
+        fixed_current = stated_current(schematic, fixed, "fixed sources")
+        source_factor = factors[fixed[0].name]
+        fixed_factor = (source_factor * (fixed_current + steered_current) - steered_current) / fixed_current
+        if fixed_factor <= 0:
+            raise SchematicError(f"x {factor_text} leaves the fixed sources no current")
+        fixed_text = text_of(fixed_factor.quantize(Decimal("0.0001"), rounding=ROUND_HALF_UP))
+        source_text = text_of(source_factor.normalize())
+        total = text_of(fixed_current + steered_current)
+        hold = (f"held at ota's width and {text_of(steered_current)} uA, because steered sources "
+                f"x {factor_text} would raise the CMFB loop gain of their node by {factor_text}. "
+                f"The fixed sources carry the rest of the scaled source current")
+        rest = (f"x {fixed_text} = ({source_text} x {total} - {text_of(steered_current)}) / "
+                f"{text_of(fixed_current)}, the scaled source current less the held steered part")
+        for device in steered:
+            width, under, note = fit_mirror(device, device.width, *units[gates[device.name]])
+            if note is None:
+                raise SchematicError(f"{device.name} at ota's width is {share(under)} under its unit")
+            factors[device.name] = Decimal(1)
+            widths[device.name] = width
+            notes[device.name] = [hold, note]
+        for device in fixed:
+            width, under, note = fit_mirror(device, device.width * fixed_factor, *units[gates[device.name]])
+            if note is None:
+                raise SchematicError(f"{device.name} at x {fixed_text} is {share(under)} under its unit")
+            factors[device.name] = fixed_factor
+            marks[device.name] = fixed_text
+            widths[device.name] = width
+            notes[device.name] = [rest, note]
+        report.append(f"steered sources held at ota's widths, fixed sources x {fixed_text}")
 
     # Scale the other devices, the folding-source switches at the ratio
     for device in schematic.devices:
@@ -511,7 +554,7 @@ def scale(source, folder, factor_text):
             if mark == factor:
                 body = carry_factor(body, factor_text)
             elif mark != 1:
-                body = carry_factor(body, ratio_text)
+                body = carry_factor(body, marks[device.name])
         elements[index] = elements[index].replace("T {" + match.group(1) + "}", "T {" + body + "}", 1)
 
     # Add the notes below the size comments

@@ -40,7 +40,7 @@ def comment(x, y, text):
     return f"T {{{text}}} {x - 40} {y + 42} 0 0 0.22 0.22 {{}}\n"
 
 
-def ota(stripes=5, sink_comment="3.7 uA, L 17.3"):
+def ota(stripes=5, sink_comment="3.7 uA, L 17.3", steered_comment="steered part, 4.2 uA, 96 um^2"):
     """A small slice of ota.sch: one of each role, and its degeneration stripes."""
     text = (HEADER + "T {folded-cascode OTA} -500 -500 0 0 0.5 0.5 {}\n"
             + mos("Mipa", "nfet_01v8_lvt", 0, 0, 6.16, 7.79, "inp", "fold_n", "src_pa")
@@ -54,6 +54,9 @@ def ota(stripes=5, sink_comment="3.7 uA, L 17.3"):
             + mos("Mfpa", "pfet_01v8", 900, 0, 18.65, 3, "vsp", "fold_p", "vdda", rotation=1, flip=1)
             + comment(900, 0, "fixed part, 4.5 uA, 56 um^2")
             + mos("Mfpb", "pfet_01v8", 1200, 0, 18.65, 3, "vsp", "fold_pb", "vdda")
+            + mos("Mspa", "pfet_01v8_lvt", 900, 900, 23, 4.18, "vst", "fold_p", "vdda")
+            + comment(900, 900, steered_comment)
+            + mos("Mspb", "pfet_01v8_lvt", 1200, 900, 23, 4.18, "vst", "fold_pb", "vdda")
             + mos("Mswfp", "pfet_01v8", 1500, 0, 10, 0.35, "rng_n", "fold_pb", "fold_p")
             + comment(1500, 0, "8.7 uA at 10 mV drop")
             + mos("Mswtp", "nfet_01v8", 1500, 300, 1, 0.15, "rng", "src_pb", "tail_pbs")
@@ -153,6 +156,39 @@ def test_held_branch_without_currents_fails(folder):
     (folder / "ota.sch").write_text(ota(sink_comment="the replica's W with L 17.3"))
     with pytest.raises(scale_ota.SchematicError, match="no current in uA written beside the sink devices"):
         scale_ota.scale(folder / "ota.sch", folder, "0.765")
+    scale_ota.scale(folder / "ota.sch", folder, "1.414")
+
+
+def test_steered_sources_held_above_the_limit(folder):
+    print("scale_ota: over x 1.5 the steered sources keep ota's widths, fixed x (1.848 x 8.7 - 4.2) / 4.5")
+    text, report = scale_ota.scale(folder / "ota.sch", folder, "1.848")
+    found = sizes(text)
+    assert found["Mspa"][0] == Decimal("23")
+    assert found["Mspb"][0] == Decimal("23")
+    assert found["Mfpa"][0] == Decimal("49.2")
+    assert found["Mfpb"][0] == Decimal("49.2")
+    assert found["Mswfp"][0] == Decimal("18.48")
+    assert found["Mipa"][0] == Decimal("11.38")
+    assert "x 2.6395 = (1.848 x 8.7 - 4.2) / 4.5" in text
+    assert "fixed part, 4.5 uA x 2.6395, 56 um^2 x 2.6395" in text
+    assert "{steered part, 4.2 uA, 96 um^2}" in text
+    assert "mirrors Msp of bias.sch: at most 4 units, none under 10 um" in text
+    assert "mirrors Md of cmfb.sch: at most 2 units, none under 10.25 um" in text
+    assert "steered sources held at ota's widths, fixed sources x 2.6395" in report
+
+
+def test_steered_sources_scaled_up_to_the_limit(folder):
+    print("scale_ota: at x 1.414 the steered and fixed sources both scale")
+    found = sizes(scale_ota.scale(folder / "ota.sch", folder, "1.414")[0])
+    assert found["Mspa"][0] == Decimal("32.52")
+    assert found["Mfpa"][0] == Decimal("26.37")
+
+
+def test_held_steered_sources_without_currents_fail(folder):
+    print("scale_ota: no current written beside the steered sources stops the script over x 1.5")
+    (folder / "ota.sch").write_text(ota(steered_comment="steered part, lvt for vst headroom"))
+    with pytest.raises(scale_ota.SchematicError, match="no current in uA written beside the steered sources"):
+        scale_ota.scale(folder / "ota.sch", folder, "1.848")
     scale_ota.scale(folder / "ota.sch", folder, "1.414")
 
 

@@ -23,7 +23,7 @@ T {folded-cascode OTA} -1500 -1000 0 0 0.5 0.5 {}
 T {slice A} -1300 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -700 0 0 {name=Mfpa
 L=3
-W=34.47
+W=49.2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,10 +37,10 @@ C {lab_pin.sym} -1180 -730 0 1 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -1220 -700 0 0 {name=l18 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} -1180 -670 0 1 {name=l19 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -1180 -700 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {fixed part, 4.5 uA x 1.848, 56 um^2 x 1.848, larger slows vsp and the wake-up} -1240 -658 0 0 0.22 0.22 {}
+T {fixed part, 4.5 uA x 2.6395, 56 um^2 x 2.6395, larger slows vsp and the wake-up} -1240 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -700 0 0 {name=Mspa
 L=4.18
-W=42.48
+W=23
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,10 +54,10 @@ C {lab_pin.sym} -880 -730 0 1 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -920 -700 0 0 {name=l22 sig_type=std_logic lab=vst}
 C {lab_pin.sym} -880 -670 0 1 {name=l23 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} -880 -700 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {steered part, 4.2 uA x 1.848, 96 um^2 x 1.848, lvt for vst headroom, area held by the vst pole} -940 -658 0 0 0.22 0.22 {}
+T {steered part, 4.2 uA, 96 um^2, lvt for vst headroom, area held by the vst pole} -940 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -700 0 0 {name=Mfna
 L=3
-W=34.47
+W=49.2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -74,7 +74,7 @@ C {lab_pin.sym} -580 -700 0 1 {name=l28 sig_type=std_logic lab=vdda}
 T {as Mfpa} -640 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=Msna
 L=4.18
-W=42.48
+W=23
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -358,7 +358,7 @@ C {lab_pin.sym} 860 -230 0 0 {name=l230 sig_type=std_logic lab=vssa}
 T {slice B} 0 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 0 {name=Mfpb
 L=3
-W=34.47
+W=49.2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -372,10 +372,10 @@ C {lab_pin.sym} 120 -730 0 1 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 -700 0 0 {name=l54 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 120 -670 0 1 {name=l55 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 120 -700 0 1 {name=l56 sig_type=std_logic lab=vdda}
-T {fixed part, 4.5 uA x 1.848, 56 um^2 x 1.848, larger slows vsp and the wake-up} 60 -658 0 0 0.22 0.22 {}
+T {fixed part, 4.5 uA x 2.6395, 56 um^2 x 2.6395, larger slows vsp and the wake-up} 60 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=Mspb
 L=4.18
-W=42.48
+W=23
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -389,10 +389,10 @@ C {lab_pin.sym} 420 -730 0 1 {name=l57 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -700 0 0 {name=l58 sig_type=std_logic lab=vst}
 C {lab_pin.sym} 420 -670 0 1 {name=l59 sig_type=std_logic lab=fold_pb}
 C {lab_pin.sym} 420 -700 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {steered part, 4.2 uA x 1.848, 96 um^2 x 1.848, lvt for vst headroom, area held by the vst pole} 360 -658 0 0 0.22 0.22 {}
+T {steered part, 4.2 uA, 96 um^2, lvt for vst headroom, area held by the vst pole} 360 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=Mfnb
 L=3
-W=34.47
+W=49.2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -409,7 +409,7 @@ C {lab_pin.sym} 720 -700 0 1 {name=l64 sig_type=std_logic lab=vdda}
 T {as Mfpb} 660 -658 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=Msnb
 L=4.18
-W=42.48
+W=23
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -716,20 +716,28 @@ C {lab_pin.sym} 850 610 0 1 {name=l205 sig_type=std_logic lab=sink_pb}
 C {lab_pin.sym} 850 670 0 1 {name=l206 sig_type=std_logic lab=inp}
 T {as Cxnb} 810 692 0 0 0.22 0.22 {}
 T {The capacitors join the sink nodes, which carry the pair's current to the same outputs. On the fold nodes they slowed the CMFB loop, and slice B's fold nodes sit at vdda in the 1 MHz range, which coupled supply ripple into the inputs.} -1300 780 0 0 0.3 0.3 {}
-T {mirrors Msp of bias.sch: at most 3 units, none under 10 um} -1240 -638 0 0 0.2 0.2 {}
-T {mirrors Md of cmfb.sch: at most 4 units, none under 10.25 um} -940 -638 0 0 0.2 0.2 {}
-T {mirrors Msp of bias.sch: at most 3 units, none under 10 um} -640 -638 0 0 0.2 0.2 {}
-T {mirrors Md of cmfb.sch: at most 4 units, none under 10.25 um} -340 -638 0 0 0.2 0.2 {}
+T {x 2.6395 = (1.848 x 8.7 - 4.2) / 4.5, the scaled source current less the held steered part} -1240 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 4 units, none under 10 um} -1240 -618 0 0 0.2 0.2 {}
+T {held at ota's width and 4.2 uA, because steered sources x 1.848 would raise the CMFB loop gain of their node by 1.848. The fixed sources carry the rest of the scaled source current} -940 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 2 units, none under 10.25 um} -940 -618 0 0 0.2 0.2 {}
+T {x 2.6395 = (1.848 x 8.7 - 4.2) / 4.5, the scaled source current less the held steered part} -640 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 4 units, none under 10 um} -640 -618 0 0 0.2 0.2 {}
+T {held at ota's width and 4.2 uA, because steered sources x 1.848 would raise the CMFB loop gain of their node by 1.848. The fixed sources carry the rest of the scaled source current} -340 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 2 units, none under 10.25 um} -340 -618 0 0 0.2 0.2 {}
 T {mirrors Mtn of bias.sch: at most 2 units, none under 8 um} -1090 2 0 0 0.2 0.2 {}
 T {mirrors Mtn of bias.sch: at most 2 units, none under 8 um} -490 2 0 0 0.2 0.2 {}
 T {mirrors Msn of bias.sch: one unit, none under 6 um} -1090 362 0 0 0.2 0.2 {}
 T {mirrors Msn of bias.sch: one unit, none under 6 um} -490 362 0 0 0.2 0.2 {}
 T {9 stripes for 5 x 1.848 = 9.24 give 1.8 of ota's conductance, -2.6 % against the factor} -940 -168 0 0 0.2 0.2 {}
 T {9 stripes for 5 x 1.848 = 9.24 give 1.8 of ota's conductance, -2.6 % against the factor} 360 -168 0 0 0.2 0.2 {}
-T {mirrors Msp of bias.sch: at most 3 units, none under 10 um} 60 -638 0 0 0.2 0.2 {}
-T {mirrors Md of cmfb.sch: at most 4 units, none under 10.25 um} 360 -638 0 0 0.2 0.2 {}
-T {mirrors Msp of bias.sch: at most 3 units, none under 10 um} 660 -638 0 0 0.2 0.2 {}
-T {mirrors Md of cmfb.sch: at most 4 units, none under 10.25 um} 960 -638 0 0 0.2 0.2 {}
+T {x 2.6395 = (1.848 x 8.7 - 4.2) / 4.5, the scaled source current less the held steered part} 60 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 4 units, none under 10 um} 60 -618 0 0 0.2 0.2 {}
+T {held at ota's width and 4.2 uA, because steered sources x 1.848 would raise the CMFB loop gain of their node by 1.848. The fixed sources carry the rest of the scaled source current} 360 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 2 units, none under 10.25 um} 360 -618 0 0 0.2 0.2 {}
+T {x 2.6395 = (1.848 x 8.7 - 4.2) / 4.5, the scaled source current less the held steered part} 660 -638 0 0 0.2 0.2 {}
+T {mirrors Msp of bias.sch: at most 4 units, none under 10 um} 660 -618 0 0 0.2 0.2 {}
+T {held at ota's width and 4.2 uA, because steered sources x 1.848 would raise the CMFB loop gain of their node by 1.848. The fixed sources carry the rest of the scaled source current} 960 -638 0 0 0.2 0.2 {}
+T {mirrors Md of cmfb.sch: at most 2 units, none under 10.25 um} 960 -618 0 0 0.2 0.2 {}
 T {mirrors Mtn of bias.sch: at most 2 units, none under 8 um} 210 2 0 0 0.2 0.2 {}
 T {mirrors Mtn of bias.sch: at most 2 units, none under 8 um} 810 2 0 0 0.2 0.2 {}
 T {mirrors Msn of bias.sch: one unit, none under 6 um} 210 362 0 0 0.2 0.2 {}

@@ -1064,3 +1064,55 @@ against -34 (snogmc4 hd3 bench). At the middle node, section 1 alone gives -40.5
 -33.9, -45.6, -33.8 and -45.9 dBc. This is the miss
 that design review item T2 foresaw with today's sections, and it waits for their
 more linear Gm1 and Gm4.
+
+## CMFB phase margin of node A in the second section, mended
+The cause was gmq541's steered folding sources, which scale_ota.py had drawn 1.848
+times wider with every other width, so the CMFB of node A in section 2 drove 1.848
+times the steered transconductance of gm's. Above a width factor of 1.5 the script
+now keeps the steered sources (gate vst) at ota's 23 um and 4.2 uA, and gives the
+fixed sources (gate vsp) the rest of the scaled source current. Their W is 18.65 um
+x (1.848 x 8.7 - 4.2) / 4.5 = 49.2 um, four units of the 10 um bias device at
+most. The total source current and the pair are unchanged, and the gate area of the
+four folding-source pairs falls from 1124 to 975 um^2. ota_q (x 1.414) is untouched.
+
+After the change the cascade's cmfb bench (scratch copy of snogmc4.toml, gm, bias
+and wake extracted, the GmQ cells and refsplit from their schematics) gives these
+phase margins in degrees.
+
+| Node | tt 1 MHz | tt 2 MHz | ff_hot 1 MHz | ff_hot 2 MHz |
+|---|---|---|---|---|
+| A, section 1 | 76.3 | 66.9 | 73.7 | 63.1 |
+| B, section 1 | 84.0 | 78.8 | 82.6 | 76.2 |
+| A, section 2 | 75.2 | 64.0 | 72.1 | 59.4 |
+| B, section 2 | 83.5 | 77.8 | 82.0 | 75.0 |
+
+Node A of section 2 in the 2 MHz range rose from 49.1 to 64.0 deg at tt and from
+44.8 to 59.4 deg at ff_hot. The gmq541 bench on the schematic gives 123.88, 125.23
+and 123.12 uS at tt, ss_cold and ff_hot in the 2 MHz range against gm's 66.96,
+67.55 and 66.66 uS, so the ratio is 1.850, 1.854 and 1.847 for 1.848. The
+common-mode current of each output with both held at vcm is -0.80, -1.38 and
+-0.27 uA in the 2 MHz range and -0.36, -0.65 and -0.10 uA in the 1 MHz range,
+well inside the steered sources' swing of about 4.2 uA a device.
+
+## Unit widths of the drawn GmQ cells
+gmq1307 and gmq541 are drawn with units about as wide as gm's, except where a
+unit of that width would be narrower than the device that it mirrors. In
+gmq1307 two steered units of 9.95 um would fall under the 10.25 um diode unit of
+the CMFB, so each steered source is one unit of 19.895 um, with slice A's pair
+placed next to each other in the middle of the diode units. In gmq541 two sink
+units of 5.545 um would fall under the 6 um replica unit, so each sink is one unit
+of 11.09 um. The folding sources of gmq541 (49.2 um) take three units of 16.4 um,
+because one unit would leave its diffusion more than 15 um from the n-well taps
+(LU.3).
+
+With the extracted cells, the model bench on a scratch copy of snogmc4.toml
+(every leaf extracted) gives these transconductance ratios to gm.
+
+| Ratio | Range | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gmq1307 / gm (0.765) | 1 MHz | 0.7628 | 0.7591 | 0.7668 |
+| gmq1307 / gm (0.765) | 2 MHz | 0.7637 | 0.7602 | 0.7676 |
+| gmq541 / gm (1.848) | 1 MHz | 1.8399 | 1.8373 | 1.8439 |
+| gmq541 / gm (1.848) | 2 MHz | 1.8434 | 1.8412 | 1.8471 |
+
+Every ratio lies within 0.8 % of its factor. No layout attempt failed DRC or LVS.

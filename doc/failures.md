@@ -1092,7 +1092,7 @@ and 123.12 uS at tt, ss_cold and ff_hot in the 2 MHz range against gm's 66.96,
 67.55 and 66.66 uS, so the ratio is 1.850, 1.854 and 1.847 for 1.848. The
 common-mode current of each output with both held at vcm is -0.80, -1.38 and
 -0.27 uA in the 2 MHz range and -0.36, -0.65 and -0.10 uA in the 1 MHz range,
-well inside the steered sources' swing of about 4.2 uA a device.
+well inside the range of the steered sources, which the CMFB's 8 uA tails set at about 4 uA a device either way.
 
 ## Unit widths of the drawn GmQ cells
 gmq1307 and gmq541 are drawn with units about as wide as gm's, except where a

@@ -9,7 +9,9 @@ through with the first transistor-level section. Findings D1 to D6 come from a
 review of the built section, before its transconductor was drawn. Findings E1 to
 E4 come from a review of the section with its gm drawn, before the other leaves
 were drawn, and F1 to F4 from a review of the section with every leaf and the
-routed sequencer extracted.
+routed sequencer extracted. T2 and T3 come from the review of the plan for the
+fourth-order cascade snogmc4 and the tuning loop, and were mended on the section
+before the cascade was signed off.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +317,37 @@ routed sequencer extracted.
      - Row offset (stretch), with seeds 2 and 3 recorded in doc/failures.md;
        ``make opmargin-record`` (doc/opmargin.md); rows cmfb_pm, fc_1m, fc_2m
        and hd3
+   * - T2
+     - Gm1 and Gm4 carry the full swing, and the complex sum over two sections puts
+       the cascade about 4.7 dB above one section. With the sections of F4 the
+       cascade read -30.9 dBc at ss_cold and -30.2 at xs_cold_low against -34
+       (snogmc4 hd3 bench, gm extracted, GmQ variants as schematics).
+     - Misses a cascade row
+     - Each input device runs at 5 uA with its own tail, and five res_high_po
+       stripes (9.6 kOhm) between the two sources feed back about a quarter of the
+       pair's gm. The pair is 6.16/7.79, so gm per slice and the cutoffs stay. The
+       section reads -41.7 dBc at xs_cold_low and -43.0 at xf_cold_high (hd3 bench,
+       extracted gm and gmq), against -35.7 before. The cost is current: idd reads
+       269.0 uA at tt against 253.5 uA, and gm and gmq grew to 11641 and 14312 um^2.
+       A plain degeneration at equal current gained only 0.4 to 1.1 dB at
+       xs_cold_low (doc/failures.md).
+     - Rows hd3 of snogmc and snogmc4 at every corner, and the hd3 bench at the
+       cold crossing xf_cold_high (``make crossings``)
+   * - T3
+     - The transconductors' excess delay raised Q. The ac bench's Q (the magnitude
+       at the -90 degree point over the DC gain) read 0.74 to 0.83 over the
+       sign-off corners, and the Q 1.307 section of the cascade read 1.44 to 1.63,
+       with 1.2 to 1.9 dB of passband peaking.
+     - Misses the peaking row of the cascade and the Q rows
+     - Most of the delay was the input pair's transcapacitance, about (4/15) W L
+       Cox over the device's gm. A series resistor on each integrating capacitor
+       (attempt 1) left Q at 0.677 to 0.768, because its lead follows the kit's
+       resistor and MIM corners, and its zero cost 7 dB of alternate-channel
+       attenuation. Each transconductor now carries four MIM cross capacitors,
+       from each input to the opposite side's sink node, which cancel the
+       transcapacitance at its cause. gmq is drawn in units as wide as gm's, so
+       the gmq/gm ratio no longer drifts with the narrow-width effect (1.4134 to
+       1.4144 extracted, against 1.404 to 1.447). The "low Q at ss_cold" of the
+       plan was that drift together with the passives' corners.
+     - Rows q_1m and q_2m of snogmc (within 5 % of 0.707), q_first and peaking of
+       snogmc4, at every corner

@@ -100,12 +100,12 @@ def figure_cells(row, values, corners):
     return cells
 
 
-def source_text(row):
+def source_text(row, default):
     bench = row["figure"].split(".")[0]
-    return SOURCES.get(bench, SECTION_SOURCE)
+    return SOURCES.get(bench, default)
 
 
-def table(rows, values, corners):
+def table(rows, values, corners, source=SECTION_SOURCE):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | Source |",
              "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
@@ -113,7 +113,7 @@ def table(rows, values, corners):
         if not any(cells):
             cells = ["not run"] + [""] * (len(corners) - 1)
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {source_text(row)} |")
+                     + f" | {source_text(row, source)} |")
     return "\n".join(lines)
 
 
@@ -128,6 +128,8 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS,
                         help="columns of the table, in this order")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--source", default=SECTION_SOURCE,
+                        help="source named for rows of the product's own benches")
     args = parser.parse_args()
 
     # Gather the rows and their figures
@@ -144,7 +146,7 @@ def main():
         sys.exit(f"datasheet: {args.datasheet} needs the begin and end markers once each")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    body = f"Figures from {args.label}.\n\n{table(rows, values, args.corners)}\n"
+    body = f"Figures from {args.label}.\n\n{table(rows, values, args.corners, args.source)}\n"
     with open(args.datasheet, "w") as handle:
         handle.write(f"{head}{BEGIN}\n\n{body}\n{END}{tail}")
     print(f"datasheet: wrote {args.datasheet}")

@@ -902,3 +902,114 @@ centroids equal. The extracted gmq/gm ratio is now 1.4134 to 1.4144 in both
 ranges over tt, ss_cold and ff_hot, against 1.404 at ff_hot to 1.447 at ss_cold
 before (transconductances of the model bench, extracted leaves of this design and
 of 3fd37be).
+
+## Q cancelled inside the transconductors
+The 2 kOhm resistors in series with the integrating capacitors cancelled the
+transconductors' delay from outside, and their lead followed the kit's resistor
+and MIM corners. With the linearized gm and gmq (fitted delay 5.1 ns in the 1 MHz
+range and 4.7 ns in the 2 MHz range at tt, model bench, extracted) they
+overcancelled, and Q read 0.680 and 0.671 at tt (ac bench, extracted leaves of
+df82b12), under 0.6718 in the 2 MHz range.
+
+Most of the delay is the input pair's drain charge, which lags the gate. A MIM
+capacitor from each input to the branch that the opposite input's device drains
+into injects a current that leads by as much, so the resistors are removed. The
+sign was checked first: the capacitor goes from inn to the branch of Mipa (gate
+inp). Slice B's capacitors go to slice B's own nodes, so that they reach the
+shared branch only through the slice-B switches in the 2 MHz range. The attempts
+below ran the ac and model benches at the five sign-off corners unless the table
+says otherwise. The size is the side of one capacitor in gm, and gmq has 1.414
+times its W at the same L.
+
+| Attempt | Cross capacitors | Node A / node B MIM (um) | Netlist | Fitted delay at tt, 1 / 2 MHz (ns) | q_1m | q_2m | Why it was not kept |
+|---|---|---|---|---|---|---|---|
+| 1 | fold nodes, 11.5 um (0.27 pF) | 45.75 / 49.4 | schematic | 0.02 / 0.47 | 0.714 to 0.735 | 0.715 to 0.756 | q_2m over 0.7425 at xs_cold_low |
+| 2 | fold nodes, slice B 12.3 um | 45.75 / 49.4 | schematic, tt and the xs corners | 0.02 / 0.28 | 0.717 to 0.737 | 0.712 to 0.753 | see attempt 3 |
+| 3 | as attempt 2 | 45.75 / 49.4 | extracted, tt and the xs corners | 0.79 / 0.80 | 0.743 to 0.767 | 0.742 to 0.786 | the drawn cells add 0.8 ns |
+| 4 | fold nodes, 12.5 and 13.6 um (0.32 and 0.38 pF) | 35.3 / 45.1 | extracted | 0.17 / 0.23 | 0.694 to 0.722 | 0.680 to 0.733 | cmfb_pm 47.6 deg at ff_hot, cm_supply_rejection 29.8 dB at xs_hot_high |
+| 5 | sink nodes, 10 um (0.21 pF) | 39.5 / 45.4 | extracted | -0.80 / -1.05 | 0.697 to 0.724 | 0.684 to 0.728 | delay not centred over the MIM corners |
+| 6, kept | sink nodes, 9.3 um (0.18 pF) | 39.1 / 45.9 | extracted | -0.15 / -0.46 | 0.691 to 0.717 | 0.686 to 0.729 | |
+
+On the fold nodes only about half of each capacitor's current acted (54 % in the
+1 MHz range and 45 % in the 2 MHz range, from the fitted delays with and without
+the capacitors). The capacitor also loads its fold node, whose pole, the node's
+capacitance over the gm of the PMOS cascode at its 3.7 uA, delays the injected
+current by about C / gm_cascode against a lead of C / Gm. Attempt 4 showed two faults in
+the common-mode benches. Node A's CMFB loop, which steers the fold nodes, lost 12
+deg at ff_hot against 59.9 deg at df82b12 (cmfb bench, extracted). In the 1 MHz
+range slice B's fold nodes are pulled to vdda by their disconnected sources, so
+slice B's capacitors coupled supply ripple into every input, and the rejection in
+the 1 MHz range fell from 33.4 to 29.8 dB at xs_hot_high (cmpsr bench, extracted,
+df82b12 against attempt 4). A screen on the schematics with the capacitors of
+attempt 4 and the old node capacitors:
+
+| Slice A / slice B capacitors on | cmfb_pm at ff_hot (deg) | cm rejection, 1 MHz range, xs_hot_high (dB) | q_1m / q_2m at tt |
+|---|---|---|---|
+| fold / fold | 53.3 | 31.2 | 0.729 / 0.726 |
+| fold / sink | 54.6 | 33.7 | 0.721 / 0.688 |
+| sink / sink | 56.0 | 33.7 | 0.692 / 0.648 |
+
+The sink nodes (sink_n and sink_p, and slice B's sink_nb and sink_pb behind the
+sink switches) feed the same outputs through the NMOS cascodes, so a current
+injected there acts as it does on the fold node. They lie outside the CMFB loop,
+slice B's sit at vssa in the 1 MHz range, and their pole is higher. About three
+quarters of the current acts (fitted delay 3.79 ns with 2 um capacitors and -3.44
+ns with those of attempt 4, 1 MHz range, schematic), so 0.18 pF a side is enough.
+
+The spread of Q hardly depends on the capacitor's size. At equal node capacitors
+q_2m spans 0.0438 with 10 um and 0.0437 with 9.3 um (ac bench, extracted). The
+cross and the integrating capacitors are both MIM, so the cancelled part of Q goes
+as their ratio and does not move with the MIM corner. What moves is the pair's own
+charge over the integrating capacitor, which rises with the low MIM and resistor
+corners and the cold (xs_cold_low) and falls at xs_hot_high. The kept size centres
+the fitted delay over the corners (-0.94 to +0.78 ns in the 1 MHz range), and the
+node capacitors centre Q.
+
+The capacitors add about 0.38 pF to each gm input and 0.53 pF to each gmq input
+(model bench, tt, 1 MHz range), so node A carries about 0.9 pF and node B 0.38 pF
+more a side. Node A's MIM goes from 4.21 to 3.08 pF and node B's from 4.91 to
+4.24 pF, which centres Q in the 2 MHz range and holds fc_1m at 0.98 MHz at tt
+(0.923 MHz at df82b12, 0.979 MHz before the resistors). The figures below are from
+the extracted leaves of 22a18a8 (`signoff sim signoff/snogmc.toml ac model hd3
+noise cmfb cmpsr --corner X`, and crossings/snogmc_crossings.toml for the ac bench
+at the two crossings). The delay is gm's, from the model bench.
+
+| Corner | q_1m | q_2m | fc_1m / fc_2m (MHz) | delay, 1 / 2 MHz (ns) | fc_err (%) | hd3 (dBc) | noise (uVrms) | cmfb_pm (deg) | cm rejection (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.7030 | 0.7076 | 0.980 / 1.875 | -0.15 / -0.46 | 1.06 | -49.95 | 167.0 | 55.9 | 35.4 |
+| ss_cold | 0.6931 | 0.6900 | 0.886 / 1.685 | -0.48 / -0.81 | 1.99 | -43.69 | 137.0 | 61.8 | 33.6 |
+| ff_hot | 0.7170 | 0.7262 | 1.090 / 2.096 | 0.50 / 0.04 | 0.58 | -54.36 | 193.5 | 51.9 | 36.0 |
+| xs_cold_low | 0.7174 | 0.7295 | 1.154 / 2.201 | 0.78 / 0.46 | 1.63 | -42.62 | 148.6 | 58.5 | 33.6 |
+| xs_hot_high | 0.6912 | 0.6860 | 0.821 / 1.566 | -0.94 / -1.23 | 1.31 | -55.39 | 179.0 | 60.2 | 32.1 |
+| xf_cold_high | 0.6944 | 0.6924 | 0.904 / 1.727 | not run | not run | not run | not run | not run | not run |
+| xf_hot_lowv | 0.7172 | 0.7252 | 1.078 / 2.067 | not run | not run | not run | not run | not run | not run |
+
+Q stays 0.0142 above the lower limit (q_2m at xs_hot_high) and 0.0130 under the
+upper one (q_2m at xs_cold_low), against 0.677 to 0.768 with the resistors. The
+alternate channel in the 2 MHz range is attenuated by 39.7 dB at tt against 34.9
+dB with the resistors (model bench, transistor response, extracted). The idd row
+reads 269.0 uA and the system bench at tt gives a gain of -0.022 dB and a wake-up
+of 0.437 us. gmq/gm is 1.4134 to 1.4144 over tt, ss_cold and ff_hot in both
+ranges (1.4151 at xs_cold_low), and fc_2m / fc_1m is 1.91 at tt, as at df82b12
+(1.907), from slice B's pair gates, which load the nodes only in the 2 MHz range.
+
+The cost is the CMFB margin of node A in the 2 MHz range, 51.9 deg at ff_hot
+against 59.9 deg at df82b12. GmQ's capacitors count in node A's differential
+capacitance, but in common mode their current returns to node A, so the smaller
+MIM raises the loop's crossover from 2.7 to 3.0 MHz. Every node capacitor 0.5 pF
+larger would buy about 2 deg and lower fc_1m to about 0.9 MHz. It is not done.
+
+The stretch offset row reads 8.74 mV at its 30 samples against 8 mV. The
+capacitors leave the operating point alone (the same 30 schematic samples read
+5.99 mV with 9.3 um and with 2 um capacitors), but the drawn capacitors renumber
+the extracted devices and so change their mismatch draws. Over 200 extracted
+samples the sigma reads 6.94 mV (seed 1) and 6.23 mV (seed 2), against 5.76 mV for
+df82b12 (seed 1).
+
+The capacitors are drawn over the p-channel row, between its gate and drain
+tracks, in the order Cxnb Cxpa Cxna Cxpb, each slice's pair symmetric about the
+middle. Fourth-metal columns drop each top plate to its sink track and each bottom
+plate to its input's gate track, away from the resistor columns. gm and gmq keep
+their areas (11641 and 14312 um^2). ota_q.sch is edited by hand as before, so
+`scripts/scale_ota.py --check` reports ota_q, ota_q1307 and ota_q541 out of date,
+as it did at df82b12.

@@ -45,8 +45,8 @@ set num_threads=1
 op
 
 * Cells of both sections, and those where slice B conducts
-set cells = ( xlo.xcore.xgm1 xlo.xcore.xgm3 xlo.xcore.xgm4 xlo.xcore.xgmq xhi.xcore.xgm1 xhi.xcore.xgm3 xhi.xcore.xgm4 xhi.xcore.xgmq )
-set cells_b = ( xhi.xcore.xgm1 xhi.xcore.xgm3 xhi.xcore.xgm4 xhi.xcore.xgmq )
+set cells = ( xlo.xcore.xbiquad.xgm1 xlo.xcore.xbiquad.xgm3 xlo.xcore.xbiquad.xgm4 xlo.xcore.xgmq xhi.xcore.xbiquad.xgm1 xhi.xcore.xbiquad.xgm3 xhi.xcore.xbiquad.xgm4 xhi.xcore.xgmq )
+set cells_b = ( xhi.xcore.xbiquad.xgm1 xhi.xcore.xbiquad.xgm3 xhi.xcore.xbiquad.xgm4 xhi.xcore.xgmq )
 
 * Input pairs
 let least = 10
@@ -190,8 +190,8 @@ print margin_cmtail_mv
 
 * Lines that set the margins
 let vcm_v = v(vcm_lo)
-let vst_1m_v = v(xlo.xcore.xgm1.vst)
-let vst_2m_v = v(xhi.xcore.xgm1.vst)
+let vst_1m_v = v(xlo.xcore.xbiquad.xgm1.vst)
+let vst_2m_v = v(xhi.xcore.xbiquad.xgm1.vst)
 print vcm_v vst_1m_v vst_2m_v
 .endc
 

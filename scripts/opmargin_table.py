@@ -24,11 +24,11 @@ extracted netlists renumber. Inputs are held at vcm through 1 kOhm a side.
 """
 
 GROUPS = [
-    ("pair", "Input pairs", "nfet_01v8_lvt 6.94/10.4"),
-    ("tail", "Input pair tails", "nfet_01v8 16/4"),
-    ("sink", "Cascode sinks", "nfet_01v8 6/16"),
+    ("pair", "Input pairs", "nfet_01v8_lvt 6.16/7.79"),
+    ("tail", "Input device tails", "nfet_01v8 10.4/4"),
+    ("sink", "Cascode sinks", "nfet_01v8 6/17.3"),
     ("ncas", "N cascodes", "nfet_01v8 8/1"),
-    ("fold", "Fixed folding sources", "pfet_01v8 15/3"),
+    ("fold", "Fixed folding sources", "pfet_01v8 18.65/3"),
     ("steer", "Steered folding sources", "pfet_01v8_lvt 23/4.18"),
     ("pcas", "P cascodes", "pfet_01v8_lvt 16/1"),
     ("sense", "CMFB sense, output side", "nfet_01v8_lvt 3/6"),

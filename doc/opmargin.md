@@ -18,23 +18,23 @@ extracted netlists renumber. Inputs are held at vcm through 1 kOhm a side.
 
 | Group | Device | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | xf_hot_lowv | xf_cold_high | xf_hot_high |
 |---|---|---|---|---|---|---|---|---|---|
-| Input pairs | nfet_01v8_lvt 6.94/10.4 | 1004 | 1011 | 1007 | 1011 | 688 | 663 | 1330 | 1007 |
-| Input pair tails | nfet_01v8 16/4 | 126 | 121 | 127 | 121 | 117 | 121 | 129 | 127 |
-| Cascode sinks | nfet_01v8 6/16 | 166 | 164 | 137 | 78 | 218 | 125 | 206 | 294 |
-| N cascodes | nfet_01v8 8/1 | 399 | 467 | 369 | 554 | 312 | 376 | 394 | 210 |
-| Fixed folding sources | pfet_01v8 15/3 | 154 | 100 | 202 | 100 | 157 | 185 | 139 | 202 |
-| Steered folding sources | pfet_01v8_lvt 23/4.18 | 123 | 88 | 151 | 88 | 129 | 134 | 107 | 151 |
-| P cascodes | pfet_01v8_lvt 16/1 | 408 | 394 | 435 | 395 | 84 | 87 | 745 | 435 |
-| CMFB sense, output side | nfet_01v8_lvt 3/6 | 1357 | 1278 | 1442 | 1279 | 1085 | 1087 | 1631 | 1442 |
-| CMFB sense, vcm side | nfet_01v8_lvt 3/6 | 715 | 472 | 950 | 472 | 447 | 596 | 975 | 950 |
-| CMFB tails | nfet_01v8 16/4 | 96 | 98 | 94 | 98 | 86 | 91 | 108 | 94 |
+| Input pairs | nfet_01v8_lvt 6.16/7.79 | 1002 | 1011 | 1003 | 1011 | 682 | 659 | 1330 | 1003 |
+| Input device tails | nfet_01v8 10.4/4 | 120 | 116 | 118 | 116 | 111 | 113 | 122 | 118 |
+| Cascode sinks | nfet_01v8 6/17.3 | 170 | 167 | 142 | 81 | 223 | 130 | 209 | 299 |
+| N cascodes | nfet_01v8 8/1 | 399 | 466 | 369 | 553 | 314 | 375 | 392 | 210 |
+| Fixed folding sources | pfet_01v8 18.65/3 | 158 | 103 | 208 | 103 | 160 | 189 | 143 | 208 |
+| Steered folding sources | pfet_01v8_lvt 23/4.18 | 127 | 90 | 156 | 90 | 133 | 138 | 110 | 156 |
+| P cascodes | pfet_01v8_lvt 16/1 | 406 | 392 | 433 | 393 | 79 | 85 | 745 | 432 |
+| CMFB sense, output side | nfet_01v8_lvt 3/6 | 1356 | 1278 | 1441 | 1278 | 1082 | 1086 | 1632 | 1441 |
+| CMFB sense, vcm side | nfet_01v8_lvt 3/6 | 716 | 472 | 950 | 472 | 448 | 596 | 975 | 950 |
+| CMFB tails | nfet_01v8 16/4 | 96 | 99 | 95 | 98 | 87 | 91 | 107 | 95 |
 
 ## Lines
 
 | Line | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | xf_hot_lowv | xf_cold_high | xf_hot_high |
 |---|---|---|---|---|---|---|---|---|
 | vcm (V) | 0.945 | 0.913 | 0.977 | 0.913 | 1.013 | 0.972 | 0.881 | 0.977 |
-| vst, 1 MHz range (V) | 1.159 | 0.821 | 1.481 | 0.821 | 0.975 | 1.123 | 1.331 | 1.481 |
-| vst, 2 MHz range (V) | 1.158 | 0.820 | 1.480 | 0.820 | 0.974 | 1.122 | 1.330 | 1.480 |
+| vst, 1 MHz range (V) | 1.159 | 0.821 | 1.481 | 0.821 | 0.976 | 1.123 | 1.330 | 1.481 |
+| vst, 2 MHz range (V) | 1.159 | 0.820 | 1.480 | 0.820 | 0.975 | 1.122 | 1.329 | 1.480 |
 
-The least margin over every group and corner is 78 mV.
+The least margin over every group and corner is 79 mV.

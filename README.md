@@ -21,7 +21,13 @@ node A onto node B, the output. With gm1 = gm3 = gm4 = gm and gmq = 1.414 gm,
 ```
 
 Every transconductor is a folded cascode with an nfet_01v8_lvt input pair in two
-slices. Slice B copies every current path of slice A at the same density and is
+slices. Each input device has its own tail, and five res_high_po stripes between
+the two sources of a slice feed back about a quarter of the pair's gm, so the
+pair stays linear at -40 C, where it runs closest to weak inversion. Four MIM
+cross capacitors, from each input to the sink node of the opposite side, cancel
+the lag of the drain current behind the gate through the long input channel (the
+pair's transcapacitance), which would otherwise raise Q by about 10 %. Slice B's
+cross capacitors sit behind its sink switches, so they act only in the 2 MHz range. Slice B copies every current path of slice A at the same density and is
 switched in for the 2 MHz range, so gm doubles at constant overdrive, and noise per
 unit gm, linearity and headroom stay the same in both ranges. Slice B's gates stay
 on the slice-A bias lines, and small series switches in its tail, sink and source
@@ -51,9 +57,10 @@ sources' bias stands on the same kind of drop in PMOS.
 
 Every analog leaf is drawn in Magic by a short script in layout/, each a size
 table, a device table and its rows, placed and wired by the shared row placer
-layout/rows.tcl. In gm and gmq (one device table, layout/gm_table.tcl, two size
-tables) the input pairs of both slices form one common-centroid array with
-dummies, the CMFB's sense pairs another, and the folding sources, sinks and tails
+layout/rows.tcl. In gm, gmq and the cascade's gmq1307 and gmq541 (one device
+table, layout/gm_table.tcl, four size tables) the input pairs of both slices form one common-centroid array with
+dummies, the degeneration stripes lie in guard rings below the rows, the cross
+capacitors lie over the PMOS row, symmetric about the middle, the CMFB's sense pairs another, and the folding sources, sinks and tails
 are interdigitated by function, in units no narrower than the bias devices they
 copy. A substrate-tap ring encloses the two matched NMOS rows and a well-tap ring
 the PMOS row. In the bias cell each mirror family is one interdigitated row with
@@ -70,6 +77,10 @@ the extracted routed sequencer.
 | bias | wake |
 |---|---|
 | ![Drawn bias cell](doc/bias_layout.png) | ![Drawn wake cell](doc/wake_layout.png) |
+
+| gmq1307 | gmq541 | refsplit |
+|---|---|---|
+| ![Drawn gmq1307](doc/gmq1307_layout.png) | ![Drawn gmq541](doc/gmq541_layout.png) | ![Drawn refsplit](doc/refsplit_layout.png) |
 
 ## Results
 
@@ -171,6 +182,39 @@ with the same rows, and met every one (`make crossings` on 2026-12-26, on the
 netlists of 0529105, doc/crossings.md). The worst figures there are HD3 -35.7 dBc
 and a wake-up rise of 27.3 mV at xf_cold_high.
 
+## Fourth-order cascade snogmc4
+
+snogmc4 is the fourth-order Butterworth low-pass made of two sections at the same
+w0, with Q 1.307 first and Q 0.541 second, for a receiver that needs more
+attenuation at the adjacent channel than one section gives. Its pins, ranges,
+sequencer and power-down are snogmc's, and vcm is the first section's. The second
+section takes its input common mode from the first section's output.
+
+```
+ in --> section Q 1.307 --> section Q 0.541 --> out
+          bias1, wake1        bias2, wake2
+ iref --> refsplit --+--> iref1
+                     +--> iref2        seq: pd, pre, rng to both
+```
+
+Each section is snogmc's biquad (spice/snogmc_biquad.spice) with its own bias
+and wake cells, its own damping transconductor and its own node capacitors.
+gmq1307 is the OTA at 0.765 times gm's widths and gmq541 at 1.848 times, at equal
+lengths, typed out from ota.sch by scripts/scale_ota.py. Where a scaled mirror
+device would come out narrower than the bias device that it copies, the script
+holds that branch at the OTA's size and scales the folding sources by the branch
+current instead (gmq1307's sinks, 3.4 uA more in the 2 MHz range), and above 1.5
+times it holds the steered folding sources, so that gmq541's common-mode loop
+gain stays gm's. The degeneration stripes scale by count. refsplit sinks the
+10 uA at iref and sources one copy into each section, and cuts both in
+power-down. The node capacitors of each section are sized for its GmQ's inputs
+and for its next stage, so that both sections keep the section's w0: node B of
+the first section drives the second section's Gm1 in place of the 0.2 pF load.
+
+CASCADE_RESULTS
+
+![Magnitude response of the cascade](doc/magnitude_response_snogmc4.png)
+
 ## Model
 
 model/snogmc_model.py models the section as the nodal equations of its half
@@ -262,18 +306,18 @@ shortens the time left. Both counts are set from the range and system benches.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells: ota, ota_q, cmfb, gm, gmq, bias, wake |
-| spice/ | Hand-written levels above them: snogmc_core, snogmc_section, snogmc |
-| layout/ | Magic scripts of the four drawn leaves, their shared row placer and gm's device table |
+| xschem/ | Leaf cells: ota, cmfb, gm, gmq, bias, wake, refsplit, and the GmQ variants ota_q, ota_q1307, ota_q541 with gmq1307 and gmq541, typed out from ota.sch by scripts/scale_ota.py |
+| spice/ | Hand-written levels above them: snogmc_biquad, snogmc_core, snogmc_section, snogmc, and the cascade's snogmc4_core, snogmc4_section, snogmc4 |
+| layout/ | Magic scripts of the seven drawn leaves, their shared row placer and the transconductors' device table |
 | rtl/ | The sequencer, snogmc_seq.sv |
 | flow/ | The sequencer's OpenROAD flow settings, constraints, netlist writer and figures |
-| model/ | Python model of the section |
+| model/ | Python model of the section and of the cascade |
 | benches/ | One ngspice deck a bench, named as in the configurations, and the model bench |
 | tb/ | Self-checking sequencer testbench and the burst-record testbench for Icarus |
-| scripts/ | Records, datasheet tables and plots, layout plot |
-| signoff/ | Sign-off configurations (snogmc and the leaves gm, gmq, bias, wake), the locked limits and the pending list |
-| crossings/ | Configuration of the crossings run, outside CI |
-| tests/ | Tests of the model, the flow figures and the burst record, and the planted faults |
+| scripts/ | GmQ variant writer, records, datasheet tables and plots, layout plot |
+| signoff/ | Sign-off configurations (snogmc, snogmc4 and the leaves gm, gmq, gmq1307, gmq541, bias, wake, refsplit), the locked limits and the pending list |
+| crossings/ | Configurations of the crossings runs of snogmc and snogmc4, outside CI |
+| tests/ | Tests of the model, the flow figures, the burst record, the variant writer and the layout size tables, and the planted faults |
 | doc/ | Datasheet, design review, design failures, records, run times, plots |
 
 ## Use

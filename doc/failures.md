@@ -1227,3 +1227,15 @@ plate to its input's gate track, away from the resistor columns. gm and gmq keep
 their areas (11641 and 14312 um^2). ota_q.sch is edited by hand as before, so
 `scripts/scale_ota.py --check` reports ota_q, ota_q1307 and ota_q541 out of date,
 as it did at df82b12.
+
+## First section of the cascade loaded by the second
+With node B's capacitors inside snogmc_biquad, the first section's node B took the
+second section's Gm1 inputs (0.54 and 0.81 pF a side before the cross capacitors,
+0.71 and 0.86 pF with them) where the biquad was sized for the 0.2 pF next stage,
+so the first section's -90 degree frequency fell 2.5 % below the section's. Node
+B's capacitors now sit in each core beside node A's. The first section's node B
+carries 3.66 pF against the section's 4.24 pF, and the node A capacitors of both
+sections are sized from the model bench's fitted GmQ inputs and outputs so that
+each node keeps the section's total. At tt the two sections' -90 degree
+frequencies then agree within 0.2 % in both ranges, and Q1 reads 1.288 and 1.258
+(snogmc4 ac bench, gm and gmq extracted, the GmQ variants as schematics).

@@ -7,8 +7,9 @@ at 5 and 10 MHz in the 1 MHz range, and at 10 and 20 MHz in the 2 MHz range.
 
 Every figure in the first two tables comes from the Python model of the section
 (model/snogmc_model.py). At each corner the model bench fits the model to block
-simulations of the capacitance-extracted layouts of gm, gmq, the bias cell and
-the wake cell, and of the kit's MIM capacitor, and then
+simulations of the leaves (gm, gmq, the bias cell and
+the wake cell) and of the kit's MIM capacitor, as the
+configuration lists them (capacitance-extracted layouts where drawn), and then
 simulates the transistor section's .ac in the same run. The transistor columns
 come from that .ac, and fc_err_pct is the worse range's difference between the
 model's -3 dB frequency and the transistors', which the specification holds to
@@ -26,29 +27,29 @@ this file.
 
 | Corner | 1 MHz range, 5 MHz (dB) | 1 MHz range, 10 MHz (dB) | 2 MHz range, 10 MHz (dB) | 2 MHz range, 20 MHz (dB) |
 |---|---|---|---|---|
-| tt | 30.2 | 42.3 | 31.3 | 43.5 |
-| ss_cold | 31.4 | 43.4 | 32.5 | 44.6 |
-| ff_hot | 29.0 | 41.1 | 30.1 | 42.3 |
-| xs_cold_low | 28.2 | 40.3 | 29.4 | 41.6 |
-| xs_hot_high | 32.8 | 44.8 | 33.8 | 45.9 |
-| xf_hot_lowv | 29.2 | 41.3 | 30.3 | 42.5 |
-| xf_cold_high | 30.7 | 42.7 | 31.7 | 43.8 |
-| xf_hot_high | 32.2 | 44.3 | 33.2 | 45.3 |
+| tt | 28.1 | 40.2 | 29.1 | 41.2 |
+| ss_cold | 29.7 | 41.7 | 30.7 | 42.8 |
+| ff_hot | 26.5 | 38.6 | 27.5 | 39.6 |
+| xs_cold_low | 25.5 | 37.5 | 26.5 | 38.6 |
+| xs_hot_high | 31.0 | 43.1 | 32.0 | 44.1 |
+| xf_hot_lowv | 26.7 | 38.7 | 27.7 | 39.8 |
+| xf_cold_high | 29.4 | 41.4 | 30.3 | 42.4 |
+| xf_hot_high | 30.8 | 42.8 | 31.7 | 43.8 |
 
-The transistor section's .ac of the same runs gives each of these within 1.82 dB of the model.
+The transistors' .ac of the same runs gives each of these within 2.77 dB of the model.
 
 ## Cutoff, Q, noise and distortion
 
 | Corner | fc 1 MHz range, model (MHz) | fc 1 MHz range, transistors (MHz) | fc 2 MHz range, model (MHz) | fc 2 MHz range, transistors (MHz) | fc_err_pct (%) | Q, 1 MHz range | Q, 2 MHz range | Noise (uVrms) | HD3 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.941 | 0.944 | 1.841 | 1.847 | 0.35 | 0.763 | 0.803 | 164 | -42.5 |
-| ss_cold | 0.860 | 0.860 | 1.683 | 1.681 | 0.11 | 0.743 | 0.778 | 133 | -35.7 |
-| ff_hot | 1.030 | 1.035 | 2.013 | 2.026 | 0.62 | 0.783 | 0.827 | 193 | -47.2 |
-| xs_cold_low | 1.051 | 1.052 | 2.047 | 2.046 | 0.09 | 0.758 | 0.801 | 147 | -35.7 |
-| xs_hot_high | 0.809 | 0.812 | 1.582 | 1.590 | 0.50 | 0.759 | 0.794 | 175 | -47.8 |
-| xf_hot_lowv | 1.018 | 1.022 | 1.984 | 1.996 | 0.61 | 0.782 | 0.825 | 193 | -47.1 |
-| xf_cold_high | 0.903 | 0.903 | 1.773 | 1.773 | 0.04 | 0.750 | 0.787 | 132 | -35.4 |
-| xf_hot_high | 0.844 | 0.847 | 1.656 | 1.665 | 0.50 | 0.767 | 0.803 | 175 | -47.3 |
+| tt | 0.988 | 0.980 | 1.895 | 1.875 | 1.06 | 0.706 | 0.717 | 167 | -50.3 |
+| ss_cold | 0.898 | 0.886 | 1.718 | 1.685 | 1.99 | 0.700 | 0.710 | 137 | -44.3 |
+| ff_hot | 1.097 | 1.090 | 2.108 | 2.096 | 0.58 | 0.714 | 0.726 | 195 | -54.6 |
+| xs_cold_low | 1.166 | 1.154 | 2.237 | 2.201 | 1.63 | 0.714 | 0.730 | 149 | -43.5 |
+| xs_hot_high | 0.829 | 0.821 | 1.587 | 1.566 | 1.31 | 0.698 | 0.707 | 180 | -55.6 |
+| xf_hot_lowv | 1.085 | 1.078 | 2.081 | 2.067 | 0.67 | 0.713 | 0.726 | 195 | -54.4 |
+| xf_cold_high | 0.916 | 0.904 | 1.758 | 1.727 | 1.78 | 0.702 | 0.711 | 138 | -44.6 |
+| xf_hot_high | 0.842 | 0.834 | 1.616 | 1.599 | 1.08 | 0.700 | 0.708 | 181 | -55.7 |
 
 ## Corners
 

@@ -230,18 +230,29 @@ The model bench (benches/model_bench.py) fits these parameters at each corner
 from simulations of the extracted gm, gmq, bias and wake cells and of the kit's
 MIM capacitor, and simulates the transistor section's .ac in the same run. Row
 model_fc holds the model's -3 dB frequency to the transistors' within 5 % in the
-worse range. It reads 0.04 to 0.62 % at the eight corners and crossings of
-`make model-records` on 2026-12-26, on the netlists of 0529105 with every leaf
-extracted. The same run puts Q at 0.76 and 0.80 at tt in the 1 and 2 MHz ranges,
-up from 0.72 and 0.74 before the input pairs grew for offset, and the transistor
-section's .ac lies up to 1.8 dB under the model's attenuation at the alternate
-channels.
+worse range. It reads 0.58 to 1.99 % at the eight corners and crossings of
+`make model-records` on 2026-12-26, on the netlists of 9d33143 with every leaf
+extracted. The same run puts Q at 0.706 and 0.717 at tt in the 1 and 2 MHz
+ranges, and HD3 within about 1 dB of the transistor hd3 bench, once the cubic is
+fitted over the 70 mV a side that the degenerated pair handles at -40 C.
+
+The model of the cascade (model.Cascade) is two of these sections in series.
+Each section's node B carries the next section's Gm1 input, the noise of each
+section is carried through the sections after it, and the third harmonic that the
+first section makes at 3 f passes through the second and adds, with its phase, to
+the second's own. Its bench is the same script with the argument snogmc4, fitted
+to gm, gmq1307, gmq541, the bias, wake and refsplit cells, and row model_fc of
+signoff/snogmc4.toml holds it to the cascade's transistor .ac within 5 %: 0.83 to
+3.15 % at the eight corners and crossings of the same record.
 
 The model carries the long records, and every figure below is a model figure
 from the run named in its file. doc/channel_attenuation.md gives the adjacent-
 and alternate-channel attenuation at 5 MHz spacing at every corner and crossing:
-at tt, 30.2 and 42.3 dB in the 1 MHz range (5 and 10 MHz) and 31.3 and 43.5 dB in
-the 2 MHz range (10 and 20 MHz). doc/burst_record.md runs the sequencer RTL
+at tt, 28.1 and 40.2 dB in the 1 MHz range (5 and 10 MHz) and 29.1 and 41.2 dB in
+the 2 MHz range (10 and 20 MHz). doc/channel_attenuation_snogmc4.md gives the same
+for the cascade: at tt, 56.7 and 80.8 dB in the 1 MHz range and 58.9 and 83.0 dB
+in the 2 MHz range, and at least 51.4 dB at the adjacent channel at every corner
+and crossing. doc/burst_record.md runs the sequencer RTL
 through 1200 cycles of power-down, wake-up and range changes at seeded random
 times, with the clock stopped in some power-downs, and takes the output's error at
 every rise of ready from settling fitted to the transistor system, range and range_b2b
@@ -253,6 +264,12 @@ follow one another while the bias lines still settle do not add with their signs
 The range_b2b bench runs the record's worst pattern of such changes (down, up 2
 cycles later and down 4 cycles after that) in transistors at every corner, under
 row range_ready_b2b.
+
+The burst record and `make crossings` were not run again on this design: their
+figures above and in doc/burst_record.md and doc/crossings.md are from the
+netlists of 0529105, before the linearity and Q repairs and before the cascade.
+The section's ac bench alone ran at xf_cold_high and xf_hot_lowv on the
+extracted cells of this design, with Q at 0.692 to 0.725 in both ranges.
 
 ## Sequencer
 
@@ -346,7 +363,7 @@ included:
 | Target | Record | Time |
 |---|---|---|
 | `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 30 minutes on three cores, beside the burst record |
-| `make model-records` | Model at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md | about 1 minute |
+| `make model-records` | Model of the section and of the cascade at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md and doc/channel_attenuation_snogmc4.md | about 8 minutes, beside a CI run |
 | `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 45 minutes on three cores, beside the crossings |
 | `make opmargin-record` | Saturation margin of every signal-path group at every corner and crossing, doc/opmargin.md | about 30 seconds |
 

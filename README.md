@@ -85,8 +85,8 @@ the extracted routed sequencer.
 ## Results
 
 Figures from one `signoff run` of each configuration by `.ci/run` in a clean clone
-of the commit "Write the wakeup bench's waveforms for the datasheet" (0529105), with
-an empty HOME, where every configuration ends SIGNOFF PASS.
+of the commit "Add the cascade's datasheet page, T2 and T3 in the design review, and
+clear the pending rows that the merged cells close" (9d33143), with an empty HOME.
 Every section figure comes from the whole section with gm, gmq, the bias and wake
 cells as their capacitance-extracted layouts, and every whole-IP figure with the
 routed sequencer extracted too. The corners are tt (1.8 V, 27 C), ss_cold (ss,
@@ -98,51 +98,51 @@ crossings.
 
 | Row | Limit | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | Bench |
 |---|---|---|---|---|---|---|---|
-| function, in-band tone gain after wake-up | -1 to 1 dB | 0.072 | 0.025 | 0.093 | 0.053 | 0.062 | system |
-| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 0.944 | 0.860 | 1.035 | 1.052 | 0.812 | ac |
-| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 1.847 | 1.681 | 2.026 | 2.046 | 1.590 | ac |
-| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -42.4 | -35.9 | -47.2 | -35.7 | -47.7 | hd3 |
-| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 164 | 134 | 193 | 148 | 175 | noise |
-| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.45 | 1.22 | 0.83 | 1.13 | 0.70 | system |
-| cmfb_pm, worst node and range | at least 50 deg | 58.7 | 64.5 | 54.7 | 61.2 | 62.6 | cmfb |
-| idd, 2 MHz range | at most 300 uA | 253.5 | - | - | - | - | idd |
-| ipd, larger of the clock stopped and running | at most 1 uA | - | - | 0.724 | - | - | ipd |
-| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 5.26 | - | - | - | - | offset |
-| model_fc, model against transistors, worse range | at most 5 % | 0.35 | 0.11 | 0.62 | 0.09 | 0.50 | model |
+| function, in-band tone gain after wake-up | -1 to 1 dB | -0.022 | -0.043 | -0.009 | 0.000 | -0.073 | system |
+| fc_1m, -3 dB frequency, 1 MHz range | 0.6 to 1.4 MHz | 0.980 | 0.886 | 1.090 | 1.154 | 0.821 | ac |
+| fc_2m, -3 dB frequency, 2 MHz range | 1.2 to 2.8 MHz | 1.875 | 1.685 | 2.096 | 2.201 | 1.566 | ac |
+| q_1m, Q in the 1 MHz range, magnitude at -90 degrees over the DC gain | 0.6718 to 0.7425 | 0.703 | 0.693 | 0.717 | 0.717 | 0.691 | ac |
+| q_2m, the same in the 2 MHz range | 0.6718 to 0.7425 | 0.708 | 0.690 | 0.726 | 0.729 | 0.686 | ac |
+| hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -50.0 | -43.7 | -54.4 | -42.6 | -55.4 | hd3 |
+| noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 167 | 137 | 194 | 149 | 179 | noise |
+| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.44 | 1.20 | 0.80 | 1.14 | 0.64 | system |
+| cmfb_pm, worst node and range | at least 50 deg | 55.9 | 61.8 | 51.9 | 58.5 | 60.2 | cmfb |
+| idd, 2 MHz range | at most 300 uA | 269.0 | - | - | - | - | idd |
+| ipd, larger of the clock stopped and running | at most 1 uA | - | - | 0.729 | - | - | ipd |
+| offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 7.01 | - | - | - | - | offset |
+| model_fc, model against transistors, worse range | at most 5 % | 1.06 | 1.99 | 0.58 | 1.63 | 1.31 | model |
 | seq_bench and seq_reset, failures and unknowns | 0 | 0 | - | - | - | - | seq_bench |
 | seq_route, violations of the routed sequencer | 0 | 0 | - | - | - | - | seq_flow |
 | seq_setup, worst setup slack, slow and fast | at least 0 ns | 32.84 | - | - | - | - | seq_flow |
 | seq_hold, worst hold slack, slow and fast | at least 0 ns | 0.168 | - | - | - | - | seq_flow |
-| wake_2m, wake-up in the 2 MHz range | at most 5 us | 0.53 | 1.14 | 0.75 | 1.07 | 0.77 | range |
-| range_ready, output error when ready rises | at most 10 mV | 3.12 | 3.07 | 3.10 | 2.52 | 4.31 | range |
-| range_ready_b2b, the same after changes down, up and down back to back | at most 10 mV | 2.47 | 2.32 | 2.53 | 2.02 | 3.26 | range_b2b |
+| wake_2m, wake-up in the 2 MHz range | at most 5 us | 0.98 | 1.19 | 0.66 | 1.13 | 0.71 | range |
+| range_ready, output error when ready rises | at most 10 mV | 4.13 | 3.81 | 4.37 | 3.67 | 4.94 | range |
+| range_ready_b2b, the same after changes down, up and down back to back | at most 10 mV | 3.30 | 2.87 | 3.62 | 2.98 | 3.68 | range_b2b |
 | range_ready_low, cycles until ready falls | at most 4 | 3.03 | 3.04 | 3.02 | 3.04 | 3.04 | range |
-| cascode_current, least over the hd3 tone | at least 1 uA | 4.72 | 2.56 | 6.62 | 2.56 | 6.66 | ota |
+| cascode_current, least over the hd3 tone | at least 1 uA | 4.04 | 1.98 | 5.82 | 1.81 | 5.96 | ota |
 | vcm | 0.85 to 1.05 V | 0.948 | 0.918 | 0.978 | 0.918 | 1.019 | bias |
-| ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -4.8 to 8.5 | - | - | - | - | offset |
-| cm_supply_rejection, 100 kHz supply ripple against output common mode, worse range | at least 30 dB | 35.5 | 33.7 | 36.1 | 33.7 | 32.2 | cmpsr |
-| wake_cm_rise, largest rise of the output common mode over its final value at wake-up, 1 MHz range | at most 100 mV | 1.3 | 0.3 | 16.5 | 0.3 | 0.2 | system |
-| wake_cm_rise_2m, the same in the 2 MHz range | at most 100 mV | 0.1 | 0.0 | 16.7 | 0.0 | 0.0 | range |
-| wake_supply_peak, largest 50 ns average of the vdda current from release to ready, worse range | at most 1 mA | 0.62 | 0.46 | 0.80 | 0.50 | 0.62 | wakeup |
+| ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -12.7 to 5.9 | - | - | - | - | offset |
+| cm_supply_rejection, 100 kHz supply ripple against output common mode, worse range | at least 30 dB | 35.4 | 33.6 | 36.0 | 33.6 | 32.1 | cmpsr |
+| wake_cm_rise, largest rise of the output common mode over its final value at wake-up, 1 MHz range | at most 100 mV | 3.2 | 0.3 | 17.2 | 0.3 | 2.3 | system |
+| wake_cm_rise_2m, the same in the 2 MHz range | at most 100 mV | 0.6 | 0.0 | 16.6 | 0.0 | 0.0 | range |
+| wake_supply_peak, largest 50 ns average of the vdda current from release to ready, worse range | at most 1 mA | 0.61 | 0.45 | 0.78 | 0.49 | 0.62 | wakeup |
 
 Two figures of merit are computed in every run, with no bound: the power per pole
-in the 2 MHz range, idd times 1.8 V over two poles, is 228 uW at tt, and the
+in the 2 MHz range, idd times 1.8 V over two poles, is 242 uW at tt, and the
 dynamic range, 200 mVpp differential (70.7 mVrms) over the worst output noise
-(193 uVrms at ff_hot), is 366, or 51.3 dB.
+(194 uVrms at ff_hot), is 365, or 51.3 dB.
 
-The idd row counts the IP's own supply pins, 252.6 uA on vdda and 0.87 uA on vccd.
+The idd row counts the IP's own supply pins, 268.2 uA on vdda and 0.87 uA on vccd.
 With the 10 uA reference that the bench's supply delivers into iref, the IP draws
-263.5 uA at tt. The sequencer's clock is gated once ready has risen, so its share
-is leakage and the gate's own clock input, against 11.4 uA when every flop was
-clocked. The ipd row is the larger of two copies of the IP in one deck, one with
-the clock stopped in the cycle of pd_req and one with it running: 0.327 uA stopped
-(0.316 uA on vdda) and 0.724 uA running (0.408 uA of it on vccd, where the clock
-still reaches the gate cell). The vdda part was 0.073 uA before the precharge
-level generator and its buffer were added. The wake bench puts 0.22 uA in the
-wake cell alone at ff_hot in power-down, against 0.26 nA with the resistor-fed
-replica (`signoff sim signoff/snogmc.toml wake --corner ff_hot`, extracted), most
-likely the leakage of the level generator's and buffer's lvt devices, which was
-not traced further. The ipd row keeps 28 % of its limit as margin.
+279.0 uA at tt. The linearity repair (T2 in doc/design_review.rst) costs 15.5 uA
+of it: each input device runs at 5 uA in place of 4. The sequencer's clock is
+gated once ready has risen, so its share is leakage and the gate's own clock
+input. The ipd row is the larger of two copies of the IP in one deck, one with the
+clock stopped in the cycle of pd_req and one with it running: 0.327 uA stopped
+(0.316 uA on vdda) and 0.729 uA running (0.413 uA of it on vccd, where the clock
+still reaches the gate cell). The wake cell's 0.22 uA at ff_hot in power-down,
+most likely the leakage of its level generator's and buffer's lvt devices, was
+not traced further.
 
 The wake_supply_peak row comes from the wakeup bench, two sections without the
 sequencer, one in each range, whose pd, pre and rng follow the sequencer's timing
@@ -150,9 +150,11 @@ from a release at 1 us (pd falls at 1.125 us, pre ends at 1.625 us, ready would
 rise at 3.625 us), each on its own vdda source. The wake-up curve in the datasheet
 comes from the same bench.
 
-The offset stretch row reads 5.26 mV in this run and 4.79 and 4.56 mV with seeds 2
-and 3 (`signoff sim signoff/snogmc.toml offset --seed N` on the same netlists),
-against 7.18 mV before the folding sources' split and the input pairs were resized
+The offset stretch row reads 7.01 mV in this run, against 5.26 mV before the
+linearity and Q repairs. The pairs are smaller (48 um^2 against 72 um^2), and the
+drawn cross capacitors renumber the extracted devices and so their mismatch
+draws: over 200 samples on the extracted cells the sigma is 6.94 mV (seed 1) and
+6.23 mV (seed 2), against 5.76 mV before, and one 30-sample run read 8.74 mV
 (doc/failures.md). The planted faults are all caught: the section's sense-node
 slip and the drawn GmQ's crossed range gates by fc_1m, the sequencer's settle-load
 slip and the clock gate's enable of the wrong polarity by seq_bench, and the
@@ -162,25 +164,31 @@ Each drawn leaf is judged alone in its own configuration, which passes DRC (the
 kit's KLayout deck and Magic's full rules), LVS and its row at tt, ss_cold and
 ff_hot on the extracted layout.
 
-| Cell | Row | Limit | tt | ss_cold | ff_hot | Size (um) | Area (um^2) |
-|---|---|---|---|---|---|---|---|
-| gm | gm_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.984 | 1.977 | 1.986 | 134.9 x 70.8 | 9550 |
-| gmq | gmq_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 1.984 | 1.978 | 1.986 | 134.9 x 84.3 | 11361 |
-| bias | bias_vcm, vcm under the section's gate loads | 0.85 to 1.05 V | 0.948 | 0.918 | 0.978 | 120.1 x 68.1 | 8173 |
-| wake | precharge_level, precharged node minus vcm when pre falls | -80 to 80 mV | -12.2 | -35.2 | 10.3 | 154.1 x 120.2 | 18525 |
+| Cell | Row | Limit | Area (um^2) |
+|---|---|---|---|
+| gm | gm_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 11641 |
+| gmq | gmq_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 14312 |
+| gmq1307 | gmq1307_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 10540 |
+| gmq541 | gmq541_ratio, 2 MHz over 1 MHz range | 1.9 to 2.1 | 16305 |
+| bias | bias_vcm, vcm under the section's gate loads | 0.85 to 1.05 V | 8173 |
+| wake | precharge_level, precharged node minus vcm when pre falls | -80 to 80 mV | 18525 |
+| refsplit | refsplit_copy_err, worse copy error | at most 2 % | 7937 |
 
-The section's top level is not drawn. Its area is estimated at about 0.081 mm^2:
+Each of these configurations ends SIGNOFF PASS in the run named above, with its
+row met at tt, ss_cold and ff_hot on the extracted layout. doc/datasheet.md gives
+their figures.
+
+The section's top level is not drawn. Its area is estimated at about 0.088 mm^2:
 three gm, gmq, the bias and wake cells at their drawn areas, the routed
-sequencer's 60 um by 60 um block, and the four MIM capacitors (9566 um^2 of
+sequencer's 60 um by 60 um block, and the four MIM capacitors (7271 um^2 of
 plate) with 10 % for spacing, without the wiring between them.
 
 doc/opmargin.md records the least saturation margin of every group of
-signal-path transistors at the three corners and five crossings, 78 mV at
-worst (`make opmargin-record` on 2026-12-26, on the schematics of 0529105). The
-block and section benches ran at the three fast crossings as well, outside CI,
-with the same rows, and met every one (`make crossings` on 2026-12-26, on the
-netlists of 0529105, doc/crossings.md). The worst figures there are HD3 -35.7 dBc
-and a wake-up rise of 27.3 mV at xf_cold_high.
+signal-path transistors at the three corners and five crossings, 79 mV at
+worst (`make opmargin-record` on 2026-12-26, on the schematics of 9d33143). The
+block and section benches ran at the three fast crossings on the earlier design,
+outside CI (`make crossings` on 2026-12-26, on the netlists of 0529105,
+doc/crossings.md), and were not run again on this one.
 
 ## Fourth-order cascade snogmc4
 

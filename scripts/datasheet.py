@@ -21,6 +21,9 @@ SOURCES = {
     "seq_flow": "routed sequencer, OpenSTA in the flow",
     "gm": "extracted layout",
     "gmq": "extracted layout",
+    "gmq1307": "extracted layout",
+    "gmq541": "extracted layout",
+    "refsplit": "extracted layout",
     "bias_lines": "extracted layout",
     "wake_level": "extracted layout",
 }

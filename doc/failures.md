@@ -1239,3 +1239,14 @@ sections are sized from the model bench's fitted GmQ inputs and outputs so that
 each node keeps the section's total. At tt the two sections' -90 degree
 frequencies then agree within 0.2 % in both ranges, and Q1 reads 1.288 and 1.258
 (snogmc4 ac bench, gm and gmq extracted, the GmQ variants as schematics).
+
+## Cascade CMFB deck out of memory
+The first CMFB deck of snogmc4 held eight copies of the cascade (four nodes, two
+ranges) and needed 5.0 GB at its operating point with every leaf extracted. In
+the CI run of 9d33143 signoff ran it at five corners at once beside the whole-IP
+decks, and the kernel killed the tt and ff_hot runs, so the cmfb_pm row could
+not be read there. The deck is now four decks, one a node with both ranges
+(cmfb_a1, cmfb_b1, cmfb_a2, cmfb_b2), each under 1.3 GB, with a row each. At tt
+node A of section 2 reads 58.4 deg and node B of section 1 77.6 deg (extracted
+leaves, `signoff sim signoff/snogmc4.toml cmfb_a2 cmfb_b1 --corner tt`). The other
+two decks and corners were not run after the split.

@@ -1248,5 +1248,7 @@ decks, and the kernel killed the tt and ff_hot runs, so the cmfb_pm row could
 not be read there. The deck is now four decks, one a node with both ranges
 (cmfb_a1, cmfb_b1, cmfb_a2, cmfb_b2), each under 1.3 GB, with a row each. At tt
 node A of section 2 reads 58.4 deg and node B of section 1 77.6 deg (extracted
-leaves, `signoff sim signoff/snogmc4.toml cmfb_a2 cmfb_b1 --corner tt`). The other
-two decks and corners were not run after the split.
+leaves, `signoff sim signoff/snogmc4.toml cmfb_a2 cmfb_b1 --corner tt`), and at
+ff_hot node A of section 2 reads 53.8 deg, node A of section 1 58.6 and node B of
+section 2 75.1 (the same with cmfb_a1 cmfb_b2 cmfb_a2 at tt and ff_hot). The split
+decks were not run at the other three corners before the landing.

@@ -219,7 +219,52 @@ power-down. The node capacitors of each section are sized for its GmQ's inputs
 and for its next stage, so that both sections keep the section's w0: node B of
 the first section drives the second section's Gm1 in place of the 0.2 pF load.
 
-CASCADE_RESULTS
+Figures of snogmc4 from the `.ci/run` of 9d33143, read from each bench's log
+while that run was still going, so a cell marked "running" had not finished when
+this was written. In that run the cmfb deck of all eight loops was killed for
+want of memory at tt and ff_hot, so signoff/snogmc4.toml did not end SIGNOFF PASS
+there. The deck is now split by node (doc/failures.md), and the CMFB rows below
+come from `signoff sim signoff/snogmc4.toml cmfb_a1 cmfb_b1 cmfb_a2 cmfb_b2` at
+tt and ff_hot on the netlists of a082341, the other corners not run. Every figure
+comes from the transistors of the whole cascade with every leaf (gm, gmq1307,
+gmq541, bias, wake, refsplit) as its capacitance-extracted layout, and the
+whole-IP rows with the routed sequencer extracted too. A dash marks a row set at
+one corner only. The cascade's top level is not drawn. Its area is estimated at
+about 0.18 mm^2: both sections' leaves at their drawn areas (six gm, gmq1307,
+gmq541, two bias and two wake cells), refsplit, the routed sequencer and the
+eight MIM capacitors (14485 um^2 of plate) with 10 % for spacing, without the
+wiring between them.
+
+| Row | Limit | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | Bench |
+|---|---|---|---|---|---|---|---|
+| fc_1m, -3 dB frequency of the cascade, 1 MHz range, untrimmed | 0.6 to 1.4 MHz | 0.9844 | 0.8899 | 1.092 | 1.157 | 0.8217 | ac |
+| fc_2m, -3 dB frequency of the cascade, 2 MHz range, untrimmed | 1.2 to 2.8 MHz | 1.853 | 1.66 | 2.067 | 2.169 | 1.541 | ac |
+| peaking, passband peaking over the gain at 10 kHz, worse range | at most 0.5 dB | 0.1326 | 0.05755 | 0.2294 | 0.2777 | 0.04721 | ac |
+| stopband, attenuation over the gain at 10 kHz, at 5 MHz in the 1 MHz range and 10 MHz in the 2 MHz range, worse range | at least 45 dB | 56.58 | 59.7 | 53.39 | 51.51 | 62.31 | ac |
+| q_first, q of the first section against 1.307, from its output over the input at the -90 degree point, worse range | at most 10 % | 1.92 | 3.872 | 2.004 | 3.277 | 4.773 | ac |
+| hd3, HD3 of the cascade, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 dBc | -45.11 | -38.67 | -49.66 | -37.65 | -50.47 | hd3 |
+| noise, output noise of the cascade from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 354 uVrms | 223.2 | 183.1 | 259 | 198.8 | 239.1 | noise |
+| cmfb_pm_a1, CMFB loop phase margin of node A of section 1, worse range | at least 50 deg | 62.57 | not run | 58.56 | not run | not run | cmfb_a1 |
+| cmfb_pm_b1, CMFB loop phase margin of node B of section 1, worse range | at least 50 deg | 77.57 | not run | - | not run | not run | cmfb_b1 |
+| cmfb_pm_a2, CMFB loop phase margin of node A of section 2, worse range | at least 50 deg | 58.40 | not run | 53.77 | not run | not run | cmfb_a2 |
+| cmfb_pm_b2, CMFB loop phase margin of node B of section 2, worse range | at least 50 deg | 77.78 | not run | 75.05 | not run | not run | cmfb_b2 |
+| cmfb_pm_a1, CMFB loop phase margin of node A of section 1, worse range | at least 50 deg | running | running | running | running | running | cmfb_a1 |
+| cmfb_pm_b1, CMFB loop phase margin of node B of section 1, worse range | at least 50 deg | running | running | running | running | running | cmfb_b1 |
+| cmfb_pm_a2, CMFB loop phase margin of node A of section 2, worse range | at least 50 deg | running | running | running | running | running | cmfb_a2 |
+| cmfb_pm_b2, CMFB loop phase margin of node B of section 2, worse range | at least 50 deg | running | running | running | running | running | cmfb_b2 |
+| function, in-band tone gain after wake-up through the sequencer, whole IP | -1 to 1 dB | 0.03933 | 0.02608 | 0.04513 | 0.05321 | 0.002442 | system |
+| wake, power-down release to output common mode within 10 mV of final, 1 MHz range | at most 5 us | 1.151 | 1.492 | 0.9526 | 1.459 | 1.055 | system |
+| wake_2us, wake-up in the 1 MHz range, stretch target | at most 2 us | 1.151 | 1.492 | 0.9526 | 1.459 | 1.055 | system |
+| wake_2m, power-down release to output common mode within 10 mV of final, 2 MHz range | at most 5 us | running | running | running | running | running | wake2m |
+| ready_error, output common mode and differential output against final when ready rises, after a 2 MHz wake-up and after a range change down | at most 10 mV | running | running | running | running | running | wake2m |
+| ready_error_up, output common mode and differential output against final when ready rises after a range change up | at most 10 mV | 2.304 | 2.396 | 2.253 | 2.003 | 3.671 | system |
+| idd, supply current of the IP's own pins over 1 us from ready, 2 MHz range | at most 600 uA | running | - | - | - | - | wake2m |
+| ipd, power-down current of the IP's own pins, clock stopped | at most 1 uA | - | - | running | - | - | wake2m |
+| wake_supply_peak, largest 50 ns average of the supply current from power-down release to ready, 1 MHz range | at most 2 mA | 1.146 | 0.8389 | 1.47 | 0.981 | 0.8332 | system |
+| wake_supply_peak_2m, largest 50 ns average of the supply current from power-down release to ready, 2 MHz range | at most 2 mA | running | running | running | running | running | wake2m |
+| wake_cm_rise, largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 mV | 0.1918 | 0.2948 | 1.463 | 0.3009 | 1.89 | system |
+| wake_cm_rise_2m, largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 mV | running | running | running | running | running | wake2m |
+| model_fc, worse range's difference between the model's -3 dB frequency and the cascade's transistor .ac | at most 5 % | 1.5 | running | 0.8348 | running | running | model |
 
 ![Magnitude response of the cascade](doc/magnitude_response_snogmc4.png)
 

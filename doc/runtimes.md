@@ -28,7 +28,22 @@ The longest run, range at ff_hot,
 took 56 % of its time-out, and ipd 62 % of its own. The spec check of snogmc took
 2027 s and its planted faults 101 s.
 
-SNOGMC4_TIMES
+In the same `.ci/run`, `signoff run signoff/snogmc4.toml` was still running when
+this was written (16:46 UTC). Its finished runs took:
+
+| Bench | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high |
+|---|---|---|---|---|---|
+| ac | 41 | 66 | 34 | 53 | 33 |
+| hd3 | 187 | 179 | 183 | 214 | 157 |
+| noise | 17 | 15 | 11 | 41 | 13 |
+| system (9.8 us) | 1057 | 1085 | 1109 | 1093 | 1014 |
+
+The cmfb deck of all eight loops (5.0 GB each) was killed for want of memory at
+tt and ff_hot after about 2 minutes, and the deck is now split by node. Each
+split deck takes about a minute alone. The wake2m runs (12.5 us) take about 11
+minutes each when five run at once. The whole run of snogmc4 is expected to take
+about 35 minutes, so `.ci/run` takes about 75 minutes on 8 cores, over the aim of
+45 minutes; fewer whole-IP decks a corner would shorten it.
 
 The records outside CI took:
 

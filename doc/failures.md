@@ -1252,3 +1252,10 @@ leaves, `signoff sim signoff/snogmc4.toml cmfb_a2 cmfb_b1 --corner tt`), and at
 ff_hot node A of section 2 reads 53.8 deg, node A of section 1 58.6 and node B of
 section 2 75.1 (the same with cmfb_a1 cmfb_b2 cmfb_a2 at tt and ff_hot). The split
 decks were not run at the other three corners before the landing.
+
+## Operating-margin bench lost its devices in the biquad split
+Once Gm1, Gm3 and Gm4 moved into snogmc_biquad, benches/opmargin.sp still named
+them as xcore.xgm1 and so on, and every device parameter it read came back as an
+ngspice error, so `make opmargin-record` failed to parse its summary. The bench
+now names xcore.xbiquad.xgm1, xgm3 and xgm4 (xcore.xgmq is unchanged). The bench
+has no row, so the sign-off runs did not show the break; only the record did.

@@ -326,9 +326,10 @@ before the cascade was signed off.
      - Each input device runs at 5 uA with its own tail, and five res_high_po
        stripes (9.6 kOhm) between the two sources feed back about a quarter of the
        pair's gm. The pair is 6.16/7.79, so gm per slice and the cutoffs stay. The
-       section reads -41.7 dBc at xs_cold_low and -43.0 at xf_cold_high (hd3 bench,
-       extracted gm and gmq), against -35.7 before. The cost is current: idd reads
-       269.0 uA at tt against 253.5 uA, and gm and gmq grew to 11641 and 14312 um^2.
+       section reads -42.6 dBc at xs_cold_low (sign-off run of 9d33143, extracted
+       leaves) and -43.0 at xf_cold_high (hd3 bench on 8adda8d, extracted gm and
+       gmq), against -35.7 before. The cost is current: idd reads 269.0 uA at tt
+       (sign-off run of 9d33143) against 253.5 uA, and gm and gmq grew to 11641 and 14312 um^2.
        A plain degeneration at equal current gained only 0.4 to 1.1 dB at
        xs_cold_low (doc/failures.md).
      - Rows hd3 of snogmc and snogmc4 at every corner, and the hd3 bench at the
@@ -348,6 +349,8 @@ before the cascade was signed off.
        transcapacitance at its cause. gmq is drawn in units as wide as gm's, so
        the gmq/gm ratio no longer drifts with the narrow-width effect (1.4134 to
        1.4144 extracted, against 1.404 to 1.447). The "low Q at ss_cold" of the
-       plan was that drift together with the passives' corners.
+       plan was that drift together with the passives' corners. Q reads 0.691 to
+       0.717 (1 MHz range) and 0.686 to 0.729 (2 MHz range) over the five corners
+       in the sign-off run of 9d33143 (ac bench, extracted leaves).
      - Rows q_1m and q_2m of snogmc (within 5 % of 0.707), q_first and peaking of
        snogmc4, at every corner

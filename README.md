@@ -154,8 +154,8 @@ The offset stretch row reads 7.01 mV in this run, against 5.26 mV before the
 linearity and Q repairs. The pairs are smaller (48 um^2 against 72 um^2), and the
 drawn cross capacitors renumber the extracted devices and so their mismatch
 draws: over 200 samples on the extracted cells the sigma is 6.94 mV (seed 1) and
-6.23 mV (seed 2), against 5.76 mV before, and one 30-sample run read 8.74 mV
-(doc/failures.md). The planted faults are all caught: the section's sense-node
+6.23 mV (seed 2) on 22a18a8, against 5.76 mV on df82b12, and one 30-sample run on
+22a18a8 read 8.74 mV (offset bench, doc/failures.md). The planted faults are all caught: the section's sense-node
 slip and the drawn GmQ's crossed range gates by fc_1m, the sequencer's settle-load
 slip and the clock gate's enable of the wrong polarity by seq_bench, and the
 crossed gates of the drawn gm by its LVS.

@@ -158,6 +158,33 @@ opmargin-record: netlists
 		--corners $(OPMARGIN_CORNERS) -o doc/opmargin.md || status=1; \
 	exit $$status
 
+# Common-mode loops at the supply and temperature crossings, outside CI
+# The record is written even when a loop misses, and the target then fails.
+CMFB_CORNERS := tt,ss_cold,ff_hot
+CMFB_FAST := xf_hot_lowv,xf_cold_high,xf_hot_high
+CMFB4_BENCHES := cmfb_a1 cmfb_b1 cmfb_a2 cmfb_b2
+
+.PHONY: cmfb-record
+cmfb-record: netlists layout
+	rm -rf build/records/cmfb build/records/cmfb4 build/records/cmfb.date
+	mkdir -p build/records
+	date -u +%Y-%m-%d > build/records/cmfb.date
+	status=0; \
+	for corners in "$(CMFB_CORNERS) --at vdd=1.62,1.98 --at temp=-40,85" "$(CMFB_FAST)"; do \
+		echo "cmfb-record: $$corners"; \
+		signoff sim $(CROSSING_CONFIG) cmfb --corner $$corners -j 8 \
+			--out build/records/cmfb/$$(echo $$corners | cut -c1-2) > build/records/cmfb.log 2>&1 || status=1; \
+		grep '^row ' build/records/cmfb.log; \
+		signoff sim $(MODEL4_CONFIG) $(CMFB4_BENCHES) --corner $$corners -j 8 \
+			--out build/records/cmfb4/$$(echo $$corners | cut -c1-2) > build/records/cmfb4.log 2>&1 || status=1; \
+		grep '^row ' build/records/cmfb4.log; \
+	done; \
+	$(PYTHON) scripts/cmfb_record.py --config $(MODEL4_CONFIG) --section $(CROSSING_CONFIG) \
+		--cascade $(MODEL4_CONFIG) --date build/records/cmfb.date -o doc/cmfb_record.md \
+		--runs $(foreach part,tt xf,cmfb=build/records/cmfb/$(part) \
+		$(foreach bench,$(CMFB4_BENCHES),$(bench)=build/records/cmfb4/$(part))) || status=1; \
+	exit $$status
+
 # Model bench at every corner and crossing, outside CI
 # The record is written even when a corner fails, and the target then fails.
 MODEL_CORNERS := tt,ss_cold,ff_hot,xs_cold_low,xs_hot_high,xf_hot_lowv,xf_cold_high,xf_hot_high

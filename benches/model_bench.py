@@ -124,13 +124,20 @@ def core_passives(product):
     """Read the integrating capacitors, their series resistors and the wire loads.
 
     Returns the capacitors by group (a0, b0, a1, b1, ... for each stage's node A
-    and node B) and the wire loads, which every stage's biquad places alike.
+    and node B) and the wire loads, which every stage's biquad places alike. A
+    pair of capacitors may return to vssa through a common resistor, which only
+    common-mode current crosses, so the half circuit sees them to ground.
     """
     core = product["core"]
     text = core.read_text() + BIQUAD.read_text()
     resistors = dict((node, (inner, spec)) for node, inner, spec in re.findall(
         r"^x\w+\s+(\w+)\s+(\w+)\s+vssa\s+(sky130_fd_pr__res_high_po\s.*)$", text, re.M))
-    plates = dict(re.findall(r"^x\w+\s+(\w+)\s+vssa\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$", text, re.M))
+    returns = {node for node, (inner, _) in resistors.items() if inner == "vssa"}
+    plates, bottoms = {}, {}
+    for node, bottom, spec in re.findall(r"^x\w+\s+(\w+)\s+(\w+)\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$",
+                                         text, re.M):
+        if bottom == "vssa" or bottom in returns:
+            plates[node], bottoms[node] = spec, bottom
     wires = dict(re.findall(r"^cw_\w+\s+(nap|nan|outp|outn)\s+vssa\s+(\S+)\s*$", text, re.M))
     groups = {}
     for index, (_, node_a, node_b) in enumerate(product["stages"]):
@@ -145,6 +152,9 @@ def core_passives(product):
             sides.append((resistor, plates[inner]))
         if sides[0] != sides[1]:
             raise BenchError(f"the capacitors of {pair[0]} and {pair[1]} differ")
+        inners = [resistors.get(node, (node, None))[0] for node in pair]
+        if bottoms[inners[0]] != bottoms[inners[1]]:
+            raise BenchError(f"the capacitors of {pair[0]} and {pair[1]} return to vssa apart")
         capacitors[group] = sides[0]
     if sorted(wires) != ["nan", "nap", "outn", "outp"]:
         raise BenchError(f"{BIQUAD.name} has wire loads on {sorted(wires)}, not one on each node")

@@ -1,4 +1,4 @@
-cmfb_a2: common-mode loop gain of the cascade, node A of section 2, both ranges
+cmfb_a2: common-mode loop gain of the cascade, node A of section 2, both ranges, vcm and output loads
 
 * Include
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -7,8 +7,9 @@ cmfb_a2: common-mode loop gain of the cascade, node A of section 2, both ranges
 
 * Cascade with one node's CMFB sense broken
 * Every CMFB sense input on the broken node hangs on its two sense ports, fed
-* from the node through one series source in common mode, so T = -v(node) / v(sense)
-* is the return ratio of that node's whole loop. The other nodes sense themselves.
+* from the node through one series source a side. The series sources inject voltage
+* and the shunt sources current, in common mode, one at a time, so the loop gain comes
+* from both (T = (Tv Ti - 1) / (Tv + Ti + 2)). The other nodes sense themselves.
 * One deck a node, because a deck of all eight loops needs 5 GB and five corners
 * of it at once ran the machine out of memory.
 .subckt break_a2 rng vdda
@@ -20,9 +21,12 @@ xcore ip in op on mp mn nap1 nan1 nap2 nan2 vcm iref 0 0 rng nap1 nan1 mp mn
 + sap2 san2 op on vdda 0 snogmc4_core
 vjp sap2 nap2 dc 0 ac 1
 vjn san2 nan2 dc 0 ac 1
+ijp 0 sap2 dc 0 ac 0
+ijn 0 san2 dc 0 ac 0
 clp op 0 0.2p
 cln on 0 0.2p
 cvcm vcm 0 2p
+ivcm vcm 0 10n
 .ends break_a2
 
 * Supplies and range pins
@@ -31,33 +35,82 @@ vlo rlo 0 0
 vhi rhi 0 {vdd}
 
 * DUT
-xlo rlo vdda break_a2
-xhi rhi vdda break_a2
+x1m rlo vdda break_a2
+x2m rhi vdda break_a2
 
 * Control
+* Both ranges run with vcm bare and with 2 pF and 10 nA on it, and with the outputs
+* bare and at 0.2 pF a side. Figures are named pm_<range>_vcm<pF>_out<fF>.
 .control
 set num_threads=1
+setplot const
+let pm_deg = 360
+let pmv_deg = 360
+
+foreach vload 0 2
+foreach oload 0 200
+
+* Set the loads
+foreach copy x1m x2m
+  alter @c.{$copy}.cvcm[capacitance] = $vload*1e-12
+  alter @i.{$copy}.ivcm[dc] = $vload*5e-9
+  alter @c.{$copy}.clp[capacitance] = $oload*1e-15
+  alter @c.{$copy}.cln[capacitance] = $oload*1e-15
+end
+
+* Inject voltage
+foreach copy x1m x2m
+  alter @v.{$copy}.vjp[acmag] = 1
+  alter @v.{$copy}.vjn[acmag] = 1
+  alter @i.{$copy}.ijp[acmag] = 0
+  alter @i.{$copy}.ijn[acmag] = 0
+end
+ac dec 40 10k 100meg
+let tv1m = -(v(x1m.nap2) + v(x1m.nan2))/(v(x1m.sap2) + v(x1m.san2))
+let tv2m = -(v(x2m.nap2) + v(x2m.nan2))/(v(x2m.sap2) + v(x2m.san2))
+set vplot = $curplot
+
+* Inject current
+foreach copy x1m x2m
+  alter @v.{$copy}.vjp[acmag] = 0
+  alter @v.{$copy}.vjn[acmag] = 0
+  alter @i.{$copy}.ijp[acmag] = 1
+  alter @i.{$copy}.ijn[acmag] = 1
+end
 ac dec 40 10k 100meg
 
-let tlo = -(v(xlo.nap2) + v(xlo.nan2))/(v(xlo.sap2) + v(xlo.san2))
-let thi = -(v(xhi.nap2) + v(xhi.nan2))/(v(xhi.sap2) + v(xhi.san2))
-let mlo = db(tlo)
-let mhi = db(thi)
-let plo = 180/pi*cph(tlo)
-let phi = 180/pi*cph(thi)
-meas ac dc_1m_db find mlo at=10k
-meas ac dc_2m_db find mhi at=10k
-meas ac fulo when mlo=0 fall=1
-meas ac fuhi when mhi=0 fall=1
-meas ac phlo find plo at=$&fulo
-meas ac phhi find phi at=$&fuhi
+* Combine
+foreach range 1m 2m
+  let forward = -(i(v.x{$range}.vjp) + i(v.x{$range}.vjn))
+  let ti = -forward/(forward + 2)
+  let tv = {$vplot}.tv{$range}
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let mt = db(t)
+  let pt = 180/pi*cph(t)
+  let mtv = db(tv)
+  let ptv = 180/pi*cph(tv)
+  meas ac dct find mt at=10k
+  meas ac fu when mt=0 fall=1
+  meas ac ph find pt at=$&fu
+  meas ac fuv when mtv=0 fall=1
+  meas ac phv find ptv at=$&fuv
+  let pm = 180 + ph
+  let pmv = 180 + phv
+  let fu_mhz = fu/1e6
+  let const.pm_deg = min(const.pm_deg, pm)
+  let const.pmv_deg = min(const.pmv_deg, pmv)
+  echo "pm_{$range}_vcm{$vload}p_out{$oload}f = $&pm"
+  echo "pmv_{$range}_vcm{$vload}p_out{$oload}f = $&pmv"
+  echo "fu_{$range}_vcm{$vload}p_out{$oload}f_mhz = $&fu_mhz"
+  echo "dc_{$range}_vcm{$vload}p_out{$oload}f_db = $&dct"
+end
 
-let pm_1m_deg = 180 + phlo
-let pm_2m_deg = 180 + phhi
-let pm_deg = min(pm_1m_deg, pm_2m_deg)
-let fu_1m_mhz = fulo/1e6
-let fu_2m_mhz = fuhi/1e6
-print pm_1m_deg pm_2m_deg pm_deg
-print fu_1m_mhz fu_2m_mhz dc_1m_db dc_2m_db
+end
+end
+
+* Worst loops
+let pm_deg = const.pm_deg
+let pmv_deg = const.pmv_deg
+print pm_deg pmv_deg
 .endc
 .end

@@ -124,7 +124,8 @@ before the cascade was signed off.
        loaded it.
      - Risk to wake-up and headroom
      - The pin table limits vcm to gates, at most 2 pF and 10 nA. Every bench loads
-       vcm with 2 pF and takes the input common mode from vcm, during wake-up too.
+       vcm with 2 pF, the cmfb benches run it bare as well, and the input common
+       mode comes from vcm, during wake-up too.
      - Benches system, range, ac, hd3, noise
    * - D1
      - The offset stretch row read 12.2 mV of output offset sigma against 8 mV
@@ -354,3 +355,9 @@ before the cascade was signed off.
        in the sign-off run of 9d33143 (ac bench, extracted leaves).
      - Rows q_1m and q_2m of snogmc (within 5 % of 0.707), q_first and peaking of
        snogmc4, at every corner
+   * - G1
+     - Node A's common-mode loop had 44.6 deg at ff_hot, 2 MHz range, vcm bare.
+     - Misses cmfb_pm
+     - Node A's capacitors return to vssa through 9.3 kOhm, a common-mode zero
+       near 2.8 MHz.
+     - Row cmfb_pm with vcm bare and loaded, ``make cmfb-record``

@@ -18,8 +18,12 @@ xgmq1 nap1 nan1 nan1 nap1 san1 sap1 vcm vtn1 vsn1 vcn1 vcp1 vsp1 rng rng_n1
 * Node A capacitors of section 1
 * 3.74 pF a side brings node A to the section's 5.4 to 5.8 pF with gmq1307's smaller
 * inputs and outputs (model bench, tt).
-xcap1p nap1 vssa sky130_fd_pr__cap_mim_m3_1 w=43.1 l=43.1 mult=1
-xcap1n nan1 vssa sky130_fd_pr__cap_mim_m3_1 w=43.1 l=43.1 mult=1
+xcap1p nap1 nam1 sky130_fd_pr__cap_mim_m3_1 w=43.1 l=43.1 mult=1
+xcap1n nan1 nam1 sky130_fd_pr__cap_mim_m3_1 w=43.1 l=43.1 mult=1
+
+* Common-mode lead of node A of section 1
+* As the section's, with R scaled to the capacitors for the same zero near 2.8 MHz
+xrcm1 nam1 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=32 mult=1
 
 * Node B capacitors of section 1
 * 3.66 pF a side, 0.59 pF below the section's, since section 2's Gm1 loads node B
@@ -36,8 +40,11 @@ xgmq2 nap2 nan2 nan2 nap2 san2 sap2 vcm2 vtn2 vsn2 vcn2 vcp2 vsp2 rng rng_n2
 
 * Node A capacitors of section 2
 * 2.95 pF a side brings node A to the section's total with gmq541's larger inputs
-xcap2p nap2 vssa sky130_fd_pr__cap_mim_m3_1 w=38.25 l=38.25 mult=1
-xcap2n nan2 vssa sky130_fd_pr__cap_mim_m3_1 w=38.25 l=38.25 mult=1
+xcap2p nap2 nam2 sky130_fd_pr__cap_mim_m3_1 w=38.25 l=38.25 mult=1
+xcap2n nan2 nam2 sky130_fd_pr__cap_mim_m3_1 w=38.25 l=38.25 mult=1
+
+* Common-mode lead of node A of section 2
+xrcm2 nam2 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=41 mult=1
 
 * Node B capacitors of section 2, as the section's
 xcb2p outp vssa sky130_fd_pr__cap_mim_m3_1 w=45.9 l=45.9 mult=1

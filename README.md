@@ -40,6 +40,14 @@ diode keeps the sense devices in saturation at the slow, low-supply corners, whe
 a regular-VT one left them in triode and let supply ripple into the output common
 mode.
 
+Node A carries the CMFBs of Gm1, Gm4 and GmQ, so its common-mode loop crosses unity
+near 3 MHz in the 2 MHz range, where each CMFB's diode and the steered sources'
+gates make a pole of their own. The two node A capacitors therefore return to vssa
+through one 9.3 kOhm res_high_po. The differential current never crosses it, and in
+common mode it puts a zero near 2.8 MHz into the loop, so that node A's loop keeps
+65 degrees or more at every corner and crossing, whether vcm is bare or carries its
+full load (doc/cmfb_record.md).
+
 The wake cell clamps every bias line and node in power-down. When pd falls, pre
 is high for 500 ns. During pre a boost adds reference current until the
 folding sources' line (vsp) has come up, and a self-limiting lift on each of the
@@ -181,7 +189,8 @@ their figures.
 The section's top level is not drawn. Its area is estimated at about 0.088 mm^2:
 three gm, gmq, the bias and wake cells at their drawn areas, the routed
 sequencer's 60 um by 60 um block, and the four MIM capacitors (7271 um^2 of
-plate) with 10 % for spacing, without the wiring between them.
+plate) and node A's common-mode resistor with 10 % for spacing, without the
+wiring between them.
 
 doc/opmargin.md records the least saturation margin of every group of
 signal-path transistors at the three corners and five crossings, 79 mV at
@@ -218,6 +227,8 @@ gain stays gm's. The degeneration stripes scale by count. refsplit sinks the
 power-down. The node capacitors of each section are sized for its GmQ's inputs
 and for its next stage, so that both sections keep the section's w0: node B of
 the first section drives the second section's Gm1 in place of the 0.2 pF load.
+Each node A returns its capacitors through a common-mode resistor as the section
+does, scaled to its capacitors (7.6 and 9.7 kOhm) for the same zero.
 
 Figures of snogmc4 from the `.ci/run` of 9d33143, read from each bench's log
 while that run was still going, so a cell marked "running" had not finished when
@@ -387,7 +398,7 @@ shortens the time left. Both counts are set from the range and system benches.
 | scripts/ | GmQ variant writer, records, datasheet tables and plots, layout plot |
 | signoff/ | Sign-off configurations (snogmc, snogmc4 and the leaves gm, gmq, gmq1307, gmq541, bias, wake, refsplit), the locked limits and the pending list |
 | crossings/ | Configurations of the crossings runs of snogmc and snogmc4, outside CI |
-| tests/ | Tests of the model, the flow figures, the burst record, the variant writer and the layout size tables, and the planted faults |
+| tests/ | Tests of the model, the flow figures, the burst record, the CMFB record, the variant writer and the layout size tables, and the planted faults |
 | doc/ | Datasheet, design review, design failures, records, run times, plots |
 
 ## Use
@@ -418,6 +429,7 @@ included:
 | `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 30 minutes on three cores, beside the burst record |
 | `make model-records` | Model of the section and of the cascade at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md and doc/channel_attenuation_snogmc4.md | about 8 minutes, beside a CI run |
 | `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 45 minutes on three cores, beside the crossings |
+| `make cmfb-record` | Every common-mode loop of the section and of the cascade at the supply and temperature crossings of tt, ss_cold and ff_hot and at the three fast crossings, doc/cmfb_record.md | about 41 minutes on eight cores |
 | `make opmargin-record` | Saturation margin of every signal-path group at every corner and crossing, doc/opmargin.md | about 30 seconds |
 
 After a `signoff run` of every configuration, and the records above, rewrite the

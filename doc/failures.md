@@ -1259,3 +1259,55 @@ them as xcore.xgm1 and so on, and every device parameter it read came back as an
 ngspice error, so `make opmargin-record` failed to parse its summary. The bench
 now names xcore.xbiquad.xgm1, xgm3 and xgm4 (xcore.xgmq is unchanged). The bench
 has no row, so the sign-off runs did not show the break; only the record did.
+
+## Node A's common-mode loop with vcm bare
+The cmfb bench hung 2 pF on vcm in every run, the largest load that the pin
+allows, and injected voltage alone at the break. With the loop gain taken from
+voltage and current injection at the same break, T = (Tv Ti - 1) / (Tv + Ti + 2),
+and vcm bare, node A's loop had 44.6 deg in the 2 MHz range at ff_hot, 49.9 deg
+with 2 pF and 10 nA on vcm, and 46.4 deg by voltage injection alone (cmfb bench,
+extracted leaves, netlists of c3fc573). Node B and the 1 MHz range kept 59 deg
+or more. A 0.2 uA common-mode current step into node A overshot by 46 % there
+and rang down to 86 % before it settled within 2 % after 433 ns (scratch step
+deck, extracted leaves).
+
+Node A carries three CMFBs (Gm1, Gm4, and GmQ at 1.414 times), so its loop
+crosses unity near 3 MHz in the 2 MHz range. Each CMFB's diode (9.1 uA and
+70 uS at ff_hot) drives its own 0.79 pF and the gates of four steered sources
+(0.45 pF each in gm, 0.63 pF in gmq), a pole at 3 to 4 MHz. At the crossing vst
+lagged the sense input by 40.5 deg in gm and 48.2 deg in gmq (schematic, vcm
+held by 1 uF, ff_hot). A bare vcm cost about 5 deg more: vcm is a diode node,
+and the sense pairs' tails couple the loop signal onto it through the vcm-side
+devices.
+
+The two node A capacitors now share their bottom plates, which return to vssa
+through one res_high_po of 1.41 by 39 um (9.3 kOhm at tt). The differential
+current never crosses it. In common mode it puts a zero at 1 / (2 pi R 2C), about
+2.8 MHz, under node A's loop, and a pole about 2.3 times higher, where the node's
+own transconductor and wire capacitance takes over. At ff_hot the worst loop read
+59.1, 65.4 and 64.0 deg with 20, 39 and 60 um of resistor (4.9, 9.3 and
+14.1 kOhm). The fix costs no current and no active area, and no leaf changes.
+The worst loop now reads 65.4 deg (node A, 2 MHz range, vcm bare, ff_hot), and
+70.8 deg with vcm loaded. The same step settles within 2 % after 211 ns, with a
+34 % peak 45 ns after the edge, which the zero passes through, and a 3 %
+undershoot. The vcm coupling still costs about 5 deg. A capacitor on vcm was not
+added, because the wake cell precharges vcm at every release.
+
+The cascade's node A loops had the same fault: section 1 read 51.8 deg with vcm
+bare and section 2, whose vcm is internal and bare, 51.8 deg, both at ff_hot in
+the 2 MHz range (snogmc4 cmfb_a1 and cmfb_a2 decks with both injections,
+extracted leaves). Each node A now returns its capacitors the same way, with the
+resistor scaled to its capacitors for the same zero (1.41 by 32 and 41 um, 7.6 and
+9.7 kOhm), and reads 73.9 and 70.9 deg there.
+
+`make cmfb-record` on 2026-12-27 (doc/cmfb_record.md, extracted leaves) runs all
+five CMFB benches at tt, ss_cold and ff_hot with 1.62 and 1.98 V and -40 and
+85 C, and at the three fast crossings. Every loop keeps 65.4 deg or more in the
+section and 70.9 deg or more in the cascade. At one corner each, the other
+section rows read as before: fc 0.980 and 1.875 MHz and Q 0.703 and 0.708 at tt
+(ac), noise 167.0 uVrms at tt, hd3 -42.62 dBc at xs_cold_low,
+cm_supply_rejection 32.06 dB at xs_hot_high, offset 7.006 mV and ocm -12.68 to
+5.89 mV at tt, wake 0.441 us and wake_cm_rise 3.12 mV at tt (system), wake_2m
+0.660 us, range_ready 4.38 mV and wake_cm_rise_2m 16.96 mV at ff_hot (range),
+wake_supply_peak 0.784 mA at ff_hot (wakeup), and model_fc 1.06 % at tt
+(`signoff sim signoff/snogmc.toml BENCH --corner CORNER`, extracted leaves).

@@ -366,7 +366,7 @@ of the routed GDS, and reads the worst slacks from OpenSTA at each corner.
 | inp, inn | in | Differential input, common mode taken from vcm |
 | outp, outn | out | Differential output (node B), for a next stage of up to 0.2 pF a side |
 | vcm | out | Common-mode reference, 0.85 to 1.05 V over corners. It drives gates only: at most 2 pF and 10 nA. |
-| iref | in | 10 uA reference at 27 C, proportional to absolute temperature, sunk by the IP |
+| iref | in | 10 uA reference at 27 C, proportional to absolute temperature, sunk by the IP. In power-down the IP no longer sinks iref and leaves the pin open, so the reference's output must not rise above vdda there (for example a PMOS mirror on vdda). |
 | clk | in | 16 MHz reference clock, which may run or stop during power-down |
 | rst_n | in | Asynchronous reset, low active. Reset is power-down. |
 | pd_req | in | 1 requests power-down, asynchronous |

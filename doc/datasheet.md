@@ -131,20 +131,12 @@ and the wake-up curve below comes from the same runs.
 
 The Python model (model/snogmc_model.py) is fitted at each corner to simulations
 of the extracted gm, gmq, bias and wake cells and of the kit's MIM capacitor, by
-the model bench. The table below is a summary of doc/channel_attenuation.md,
-written by `make model-records` on 2026-12-26 on the netlists of 0529105. Every
-figure in it is a model figure, except the transistor cutoffs beside them.
-
-| Corner | fc 1 MHz range, model / transistors (MHz) | fc 2 MHz range, model / transistors (MHz) | Q, 1 MHz / 2 MHz range | Adjacent, 1 MHz range, 5 MHz (dB) | Alternate, 1 MHz range, 10 MHz (dB) | Adjacent, 2 MHz range, 10 MHz (dB) | Alternate, 2 MHz range, 20 MHz (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.941 / 0.944 | 1.841 / 1.847 | 0.763 / 0.803 | 30.2 | 42.3 | 31.3 | 43.5 |
-| ss_cold | 0.860 / 0.860 | 1.683 / 1.681 | 0.743 / 0.778 | 31.4 | 43.4 | 32.5 | 44.6 |
-| ff_hot | 1.030 / 1.035 | 2.013 / 2.026 | 0.783 / 0.827 | 29.0 | 41.1 | 30.1 | 42.3 |
-| xs_cold_low | 1.051 / 1.052 | 2.047 / 2.046 | 0.758 / 0.801 | 28.2 | 40.3 | 29.4 | 41.6 |
-| xs_hot_high | 0.809 / 0.812 | 1.582 / 1.590 | 0.759 / 0.794 | 32.8 | 44.8 | 33.8 | 45.9 |
-| xf_hot_lowv | 1.018 / 1.022 | 1.984 / 1.996 | 0.782 / 0.825 | 29.2 | 41.3 | 30.3 | 42.5 |
-| xf_cold_high | 0.903 / 0.903 | 1.773 / 1.773 | 0.750 / 0.787 | 30.7 | 42.7 | 31.7 | 43.8 |
-| xf_hot_high | 0.844 / 0.847 | 1.656 / 1.665 | 0.767 / 0.803 | 32.2 | 44.3 | 33.2 | 45.3 |
+the model bench. doc/channel_attenuation.md gives its cutoff, Q, noise, HD3 and
+adjacent- and alternate-channel attenuation at every corner and crossing, beside
+the transistor cutoffs of the same runs, from `make model-records` on 2026-12-27
+on the netlists of 20b5157. At tt the model gives Q 0.706 and 0.717 in the 1 and
+2 MHz ranges, and an attenuation of 28.1 and 40.2 dB at 5 and 10 MHz in the 1 MHz
+range and 29.1 and 41.2 dB at 10 and 20 MHz in the 2 MHz range.
 
 The burst record (doc/burst_record.md, `make burst-record`) runs the sequencer RTL
 through 1200 cycles of power-down, wake-up and range changes at seeded random

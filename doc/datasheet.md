@@ -3,8 +3,9 @@
 snogmc is a fully differential second-order Butterworth Gm-C low-pass section for
 the zero-IF baseband of a 2.4 GHz IEEE 802.15.4 receiver, on SKY130 at 1.8 V. The
 range pin selects a cutoff of 1.0 MHz or 2.0 MHz. The section powers down to
-leakage between bursts and wakes in under 2 us through its own sequencer, which
-runs from the 16 MHz reference clock and raises ready once the output has settled.
+leakage between bursts. The output settles in under 2 us after power-down is
+released, and the sequencer, which runs from the 16 MHz reference clock, raises
+ready 40 cycles (2.5 us) after the release.
 
 The section is the four-transconductor biquad with equal capacitors, so that
 

@@ -6,7 +6,8 @@ import math
 import pathlib
 import re
 import sys
-import tomllib
+
+from crossings_table import corners_of
 
 HEADER = """# Common-mode loop margins
 
@@ -33,16 +34,6 @@ xs_cold_low and xs_hot_high at their own supply and temperature.
 LIMIT = 50.0
 FIGURE = re.compile(r"^(pm_[0-9a-z_]+?)\s*=\s*(\S*)\s*$")
 CASE = re.compile(r"^pm_(?:([ab][12])m|([12])m)_vcm(\d+)p_out(\d+)f$")
-
-
-def corners_of(config_path):
-    """Return the corners of a configuration and of the files it includes."""
-    config = tomllib.loads(pathlib.Path(config_path).read_text())
-    corners = {corner["name"]: corner for corner in config.get("corner", [])}
-    includes = config.get("include", [])
-    for path in [includes] if isinstance(includes, str) else includes:
-        corners.update(corners_of(path))
-    return corners
 
 
 def read_margins(log):

@@ -175,8 +175,8 @@ above.
 
 The section's top level is not drawn. Its estimate adds three gm, gmq, the bias
 and wake cells at their drawn areas, the routed sequencer, and the four MIM
-capacitors (7271 um^2 of plate) with 10 % for spacing, and leaves out the wiring
-between them.
+capacitors (7271 um^2 of plate) and node A's common-mode resistor with 10 % for
+spacing, and leaves out the wiring between them.
 
 ## Curves
 

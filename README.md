@@ -93,8 +93,8 @@ the extracted routed sequencer.
 ## Results
 
 Figures from one `signoff run` of each configuration by `.ci/run` in a clean clone
-of the commit "Add the cascade's datasheet page, T2 and T3 in the design review, and
-clear the pending rows that the merged cells close" (9d33143), with an empty HOME.
+of the commit "Retype the cascade's planted GmQ swap on the present core" (71bc15b),
+with an empty HOME.
 Every section figure comes from the whole section with gm, gmq, the bias and wake
 cells as their capacitance-extracted layouts, and every whole-IP figure with the
 routed sequencer extracted too. The corners are tt (1.8 V, 27 C), ss_cold (ss,
@@ -113,8 +113,8 @@ crossings.
 | q_2m, the same in the 2 MHz range | 0.6718 to 0.7425 | 0.708 | 0.690 | 0.726 | 0.729 | 0.686 | ac |
 | hd3, 200 mVpp at fc/4, 2 MHz range | at most -34 dBc | -50.0 | -43.7 | -54.4 | -42.6 | -55.4 | hd3 |
 | noise, 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 uVrms | 167 | 137 | 194 | 149 | 179 | noise |
-| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.44 | 1.20 | 0.80 | 1.14 | 0.64 | system |
-| cmfb_pm, worst node and range | at least 50 deg | 55.9 | 61.8 | 51.9 | 58.5 | 60.2 | cmfb |
+| wake, release to output common mode within 10 mV | at most 5 us (stretch 2 us) | 0.44 | 1.19 | 0.80 | 1.14 | 0.67 | system |
+| cmfb_pm, worst node, range and load (vcm bare or at 2 pF and 10 nA, outputs bare or at 0.2 pF) | at least 50 deg | 70.6 | 75.7 | 65.4 | 71.5 | 74.8 | cmfb |
 | idd, 2 MHz range | at most 300 uA | 269.0 | - | - | - | - | idd |
 | ipd, larger of the clock stopped and running | at most 1 uA | - | - | 0.729 | - | - | ipd |
 | offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 7.01 | - | - | - | - | offset |
@@ -123,17 +123,17 @@ crossings.
 | seq_route, violations of the routed sequencer | 0 | 0 | - | - | - | - | seq_flow |
 | seq_setup, worst setup slack, slow and fast | at least 0 ns | 32.84 | - | - | - | - | seq_flow |
 | seq_hold, worst hold slack, slow and fast | at least 0 ns | 0.168 | - | - | - | - | seq_flow |
-| wake_2m, wake-up in the 2 MHz range | at most 5 us | 0.98 | 1.19 | 0.66 | 1.13 | 0.71 | range |
-| range_ready, output error when ready rises | at most 10 mV | 4.13 | 3.81 | 4.37 | 3.67 | 4.94 | range |
-| range_ready_b2b, the same after changes down, up and down back to back | at most 10 mV | 3.30 | 2.87 | 3.62 | 2.98 | 3.68 | range_b2b |
+| wake_2m, wake-up in the 2 MHz range | at most 5 us | 0.98 | 1.19 | 0.66 | 1.12 | 0.75 | range |
+| range_ready, output error when ready rises | at most 10 mV | 4.13 | 3.82 | 4.38 | 3.68 | 4.96 | range |
+| range_ready_b2b, the same after changes down, up and down back to back | at most 10 mV | 3.30 | 2.88 | 3.62 | 2.98 | 3.70 | range_b2b |
 | range_ready_low, cycles until ready falls | at most 4 | 3.03 | 3.04 | 3.02 | 3.04 | 3.04 | range |
 | cascode_current, least over the hd3 tone | at least 1 uA | 4.04 | 1.98 | 5.82 | 1.81 | 5.96 | ota |
 | vcm | 0.85 to 1.05 V | 0.948 | 0.918 | 0.978 | 0.918 | 1.019 | bias |
 | ocm, output common mode minus vcm, every one of 30 samples | -30 to 30 mV | -12.7 to 5.9 | - | - | - | - | offset |
 | cm_supply_rejection, 100 kHz supply ripple against output common mode, worse range | at least 30 dB | 35.4 | 33.6 | 36.0 | 33.6 | 32.1 | cmpsr |
-| wake_cm_rise, largest rise of the output common mode over its final value at wake-up, 1 MHz range | at most 100 mV | 3.2 | 0.3 | 17.2 | 0.3 | 2.3 | system |
-| wake_cm_rise_2m, the same in the 2 MHz range | at most 100 mV | 0.6 | 0.0 | 16.6 | 0.0 | 0.0 | range |
-| wake_supply_peak, largest 50 ns average of the vdda current from release to ready, worse range | at most 1 mA | 0.61 | 0.45 | 0.78 | 0.49 | 0.62 | wakeup |
+| wake_cm_rise, largest rise of the output common mode over its final value at wake-up, 1 MHz range | at most 100 mV | 3.1 | 0.3 | 17.6 | 0.3 | 2.2 | system |
+| wake_cm_rise_2m, the same in the 2 MHz range | at most 100 mV | 0.6 | 0.0 | 17.0 | 0.0 | 0.0 | range |
+| wake_supply_peak, largest 50 ns average of the vdda current from release to ready, worse range | at most 1 mA | 0.61 | 0.45 | 0.78 | 0.49 | 0.61 | wakeup |
 
 Two figures of merit are computed in every run, with no bound: the power per pole
 in the 2 MHz range, idd times 1.8 V over two poles, is 242 uW at tt, and the
@@ -194,10 +194,10 @@ wiring between them.
 
 doc/opmargin.md records the least saturation margin of every group of
 signal-path transistors at the three corners and five crossings, 79 mV at
-worst (`make opmargin-record` on 2026-12-26, on the schematics of 9d33143). The
-block and section benches ran at the three fast crossings on the earlier design,
-outside CI (`make crossings` on 2026-12-26, on the netlists of 0529105,
-doc/crossings.md), and were not run again on this one.
+worst (`make opmargin-record` on 2026-12-27, on the schematics of 20b5157). The
+block and section benches ran at the three fast crossings outside CI, and every
+row holds there, Q at 0.688 to 0.725 in both ranges (`make crossings` on
+2026-12-27, on the netlists of 20b5157, doc/crossings.md).
 
 ## Fourth-order cascade snogmc4
 
@@ -230,52 +230,43 @@ the first section drives the second section's Gm1 in place of the 0.2 pF load.
 Each node A returns its capacitors through a common-mode resistor as the section
 does, scaled to its capacitors (7.6 and 9.7 kOhm) for the same zero.
 
-Figures of snogmc4 from the `.ci/run` of 9d33143, read from each bench's log
-while that run was still going, so a cell marked "running" had not finished when
-this was written. In that run the cmfb deck of all eight loops was killed for
-want of memory at tt and ff_hot, so signoff/snogmc4.toml did not end SIGNOFF PASS
-there. The deck is now split by node (doc/failures.md), and the CMFB rows below
-come from `signoff sim signoff/snogmc4.toml cmfb_a1 cmfb_b1 cmfb_a2 cmfb_b2` at
-tt and ff_hot on the netlists of a082341, the other corners not run. Every figure
-comes from the transistors of the whole cascade with every leaf (gm, gmq1307,
-gmq541, bias, wake, refsplit) as its capacitance-extracted layout, and the
-whole-IP rows with the routed sequencer extracted too. A dash marks a row set at
-one corner only. The cascade's top level is not drawn. Its area is estimated at
-about 0.18 mm^2: both sections' leaves at their drawn areas (six gm, gmq1307,
-gmq541, two bias and two wake cells), refsplit, the routed sequencer and the
-eight MIM capacitors (14485 um^2 of plate) with 10 % for spacing, without the
+Figures of snogmc4 from the same `.ci/run` of 71bc15b as the section's above
+(signoff/snogmc4.toml ended SIGNOFF PASS). Every figure comes from the transistors
+of the whole cascade with every leaf (gm, gmq1307, gmq541, bias, wake, refsplit)
+as its capacitance-extracted layout, and the whole-IP rows with the routed
+sequencer extracted too. A dash marks a row set at one corner only. The cascade's
+top level is not drawn. Its area is estimated at about 0.18 mm^2: both sections'
+leaves at their drawn areas (six gm, gmq1307, gmq541, two bias and two wake
+cells), refsplit, the routed sequencer, the eight MIM capacitors (14485 um^2 of
+plate) and the two common-mode resistors with 10 % for spacing, without the
 wiring between them.
 
 | Row | Limit | tt | ss_cold | ff_hot | xs_cold_low | xs_hot_high | Bench |
 |---|---|---|---|---|---|---|---|
 | fc_1m, -3 dB frequency of the cascade, 1 MHz range, untrimmed | 0.6 to 1.4 MHz | 0.9844 | 0.8899 | 1.092 | 1.157 | 0.8217 | ac |
 | fc_2m, -3 dB frequency of the cascade, 2 MHz range, untrimmed | 1.2 to 2.8 MHz | 1.853 | 1.66 | 2.067 | 2.169 | 1.541 | ac |
-| peaking, passband peaking over the gain at 10 kHz, worse range | at most 0.5 dB | 0.1326 | 0.05755 | 0.2294 | 0.2777 | 0.04721 | ac |
-| stopband, attenuation over the gain at 10 kHz, at 5 MHz in the 1 MHz range and 10 MHz in the 2 MHz range, worse range | at least 45 dB | 56.58 | 59.7 | 53.39 | 51.51 | 62.31 | ac |
-| q_first, q of the first section against 1.307, from its output over the input at the -90 degree point, worse range | at most 10 % | 1.92 | 3.872 | 2.004 | 3.277 | 4.773 | ac |
+| peaking, passband peaking over the gain at 10 kHz, worse range | at most 0.5 dB | 0.1326 | 0.05755 | 0.2294 | 0.2778 | 0.0472 | ac |
+| stopband, attenuation over the gain at 10 kHz, at 5 MHz in the 1 MHz range and 10 MHz in the 2 MHz range, worse range | at least 45 dB | 56.59 | 59.7 | 53.39 | 51.51 | 62.31 | ac |
+| q_first, Q of the first section against 1.307, from its output over the input at the -90 degree point, worse range | at most 10 % | 1.919 | 3.871 | 2.005 | 3.277 | 4.772 | ac |
 | hd3, HD3 of the cascade, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 dBc | -45.11 | -38.67 | -49.66 | -37.65 | -50.47 | hd3 |
 | noise, output noise of the cascade from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 354 uVrms | 223.2 | 183.1 | 259 | 198.8 | 239.1 | noise |
-| cmfb_pm_a1, CMFB loop phase margin of node A of section 1, worse range | at least 50 deg | 62.57 | not run | 58.56 | not run | not run | cmfb_a1 |
-| cmfb_pm_b1, CMFB loop phase margin of node B of section 1, worse range | at least 50 deg | 77.57 | not run | - | not run | not run | cmfb_b1 |
-| cmfb_pm_a2, CMFB loop phase margin of node A of section 2, worse range | at least 50 deg | 58.40 | not run | 53.77 | not run | not run | cmfb_a2 |
-| cmfb_pm_b2, CMFB loop phase margin of node B of section 2, worse range | at least 50 deg | 77.78 | not run | 75.05 | not run | not run | cmfb_b2 |
-| cmfb_pm_a1, CMFB loop phase margin of node A of section 1, worse range | at least 50 deg | running | running | running | running | running | cmfb_a1 |
-| cmfb_pm_b1, CMFB loop phase margin of node B of section 1, worse range | at least 50 deg | running | running | running | running | running | cmfb_b1 |
-| cmfb_pm_a2, CMFB loop phase margin of node A of section 2, worse range | at least 50 deg | running | running | running | running | running | cmfb_a2 |
-| cmfb_pm_b2, CMFB loop phase margin of node B of section 2, worse range | at least 50 deg | running | running | running | running | running | cmfb_b2 |
-| function, in-band tone gain after wake-up through the sequencer, whole IP | -1 to 1 dB | 0.03933 | 0.02608 | 0.04513 | 0.05321 | 0.002442 | system |
-| wake, power-down release to output common mode within 10 mV of final, 1 MHz range | at most 5 us | 1.151 | 1.492 | 0.9526 | 1.459 | 1.055 | system |
-| wake_2us, wake-up in the 1 MHz range, stretch target | at most 2 us | 1.151 | 1.492 | 0.9526 | 1.459 | 1.055 | system |
-| wake_2m, power-down release to output common mode within 10 mV of final, 2 MHz range | at most 5 us | running | running | running | running | running | wake2m |
-| ready_error, output common mode and differential output against final when ready rises, after a 2 MHz wake-up and after a range change down | at most 10 mV | running | running | running | running | running | wake2m |
-| ready_error_up, output common mode and differential output against final when ready rises after a range change up | at most 10 mV | 2.304 | 2.396 | 2.253 | 2.003 | 3.671 | system |
-| idd, supply current of the IP's own pins over 1 us from ready, 2 MHz range | at most 600 uA | running | - | - | - | - | wake2m |
-| ipd, power-down current of the IP's own pins, clock stopped | at most 1 uA | - | - | running | - | - | wake2m |
-| wake_supply_peak, largest 50 ns average of the supply current from power-down release to ready, 1 MHz range | at most 2 mA | 1.146 | 0.8389 | 1.47 | 0.981 | 0.8332 | system |
-| wake_supply_peak_2m, largest 50 ns average of the supply current from power-down release to ready, 2 MHz range | at most 2 mA | running | running | running | running | running | wake2m |
-| wake_cm_rise, largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 mV | 0.1918 | 0.2948 | 1.463 | 0.3009 | 1.89 | system |
-| wake_cm_rise_2m, largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 mV | running | running | running | running | running | wake2m |
-| model_fc, worse range's difference between the model's -3 dB frequency and the cascade's transistor .ac | at most 5 % | 1.5 | running | 0.8348 | running | running | model |
+| cmfb_pm_a1, CMFB loop phase margin of node A of section 1, worst range, vcm load and output load | at least 50 deg | 80.64 | 87.92 | 73.88 | 79.79 | 86.02 | cmfb_a1 |
+| cmfb_pm_b1, CMFB loop phase margin of node B of section 1, worst range, vcm load and output load | at least 50 deg | 76.58 | 79.91 | 73.66 | 77.53 | 78.85 | cmfb_b1 |
+| cmfb_pm_a2, CMFB loop phase margin of node A of section 2, worst range, vcm load and output load | at least 50 deg | 76.83 | 83.45 | 70.95 | 77.67 | 81.43 | cmfb_a2 |
+| cmfb_pm_b2, CMFB loop phase margin of node B of section 2, worst range, vcm load and output load | at least 50 deg | 76.64 | 79.95 | 73.71 | 77.54 | 78.92 | cmfb_b2 |
+| function, in-band tone gain after wake-up through the sequencer, whole IP | -1 to 1 dB | 0.03936 | 0.02614 | 0.04515 | 0.05319 | 0.002497 | system |
+| wake, power-down release to output common mode within 10 mV of final, 1 MHz range | at most 5 us | 1.146 | 1.5 | 0.9528 | 1.458 | 1.043 | system |
+| wake_2us, wake-up in the 1 MHz range, stretch target | at most 2 us | 1.146 | 1.5 | 0.9528 | 1.458 | 1.043 | system |
+| wake_2m, power-down release to output common mode within 10 mV of final, 2 MHz range | at most 5 us | 1.039 | 1.268 | 0.9492 | 1.223 | 1.01 | wake2m |
+| ready_error, output common mode and differential output against final when ready rises, after a 2 MHz wake-up and after a range change down | at most 10 mV | 4.575 | 4.126 | 5.006 | 4.098 | 5.507 | wake2m |
+| ready_error_up, output common mode and differential output against final when ready rises after a range change up | at most 10 mV | 2.292 | 2.385 | 2.241 | 1.996 | 3.656 | system |
+| idd, supply current of the IP's own pins over 1 us from ready, 2 MHz range | at most 600 uA | 561.6 | - | - | - | - | wake2m |
+| ipd, power-down current of the IP's own pins, clock stopped | at most 1 uA | - | - | 0.6215 | - | - | wake2m |
+| wake_supply_peak, largest 50 ns average of the supply current from power-down release to ready, 1 MHz range | at most 2 mA | 1.122 | 0.8315 | 1.419 | 0.9662 | 0.8269 | system |
+| wake_supply_peak_2m, largest 50 ns average of the supply current from power-down release to ready, 2 MHz range | at most 2 mA | 1.126 | 0.8337 | 1.432 | 0.9671 | 0.9997 | wake2m |
+| wake_cm_rise, largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 mV | 0.2083 | 0.2957 | 1.502 | 0.3009 | 2.287 | system |
+| wake_cm_rise_2m, largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 mV | 1.192 | 0.0593 | 2.663 | 11.82 | 3.474 | wake2m |
+| model_fc, worse range's difference between the model's -3 dB frequency and the cascade's transistor .ac | at most 5 % | 1.5 | 3.152 | 0.8346 | 2.525 | 2.331 | model |
 
 ![Magnitude response of the cascade](doc/magnitude_response_snogmc4.png)
 
@@ -295,7 +286,7 @@ from simulations of the extracted gm, gmq, bias and wake cells and of the kit's
 MIM capacitor, and simulates the transistor section's .ac in the same run. Row
 model_fc holds the model's -3 dB frequency to the transistors' within 5 % in the
 worse range. It reads 0.58 to 1.99 % at the eight corners and crossings of
-`make model-records` on 2026-12-26, on the netlists of 9d33143 with every leaf
+`make model-records` on 2026-12-27, on the netlists of 20b5157 with every leaf
 extracted. The same run puts Q at 0.706 and 0.717 at tt in the 1 and 2 MHz
 ranges, and HD3 within about 1 dB of the transistor hd3 bench, once the cubic is
 fitted over the 70 mV a side that the degenerated pair handles at -40 C.
@@ -329,11 +320,9 @@ The range_b2b bench runs the record's worst pattern of such changes (down, up 2
 cycles later and down 4 cycles after that) in transistors at every corner, under
 row range_ready_b2b.
 
-The burst record and `make crossings` were not run again on this design: their
-figures above and in doc/burst_record.md and doc/crossings.md are from the
-netlists of 0529105, before the linearity and Q repairs and before the cascade.
-The section's ac bench alone ran at xf_cold_high and xf_hot_lowv on the
-extracted cells of this design, with Q at 0.692 to 0.725 in both ranges.
+The burst record was not run again on this design: its figures above and in
+doc/burst_record.md are from the netlists of 0529105, before the linearity and Q
+repairs, the cascade and node A's common-mode resistor.
 
 ## Sequencer
 
@@ -426,7 +415,7 @@ included:
 
 | Target | Record | Time |
 |---|---|---|
-| `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 30 minutes on three cores, beside the burst record |
+| `make crossings` | Block and section benches at the three fast crossings, doc/crossings.md | about 58 minutes on three cores |
 | `make model-records` | Model of the section and of the cascade at every corner and crossing, with the channel attenuation, doc/channel_attenuation.md and doc/channel_attenuation_snogmc4.md | about 8 minutes, beside a CI run |
 | `make burst-record` | Burst cycling of the sequencer and the section, doc/burst_record.md | about 45 minutes on three cores, beside the crossings |
 | `make cmfb-record` | Every common-mode loop of the section and of the cascade at the supply and temperature crossings of tt, ss_cold and ff_hot and at the three fast crossings, doc/cmfb_record.md | about 41 minutes on eight cores |

@@ -11,7 +11,7 @@ the transistors. Each table is signoff's own, left by
 
     signoff sim crossings/snogmc_crossings.toml ota bias wake cmfb cmpsr ac hd3 noise system range range_b2b wakeup --corner CROSSING
 
-in the run of 2026-12-26. Every analog leaf and the routed sequencer are simulated
+in the run of 2026-12-27. Every analog leaf and the routed sequencer are simulated
 from their capacitance-extracted layouts. With `--corner`, signoff holds every row
 of the benches that ran at that crossing, so function_tt, which sign-off holds at
 tt alone, is printed here as well, and a stretch row is printed but gates nothing.
@@ -30,70 +30,76 @@ itself, so a run of the fast crossings alone covers the rest.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.083378 | dB | xf_hot_lowv | 0.083378 | 0.083378 | met |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.083378 | dB | xf_hot_lowv | 0.083378 | 0.083378 | met |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0221 | MHz | xf_hot_lowv | 1.0221 | 1.0221 | met |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.9961 | MHz | xf_hot_lowv | 1.9961 | 1.9961 | met |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -46.952 | dBc | xf_hot_lowv | -46.952 | -46.952 | met |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 192.27 | uVrms | xf_hot_lowv | 192.27 | 192.27 | met |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 0.42124 | us | xf_hot_lowv | 0.42124 | 0.42124 | met |
-| Wake-up, stretch target | at most 2 | 0.42124 | us | xf_hot_lowv | 0.42124 | 0.42124 | met (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 55.237 | deg | xf_hot_lowv | 55.237 | 55.237 | met |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.47189 | us | xf_hot_lowv | 0.47189 | 0.47189 | met |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 3.0512 | mV | xf_hot_lowv | 3.0512 | 3.0512 | met |
-| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.4757 | mV | xf_hot_lowv | 2.4757 | 2.4757 | met |
-| Clock cycles from a range request until ready falls | at most 4 | 3.0253 | cycles | xf_hot_lowv | 3.0253 | 3.0253 | met |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.4815 | uA | xf_hot_lowv | 6.4815 | 6.4815 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.0202 | dB | xf_hot_lowv | -0.0202 | -0.0202 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.0202 | dB | xf_hot_lowv | -0.0202 | -0.0202 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 1.0784 | MHz | xf_hot_lowv | 1.0784 | 1.0784 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 2.0671 | MHz | xf_hot_lowv | 2.0671 | 2.0671 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -53.972 | dBc | xf_hot_lowv | -53.972 | -53.972 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 193.59 | uVrms | xf_hot_lowv | 193.59 | 193.59 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.91778 | us | xf_hot_lowv | 0.91778 | 0.91778 | met |
+| Wake-up, stretch target | at most 2 | 0.91778 | us | xf_hot_lowv | 0.91778 | 0.91778 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 66.044 | deg | xf_hot_lowv | 66.044 | 66.044 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.63076 | us | xf_hot_lowv | 0.63076 | 0.63076 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 4.3484 | mV | xf_hot_lowv | 4.3484 | 4.3484 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 3.5802 | mV | xf_hot_lowv | 3.5802 | 3.5802 | met |
+| Clock cycles from a range request until ready falls | at most 4 | 3.0252 | cycles | xf_hot_lowv | 3.0252 | 3.0252 | met |
+| Q in the 1 MHz range, the magnitude at the -90 degree point over the DC gain, within 5 % of 0.7071 | at least 0.6718, at most 0.7425 | 0.7172 |  | xf_hot_lowv | 0.7172 | 0.7172 | met |
+| Q in the 2 MHz range, the magnitude at the -90 degree point over the DC gain, within 5 % of 0.7071 | at least 0.6718, at most 0.7425 | 0.72522 |  | xf_hot_lowv | 0.72522 | 0.72522 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 5.6831 | uA | xf_hot_lowv | 5.6831 | 5.6831 | met |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97297 | V | xf_hot_lowv | 0.97297 | 0.97297 | met |
-| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 33.217 | dB | xf_hot_lowv | 33.217 | 33.217 | met |
-| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 8.0087 | mV | xf_hot_lowv | 8.0087 | 8.0087 | met |
-| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 7.5885 | mV | xf_hot_lowv | 7.5885 | 7.5885 | met |
-| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.65366 | mA | xf_hot_lowv | 0.65366 | 0.65366 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 33.122 | dB | xf_hot_lowv | 33.122 | 33.122 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 12.362 | mV | xf_hot_lowv | 12.362 | 12.362 | met |
+| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 10.624 | mV | xf_hot_lowv | 10.624 | 10.624 | met |
+| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.62808 | mA | xf_hot_lowv | 0.62808 | 0.62808 | met |
 
 ## xf_cold_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.039344 | dB | xf_cold_high | 0.039344 | 0.039344 | met |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.039344 | dB | xf_cold_high | 0.039344 | 0.039344 | met |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.90323 | MHz | xf_cold_high | 0.90323 | 0.90323 | met |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.7726 | MHz | xf_cold_high | 1.7726 | 1.7726 | met |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -35.677 | dBc | xf_cold_high | -35.677 | -35.677 | met |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 132.77 | uVrms | xf_cold_high | 132.77 | 132.77 | met |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 0.6351 | us | xf_cold_high | 0.6351 | 0.6351 | met |
-| Wake-up, stretch target | at most 2 | 0.6351 | us | xf_cold_high | 0.6351 | 0.6351 | met (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 59.347 | deg | xf_cold_high | 59.347 | 59.347 | met |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.62797 | us | xf_cold_high | 0.62797 | 0.62797 | met |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 2.7526 | mV | xf_cold_high | 2.7526 | 2.7526 | met |
-| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.1441 | mV | xf_cold_high | 2.1441 | 2.1441 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.035915 | dB | xf_cold_high | -0.035915 | -0.035915 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.035915 | dB | xf_cold_high | -0.035915 | -0.035915 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.90403 | MHz | xf_cold_high | 0.90403 | 0.90403 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.7269 | MHz | xf_cold_high | 1.7269 | 1.7269 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -44.008 | dBc | xf_cold_high | -44.008 | -44.008 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 137.68 | uVrms | xf_cold_high | 137.68 | 137.68 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.63638 | us | xf_cold_high | 0.63638 | 0.63638 | met |
+| Wake-up, stretch target | at most 2 | 0.63638 | us | xf_cold_high | 0.63638 | 0.63638 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 69.402 | deg | xf_cold_high | 69.402 | 69.402 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.99181 | us | xf_cold_high | 0.99181 | 0.99181 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 3.4693 | mV | xf_cold_high | 3.4693 | 3.4693 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.6969 | mV | xf_cold_high | 2.6969 | 2.6969 | met |
 | Clock cycles from a range request until ready falls | at most 4 | 3.02 | cycles | xf_cold_high | 3.02 | 3.02 | met |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.5577 | uA | xf_cold_high | 2.5577 | 2.5577 | met |
+| Q in the 1 MHz range, the magnitude at the -90 degree point over the DC gain, within 5 % of 0.7071 | at least 0.6718, at most 0.7425 | 0.69438 |  | xf_cold_high | 0.69438 | 0.69438 | met |
+| Q in the 2 MHz range, the magnitude at the -90 degree point over the DC gain, within 5 % of 0.7071 | at least 0.6718, at most 0.7425 | 0.69244 |  | xf_cold_high | 0.69244 | 0.69244 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 2.0464 | uA | xf_cold_high | 2.0464 | 2.0464 | met |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.88193 | V | xf_cold_high | 0.88193 | 0.88193 | met |
-| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.547 | dB | xf_cold_high | 36.547 | 36.547 | met |
-| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 27.228 | mV | xf_cold_high | 27.228 | 27.228 | met |
-| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 27.288 | mV | xf_cold_high | 27.288 | 27.288 | met |
-| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.66621 | mA | xf_cold_high | 0.66621 | 0.66621 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.516 | dB | xf_cold_high | 36.516 | 36.516 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 40.221 | mV | xf_cold_high | 40.221 | 40.221 | met |
+| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 51.352 | mV | xf_cold_high | 51.352 | 51.352 | met |
+| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.65465 | mA | xf_cold_high | 0.65465 | 0.65465 | met |
 
 ## xf_hot_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | 0.088719 | dB | xf_hot_high | 0.088719 | 0.088719 | met |
-| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | 0.088719 | dB | xf_hot_high | 0.088719 | 0.088719 | met |
-| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.84697 | MHz | xf_hot_high | 0.84697 | 0.84697 | met |
-| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.6647 | MHz | xf_hot_high | 1.6647 | 1.6647 | met |
-| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -47.355 | dBc | xf_hot_high | -47.355 | -47.355 | met |
-| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 174.45 | uVrms | xf_hot_high | 174.45 | 174.45 | met |
-| Power-down release to output common mode within 10 mV of final | at most 5 | 0.86991 | us | xf_hot_high | 0.86991 | 0.86991 | met |
-| Wake-up, stretch target | at most 2 | 0.86991 | us | xf_hot_high | 0.86991 | 0.86991 | met (stretch) |
-| CMFB loop phase margin, worst loop and range | at least 50 | 58.35 | deg | xf_hot_high | 58.35 | 58.35 | met |
-| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.76689 | us | xf_hot_high | 0.76689 | 0.76689 | met |
-| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 3.8127 | mV | xf_hot_high | 3.8127 | 3.8127 | met |
-| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 2.9464 | mV | xf_hot_high | 2.9464 | 2.9464 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP, typical corner | at least -1, at most 1 | -0.053992 | dB | xf_hot_high | -0.053992 | -0.053992 | met |
+| In-band tone gain after wake-up through the sequencer, whole IP | at least -1, at most 1 | -0.053992 | dB | xf_hot_high | -0.053992 | -0.053992 | met |
+| -3 dB frequency, 1 MHz range, untrimmed | at least 0.6, at most 1.4 | 0.83445 | MHz | xf_hot_high | 0.83445 | 0.83445 | met |
+| -3 dB frequency, 2 MHz range, untrimmed | at least 1.2, at most 2.8 | 1.5987 | MHz | xf_hot_high | 1.5987 | 1.5987 | met |
+| HD3, 200 mVpp differential input at fc/4, 2 MHz range | at most -34 | -55.673 | dBc | xf_hot_high | -55.673 | -55.673 | met |
+| Output noise from 10 kHz to fc, 1 MHz range, estimate from .noise | at most 250 | 180.17 | uVrms | xf_hot_high | 180.17 | 180.17 | met |
+| Power-down release to output common mode within 10 mV of final | at most 5 | 0.86432 | us | xf_hot_high | 0.86432 | 0.86432 | met |
+| Wake-up, stretch target | at most 2 | 0.86432 | us | xf_hot_high | 0.86432 | 0.86432 | met (stretch) |
+| CMFB loop phase margin, worst loop and range | at least 50 | 69.446 | deg | xf_hot_high | 69.446 | 69.446 | met |
+| Wake-up in the 2 MHz range, power-down release to output common mode within 10 mV of final | at most 5 | 0.66324 | us | xf_hot_high | 0.66324 | 0.66324 | met |
+| Output common mode and differential output against final when ready rises, after a 2 MHz wake-up and a range change each way | at most 10 | 4.4262 | mV | xf_hot_high | 4.4262 | 4.4262 | met |
+| Output common mode and differential output against final when ready rises, after range changes down, up 2 cycles later and down 4 cycles after that | at most 10 | 3.3831 | mV | xf_hot_high | 3.3831 | 3.3831 | met |
 | Clock cycles from a range request until ready falls | at most 4 | 3.0206 | cycles | xf_hot_high | 3.0206 | 3.0206 | met |
-| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 6.6239 | uA | xf_hot_high | 6.6239 | 6.6239 | met |
+| Q in the 1 MHz range, the magnitude at the -90 degree point over the DC gain, within 5 % of 0.7071 | at least 0.6718, at most 0.7425 | 0.6932 |  | xf_hot_high | 0.6932 | 0.6932 | met |
+| Q in the 2 MHz range, the magnitude at the -90 degree point over the DC gain, within 5 % of 0.7071 | at least 0.6718, at most 0.7425 | 0.68816 |  | xf_hot_high | 0.68816 | 0.68816 | met |
+| Least cascode-branch current of Gm1 over the hd3 tone, 2 MHz range, outputs held at vcm | at least 1 | 5.9986 | uA | xf_hot_high | 5.9986 | 5.9986 | met |
 | Common-mode reference from the bias cell | at least 0.85, at most 1.05 | 0.97818 | V | xf_hot_high | 0.97818 | 0.97818 | met |
-| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.072 | dB | xf_hot_high | 36.072 | 36.072 | met |
-| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 15.519 | mV | xf_hot_high | 15.519 | 15.519 | met |
-| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 15.876 | mV | xf_hot_high | 15.876 | 15.876 | met |
-| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.78748 | mA | xf_hot_high | 0.78748 | 0.78748 | met |
+| Supply ripple over output common-mode ripple at 100 kHz, worse range, input at vcm | at least 30 | 36.026 | dB | xf_hot_high | 36.026 | 36.026 | met |
+| Largest rise of the output common mode above its final value from power-down release, 1 MHz range | at most 100 | 16.27 | mV | xf_hot_high | 16.27 | 16.27 | met |
+| Largest rise of the output common mode above its final value from power-down release, 2 MHz range | at most 100 | 15.812 | mV | xf_hot_high | 15.812 | 15.812 | met |
+| Largest 50 ns average of the vdda current from power-down release to ready, worse range | at most 1 | 0.76451 | mA | xf_hot_high | 0.76451 | 0.76451 | met |

@@ -7,7 +7,7 @@ Each figure is the least drain-source voltage over the saturation voltage (VDS
 minus VDSAT, in mV, as the kit's BSIM4 models report them) of a group of
 transistors, over Gm1, Gm3, Gm4 and GmQ in both ranges. Slice B counts only in
 the 2 MHz range, where it conducts, and the range switches work in triode and
-are left out. A negative margin is a device in triode. The run of 2026-12-26 is
+are left out. A negative margin is a device in triode. The run of 2026-12-27 is
 
     signoff sim crossings/snogmc_crossings.toml opmargin --corner CORNER --schematic
 

@@ -159,10 +159,13 @@ opmargin-record: netlists
 	exit $$status
 
 # Common-mode loops at the supply and temperature crossings, outside CI
-# The record is written even when a loop misses, and the target then fails.
-CMFB_CORNERS := tt,ss_cold,ff_hot
+# The base corners run with supply and temperature swept, the fast crossings as they
+# are. The record is written even when a loop misses, and the target then fails.
+CMFB_SWEEP := tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-40,85
 CMFB_FAST := xf_hot_lowv,xf_cold_high,xf_hot_high
 CMFB4_BENCHES := cmfb_a1 cmfb_b1 cmfb_a2 cmfb_b2
+CMFB_RUNS := $(foreach part,sweep fast,cmfb=build/records/cmfb/$(part) \
+	$(foreach bench,$(CMFB4_BENCHES),$(bench)=build/records/cmfb4/$(part)))
 
 .PHONY: cmfb-record
 cmfb-record: netlists layout
@@ -170,19 +173,19 @@ cmfb-record: netlists layout
 	mkdir -p build/records
 	date -u +%Y-%m-%d > build/records/cmfb.date
 	status=0; \
-	for corners in "$(CMFB_CORNERS) --at vdd=1.62,1.98 --at temp=-40,85" "$(CMFB_FAST)"; do \
+	for part in sweep fast; do \
+		if [ $$part = sweep ]; then corners="$(CMFB_SWEEP)"; else corners="$(CMFB_FAST)"; fi; \
 		echo "cmfb-record: $$corners"; \
 		signoff sim $(CROSSING_CONFIG) cmfb --corner $$corners -j 8 \
-			--out build/records/cmfb/$$(echo $$corners | cut -c1-2) > build/records/cmfb.log 2>&1 || status=1; \
+			--out build/records/cmfb/$$part > build/records/cmfb.log 2>&1 || status=1; \
 		grep '^row ' build/records/cmfb.log; \
 		signoff sim $(MODEL4_CONFIG) $(CMFB4_BENCHES) --corner $$corners -j 8 \
-			--out build/records/cmfb4/$$(echo $$corners | cut -c1-2) > build/records/cmfb4.log 2>&1 || status=1; \
+			--out build/records/cmfb4/$$part > build/records/cmfb4.log 2>&1 || status=1; \
 		grep '^row ' build/records/cmfb4.log; \
 	done; \
 	$(PYTHON) scripts/cmfb_record.py --config $(MODEL4_CONFIG) --section $(CROSSING_CONFIG) \
 		--cascade $(MODEL4_CONFIG) --date build/records/cmfb.date -o doc/cmfb_record.md \
-		--runs $(foreach part,tt xf,cmfb=build/records/cmfb/$(part) \
-		$(foreach bench,$(CMFB4_BENCHES),$(bench)=build/records/cmfb4/$(part))) || status=1; \
+		--runs $(CMFB_RUNS) || status=1; \
 	exit $$status
 
 # Model bench at every corner and crossing, outside CI

@@ -6,10 +6,9 @@ cmfb_a2: common-mode loop gain of the cascade, node A of section 2, both ranges,
 .include bench_iref.spice
 
 * Cascade with one node's CMFB sense broken
-* Every CMFB sense input on the broken node hangs on its two sense ports, fed
-* from the node through one series source a side. The series sources inject voltage
-* and the shunt sources current, in common mode, one at a time, so the loop gain comes
-* from both (T = (Tv Ti - 1) / (Tv + Ti + 2)). The other nodes sense themselves.
+* The broken node is xp, xn, and every CMFB sense input on it hangs on yp, yn,
+* joined to the node through one series source a side. The other nodes sense
+* themselves.
 * One deck a node, because a deck of all eight loops needs 5 GB and five corners
 * of it at once ran the machine out of memory.
 .subckt break_a2 rng vdda
@@ -17,12 +16,12 @@ xiref iref bench_iref
 ecm cm 0 vcm 0 1
 rip cm ip 1k
 rin cm in 1k
-xcore ip in op on mp mn nap1 nan1 nap2 nan2 vcm iref 0 0 rng nap1 nan1 mp mn
-+ sap2 san2 op on vdda 0 snogmc4_core
-vjp sap2 nap2 dc 0 ac 1
-vjn san2 nan2 dc 0 ac 1
-ijp 0 sap2 dc 0 ac 0
-ijn 0 san2 dc 0 ac 0
+xcore ip in op on mp mn nap1 nan1 xp xn vcm iref 0 0 rng nap1 nan1 mp mn
++ yp yn op on vdda 0 snogmc4_core
+vjp yp xp dc 0 ac 1
+vjn yn xn dc 0 ac 1
+ijp 0 yp dc 0 ac 0
+ijn 0 yn dc 0 ac 0
 clp op 0 0.2p
 cln on 0 0.2p
 cvcm vcm 0 2p
@@ -35,82 +34,14 @@ vlo rlo 0 0
 vhi rhi 0 {vdd}
 
 * DUT
-x1m rlo vdda break_a2
-x2m rhi vdda break_a2
+x1 rlo vdda break_a2
+x2 rhi vdda break_a2
 
 * Control
-* Both ranges run with vcm bare and with 2 pF and 10 nA on it, and with the outputs
-* bare and at 0.2 pF a side. Figures are named pm_<range>_vcm<pF>_out<fF>.
 .control
-set num_threads=1
-setplot const
-let pm_deg = 360
-let pmv_deg = 360
-
-foreach vload 0 2
-foreach oload 0 200
-
-* Set the loads
-foreach copy x1m x2m
-  alter @c.{$copy}.cvcm[capacitance] = $vload*1e-12
-  alter @i.{$copy}.ivcm[dc] = $vload*5e-9
-  alter @c.{$copy}.clp[capacitance] = $oload*1e-15
-  alter @c.{$copy}.cln[capacitance] = $oload*1e-15
-end
-
-* Inject voltage
-foreach copy x1m x2m
-  alter @v.{$copy}.vjp[acmag] = 1
-  alter @v.{$copy}.vjn[acmag] = 1
-  alter @i.{$copy}.ijp[acmag] = 0
-  alter @i.{$copy}.ijn[acmag] = 0
-end
-ac dec 40 10k 100meg
-let tv1m = -(v(x1m.nap2) + v(x1m.nan2))/(v(x1m.sap2) + v(x1m.san2))
-let tv2m = -(v(x2m.nap2) + v(x2m.nan2))/(v(x2m.sap2) + v(x2m.san2))
-set vplot = $curplot
-
-* Inject current
-foreach copy x1m x2m
-  alter @v.{$copy}.vjp[acmag] = 0
-  alter @v.{$copy}.vjn[acmag] = 0
-  alter @i.{$copy}.ijp[acmag] = 1
-  alter @i.{$copy}.ijn[acmag] = 1
-end
-ac dec 40 10k 100meg
-
-* Combine
-foreach range 1m 2m
-  let forward = -(i(v.x{$range}.vjp) + i(v.x{$range}.vjn))
-  let ti = -forward/(forward + 2)
-  let tv = {$vplot}.tv{$range}
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let mt = db(t)
-  let pt = 180/pi*cph(t)
-  let mtv = db(tv)
-  let ptv = 180/pi*cph(tv)
-  meas ac dct find mt at=10k
-  meas ac fu when mt=0 fall=1
-  meas ac ph find pt at=$&fu
-  meas ac fuv when mtv=0 fall=1
-  meas ac phv find ptv at=$&fuv
-  let pm = 180 + ph
-  let pmv = 180 + phv
-  let fu_mhz = fu/1e6
-  let const.pm_deg = min(const.pm_deg, pm)
-  let const.pmv_deg = min(const.pmv_deg, pmv)
-  echo "pm_{$range}_vcm{$vload}p_out{$oload}f = $&pm"
-  echo "pmv_{$range}_vcm{$vload}p_out{$oload}f = $&pmv"
-  echo "fu_{$range}_vcm{$vload}p_out{$oload}f_mhz = $&fu_mhz"
-  echo "dc_{$range}_vcm{$vload}p_out{$oload}f_db = $&dct"
-end
-
-end
-end
-
-* Worst loops
-let pm_deg = const.pm_deg
-let pmv_deg = const.pmv_deg
-print pm_deg pmv_deg
+set loops = ( 1 2 )
+set fstart = 10k
+set fstop = 100meg
 .endc
+.include cmfb_loops.spice
 .end

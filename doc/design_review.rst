@@ -356,8 +356,8 @@ before the cascade was signed off.
      - Rows q_1m and q_2m of snogmc (within 5 % of 0.707), q_first and peaking of
        snogmc4, at every corner
    * - G1
-     - Node A's common-mode loop had 44.6 deg at ff_hot, 2 MHz range, vcm bare.
+     - Node A's loop had 44.6 deg at ff_hot, 2 MHz, vcm bare (cmfb bench,
+       extracted, c3fc573).
      - Misses cmfb_pm
-     - Node A's capacitors return to vssa through 9.3 kOhm, a common-mode zero
-       near 2.8 MHz.
+     - Capacitors return to vssa through 9.3 kOhm, a common-mode zero near 2.8 MHz.
      - Row cmfb_pm with vcm bare and loaded, ``make cmfb-record``

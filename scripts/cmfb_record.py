@@ -20,7 +20,9 @@ cmfb_a1, cmfb_b1, cmfb_a2 and cmfb_b2 (one node each). Every loop runs in both
 ranges, with vcm bare and with 2 pF and 10 nA on it, and with the outputs bare
 and at 0.2 pF a side, and its gain comes from voltage and current injection at
 the same break. The loop and case that set the figure follow it, as range, vcm
-load and output load. The limit is 50 degrees. The run of {date} is
+load and output load. The second section of the cascade takes its vcm from its
+own bias cell, which the pin's load does not reach, so its two vcm cases agree
+to within rounding. The limit is 50 degrees. The run of {date} is
 
     signoff sim CONFIG BENCH --corner CORNER --at vdd=1.62,1.98 --at temp=-40,85
 

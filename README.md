@@ -43,10 +43,10 @@ mode.
 Node A carries the CMFBs of Gm1, Gm4 and GmQ, so its common-mode loop crosses unity
 near 3 MHz in the 2 MHz range, where each CMFB's diode and the steered sources'
 gates make a pole of their own. The two node A capacitors therefore return to vssa
-through one 9.3 kOhm res_high_po. The differential current never crosses it, and in
+through one 9.3 kOhm res_high_po (at tt). The differential current never crosses it, and in
 common mode it puts a zero near 2.8 MHz into the loop, so that node A's loop keeps
 65 degrees or more at every corner and crossing, whether vcm is bare or carries its
-full load (doc/cmfb_record.md).
+full load (`make cmfb-record` on 2026-12-27, extracted leaves, doc/cmfb_record.md).
 
 The wake cell clamps every bias line and node in power-down. When pd falls, pre
 is high for 500 ns. During pre a boost adds reference current until the
@@ -228,7 +228,7 @@ power-down. The node capacitors of each section are sized for its GmQ's inputs
 and for its next stage, so that both sections keep the section's w0: node B of
 the first section drives the second section's Gm1 in place of the 0.2 pF load.
 Each node A returns its capacitors through a common-mode resistor as the section
-does, scaled to its capacitors (7.6 and 9.7 kOhm) for the same zero.
+does, scaled to its capacitors (7.6 and 9.7 kOhm at tt) for the same zero.
 
 Figures of snogmc4 from the same `.ci/run` of 71bc15b as the section's above
 (signoff/snogmc4.toml ended SIGNOFF PASS). Every figure comes from the transistors

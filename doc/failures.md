@@ -1275,20 +1275,23 @@ Node A carries three CMFBs (Gm1, Gm4, and GmQ at 1.414 times), so its loop
 crosses unity near 3 MHz in the 2 MHz range. Each CMFB's diode (9.1 uA and
 70 uS at ff_hot) drives its own 0.79 pF and the gates of four steered sources
 (0.45 pF each in gm, 0.63 pF in gmq), a pole at 3 to 4 MHz. At the crossing vst
-lagged the sense input by 40.5 deg in gm and 48.2 deg in gmq (schematic, vcm
-held by 1 uF, ff_hot). A bare vcm cost about 5 deg more: vcm is a diode node,
+lagged the sense input by 40.5 deg in gm and 48.2 deg in gmq (scratch probe deck
+of node A's loop on the schematics of c3fc573, vcm held by 1 uF, ff_hot, which
+also gave the diode's current, gm and capacitances). A bare vcm cost about 5 deg more: vcm is a diode node,
 and the sense pairs' tails couple the loop signal onto it through the vcm-side
 devices.
 
 The two node A capacitors now share their bottom plates, which return to vssa
-through one res_high_po of 1.41 by 39 um (9.3 kOhm at tt). The differential
+through one res_high_po of 1.41 by 39 um (9.3 kOhm, the kit's model at tt in a
+plain ngspice operating point). The differential
 current never crosses it. In common mode it puts a zero at 1 / (2 pi R 2C), about
 2.8 MHz, under node A's loop, and a pole about 2.3 times higher, where the node's
 own transconductor and wire capacitance takes over. At ff_hot the worst loop read
 59.1, 65.4 and 64.0 deg with 20, 39 and 60 um of resistor (4.9, 9.3 and
-14.1 kOhm). The fix costs no current and no active area, and no leaf changes.
+14.1 kOhm), in one `signoff sim signoff/snogmc.toml cmfb --corner ff_hot --at`
+sweep of the resistor's length on the extracted leaves. The fix costs no current and no active area, and no leaf changes.
 The worst loop now reads 65.4 deg (node A, 2 MHz range, vcm bare, ff_hot), and
-70.8 deg with vcm loaded. The same step settles within 2 % after 211 ns, with a
+70.8 deg with vcm loaded (the same sweep). The same step settles within 2 % after 211 ns, with a
 34 % peak 45 ns after the edge, which the zero passes through, and a 3 %
 undershoot. The vcm coupling still costs about 5 deg. A capacitor on vcm was not
 added, because the wake cell precharges vcm at every release.
@@ -1296,9 +1299,10 @@ added, because the wake cell precharges vcm at every release.
 The cascade's node A loops had the same fault: section 1 read 51.8 deg with vcm
 bare and section 2, whose vcm is internal and bare, 51.8 deg, both at ff_hot in
 the 2 MHz range (snogmc4 cmfb_a1 and cmfb_a2 decks with both injections,
-extracted leaves). Each node A now returns its capacitors the same way, with the
-resistor scaled to its capacitors for the same zero (1.41 by 32 and 41 um, 7.6 and
-9.7 kOhm), and reads 73.9 and 70.9 deg there.
+extracted leaves, netlists of c3fc573). Each node A now returns its capacitors the
+same way, with the resistor scaled to its capacitors for the same zero (1.41 by 32
+and 41 um, 7.6 and 9.7 kOhm), and reads 73.9 and 70.9 deg there (the same decks
+on the netlists of 20b5157).
 
 `make cmfb-record` on 2026-12-27 (doc/cmfb_record.md, extracted leaves) runs all
 five CMFB benches at tt, ss_cold and ff_hot with 1.62 and 1.98 V and -40 and
@@ -1311,3 +1315,22 @@ cm_supply_rejection 32.06 dB at xs_hot_high, offset 7.006 mV and ocm -12.68 to
 0.660 us, range_ready 4.38 mV and wake_cm_rise_2m 16.96 mV at ff_hot (range),
 wake_supply_peak 0.784 mA at ff_hot (wakeup), and model_fc 1.06 % at tt
 (`signoff sim signoff/snogmc.toml BENCH --corner CORNER`, extracted leaves).
+
+## Model bench blind to the common-mode resistor
+The model bench reads the node capacitors from the core netlists and accepted only
+a capacitor from a node to vssa, with an optional series resistor. Once node A's
+capacitors returned to vssa through their common resistor, it would have stopped
+with "no capacitor on nap" at every corner. This was found by reading the bench
+before any model run. It now also accepts a pair of capacitors that share one
+return node with a resistor to vssa, and treats them as grounded in its half
+circuit, since only common-mode current crosses that resistor. A pair whose
+capacitors return apart still stops the bench. model_fc reads 1.06 % at tt, as
+before (`signoff sim signoff/snogmc.toml model --corner tt`, extracted leaves).
+
+## Cascade fault patch applied only with fuzz
+The planted GmQ swap of snogmc4 (tests/faults/snogmc4_gmq_swapped.patch) still
+carried the comments of the first cascade's node A capacitors (5.25 and 4.53 pF)
+as context. `git apply --check` refused it on the core before the common-mode
+resistors as well as after them, and only `patch` with a fuzz of 1 applied it. The
+patch is now cut against the present core, and `git apply --check` takes it. The
+faults check of the sign-off run of 71bc15b passed it (q_first).

@@ -382,7 +382,7 @@ shortens the time left. Both counts are set from the range and system benches.
 | rtl/ | The sequencer, snogmc_seq.sv |
 | flow/ | The sequencer's OpenROAD flow settings, constraints, netlist writer and figures |
 | model/ | Python model of the section and of the cascade |
-| benches/ | One ngspice deck a bench, named as in the configurations, and the model bench |
+| benches/ | One ngspice deck a bench, named as in the configurations, their shared includes (the bench reference and the CMFB loop gain) and the model bench |
 | tb/ | Self-checking sequencer testbench and the burst-record testbench for Icarus |
 | scripts/ | GmQ variant writer, records, datasheet tables and plots, layout plot |
 | signoff/ | Sign-off configurations (snogmc, snogmc4 and the leaves gm, gmq, gmq1307, gmq541, bias, wake, refsplit), the locked limits and the pending list |

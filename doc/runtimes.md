@@ -48,6 +48,28 @@ own. The spec check of snogmc took 2388 s and its planted faults 99 s.
 The longest run, system at tt, took 62 % of its time-out. The spec check of
 snogmc4 took 2617 s and its planted fault 70 s.
 
+## Longest benches alone
+
+The longest decks ran again at their slowest corner of the CI run, on 316a43d, by
+`signoff sim CONFIG BENCH --corner CORNER`, three or four at a time on an otherwise
+idle 8-core machine, one core each.
+
+| Bench | Corner | Time-out | Seconds | Share of the time-out |
+|---|---|---|---|---|
+| snogmc4 system (9.8 us) | tt | 1800 | 1000 | 56 % |
+| snogmc range (13.5 us) | ff_hot | 1800 | 979 | 54 % |
+| snogmc4 wake2m (12.5 us) | tt | 1800 | 889 | 49 % |
+| snogmc range_b2b (10.4 us) | ff_hot | 1800 | 781 | 43 % |
+| snogmc system (12 us) | xs_cold_low | 1800 | 626 | 35 % |
+| snogmc ipd (7 us, two copies of the IP) | ff_hot | 1200 | 746 | 62 % |
+| snogmc idd (6.5 us) | tt | 1200 | 486 | 41 % |
+
+Three decks need more than half of their time-out alone: snogmc4's system, the
+section's range and ipd. On a machine loaded twice over they could time out.
+Shorter decks would mend it (the event sequence of system and range split in two,
+ipd's two copies of the IP in two decks). That is not done yet, and the locked
+ipd row reads one figure from one bench, so its split needs more than a new deck.
+
 ## Records
 
 The records outside CI took:
